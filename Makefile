@@ -1,0 +1,65 @@
+# lipzerodriver build
+
+CELLS := bias pair stage2 comp gain_res
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+# signoff runs the benches' post scripts with the python3 that PATH gives
+WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists shadows signoff table test pytest corners mutants thd-floor diagram clean
+# xschem runs started together can drop netlists, so the leaf cells go one after another
+.NOTPARALLEL:
+
+all: signoff table
+
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+netlists: $(NETLISTS) shadows
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; exit 1; }
+
+shadows: build/spice/shadows.spice
+
+build/spice/shadows.spice: scripts/shadows.py build/xschem/pair.spice build/xschem/stage2.spice build/xschem/comp.spice
+	@mkdir -p build/spice
+	python3 scripts/shadows.py build/xschem $@
+
+signoff: $(PYTHON) netlists
+	$(WITH_VENV) signoff run signoff/driver.toml
+
+table:
+	@cat build/signoff/driver/spec/table.md
+
+corners:
+	python3 scripts/check_corners.py signoff/driver.limits.toml build/signoff/driver/spec
+
+pytest: $(PYTHON) netlists
+	$(PYTHON) -m pytest -q tests
+
+test: pytest signoff corners table
+
+# every planted break of the measurement code must fail pytest
+mutants: $(PYTHON)
+	bash tests/mutants.sh $(PYTHON)
+
+# once, outside CI: the THD bench's settings on a linear circuit
+thd-floor: $(PYTHON)
+	@mkdir -p build/thd_floor
+	cp benches/thd_floor.sp build/thd_floor/
+	cd build/thd_floor && ngspice -b thd_floor.sp > run.log 2>&1
+	SIGNOFF_DIR=build/thd_floor $(PYTHON) -m lipzero.post thd
+
+diagram: $(PYTHON)
+	$(PYTHON) scripts/block_diagram.py doc/block_diagram.png
+
+clean:
+	rm -rf build

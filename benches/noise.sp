@@ -1,0 +1,24 @@
+* noise: input-referred noise, 10 Hz to 1 MHz, resistors included
+.include spice/driver.spice
+
+vdd vdd 0 {vdd}
+ibias vdd ibias dc 10u
+vpd pd 0 dc 0
+
+vsig sig 0 dc 0.35 ac 1
+rsig sig vin 100
+vrefsrc refsrc 0 dc 0.5
+rref refsrc vref 1k
+
+xdut vdd 0 vin vref ibias pd vout driver
+cload vout 0 10p
+
+.control
+noise v(vout) vsig dec 50 10 1e6
+setplot noise2
+let in_uvrms = inoise_total*1e6
+let out_uvrms = onoise_total*1e6
+echo "in_uvrms = $&in_uvrms"
+echo "out_uvrms = $&out_uvrms"
+.endc
+.end

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it at the worst corners.
+Each finding below held for the plan. The last column names the bench, row or test of this project
+that covers it now; rows are judged on the schematic until the core is drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A pfet_01v8 input pair at a 0.5 V common mode puts its source above a 1.62 V supply when slow
+       and cold, so the tail collapses.
+     - serious
+     - Input pair is pfet_01v8_lvt with its body on its source; the load mirror runs at low current
+       density so the pair stays saturated when fast and hot.
+     - headroom bench, rows ``margin_m5``, ``margin_m1``, ``margin_m2`` at five corners; rows
+       ``dc_gain``, ``ugb``, ``function``
+   * - R2
+     - M6 at the mirror's length puts about 2 pF on v1 and the zero misses p2.
+     - serious
+     - M6 is short (L = 0.75 um, see the design notes for why not 0.5 um) at the mirror's W/L current
+       density; Rz gm6 follows the full p2 expression.
+     - rows ``ugb`` and ``phase_margin``; row ``zero_tracking``, which also reports the measured C1
+   * - R3
+     - The UGB margin at ss_hot was overstated (8.65 MHz at best).
+     - moderate
+     - Tail at 25 uA, aiming at 10 MHz or more at ss_hot.
+     - row ``ugb`` at ss_hot
+   * - R4
+     - The rising edge is limited by M7, not by the tail, so the two edges slew differently.
+     - moderate
+     - I7 = 150 uA; the settle bench steps to both ends of the swing; the model treats the edges apart.
+     - rows ``settle_rise`` and ``settle_fall``; the model is not built yet (pending)
+   * - R5
+     - Wake-up and settling measures read about zero on a dead output or one that never sleeps.
+     - moderate
+     - The measures refuse a step that is not 0.5 V within 2 %, an output that ends outside its band,
+       an output that never slept and one that never woke.
+     - pytest ``test_settling.py`` (dead output, short step, unsettled output) and ``test_wakeup.py``
+       (never wakes, never sleeps, still moving)
+   * - R6
+     - The replica stack leaves M12 no room when slow and cold, so Rz rises by 30 % or more.
+     - serious
+     - M6 and M11 at the mirror's low density, M10 at W/L = 10; no isolated p-well was needed.
+     - row ``margin_m12`` (tightest at ss_cold)
+   * - R7
+     - Rz misses its target through model bins and through I6 falling at vout = 1.3 V.
+     - moderate
+     - M11 is one finger of M6 and Mz ten fingers of M10; the loop is judged at three output levels.
+     - rows ``phase_margin`` and ``zero_tracking`` at 0.3, 0.8 and 1.3 V
+   * - R8
+     - The planned typical gain missed the 80 dB stretch row.
+     - moderate
+     - Pair at L = 2 um, mirror at L = 3 um, M6 at L = 0.75 um. The stretch row is still missed
+       (see the README); the binding 66 dB row is met.
+     - rows ``dc_gain`` and ``dc_gain_stretch``
+   * - R9
+     - The CI time estimate left out the costliest runs.
+     - moderate
+     - The whole sign-off, offset samples and the planted fault included, is timed in CI.
+     - the CI run's duration in the README
+   * - S1
+     - With Mz shorted (Rz = 0) the phase margin, UGB and settling rows all stay met, so a dead or
+       badly tracking replica would pass sign-off.
+     - serious
+     - A binding row of our own holds the phase of the zero less that of p2 at loop crossover to 5 deg
+       at every corner and output level, and a planted fault wires Mz's gate to vdd.
+     - row ``zero_tracking``; fault ``shorted_mz``
+
+S1 came from a second review of the plan. It was checked on a copy of the driver with Mz's drain
+relabelled onto v1, by ``signoff run --only spec`` before the new row existed: the phase margin stayed
+at 64.6 deg or more, the UGB at 9.34 MHz or more and settling at 232 ns or less at all five corners.

@@ -1,0 +1,124 @@
+"""Figures from the tables that the benches write into $SIGNOFF_DIR.
+
+    python3 -m lipzero.post loop|settle|thd|startup
+
+Each figure is printed as "name = value"; any measurement that cannot be
+trusted exits non-zero with the reason.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .loopgain import crossover, middlebrook, phase_margin
+from .settling import input_edges, settling_time
+from .spicedata import MeasureError, read_table
+from .thd import thd_dbc, uniform_window
+from .tracking import zero_tracking
+from .wakeup import release_time, wake_time
+
+# output levels of the loop bench, as named in its file names
+LOOP_LEVELS = ["0v3", "0v8", "1v3"]
+
+DRIVER_GAIN = -2.0
+SETTLE_STEP = 0.5
+SETTLE_BAND = 0.0005 * SETTLE_STEP
+
+THD_PERIOD = 100e-6
+THD_CYCLES = 2
+THD_START = 200e-6
+THD_POINTS_PER_CYCLE = 10000
+
+WAKE_OUTPUT = 0.8
+
+
+def loop(folder):
+    for level in LOOP_LEVELS:
+        files = {run: folder / f"loop_{level}_{run}.txt" for run in "vins"}
+        voltage = read_table(files["v"], ["v(vx)", "v(vy)"], complex_values=True)
+        current = read_table(files["i"], ["i(vinj)", "v(vx)", "v(n_v1)", "v(n_vc)"], complex_values=True)
+        into_v1 = read_table(files["n"], ["v(vx)", "v(inn)", "v(n_v1)", "v(n_vc)", "i(vcc)"],
+                             complex_values=True)
+        signal = read_table(files["s"], ["v(vx)", "v(inn)", "v(n_v1)", "v(n_vc)"], complex_values=True)
+        frequency = voltage["frequency"]
+        for table in (current, into_v1, signal):
+            if not np.array_equal(frequency, table["frequency"]):
+                raise MeasureError(f"loop {level}: the runs were swept differently")
+
+        tv = -voltage["v(vx)"] / voltage["v(vy)"]
+        load = -current["i(vinj)"]
+        ti = -(load - 1) / load
+        gain = middlebrook(tv, ti)
+        margin = phase_margin(frequency, gain)
+        fc = crossover(frequency, gain)
+
+        nets = lambda table: {"vout": table["v(vx)"], "v1": table["v(n_v1)"], "vc": table["v(n_vc)"],
+                              "vinn": table.get("v(inn)")}
+        cc = float(np.interp(np.log(fc), np.log(frequency),
+                             np.abs(into_v1["i(vcc)"].imag) / (2 * np.pi * frequency)))
+        tracking = zero_tracking(frequency, nets(current), nets(into_v1), nets(signal), cc, fc)
+
+        print(f"pm_deg = {margin:.3f}")
+        print(f"crossover_mhz = {fc / 1e6:.4f}")
+        print(f"zero_error_deg = {abs(tracking['error_deg']):.3f}")
+        print(f"zero_mhz = {tracking['zero'] / (2 * np.pi * 1e6):.3f}")
+        print(f"p2_mhz = {tracking['pole'] / (2 * np.pi * 1e6):.3f}")
+        print(f"rz_gm6 = {tracking['rz'] * tracking['gm6']:.3f}")
+
+
+def settle(folder):
+    table = read_table(folder / "settle.txt", ["v(vout)", "v(sig)"])
+    time, output, stimulus = table["time"], table["v(vout)"], table["v(sig)"]
+    edges = input_edges(time, stimulus)
+    if len(edges) < 2:
+        raise MeasureError("settle: the stimulus has fewer than two steps")
+    rises, falls = [], []
+    for number, (edge, change) in enumerate(edges):
+        end = edges[number + 1][0] if number + 1 < len(edges) else time[-1]
+        step = DRIVER_GAIN * change
+        if abs(abs(step) - SETTLE_STEP) > 1e-3:
+            raise MeasureError(f"settle: the stimulus asks for a {step:.3f} V output step, not {SETTLE_STEP} V")
+        settled = settling_time(time, output, edge, end, step, SETTLE_BAND)
+        (rises if step > 0 else falls).append(settled)
+    if not rises or not falls:
+        raise MeasureError("settle: the record needs rising and falling output steps")
+    print(f"rise_ns = {max(rises) * 1e9:.2f}")
+    print(f"fall_ns = {max(falls) * 1e9:.2f}")
+
+
+def thd(folder):
+    table = read_table(folder / "thd.txt", ["v(vout)"])
+    samples = uniform_window(table["time"], table["v(vout)"], THD_START, THD_PERIOD,
+                             THD_CYCLES, THD_POINTS_PER_CYCLE)
+    print(f"thd_dbc = {thd_dbc(samples, THD_CYCLES):.2f}")
+
+
+def startup(folder):
+    table = read_table(folder / "startup.txt", ["v(vout)", "v(pd)"])
+    time, output, pd = table["time"], table["v(vout)"], table["v(pd)"]
+    release = release_time(time, pd, pd[0])
+    print(f"wake_us = {wake_time(time, output, release, WAKE_OUTPUT) * 1e6:.3f}")
+
+
+COMMANDS = {"loop": loop, "settle": settle, "thd": thd, "startup": startup}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in COMMANDS:
+        print(f"usage: python3 -m lipzero.post {'|'.join(COMMANDS)}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        COMMANDS[argv[0]](Path(folder))
+    except MeasureError as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,100 @@
+"""Where the compensation zero sits against the output pole p2.
+
+The small-signal elements of the Miller stage are taken from four AC runs of
+the closed loop at one output level, using only labelled nets: v1, vc (between
+Mz and Cc), the op-amp output and its inverting input.
+
+    run "out":  1 A injected into the op-amp output
+    run "v1":   1 A injected into v1
+    run "sig":  the signal source driven
+
+Output node:  gm6 v1 + Y2 vout + Ycc (vout - vc) = i_out      (runs out, v1)
+Node v1:      Y1 v1 - g1 vinn + Ycc (vc - vout) = i_v1        (runs v1, sig)
+Branch:       v1 - vc = Zz Ycc (vc - vout)                     (run v1)
+
+Each pair of runs gives two complex equations at every frequency, so gm6, Y2,
+Y1 and the input stage's transconductance g1 (with its mirror delay) are found
+point by point with no model of the rest of the loop. Ycc = j w Cc, with Cc
+measured on a copy of the Miller capacitor. The zero and the pole then follow
+from the classic expressions (Lecture 46, "RC pole-splitting compensation"):
+
+    z  = 1 / (Cc (Rz - 1/gm6))
+    p2 = gm6 Cc / (C1 Cc + C1 C2 + Cc C2)
+
+A zero in the right half plane (Rz < 1/gm6) comes out negative, so its phase
+counts as lag.
+"""
+import numpy as np
+
+from .spicedata import MeasureError
+
+
+def _solve_pairs(first, second, rhs_first, rhs_second):
+    """Solve a x + b y = r for two runs at every frequency."""
+    a1, b1 = first
+    a2, b2 = second
+    determinant = a1 * b2 - a2 * b1
+    scale = np.abs(a1 * b2) + np.abs(a2 * b1)
+    if np.any(np.abs(determinant) < 1e-9 * scale):
+        raise MeasureError("the two runs do not separate the unknowns: the injections look alike")
+    x = (rhs_first * b2 - rhs_second * b1) / determinant
+    y = (a1 * rhs_second - a2 * rhs_first) / determinant
+    return x, y
+
+
+def stage_elements(frequency, out, v1, sig, cc):
+    """Small-signal elements of the Miller stage at every frequency.
+
+    out, v1 and sig map "vout", "vinn", "v1" and "vc" to complex node voltages
+    of the three runs (the "out" run needs no "vinn"). cc is the Miller
+    capacitance in farads.
+    """
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    ycc = 1j * omega * cc
+
+    gm6, y2 = _solve_pairs(
+        (out["v1"], out["vout"]), (v1["v1"], v1["vout"]),
+        1 - ycc * (out["vout"] - out["vc"]), -ycc * (v1["vout"] - v1["vc"]))
+    y1, minus_g1 = _solve_pairs(
+        (v1["v1"], v1["vinn"]), (sig["v1"], sig["vinn"]),
+        1 - ycc * (v1["vc"] - v1["vout"]), -ycc * (sig["vc"] - sig["vout"]))
+    zz = (v1["v1"] - v1["vc"]) / (ycc * (v1["vc"] - v1["vout"]))
+
+    return {
+        "gm6": gm6.real,
+        "c2": y2.imag / omega,
+        "c1": y1.imag / omega,
+        "g1": -minus_g1.real,
+        "rz": zz.real,
+    }
+
+
+def zero_and_pole(gm6, rz, c1, c2, cc):
+    """Compensation zero and output pole in rad/s."""
+    if gm6 <= 0 or c1 <= 0 or c2 <= 0 or cc <= 0:
+        raise MeasureError(f"not a Miller stage: gm6 {gm6:.3g} S, C1 {c1:.3g} F, "
+                           f"C2 {c2:.3g} F, Cc {cc:.3g} F")
+    delay = cc * (rz - 1 / gm6)
+    zero = np.inf if delay == 0 else 1 / delay
+    pole = gm6 * cc / (c1 * cc + c1 * c2 + cc * c2)
+    return zero, pole
+
+
+def phase_error(crossover, zero, pole):
+    """Phase of the zero less the phase of p2 at the loop crossover, in degrees."""
+    omega = 2 * np.pi * crossover
+    lead = 0.0 if np.isinf(zero) else np.degrees(np.arctan(omega / zero))
+    return lead - np.degrees(np.arctan(omega / pole))
+
+
+def zero_tracking(frequency, out, v1, sig, cc, crossover):
+    """Elements at the loop crossover, the zero, p2 and the phase error."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] < crossover < frequency[-1]:
+        raise MeasureError("loop crossover lies outside the sweep")
+    elements = stage_elements(frequency, out, v1, sig, cc)
+    at = {name: float(np.interp(np.log(crossover), np.log(frequency), values))
+          for name, values in elements.items()}
+    zero, pole = zero_and_pole(at["gm6"], at["rz"], at["c1"], at["c2"], cc)
+    at.update(zero=zero, pole=pole, error_deg=phase_error(crossover, zero, pole))
+    return at

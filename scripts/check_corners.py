@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""Check that every bench of the last sign-off run ran at every corner, on that corner's models.
+
+Kind models leaves this to the project: each run deck must include the corner's
+transistor and passive model files and set its temperature and supply.
+"""
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+
+def main(limits, runs):
+    corners = {corner["name"]: corner for corner in tomllib.loads(Path(limits).read_text())["corner"]}
+    runs = Path(runs)
+    benches = sorted(path for path in runs.iterdir() if path.is_dir()) if runs.is_dir() else []
+    if not benches:
+        print(f"no bench runs under {runs}")
+        return 1
+    problems = []
+    for bench in benches:
+        folders = [path for path in bench.iterdir() if path.is_dir()]
+        for name in corners:
+            if not (bench / name).is_dir():
+                problems.append(f"{bench.name}: no run at {name}")
+        for folder in folders:
+            name = re.sub(r"_sample_\d+$", "", folder.name)
+            if name not in corners:
+                problems.append(f"{bench.name}/{folder.name}: unknown corner")
+                continue
+            corner = corners[name]
+            deck = folder / "run.sp"
+            if not deck.is_file():
+                problems.append(f"{bench.name}/{folder.name}: no run deck")
+                continue
+            text = deck.read_text()
+            passives = f"res_{corner.get('res', 'typical')}__cap_{corner.get('cap', 'typical')}.spice"
+            wanted = [f"/corners/{corner['process']}.spice", f"/rescap/{passives}",
+                      f"\n.temp {corner['temp']}\n", f"\n.param vdd={corner['vdd']}\n"]
+            problems += [f"{bench.name}/{folder.name}: deck lacks {item.strip()}" for item in wanted
+                         if item not in text]
+    for problem in problems:
+        print(problem)
+    print(f"{len(benches)} benches checked at {len(corners)} corners: "
+          f"{'all on their corners' if not problems else f'{len(problems)} problems'}")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: check_corners.py LIMITS_TOML RUN_FOLDER")
+    sys.exit(main(*sys.argv[1:]))

@@ -1,0 +1,37 @@
+#!/usr/bin/env bash
+# Break the measurement code one way at a time, in a copy, and check that pytest fails.
+# Usage, from the project root: bash tests/mutants.sh [python]
+set -u
+python=${1:-python3}
+work=$(mktemp -d)
+missed=0
+run() { desc=$1; file=$2; from=$3; to=$4
+  rm -rf "$work" && mkdir "$work" && cp -r lipzero tests "$work"/
+  python3 - "$file" "$from" "$to" "$work" <<'PY'
+import sys; p=sys.argv[4]+'/'+sys.argv[1]; s=open(p).read()
+assert sys.argv[2] in s, ("pattern not found", sys.argv[2]); open(p,'w').write(s.replace(sys.argv[2], sys.argv[3], 1))
+PY
+  (cd "$work" && $python -m pytest -q -x tests >/dev/null 2>&1) && { echo "MISSED: $desc"; missed=$((missed + 1)); } || echo "caught: $desc"; }
+run "thd factor 2" lipzero/thd.py "distortion = np.sqrt(np.sum(spectrum[bins[1:]] ** 2)) * 2" "distortion = np.sqrt(np.sum(spectrum[bins[1:]] ** 2)) * 4"
+run "thd dead check removed" lipzero/thd.py "if fundamental < min_amplitude:" "if False:"
+run "settle rise/fall swapped" lipzero/post.py "(rises if step > 0 else falls)" "(falls if step > 0 else rises)"
+run "settle worst as min" lipzero/post.py 'print(f"rise_ns = {max(rises)' 'print(f"rise_ns = {min(rises)'
+run "settle step check removed" lipzero/settling.py "if abs(moved - step) > abs(step) * step_error:" "if False:"
+run "settle end-in-band removed" lipzero/settling.py "if outside[-1] or np.any(outside[t >= end - final_span]):" "if False:"
+run "settle band factor 2" lipzero/post.py "SETTLE_BAND = 0.0005 * SETTLE_STEP" "SETTLE_BAND = 0.001 * SETTLE_STEP"
+run "wake never-slept check removed" lipzero/wakeup.py "if abs(asleep - final) < asleep_distance:" "if False:"
+run "wake did-not-wake check removed" lipzero/wakeup.py "if abs(final - expected) > final_error:" "if False:"
+run "wake factor 2" lipzero/wakeup.py "return t[last + 1] - release" "return 2 * (t[last + 1] - release)"
+run "pm sign check removed" lipzero/loopgain.py "if abs(phase[0]) > 45:" "if False:"
+run "pm worst as max" lipzero/loopgain.py "return min(margins)" "return max(margins)"
+run "pm 180 minus" lipzero/loopgain.py "margins.append(180.0 + crossing_phase)" "margins.append(180.0 - crossing_phase)"
+run "middlebrook sign" lipzero/loopgain.py "return (tv * ti - 1) / (tv + ti + 2)" "return (tv * ti + 1) / (tv + ti + 2)"
+run "tracking zero sign" lipzero/tracking.py "delay = cc * (rz - 1 / gm6)" "delay = cc * (rz + 1 / gm6)"
+run "tracking p2 factor" lipzero/tracking.py "pole = gm6 * cc / (c1 * cc + c1 * c2 + cc * c2)" "pole = gm6 * cc / (c1 * cc + c1 * c2 + 2 * cc * c2)"
+run "tracking error sign" lipzero/tracking.py "return lead - np.degrees(np.arctan(omega / pole))" "return np.degrees(np.arctan(omega / pole)) - lead"
+run "tracking run check removed" lipzero/tracking.py "if np.any(np.abs(determinant) < 1e-9 * scale):" "if False:"
+run "post loop abs removed" lipzero/post.py "abs(tracking['error_deg'])" "tracking['error_deg']"
+run "edges merge removed" lipzero/settling.py "if time[index] - time[groups[-1][1] + 1] < gap:" "if False:"
+run "reader NaN check removed" lipzero/spicedata.py "if not np.all(np.isfinite(data)):" "if False:"
+rm -rf "$work"
+exit $((missed > 0))

@@ -1,0 +1,67 @@
+"""The leaf cells are transistors and kit passives, and the levels above use no m=.
+
+Needs the netlists from `make netlists`; without them these tests fail.
+"""
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+PORTS = {
+    "bias": "vdd vss ibias pd vbp",
+    "pair": "vdd vss inp inn vbp v1",
+    "stage2": "vdd vss v1 vbp pd vout",
+    "comp": "vdd vss v1 vout vbp",
+    "gain_res": "vin inn vout vss",
+}
+WIRE_LOAD_LIMIT = 100e-15
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+
+
+def statements(path):
+    lines = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        elif raw.strip() and not raw.startswith("*"):
+            lines.append(raw.strip())
+    return lines
+
+
+@pytest.mark.parametrize("cell", PORTS)
+def test_leaf_cell_holds_kit_devices_only(cell):
+    netlist = ROOT / "build" / "xschem" / f"{cell}.spice"
+    assert netlist.is_file(), f"{netlist} missing: run make netlists"
+    lines = statements(netlist)
+    assert lines[0] == f".subckt {cell} {PORTS[cell]}"
+    devices = [line for line in lines[1:] if not line.startswith(".")]
+    assert devices
+    for device in devices:
+        name = device.split()[0].upper()
+        if name.startswith("X"):
+            assert re.search(r"\ssky130_fd_pr__\w+\s", device), device
+            assert re.search(r"\sm=1(\s|$)", device), device
+        elif name.startswith("C"):
+            value = device.split()[3]
+            number = float(value[:-1]) * UNITS[value[-1]] if value[-1] in UNITS else float(value)
+            assert number <= WIRE_LOAD_LIMIT, f"{device}: more than a wire load"
+        else:
+            pytest.fail(f"{cell}: {device} is neither a kit device nor a wire load")
+
+
+@pytest.mark.parametrize("level", ["core", "ota", "driver"])
+def test_levels_instantiate_without_m(level):
+    for line in statements(ROOT / "spice" / f"{level}.spice"):
+        if line.lower().startswith("x"):
+            assert not re.search(r"\bm\s*=", line, re.IGNORECASE), line
+
+
+def test_drawn_schematics_match_their_script(tmp_path):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("draw", ROOT / "xschem" / "draw.py")
+    draw = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(draw)
+    for cell in ("bias", "stage2", "pair"):
+        getattr(draw, cell)(tmp_path)
+        assert (tmp_path / f"{cell}.sch").read_text() == (ROOT / "xschem" / f"{cell}.sch").read_text(), cell

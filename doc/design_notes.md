@@ -1,0 +1,56 @@
+# Design notes
+
+Failures met while taking the driver to its first cut, each with its cause and fix. Figures come from
+single-bench runs at the corners named (`signoff sim`, or flat exploratory decks of the same circuit
+before the schematics existed).
+
+## Output stuck at the supply
+The first closed-loop operating point put vout at 1.79 V. The inverting input was on M2, the pair device
+whose drain is v1, so the loop had positive feedback. The inverting input now drives M1 on the mirror's
+diode side: a rise on inn lifts v1, and the second stage inverts it.
+
+## Current sources out of saturation at the top of the swing
+With a 2 um unit finger the pfet current sources had a VDSAT of 0.25 V, which M7 cannot afford at
+vout = 1.3 V and 1.62 V. The unit finger is now 5 um at L = 1 um (VDSAT 0.15 to 0.18 V), and M7's
+margin at ss_hot is 138 mV.
+
+## Open-loop gain short when fast and hot
+With the pair at L = 1 um the gain was 63 dB at ff_hot, under the 66 dB row. The first stage gave only
+25 to 31 dB: the low-VT pfet has a low intrinsic gain, and at ff_hot the pair's source falls to 0.87 V,
+which squeezes M2 against v1. The pair went to L = 2 um, the mirror to 45/3 um and M6 to L = 0.75 um
+(135 um wide, still at the mirror's W/L density), which gives 67.9 dB at ff_hot. In the exploratory
+scans M6 at L = 0.5 um gave 3.2 dB less at ff_hot, and a narrower M6 (90/0.75 um) 2.6 dB less.
+
+## Nulling resistor four times too large
+With four Mz fingers Rz gm6 came out at 21.6 against a target near 8: the replica puts Mz only 30 to
+50 mV above threshold, so its resistance is high. Mz now has ten fingers of M10's 2 um finger, and
+Rz gm6 reads 7.0 to 10.0 over the three output levels at typical.
+
+## Systematic offset from unequal lengths
+Equal W/L current density does not give equal VGS between the mirror at L = 3 um and M6 at
+L = 0.75 um: v1 sits about 40 mV above the mirror's gate. Divided by the first stage's gain this
+leaves 0.5 to 1.1 mV of systematic input offset over the five corners (row `offset_nominal`), which we
+accept.
+
+## Settling measure refused a good edge
+At ss_hot the settle bench's measure reported a 0.499 V step where the stimulus made 0.5 V, and refused
+the run. ngspice had placed two points a femtosecond apart on one 5 ns input ramp, and the edge finder
+split the ramp in two. Moves of the stimulus less than 100 ns apart are now one edge, sized 100 ns after
+its last move.
+
+## Zero and p2 from fitted transfer functions
+The first measure of the zero against p2 fitted rational functions to the loop's AC data. The fits
+placed pole-zero doublets where the model order allowed them and turned p2 and the Rz C1 pole into a
+complex pair, so the result moved with the fitting band. The measure now solves the node equations of
+the Miller stage at every frequency from four AC runs (see `lipzero/tracking.py`). On an exploratory
+deck at typical it recovered gm6 within 0.2 % and Rz within 0.3 % of the operating-point values.
+
+## Planted short lost a probe net
+Shorting Mz by relabelling vc onto v1 removed the net vc that the loop bench reads, so the bench
+crashed instead of failing its row. The planted fault now wires Mz's gate to vdd: Mz conducts fully,
+Rz falls to a few hundred ohms, and the zero-tracking row reads 8.6 to 9.9 deg at typical.
+
+## THD tolerance
+The THD bench runs with reltol 1e-6 and 10 ns steps. On the transistor driver at typical it read
+-98.08 dBc at reltol 1e-4, 1e-5, 1e-6 and 1e-7 alike, so the figure is limited by the circuit, not
+by the tolerance. The same settings on a linear stand-in (`make thd-floor`) read -209.7 dBc.
