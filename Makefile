@@ -9,11 +9,11 @@ WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists shadows signoff table test pytest corners mutants thd-floor diagram clean
+.PHONY: all netlists shadows signoff table pending test pytest corners mutants thd-floor diagram clean
 # xschem runs started together can drop netlists, so the leaf cells go one after another
 .NOTPARALLEL:
 
-all: signoff table
+all: signoff table pending
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -39,13 +39,17 @@ signoff: $(PYTHON) netlists
 table:
 	@cat build/signoff/driver/spec/table.md
 
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
 corners:
 	python3 scripts/check_corners.py signoff/driver.limits.toml build/signoff/driver/spec
 
 pytest: $(PYTHON) netlists
 	$(PYTHON) -m pytest -q tests
 
-test: pytest signoff corners table
+test: pytest signoff corners table pending
 
 # every planted break of the measurement code must fail pytest
 mutants: $(PYTHON)

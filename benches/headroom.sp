@@ -49,7 +49,8 @@ let m6 = (v(n_vout) - @m.xs6.xm6.msky130_fd_pr__nfet_01v8[vdsat])*1000
 let m7 = (v(n_vdd) - v(n_vout) - @m.xs7.xm7.msky130_fd_pr__pfet_01v8[vdsat])*1000
 let m12 = (v(n_vdd) - v(n_vz) - @m.xs12.xm12.msky130_fd_pr__pfet_01v8[vdsat])*1000
 
-* the end of each 10 us level
+* the end of each 10 us level; a level the driver misses gives no figures
+let level = 0
 foreach at 9.9u 19.9u 29.9u
   meas tran m5_at find m5 at=$at
   meas tran m1_at find m1 at=$at
@@ -58,13 +59,18 @@ foreach at 9.9u 19.9u 29.9u
   meas tran m7_at find m7 at=$at
   meas tran m12_at find m12 at=$at
   meas tran vout_at find v(n_vout) at=$at
-  echo "vout_level_v = $&vout_at"
-  echo "m5_mv = $&m5_at"
-  echo "m1_mv = $&m1_at"
-  echo "m2_mv = $&m2_at"
-  echo "m6_mv = $&m6_at"
-  echo "m7_mv = $&m7_at"
-  echo "m12_mv = $&m12_at"
+  let wanted = 0.8 - 0.5*(level eq 1) + 0.5*(level eq 2)
+  if abs(vout_at - wanted) < 0.05
+    echo "m5_mv = $&m5_at"
+    echo "m1_mv = $&m1_at"
+    echo "m2_mv = $&m2_at"
+    echo "m6_mv = $&m6_at"
+    echo "m7_mv = $&m7_at"
+    echo "m12_mv = $&m12_at"
+  else
+    echo "vout sits at $&vout_at V instead of $&wanted V: no margins at this level"
+  end
+  let level = level + 1
 end
 .endc
 .end

@@ -14,11 +14,18 @@ xdut vdd 0 vin vref ibias pd vout driver
 cload vout 0 10p
 
 .control
-noise v(vout) vsig dec 50 10 1e6
-setplot noise2
-let in_uvrms = inoise_total*1e6
-let out_uvrms = onoise_total*1e6
-echo "in_uvrms = $&in_uvrms"
-echo "out_uvrms = $&out_uvrms"
+* a driver that is not working gives no figure
+op
+let vout_op = v(vout)
+if abs(vout_op - 0.8) < 0.05
+  noise v(vout) vsig dec 50 10 1e6
+  setplot noise2
+  let in_uvrms = inoise_total*1e6
+  let out_uvrms = onoise_total*1e6
+  echo "in_uvrms = $&in_uvrms"
+  echo "out_uvrms = $&out_uvrms"
+else
+  echo "vout sits at $&vout_op V instead of 0.8 V: no noise figure"
+end
 .endc
 .end

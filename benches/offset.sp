@@ -14,11 +14,18 @@ xdut vdd 0 vin vref ibias pd vout driver
 cload vout 0 10p
 
 .control
-save v(xdut.inn) v(vref)
+save v(xdut.inn) v(vref) v(vout)
 tran 10n 20u
 meas tran inn_end avg v(xdut.inn) from=18u to=20u
 meas tran vref_end avg v(vref) from=18u to=20u
+meas tran vout_end avg v(vout) from=18u to=20u
 let vos_mv = (inn_end - vref_end)*1000
-echo "vos_mv = $&vos_mv"
+
+* a driver that is not working gives no figure
+if abs(vout_end - 0.8) < 0.05
+  echo "vos_mv = $&vos_mv"
+else
+  echo "vout sits at $&vout_end V instead of 0.8 V: no offset figure"
+end
 .endc
 .end

@@ -20,6 +20,12 @@ tran 10n 20u
 meas tran supply_avg avg i(vdd) from=15u to=20u
 meas tran vout_end avg v(vout) from=15u to=20u
 let idd_ua = -supply_avg*1e6
-echo "idd_ua = $&idd_ua"
+
+* a driver that is not working gives no figure
+if abs(vout_end - 0.8) < 0.05
+  echo "idd_ua = $&idd_ua"
+else
+  echo "vout sits at $&vout_end V instead of 0.8 V: no supply figure"
+end
 .endc
 .end

@@ -1,10 +1,4 @@
-"""Figures from the tables that the benches write into $SIGNOFF_DIR.
-
-    python3 -m lipzero.post loop|settle|thd|startup
-
-Each figure is printed as "name = value"; any measurement that cannot be
-trusted exits non-zero with the reason.
-"""
+"""Bench figures from the tables in $SIGNOFF_DIR (python3 -m lipzero.post BENCH)."""
 import os
 import sys
 from pathlib import Path
@@ -33,6 +27,10 @@ THD_POINTS_PER_CYCLE = 10000
 WAKE_OUTPUT = 0.8
 
 
+def stage_nets(table):
+    return {"vout": table["v(vx)"], "v1": table["v(n_v1)"], "vc": table["v(n_vc)"], "vinn": table.get("v(inn)")}
+
+
 def loop(folder):
     for level in LOOP_LEVELS:
         files = {run: folder / f"loop_{level}_{run}.txt" for run in "vins"}
@@ -53,16 +51,15 @@ def loop(folder):
         margin = phase_margin(frequency, gain)
         fc = crossover(frequency, gain)
 
-        nets = lambda table: {"vout": table["v(vx)"], "v1": table["v(n_v1)"], "vc": table["v(n_vc)"],
-                              "vinn": table.get("v(inn)")}
         cc = float(np.interp(np.log(fc), np.log(frequency),
                              np.abs(into_v1["i(vcc)"].imag) / (2 * np.pi * frequency)))
-        tracking = zero_tracking(frequency, nets(current), nets(into_v1), nets(signal), cc, fc)
+        tracking = zero_tracking(frequency, stage_nets(current), stage_nets(into_v1), stage_nets(signal), cc, fc)
 
         print(f"pm_deg = {margin:.3f}")
         print(f"crossover_mhz = {fc / 1e6:.4f}")
         print(f"zero_error_deg = {abs(tracking['error_deg']):.3f}")
-        print(f"zero_mhz = {tracking['zero'] / (2 * np.pi * 1e6):.3f}")
+        if np.isfinite(tracking["zero"]):
+            print(f"zero_mhz = {tracking['zero'] / (2 * np.pi * 1e6):.3f}")
         print(f"p2_mhz = {tracking['pole'] / (2 * np.pi * 1e6):.3f}")
         print(f"rz_gm6 = {tracking['rz'] * tracking['gm6']:.3f}")
 

@@ -1,29 +1,4 @@
-"""Where the compensation zero sits against the output pole p2.
-
-The small-signal elements of the Miller stage are taken from four AC runs of
-the closed loop at one output level, using only labelled nets: v1, vc (between
-Mz and Cc), the op-amp output and its inverting input.
-
-    run "out":  1 A injected into the op-amp output
-    run "v1":   1 A injected into v1
-    run "sig":  the signal source driven
-
-Output node:  gm6 v1 + Y2 vout + Ycc (vout - vc) = i_out      (runs out, v1)
-Node v1:      Y1 v1 - g1 vinn + Ycc (vc - vout) = i_v1        (runs v1, sig)
-Branch:       v1 - vc = Zz Ycc (vc - vout)                     (run v1)
-
-Each pair of runs gives two complex equations at every frequency, so gm6, Y2,
-Y1 and the input stage's transconductance g1 (with its mirror delay) are found
-point by point with no model of the rest of the loop. Ycc = j w Cc, with Cc
-measured on a copy of the Miller capacitor. The zero and the pole then follow
-from the classic expressions (Lecture 46, "RC pole-splitting compensation"):
-
-    z  = 1 / (Cc (Rz - 1/gm6))
-    p2 = gm6 Cc / (C1 Cc + C1 C2 + Cc C2)
-
-A zero in the right half plane (Rz < 1/gm6) comes out negative, so its phase
-counts as lag.
-"""
+"""Where the compensation zero sits against the output pole p2."""
 import numpy as np
 
 from .spicedata import MeasureError
@@ -45,9 +20,19 @@ def _solve_pairs(first, second, rhs_first, rhs_second):
 def stage_elements(frequency, out, v1, sig, cc):
     """Small-signal elements of the Miller stage at every frequency.
 
-    out, v1 and sig map "vout", "vinn", "v1" and "vc" to complex node voltages
-    of the three runs (the "out" run needs no "vinn"). cc is the Miller
-    capacitance in farads.
+    Three AC runs of the closed loop are used, each with one excitation: 1 A
+    into the op-amp output (out), 1 A into v1 (v1), and the signal source
+    (sig). Each maps "vout", "vinn", "v1" and "vc" (between Mz and Cc) to
+    complex node voltages; the out run needs no "vinn". cc is the Miller
+    capacitance in farads, measured on a copy of the capacitor.
+
+        output node:  gm6 v1 + Y2 vout + Ycc (vout - vc) = i_out    (runs out, v1)
+        node v1:      Y1 v1 - g1 vinn + Ycc (vc - vout) = i_v1      (runs v1, sig)
+        branch:       v1 - vc = Zz Ycc (vc - vout)                   (run v1)
+
+    Each pair of runs gives two complex equations at every frequency, so the
+    unknowns are found point by point with no model of the rest of the loop;
+    g1 keeps the input stage's mirror delay.
     """
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
     ycc = 1j * omega * cc
@@ -70,7 +55,13 @@ def stage_elements(frequency, out, v1, sig, cc):
 
 
 def zero_and_pole(gm6, rz, c1, c2, cc):
-    """Compensation zero and output pole in rad/s."""
+    """Compensation zero and output pole in rad/s.
+
+    The classic expressions (Lecture 46, "RC pole-splitting compensation"):
+    z = 1 / (Cc (Rz - 1/gm6)) and p2 = gm6 Cc / (C1 Cc + C1 C2 + Cc C2).
+    A zero in the right half plane (Rz < 1/gm6) comes out negative, so its
+    phase counts as lag.
+    """
     if gm6 <= 0 or c1 <= 0 or c2 <= 0 or cc <= 0:
         raise MeasureError(f"not a Miller stage: gm6 {gm6:.3g} S, C1 {c1:.3g} F, "
                            f"C2 {c2:.3g} F, Cc {cc:.3g} F")

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Check that every bench of the last sign-off run ran at every corner, on that corner's models.
-
-Kind models leaves this to the project: each run deck must include the corner's
-transistor and passive model files and set its temperature and supply.
-"""
+"""Check that every bench of the last sign-off run ran at every corner, on its models."""
 import re
 import sys
 import tomllib

@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
-"""Write the benches' shadow devices from the netlisted leaf cells.
-
-Each shadow is a copy of one device of the amplifier, with the same model and
-sizes, wrapped as .subckt shadow_NAME with the device's own terminals. The
-headroom bench drives a transistor's copy from the labelled nets of the real
-one and reads VDSAT from it; the loop bench measures the Miller capacitor on
-its copy. Neither bench reads a device inside the amplifier.
-"""
+"""Write the benches' shadow devices from the netlisted leaf cells."""
+# A shadow is a copy of one device with the same model and sizes. The headroom
+# bench biases a transistor's copy from the real one's labelled nets and reads
+# VDSAT from it, and the loop bench measures the Miller capacitor's copy, so
+# neither reads a device inside the amplifier, which extraction renames.
 import sys
 from pathlib import Path
 

@@ -1,14 +1,11 @@
-"""Small-signal model of the driver's loop bench, solved by nodal analysis.
-
-Nodes: v1, vc, vx (op-amp output), vy (load side of the break), vn (inverting
-input), vi (resistor input); one extra unknown is the current of the series
-source between vy and vx. Returns the node voltages of the benches' four runs.
-"""
+"""Small-signal model of the loop bench, solved by nodal analysis."""
 import numpy as np
 
 NODES = ["v1", "vc", "vx", "vy", "vn", "vi"]
 
 
+# vx is the op-amp output and vy the load side of the break, vn the inverting
+# input and vi the resistor input; the series source's current is one more unknown.
 def solve(frequency, gm1=160e-6, mirror_pole=30e6, g1=3e-6, c1=0.7e-12, rz=3.3e3, cc=1.94e-12,
           gm6=2.55e-3, g2=20e-6, c2=0.3e-12, cl=10e-12, rf=50e3, rin=25e3, rs=100.0, cin=0.0):
     results = {run: {name: np.empty(len(frequency), complex) for name in NODES + ["i(vinj)"]}

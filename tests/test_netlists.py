@@ -1,7 +1,4 @@
-"""The leaf cells are transistors and kit passives, and the levels above use no m=.
-
-Needs the netlists from `make netlists`; without them these tests fail.
-"""
+"""Leaf cells hold kit devices and wire loads only; these tests need `make netlists`."""
 import re
 from pathlib import Path
 

@@ -54,3 +54,13 @@ Rz falls to a few hundred ohms, and the zero-tracking row reads 8.6 to 9.9 deg a
 The THD bench runs with reltol 1e-6 and 10 ns steps. On the transistor driver at typical it read
 -98.08 dBc at reltol 1e-4, 1e-5, 1e-6 and 1e-7 alike, so the figure is limited by the circuit, not
 by the tolerance. The same settings on a linear stand-in (`make thd-floor`) read -209.7 dBc.
+
+## Resistor noise
+We checked that the kit's res_high_po makes thermal noise in .noise. An exploratory deck of one
+res_high_po_0p35 unit (L = 24 um) at typical, loaded by 1 pF, gave 20.29 nV/√Hz at 10 Hz, which is
+4kTR for its 24.84 kΩ, so the noise bench counts the gain resistors.
+
+## Benches that passed a dead driver
+With every current source off (vbp on vdd) the supply bench read 20 uA, well inside its row, and the
+noise, offset and headroom benches also gave figures. Each now checks that vout sits within 50 mV of the
+level it asked for and prints no figure otherwise, so the row fails as not measured.
