@@ -17,8 +17,8 @@ v1, so Rz = 1/(µCox (W/L)z VOV10) and Rz·gm6 depend on sizes and currents alon
 
 First cut, every block as transistors, judged on the schematic with estimated wire loads. Figures are
 from the clean-clone CI run (`bash .ci/run`) of 2026-12-25 on commit 8e836e0, signoff 1.6c, at the five
-corners of the specification; the worst corner is named. Its verdict was **SIGNOFF OPEN**: every row is
-met except the model's, which is not built yet.
+corners of the specification; the worst corner is named. Its verdict was **SIGNOFF OPEN**: every
+binding row is met except the model's, which is not built yet, and the 80 dB stretch row is missed.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
