@@ -52,6 +52,14 @@ let m12 = (v(n_vdd) - v(n_vz) - @m.xs12.xm12.msky130_fd_pr__pfet_01v8[vdsat])*10
 * the end of each 10 us level; a level the driver misses gives no figures
 let level = 0
 foreach at 9.9u 19.9u 29.9u
+  * a failed measure keeps its old value, so each starts from one that fails its row
+  let m5_at = -1e6
+  let m1_at = -1e6
+  let m2_at = -1e6
+  let m6_at = -1e6
+  let m7_at = -1e6
+  let m12_at = -1e6
+  let vout_at = -1
   meas tran m5_at find m5 at=$at
   meas tran m1_at find m1 at=$at
   meas tran m2_at find m2 at=$at

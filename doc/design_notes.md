@@ -64,3 +64,9 @@ res_high_po_0p35 unit (L = 24 um) at typical, loaded by 1 pF, gave 20.29 nV/√H
 With every current source off (vbp on vdd) the supply bench read 20 uA, well inside its row, and the
 noise, offset and headroom benches also gave figures. Each now checks that vout sits within 50 mV of the
 level it asked for and prints no figure otherwise, so the row fails as not measured.
+
+## Stale margins in the headroom loop
+The headroom bench measures the three output levels in one loop, and a failed ngspice measure keeps
+its old value, so a level whose measure failed could have printed the previous level's margins. Each
+value is now reset to one that fails its row before every level; a measure moved past the end of the
+run was seen to fail the rows.
