@@ -17,11 +17,11 @@ cload vout 0 10p
 
 * Labelled nets of the devices. Only these names need to follow the netlist.
 evbp  n_vbp  0 xdut.xota.vbp 0 1
-etail n_tail 0 xdut.xota.xcore.xpair.tail 0 1
-emir  n_mir  0 xdut.xota.xcore.xpair.mirror 0 1
+etail n_tail 0 xdut.xota.xcore.tail 0 1
+emir  n_mir  0 xdut.xota.xcore.mirror 0 1
 einn  n_inn  0 xdut.inn 0 1
 ev1   n_v1   0 xdut.xota.xcore.v1 0 1
-evz   n_vz   0 xdut.xota.xcore.xcomp.vz 0 1
+evz   n_vz   0 xdut.xota.xcore.vz 0 1
 evdd  n_vdd  0 vdd 0 1
 evout n_vout 0 vout 0 1
 evref n_vref 0 vref 0 1

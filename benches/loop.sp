@@ -21,7 +21,7 @@ cload vy 0 10p
 
 * Labelled nets of the Miller stage. Only these names need to follow the netlist.
 ev1 n_v1 0 xota.xcore.v1 0 1
-evc n_vc 0 xota.xcore.xcomp.vc 0 1
+evc n_vc 0 xota.xcore.vc 0 1
 iv1 0 xota.xcore.v1 dc 0 ac 0
 
 * a copy of the Miller capacitor, measured on its own

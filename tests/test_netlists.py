@@ -7,9 +7,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 PORTS = {
     "bias": "vdd vss ibias pd vbp",
-    "pair": "vdd vss inp inn vbp v1",
+    "pair": "vdd vss inp inn vbp v1 tail mirror",
     "stage2": "vdd vss v1 vbp pd vout",
-    "comp": "vdd vss v1 vout vbp",
+    "comp": "vdd vss v1 vout vbp vc vz vr",
     "gain_res": "vin inn vout vss",
 }
 WIRE_LOAD_LIMIT = 100e-15
@@ -38,7 +38,9 @@ def test_leaf_cell_holds_kit_devices_only(cell):
         name = device.split()[0].upper()
         if name.startswith("X"):
             assert re.search(r"\ssky130_fd_pr__\w+\s", device), device
-            assert re.search(r"\sm=1(\s|$)", device), device
+            # only the Miller capacitor's equal MIM units carry a multiplier, on the kit's cell
+            units = 4 if name == "XCC" else 1
+            assert re.search(rf"\sm={units}(\s|$)", device), device
         elif name.startswith("C"):
             value = device.split()[3]
             number = float(value[:-1]) * UNITS[value[-1]] if value[-1] in UNITS else float(value)

@@ -49,8 +49,8 @@ C {lab_pin.sym} 270 130 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 270 100 0 1 {name=l8 lab=vss}
 T {MB2 copy of MB1, 10 uA} 190 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 100 0 0 {name=MB3
-W=10
-L=1
+W=20
+L=2
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -66,7 +66,7 @@ C {lab_pin.sym} 520 130 0 1 {name=l9 lab=vbp}
 C {lab_pin.sym} 480 100 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} 520 70 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 520 100 0 1 {name=l12 lab=vdd}
-T {MB3 two unit fingers, 5 uA each} 440 150 0 0 0.2 0.2 {}
+T {MB3 two 10/2 unit fingers, 5 uA each} 440 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MI2
 W=1
 L=0.15

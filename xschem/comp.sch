@@ -10,10 +10,13 @@ C {iopin.sym} -200 -120 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -100 0 0 {name=p3 lab=v1}
 C {iopin.sym} -200 -80 0 0 {name=p4 lab=vout}
 C {ipin.sym} -200 -60 0 0 {name=p5 lab=vbp}
+C {iopin.sym} -200 -40 0 0 {name=p6 lab=vc}
+C {iopin.sym} -200 -20 0 0 {name=p7 lab=vz}
+C {iopin.sym} -200 0 0 0 {name=p8 lab=vr}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M12
 W=10
-L=1
-nf=2
+L=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -28,11 +31,11 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vz}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {two bias unit fingers, 10 uA into replica} 60 -10 0 0 0.2 0.2 {}
+T {one bias unit finger, 5 uA into replica} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M10
-W=10
+W=8
 L=1
-nf=5
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -49,7 +52,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l7 lab=vr}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
 T {diode, same 2 um fingers as Mz} 60 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M11
-W=9
+W=8
 L=0.75
 nf=1
 mult=1
@@ -68,9 +71,9 @@ C {lab_pin.sym} 20 430 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=vss}
 T {one M6 finger at M6 density, vr = VGS6} 60 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=MZ
-W=20
+W=24
 L=1
-nf=10
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -85,11 +88,11 @@ C {lab_pin.sym} 520 170 0 1 {name=l13 lab=vc}
 C {lab_pin.sym} 480 200 0 0 {name=l14 lab=vz}
 C {lab_pin.sym} 520 230 0 1 {name=l15 lab=v1}
 C {lab_pin.sym} 520 200 0 1 {name=l16 lab=vss}
-T {triode, ten M10 fingers, Rz*gm6 about 8} 560 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CC model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+T {triode, twelve M10 fingers, Rz*gm6 about 10} 560 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CC model=cap_mim_m3_1 W=15.5 L=15.5 MF=4 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l17 lab=vc}
 C {lab_pin.sym} 800 230 0 0 {name=l18 lab=vout}
-T {Miller cap about 1.94 pF, bottom plate on vout} 840 250 0 0 0.2 0.2 {}
+T {Miller cap, four equal 15.5 um units, about 2 pF, bottom plate on vout} 840 250 0 0 0.2 0.2 {}
 C {capa.sym} 1100 200 0 0 {name=C1 m=1 value=10f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 1100 170 0 0 {name=l19 lab=vc}
 C {lab_pin.sym} 1100 230 0 0 {name=l20 lab=vss}

@@ -62,8 +62,8 @@ def bias(folder):
               "long L diode for matching")
     sheet.mos("nfet_01v8", "MB2", 250, 100, 4, 2, 1, "vbp", "ibias", "vss", "vss",
               "copy of MB1, 10 uA")
-    sheet.mos("pfet_01v8", "MB3", 500, 100, 10, 1, 2, "vbp", "vbp", "vdd", "vdd",
-              "two unit fingers, 5 uA each")
+    sheet.mos("pfet_01v8", "MB3", 500, 100, 20, 2, 2, "vbp", "vbp", "vdd", "vdd",
+              "two 10/2 unit fingers, 5 uA each")
     sheet.mos("pfet_01v8", "MI2", 0, 300, 1, 0.15, 1, "pdb", "pd", "vdd", "vdd",
               "minimum inverter")
     sheet.mos("nfet_01v8", "MI1", 0, 450, 0.42, 0.15, 1, "pdb", "pd", "vss", "vss",
@@ -80,10 +80,10 @@ def stage2(folder):
     sheet = Sheet("stage2: common-source second stage")
     sheet.ports([("io", "vdd"), ("io", "vss"), ("i", "v1"), ("i", "vbp"), ("i", "pd"),
                  ("o", "vout")])
-    sheet.mos("pfet_01v8", "M7", 0, 100, 150, 1, 30, "vout", "vbp", "vdd", "vdd",
-              "thirty unit fingers, 150 uA load")
-    sheet.mos("nfet_01v8", "M6", 0, 300, 135, 0.75, 15, "vout", "v1", "vss", "vss",
-              "load mirror density, short L for low v1 capacitance")
+    sheet.mos("pfet_01v8", "M7", 0, 100, 300, 2, 30, "vout", "vbp", "vdd", "vdd",
+              "thirty unit fingers, 150 uA load, L = 2 for output resistance")
+    sheet.mos("nfet_01v8", "M6", 0, 300, 240, 0.75, 30, "vout", "v1", "vss", "vss",
+              "thirty 8 um fingers, short L for low v1 capacitance, wide to keep v1 low")
     sheet.mos("nfet_01v8", "MS", 400, 300, 0.42, 0.15, 1, "v1", "pd", "vss", "vss",
               "minimum switch, v1 to vss in power-down")
     sheet.wire_cap("C1", 400, 100, "50f", "vout", "vss")
@@ -93,16 +93,16 @@ def stage2(folder):
 def pair(folder):
     sheet = Sheet("first stage: PMOS LVT input pair, NMOS mirror load")
     sheet.ports([("io", "vdd"), ("io", "vss"), ("i", "inp"), ("i", "inn"), ("i", "vbp"),
-                 ("o", "v1")])
-    sheet.mos("pfet_01v8", "M5", 250, -100, 25, 1, 5, "tail", "vbp", "vdd", "vdd",
+                 ("o", "v1"), ("io", "tail"), ("io", "mirror")])
+    sheet.mos("pfet_01v8", "M5", 250, -100, 50, 2, 5, "tail", "vbp", "vdd", "vdd",
               "five bias unit fingers, 25 uA tail")
-    sheet.mos("pfet_01v8_lvt", "M1", 0, 100, 80, 2, 4, "mirror", "inn", "tail", "tail",
-              "LVT with body on tail for 0.5 V common mode")
-    sheet.mos("pfet_01v8_lvt", "M2", 500, 100, 80, 2, 4, "v1", "inp", "tail", "tail",
-              "matches M1, long L for output resistance")
-    sheet.mos("nfet_01v8", "M3", 0, 300, 45, 3, 3, "mirror", "mirror", "vss", "vss",
+    sheet.mos("pfet_01v8_lvt", "M1", 0, 100, 120, 3, 8, "mirror", "inn", "tail", "tail",
+              "LVT with body on tail for 0.5 V common mode, L = 3 for gain")
+    sheet.mos("pfet_01v8_lvt", "M2", 500, 100, 120, 3, 8, "v1", "inp", "tail", "tail",
+              "matches M1 finger for finger")
+    sheet.mos("nfet_01v8", "M3", 0, 300, 60, 4, 4, "mirror", "mirror", "vss", "vss",
               "low current density keeps VGS low")
-    sheet.mos("nfet_01v8", "M4", 500, 300, 45, 3, 3, "v1", "mirror", "vss", "vss",
+    sheet.mos("nfet_01v8", "M4", 500, 300, 60, 4, 4, "v1", "mirror", "vss", "vss",
               "matches M3, long L for output resistance")
     sheet.wire_cap("C1", 800, 100, "20f", "v1", "vss")
     sheet.wire_cap("C2", 800, -100, "10f", "tail", "vss")

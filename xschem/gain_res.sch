@@ -35,6 +35,10 @@ C {lab_pin.sym} 300 220 0 0 {name=l7 lab=mid}
 C {lab_pin.sym} 300 280 0 0 {name=l8 lab=inn}
 C {lab_pin.sym} 280 250 0 0 {name=l9 lab=vss}
 T {two units in series, ratio set by matching} 340 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 100 0 0 {name=CF model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 70 0 0 {name=l12 lab=inn}
+C {lab_pin.sym} 900 130 0 0 {name=l13 lab=vout}
+T {about 0.2 pF across Rf, cancels the pair's input pole} 940 140 0 0 0.2 0.2 {}
 C {capa.sym} 600 100 0 0 {name=C1 m=1 value=20f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 600 70 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 600 130 0 0 {name=l11 lab=vss}

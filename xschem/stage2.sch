@@ -12,8 +12,8 @@ C {ipin.sym} -200 -120 0 0 {name=p4 lab=vbp}
 C {ipin.sym} -200 -100 0 0 {name=p5 lab=pd}
 C {opin.sym} -200 -80 0 0 {name=p6 lab=vout}
 C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=M7
-W=150
-L=1
+W=300
+L=2
 nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -29,11 +29,11 @@ C {lab_pin.sym} 20 130 0 1 {name=l1 lab=vout}
 C {lab_pin.sym} -20 100 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 70 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 100 0 1 {name=l4 lab=vdd}
-T {M7 thirty unit fingers, 150 uA load} -60 150 0 0 0.2 0.2 {}
+T {M7 thirty unit fingers, 150 uA load, L = 2 for output resistance} -60 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M6
-W=135
+W=240
 L=0.75
-nf=15
+nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -48,7 +48,7 @@ C {lab_pin.sym} 20 270 0 1 {name=l5 lab=vout}
 C {lab_pin.sym} -20 300 0 0 {name=l6 lab=v1}
 C {lab_pin.sym} 20 330 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l8 lab=vss}
-T {M6 load mirror density, short L for low v1 capacitance} -60 350 0 0 0.2 0.2 {}
+T {M6 thirty 8 um fingers, short L for low v1 capacitance, wide to keep v1 low} -60 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MS
 W=0.42
 L=0.15

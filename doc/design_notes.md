@@ -70,3 +70,36 @@ The headroom bench measures the three output levels in one loop, and a failed ng
 its old value, so a level whose measure failed could have printed the previous level's margins. Each
 value is now reset to one that fails its row before every level; a measure moved past the end of the
 run was seen to fail the rows.
+
+## Gain margin when fast and hot
+The first cut read 67.9 dB at ff_hot against the 66 dB row. At that corner the low-VT pair's source
+falls to 0.88 V, M2 has 0.28 V across it, and its output conductance (3.3 uS) sets the first stage at
+30.7 dB. The second stage is held near 37 dB by M6's short channel (14 uS) and the 75 kOhm feedback
+network. No single size change gave more than 1.5 dB, so we combined several: the pair at 120/3 um,
+the mirror at 60/4 um, the pfet source units at 10/2 um (M7's output resistance), and M6 at 240/0.75 um
+in thirty 8 um fingers, whose lower VGS gives M2 another 30 mV. The worst corner now reads 72.3 dB
+(ff_hot) and typical 77.8 dB.
+
+The longer pair put about 0.9 pF of gate on the virtual ground, whose pole with Rin || Rf took
+10 deg of phase margin (72.2 to 62.6 deg at ff_cold). A 0.2 pF MIM across Rf makes the divider flat
+with frequency and brought it back to 71.5 deg. The wider M6 lowered p2 and the replica current fell
+to one unit (5 uA), so M10 went to four 2 um fingers and Mz to twelve; the zero-tracking error is
+3.8 deg at worst (ff_cold) and M12's margin rose from 79 to 135 mV at ss_cold. The Miller capacitor
+is now four 15.5 um MIM units, since the kit's generator draws 30 um a side at most.
+
+Figures from `signoff sim signoff/driver.toml BENCH` at all five corners on the schematic, with the
+first cut's wire-load estimates.
+
+## Three attempts at the 80 dB stretch row
+Each attempt keeps every binding row in view; the stretch row gates nothing.
+
+| Attempt | Change from the first cut | Typical | ff_hot | Cost |
+|---|---|---|---|---|
+| 1 (kept) | the sizes above | 77.8 dB | 72.3 dB | none; every row met |
+| 2 | attempt 1 with the pair at 160/4 um, the mirror at 75/5 um and Cf at 13 um a side | 79.1 dB | 73.3 dB | phase margin 58.5 deg at ff_hot, UGB 8.6 MHz at ss_hot |
+| 3 | attempt 2 with pfet units at 15/3 um and M6 at 320/1 um | 79.8 dB | 74.6 dB | phase margin 55.0 deg, zero-tracking error 7.9 deg, UGB 8.2 MHz |
+
+The gain is set by the low-VT pair's intrinsic gain and by the 75 kOhm feedback network on the
+second stage. Each step toward 80 dB adds gate capacitance on the virtual ground and on v1, which
+costs the phase margin and the zero's tracking that bind at every corner. The stretch row stays
+printed as missed at 77.8 dB.
