@@ -9,7 +9,7 @@ WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists shadows signoff table pending test pytest corners mutants thd-floor diagram clean
+.PHONY: all netlists shadows signoff table pending test pytest corners crossings mutants thd-floor diagram clean
 # xschem runs started together can drop netlists, so the leaf cells go one after another
 .NOTPARALLEL:
 
@@ -50,6 +50,11 @@ pytest: $(PYTHON) netlists
 	$(PYTHON) -m pytest -q tests
 
 test: pytest signoff corners table pending
+
+# once, outside CI: every bench at the crossings of the specification's ranges
+crossings: $(PYTHON) netlists
+	$(WITH_VENV) signoff run crossings/driver.toml --only spec
+	python3 scripts/crossings_table.py crossings/driver.toml build/signoff/crossings/spec doc/crossings.md
 
 # every planted break of the measurement code must fail pytest
 mutants: $(PYTHON)
