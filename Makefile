@@ -8,8 +8,10 @@ PYTHON := $(VENV)/bin/python
 WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SOURCES := layout/core.tcl layout/pair.tcl layout/stage2.tcl layout/comp.tcl
 
-.PHONY: all netlists shadows signoff table pending test pytest corners crossings mutants thd-floor diagram clean
+.PHONY: all netlists shadows layout layout-png signoff table pending test pytest corners crossings mutants thd-floor diagram clean
 # xschem runs started together can drop netlists, so the leaf cells go one after another
 .NOTPARALLEL:
 
@@ -33,10 +35,27 @@ build/spice/shadows.spice: scripts/shadows.py build/xschem/pair.spice build/xsch
 	@mkdir -p build/spice
 	python3 scripts/shadows.py build/xschem $@
 
-signoff: $(PYTHON) netlists
-	$(WITH_VENV) signoff run signoff/driver.toml
+layout: build/layout/core.gds
+
+build/layout/core.gds: $(LAYOUT_SOURCES)
+	@mkdir -p build/layout && rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1
+	@grep -q "core.gds written" build/layout/magic.log || { echo "magic wrote no core.gds; see build/layout/magic.log"; exit 1; }
+
+# the committed picture of the core, drawn with the kit's layer colours
+layout-png: build/layout/core.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds core doc/core_layout.png
+
+# every configuration in signoff/ runs whole, and a failure of the first still lets the second run
+signoff: $(PYTHON) netlists layout
+	@status=0; \
+	$(WITH_VENV) signoff run signoff/core.toml || status=1; \
+	$(WITH_VENV) signoff run signoff/driver.toml || status=1; \
+	exit $$status
 
 table:
+	@cat build/signoff/core/spec/table.md
+	@echo
 	@cat build/signoff/driver/spec/table.md
 
 pending:
@@ -44,7 +63,7 @@ pending:
 	@cat signoff/pending
 
 corners:
-	python3 scripts/check_corners.py signoff/driver.limits.toml build/signoff/driver/spec
+	python3 scripts/check_corners.py signoff/driver.toml signoff/driver.limits.toml build/signoff/driver/spec
 
 pytest: $(PYTHON) netlists
 	$(PYTHON) -m pytest -q tests

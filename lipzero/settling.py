@@ -50,8 +50,9 @@ def input_edges(time, stimulus, threshold=1e-3, gap=100e-9):
 
     Samples that move by more than `threshold` of the stimulus's largest value
     belong to an edge; moves less than `gap` apart are one edge, because the
-    simulator may place several points on one ramp. The size is taken `gap`
-    after the edge's last move.
+    simulator may place several points on one ramp. An edge runs from the level
+    `gap` before its first large move, so a first step on the ramp smaller than
+    the threshold still counts, to the level `gap` after its last move.
     """
     time = np.asarray(time, dtype=float)
     stimulus = np.asarray(stimulus, dtype=float)
@@ -67,6 +68,11 @@ def input_edges(time, stimulus, threshold=1e-3, gap=100e-9):
             groups.append([index, index])
     edges = []
     for first, last in groups:
+        earliest = max(np.searchsorted(time, time[first] - gap) - 1, 0)
+        before = stimulus[earliest]
+        start = first
+        while start > earliest and stimulus[start] != before:
+            start -= 1
         after = min(np.searchsorted(time, time[last + 1] + gap), time.size - 1)
-        edges.append((time[first], stimulus[after] - stimulus[first]))
+        edges.append((time[start], stimulus[after] - before))
     return edges

@@ -1,13 +1,19 @@
 #!/usr/bin/env python3
-"""Check that every bench of the last sign-off run ran at every corner, on its models."""
+"""Check that every bench of the last sign-off run ran at every corner, on its models and netlists."""
 import re
 import sys
 import tomllib
 from pathlib import Path
 
 
-def main(limits, runs):
+def drawn_cells(config):
+    settings = tomllib.loads(Path(config).read_text())
+    return [cell["name"] for cell in settings.get("cell", []) if cell.get("layout")]
+
+
+def main(config, limits, runs):
     corners = {corner["name"]: corner for corner in tomllib.loads(Path(limits).read_text())["corner"]}
+    drawn = drawn_cells(config)
     runs = Path(runs)
     benches = sorted(path for path in runs.iterdir() if path.is_dir()) if runs.is_dir() else []
     if not benches:
@@ -35,14 +41,20 @@ def main(limits, runs):
                       f"\n.temp {corner['temp']}\n", f"\n.param vdd={corner['vdd']}\n"]
             problems += [f"{bench.name}/{folder.name}: deck lacks {item.strip()}" for item in wanted
                          if item not in text]
+
+            # a drawn cell must run as its extraction, never as its schematic
+            cells = folder / "cells.spice"
+            netlist = cells.read_text() if cells.is_file() else ""
+            problems += [f"{bench.name}/{folder.name}: {cell} is not the extracted layout" for cell in drawn
+                         if f"* {cell}, extracted by Magic\n.subckt {cell} " not in netlist]
     for problem in problems:
         print(problem)
-    print(f"{len(benches)} benches checked at {len(corners)} corners: "
+    print(f"{len(benches)} benches checked at {len(corners)} corners, {', '.join(drawn) or 'no cell'} extracted: "
           f"{'all on their corners' if not problems else f'{len(problems)} problems'}")
     return 1 if problems else 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: check_corners.py LIMITS_TOML RUN_FOLDER")
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: check_corners.py CONFIG_TOML LIMITS_TOML RUN_FOLDER")
     sys.exit(main(*sys.argv[1:]))

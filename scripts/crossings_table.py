@@ -15,6 +15,26 @@ def crossing_corners(config):
     return corners
 
 
+def netlists(config):
+    """Which listed cells run extracted from a layout and which as schematics."""
+    settings = tomllib.loads(Path(config).read_text())
+    included = settings.get("include")
+    if included:
+        settings = tomllib.loads(Path(included).read_text())
+    cells = settings.get("library", {}).get("cells", [])
+    drawn = {cell["name"] for cell in settings.get("cell", []) if cell.get("layout")}
+    if settings.get("library", {}).get("layout"):
+        drawn = set(cells)
+    if not cells:
+        raise SystemExit(f"{config}: no cells listed")
+    parts = []
+    if drawn:
+        parts.append(" and ".join(sorted(drawn)) + " extracted from the layout")
+    if set(cells) - drawn:
+        parts.append(" and ".join(sorted(set(cells) - drawn)) + " as schematics")
+    return ", ".join(parts)
+
+
 def values_by_row(values_csv, names):
     rows = {}
     with open(values_csv, newline="") as handle:
@@ -43,14 +63,13 @@ def main(config, run_folder, output):
                             text=True, check=True).stdout.strip()
     version = subprocess.run(["signoff", "--version"], capture_output=True, text=True,
                              check=True).stdout.strip()
-    netlists = sorted({entry["netlist"] for entry in rows.values()})
 
     lines = [
         "# Crossings",
         "",
         "Each bench of the driver was run once at the crossings of the specification's ranges that the",
         "five sign-off corners leave out. The run is `make crossings` of "
-        f"{date.today().isoformat()} on commit {commit}, {version}, on the {' and '.join(netlists)}.",
+        f"{date.today().isoformat()} on commit {commit}, {version}, with {netlists(config)}.",
         "This file is written by scripts/crossings_table.py from that run; do not edit it by hand.",
         "",
         "| Corner | Process | Supply | Temperature | Passives |",

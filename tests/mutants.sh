@@ -18,6 +18,7 @@ run "settle rise/fall swapped" lipzero/post.py "(rises if step > 0 else falls)" 
 run "settle worst as min" lipzero/post.py 'print(f"rise_ns = {max(rises)' 'print(f"rise_ns = {min(rises)'
 run "settle step check removed" lipzero/settling.py "if abs(moved - step) > abs(step) * step_error:" "if False:"
 run "settle end-in-band removed" lipzero/settling.py "if outside[-1] or np.any(outside[t >= end - final_span]):" "if False:"
+run "edge size from its first large move" lipzero/settling.py "edges.append((time[start], stimulus[after] - before))" "edges.append((time[start], stimulus[after] - stimulus[first]))"
 run "settle band factor 2" lipzero/post.py "SETTLE_BAND = 0.0005 * SETTLE_STEP" "SETTLE_BAND = 0.001 * SETTLE_STEP"
 run "wake never-slept check removed" lipzero/wakeup.py "if abs(asleep - final) < asleep_distance:" "if False:"
 run "wake did-not-wake check removed" lipzero/wakeup.py "if abs(final - expected) > final_error:" "if False:"

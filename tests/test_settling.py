@@ -77,6 +77,17 @@ def test_edges_found_with_their_size():
     assert [round(change, 3) for _, change in edges] == [-0.25, 0.25]
 
 
+def test_small_first_move_counts_in_the_edge():
+    # the first point on the ramp moves less than the threshold, so the ramp's
+    # large moves begin one point after the edge
+    time = np.array([0, 1e-6, 1.00000001e-6, 1.000001e-6, 1.000005e-6, 2e-6, 3e-6])
+    stimulus = np.array([0.6, 0.6, 0.59946, 0.55, 0.35, 0.35, 0.35])
+    edges = input_edges(time, stimulus)
+    assert len(edges) == 1
+    assert edges[0][0] == pytest.approx(1e-6)
+    assert edges[0][1] == pytest.approx(-0.25)
+
+
 def test_ramp_split_by_close_points_is_one_edge():
     # a 5 ns ramp sampled with two points a femtosecond apart in the middle
     time = np.array([0, 1e-6, 1.0000025e-6, 1.000002500001e-6, 1.000005e-6, 2e-6, 3e-6])

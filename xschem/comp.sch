@@ -93,7 +93,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CC model=cap_mim_m3_1 W=15.5
 C {lab_pin.sym} 800 170 0 0 {name=l17 lab=vc}
 C {lab_pin.sym} 800 230 0 0 {name=l18 lab=vout}
 T {Miller cap, four equal 15.5 um units, about 2 pF, bottom plate on vout} 840 250 0 0 0.2 0.2 {}
-C {capa.sym} 1100 200 0 0 {name=C1 m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1100 170 0 0 {name=l19 lab=vc}
-C {lab_pin.sym} 1100 230 0 0 {name=l20 lab=vss}
-T {wire load estimate} 1130 190 0 0 0.2 0.2 {}

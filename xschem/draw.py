@@ -86,7 +86,6 @@ def stage2(folder):
               "thirty 8 um fingers, short L for low v1 capacitance, wide to keep v1 low")
     sheet.mos("nfet_01v8", "MS", 400, 300, 0.42, 0.15, 1, "v1", "pd", "vss", "vss",
               "minimum switch, v1 to vss in power-down")
-    sheet.wire_cap("C1", 400, 100, "50f", "vout", "vss")
     sheet.write(folder / "stage2.sch")
 
 
@@ -104,8 +103,6 @@ def pair(folder):
               "low current density keeps VGS low")
     sheet.mos("nfet_01v8", "M4", 500, 300, 60, 4, 4, "v1", "mirror", "vss", "vss",
               "matches M3, long L for output resistance")
-    sheet.wire_cap("C1", 800, 100, "20f", "v1", "vss")
-    sheet.wire_cap("C2", 800, -100, "10f", "tail", "vss")
     sheet.write(folder / "pair.sch")
 
 

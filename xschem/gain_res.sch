@@ -9,26 +9,26 @@ C {ipin.sym} -200 -120 0 0 {name=p1 lab=vin}
 C {iopin.sym} -200 -100 0 0 {name=p2 lab=inn}
 C {iopin.sym} -200 -80 0 0 {name=p3 lab=vout}
 C {iopin.sym} -200 -60 0 0 {name=p4 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 100 0 0 {name=RIN
-L=24
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 100 0 0 {name=RIN
+L=51.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 70 0 0 {name=l1 lab=vin}
 C {lab_pin.sym} 0 130 0 0 {name=l2 lab=inn}
 C {lab_pin.sym} -20 100 0 0 {name=l3 lab=vss}
-T {one unit, 24.9 kOhm} 40 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 100 0 0 {name=RF1
-L=24
-model=res_high_po_0p35
+T {one 0.69 um unit, 24.8 kOhm, wide for matching} 40 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 100 0 0 {name=RF1
+L=51.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 300 70 0 0 {name=l4 lab=vout}
 C {lab_pin.sym} 300 130 0 0 {name=l5 lab=mid}
 C {lab_pin.sym} 280 100 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 250 0 0 {name=RF2
-L=24
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 250 0 0 {name=RF2
+L=51.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 300 220 0 0 {name=l7 lab=mid}

@@ -108,11 +108,3 @@ C {lab_pin.sym} 480 300 0 0 {name=l18 lab=mirror}
 C {lab_pin.sym} 520 330 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 520 300 0 1 {name=l20 lab=vss}
 T {M4 matches M3, long L for output resistance} 440 350 0 0 0.2 0.2 {}
-C {capa.sym} 800 100 0 0 {name=C1 m=1 value=20f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 800 70 0 0 {name=l21 lab=v1}
-C {lab_pin.sym} 800 130 0 0 {name=l22 lab=vss}
-T {C1 wire load estimate} 740 150 0 0 0.2 0.2 {}
-C {capa.sym} 800 -100 0 0 {name=C2 m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 800 -130 0 0 {name=l23 lab=tail}
-C {lab_pin.sym} 800 -70 0 0 {name=l24 lab=vss}
-T {C2 wire load estimate} 740 -50 0 0 0.2 0.2 {}

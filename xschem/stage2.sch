@@ -68,7 +68,3 @@ C {lab_pin.sym} 380 300 0 0 {name=l10 lab=pd}
 C {lab_pin.sym} 420 330 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 420 300 0 1 {name=l12 lab=vss}
 T {MS minimum switch, v1 to vss in power-down} 340 350 0 0 0.2 0.2 {}
-C {capa.sym} 400 100 0 0 {name=C1 m=1 value=50f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 400 70 0 0 {name=l13 lab=vout}
-C {lab_pin.sym} 400 130 0 0 {name=l14 lab=vss}
-T {C1 wire load estimate} 340 150 0 0 0.2 0.2 {}
