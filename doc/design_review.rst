@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by working concrete cases through it at the worst corners.
 Each finding below held for the plan. The last column names the bench, row or test of this project
-that covers it now; rows are judged on the schematic until the core is drawn and extracted.
+that covers it now. Every driver row now runs on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -71,9 +71,110 @@ that covers it now; rows are judged on the schematic until the core is drawn and
        badly tracking replica would pass sign-off.
      - serious
      - A binding row of our own holds the phase of the zero less that of p2 at loop crossover to 5 deg
-       at every corner and output level, and a planted fault wires Mz's gate to vdd.
+       at every corner and output level. A planted fault cuts the vz bar between Mz and M10 in the
+       layout and the schematic alike, so M12 pulls Mz's gate to vdd.
      - row ``zero_tracking``; fault ``shorted_mz``
 
 S1 came from a second review of the plan. It was checked on a copy of the driver with Mz's drain
 relabelled onto v1, by ``signoff run --only spec`` before the new row existed: the phase margin stayed
 at 64.6 deg or more, the UGB at 9.34 MHz or more and settling at 232 ns or less at all five corners.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as built, with a clean-clone CI run and the crossings. Its findings went to
+the stage that closed the corners and drew the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The DC gain read 67.9 dB at ff_hot, 1.9 dB above its row before mismatch and layout.
+     - serious
+     - Pair at 120/3 um, mirror at 60/4 um, pfet source units at 10/2 um, M6 at 240/0.75 um, and a
+       0.2 pF MIM across Rf for the pair's larger input capacitance. 72.3 dB at ff_hot on the
+       extracted core. Three recorded attempts at 80 dB reached 79.8 dB only by missing binding rows.
+     - row ``dc_gain`` at ff_hot; ``dc_gain_stretch`` printed; attempts in the design notes
+   * - D2
+     - Only the offset was sampled for mismatch, though the zero's tracking and the -2 transfer rest
+       on matched devices.
+     - moderate
+     - Rows of our own with 30 fixed-seed samples at typical. The transfer row failed on the
+       extracted core, so the gain resistors went to 0.69 um units.
+     - rows ``zero_tracking_mismatch``, ``phase_margin_mismatch``, ``transfer_mismatch``
+   * - D3
+     - No bench read the current with pd high.
+     - moderate
+     - A bench with the bias input fed from its own source; the README states what the ibias pin
+       does in power-down.
+     - row ``powerdown_current`` at five corners
+   * - D4
+     - Probed nets must survive extraction.
+     - serious
+     - See L1.
+     - see L1
+   * - D5
+     - The Miller capacitor was one 31 um square, larger than the generator draws.
+     - moderate
+     - Four equal 15.5 um units in the schematic and the layout.
+     - the core's LVS in ``signoff/core.toml``
+   * - D6
+     - Estimated wire loads cannot stay in drawn cells.
+     - moderate
+     - Removed from pair, stage2 and comp; the extracted capacitance of v1, vout, tail and vc is
+       recorded against the estimates.
+     - the core's LVS; the design notes
+
+Review of the layout and model plan
+-----------------------------------
+
+L2 to L4 concern the error model, which is built in the next stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The headroom and loop benches probed nets inside pair and comp, which the flat extraction
+       renames, so the runs would be void.
+     - serious
+     - tail and mirror are ports of pair, vc, vz and vr ports of comp, all nets of core, labelled in
+       the layout's top cell and probed as xdut.xota.xcore.tail and the like.
+     - headroom and loop benches on the extracted core at five corners; ``make corners`` checks that
+       every run holds the extraction
+   * - L2
+     - A static nonlinearity placed after the dominant pole overstates the 10 kHz THD by 10 dB or more.
+     - serious
+     - Open: the model will carry the output nonlinearity as a conductance at the output node.
+     - open; row ``model_thd`` and the sweeps' spot checks, with the model
+   * - L3
+     - A polynomial fit that reaches the knees of M6 and M7 moves the THD by 10 dB or more.
+     - serious
+     - Open: the fit will cover the modelled swing plus a small margin, with its residual printed.
+     - open; row ``model_thd`` and the amplitude sweep's spot checks, with the model
+   * - L4
+     - A difference row cannot catch a circuit slip that the model follows.
+     - serious
+     - Open: rows on the model's own THD, settling and phase margin, and a planted circuit fault
+       aimed at one of them.
+     - open; the model's own rows and the second circuit fault (``fault_model`` in pending)
+   * - L5
+     - Dummies that share a drain's diffusion stay in LVS, and dummies on v1 load it.
+     - moderate
+     - Every dummy sits on its own diffusion with all terminals on tail (pair) or vss (mirror); no
+       dummy touches v1.
+     - the core's LVS; row ``zero_tracking`` on the extracted core
+
+The layout fault ``pair_finger_on_v1`` wires the drain strip of two M1 fingers to v1, and the core's
+LVS refuses it.

@@ -1,7 +1,7 @@
 # Crossings
 
 Each bench of the driver was run once at the crossings of the specification's ranges that the
-five sign-off corners leave out. The run is `make crossings` of 2026-12-25 on commit c16394d, signoff 1.6c, with core extracted from the layout, bias and gain_res as schematics.
+five sign-off corners leave out. The run is `make crossings` of 2026-12-25 on commit 52351e3, signoff 1.6c, with core extracted from the layout, bias and gain_res as schematics.
 This file is written by scripts/crossings_table.py from that run; do not edit it by hand.
 
 | Corner | Process | Supply | Temperature | Passives |

@@ -103,3 +103,48 @@ The gain is set by the low-VT pair's intrinsic gain and by the 75 kOhm feedback 
 second stage. Each step toward 80 dB adds gate capacitance on the virtual ground and on v1, which
 costs the phase margin and the zero's tracking that bind at every corner. The stretch row stays
 printed as missed at 77.8 dB.
+
+## Wire loads against the extraction
+The first cut's schematics carried estimated wire loads, which left pair, stage2 and comp once the
+core was drawn. The extracted core (`signoff extract signoff/core.toml`, commit 52351e3) holds far
+more on every net than we had estimated:
+
+| Net | Estimate | Extracted | Largest parts |
+|---|---|---|---|
+| v1 | 20 fF | 72.6 fF | 27.5 fF to vss, 13.4 fF to vout (M6's own drain fringe), 10.7 fF to inp |
+| vout | 50 fF | 215 fF | 93.6 fF to vc, in parallel with Cc (+5 %), 46.6 fF to vss |
+| tail | 10 fF | 197 fF | 127 fF to vss, the junction of the pair's own n-well |
+| vc | 10 fF | 107 fF | the same 93.6 fF to vout |
+
+The tail's well junction is the price of tying the pair's well to its source, and sits on a node that
+M5 drives with 25 µA. On the driver's rows the extraction moved the UGB at ss_hot from 9.69 to 9.42 MHz,
+the phase margin at ff_hot from 68.7 to 68.4 deg, the zero-tracking error from 3.77 to 4.07 deg, and
+the settling time at ss_hot from 311 to 343 ns (rising) and 299 to 331 ns (falling). Schematic figures
+from `signoff sim signoff/driver.toml BENCH --schematic`; extracted ones from the CI run named in the
+README.
+
+## Transfer error under mismatch on the extracted core
+On the schematic the 30-sample transfer row read 15.8 mV at worst. On the extracted core it read
+21.1 mV (sample 3) against 20 mV, and the offset sigma rose from 0.47 to 0.88 mV. The hand estimate
+from the kit's threshold coefficients is about 0.9 mV (0.81 mV from the pair, 0.43 mV from the mirror
+referred to the input), so the extracted figure is the credible one. Re-running the schematic's 30
+samples with each pair device split into its eight fingers gave 0.80 mV, so the single nf = 8 instance
+samples low in this netlist. We did not find out why. The larger part of the transfer error was the
+resistors: one 0.35 um res_high_po unit has about 0.77 % sigma, which puts 4.7 mV sigma on a 0.5 V
+peak. Rin and Rf are now 0.69 um units (L = 51.6 um, 24.8 kOhm), half the sigma, and the row reads
+13.3 mV. The wider units did not move the phase margin or the noise measurably.
+
+## Settling edge finder split a step
+At tt on the extracted core the settle bench refused its run: the stimulus seemed to ask for a
+0.499 V step. ngspice had put the first point of the 16 us input ramp 11 ps after the ramp began,
+where the input had moved 0.54 mV, under the edge finder's 0.6 mV threshold, and the step was sized
+from that point. An edge is now sized from the flat level before its first large move, and a pytest
+case and a mutant cover it.
+
+## Planted Mz fault after extraction
+The first planted fault wired Mz's gate to vdd in the schematic alone. Once the core runs extracted,
+that patch no longer reaches the simulation, and a schematic that differs from the layout fails the
+extraction's match, which is a crash rather than a caught fault. The fault now cuts the vz bar
+between Mz and M10 in the layout script and relabels M10's gate in the schematic to match, so LVS
+still passes. M12's current then has no diode to flow into, Mz's gate rises to vdd, and the
+zero-tracking row reads 8.2 to 12.8 deg at the five corners.
