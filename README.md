@@ -17,7 +17,7 @@ v1, so Rz = 1/(µCox (W/L)z VOV10) and Rz·gm6 depend on sizes and currents alon
 
 Every row runs on the drawn amplifier core, extracted from its layout by signoff (Magic, wiring
 capacitance), with the bias cell and the gain resistors as schematics. Figures are from the
-clean-clone CI run (`bash .ci/run`) of 2026-12-25 on commit 52351e3, signoff 1.6c, at the five
+clean-clone CI run (`bash .ci/run`) of 2026-12-25 on commit c157342, signoff 1.6c, at the five
 corners of the specification; the worst corner is named. `signoff/core.toml` ended in **SIGNOFF PASS**
 and `signoff/driver.toml` in **SIGNOFF OPEN**: every binding row is met, and the only failing row is the
 model's, which is not built yet. The 80 dB stretch row is missed.
@@ -115,8 +115,7 @@ installed into `build/venv` from requirements.txt. Only **SIGNOFF PASS**, the la
     make test     # netlists, pytest, the whole sign-off, a check that every bench ran at every corner
                   # on the extracted core, the tables and the pending list
 
-`.ci/run` calls `make test`. The CI run above took 144 s on this machine with 8 cores, while a
-crossings run shared the machine.
+`.ci/run` calls `make test`. The CI run above took 76 s on this machine with 8 cores.
 
 Other targets: `make crossings` runs every bench at the crossings outside CI and writes
 doc/crossings.md; `make mutants` breaks the measurement code one way at a time and checks that pytest
