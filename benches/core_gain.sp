@@ -15,9 +15,10 @@ rref refsrc vref 1k
 
 * The loop is closed for DC through 1 MH and opened for AC at the inverting input.
 xcore vdd 0 vref amp_inn vbp pd vout core
-xrin res_inn vin 0 sky130_fd_pr__res_high_po_0p35 l=24
-xrf1 mid vout 0 sky130_fd_pr__res_high_po_0p35 l=24
-xrf2 res_inn mid 0 sky130_fd_pr__res_high_po_0p35 l=24
+xrin res_inn vin 0 sky130_fd_pr__res_high_po_0p69 l=51.6
+xrf1 mid vout 0 sky130_fd_pr__res_high_po_0p69 l=51.6
+xrf2 res_inn mid 0 sky130_fd_pr__res_high_po_0p69 l=51.6
+xcf res_inn vout sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 lbreak res_inn amp_inn 1e6
 cinject amp_inn drive 1
 vdrive drive 0 dc 0 ac 1

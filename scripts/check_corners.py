@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Check that every bench of the last sign-off run ran at every corner, on its models and netlists."""
+"""Check that every bench of the last sign-off run ran at every corner, on its models and netlists.
+
+Kind models leaves this to the project: each run deck must include the corner's
+transistor and passive model files and set its temperature and supply, and each
+drawn cell must run as its extraction.
+"""
 import re
 import sys
 import tomllib
