@@ -17,7 +17,7 @@ v1, so Rz = 1/(µCox (W/L)z VOV10) and Rz·gm6 depend on sizes and currents alon
 
 Every row runs on the drawn amplifier core, extracted from its layout by signoff (Magic, wiring
 capacitance), with the bias cell and the gain resistors as schematics. Figures are from the
-clean-clone CI run (`bash .ci/run`) of 2026-12-25 on commit c157342, signoff 1.6c, at the five
+clean-clone CI run (`bash .ci/run`) of 2026-12-25 on commit 1f8f2d7, signoff 1.6c, at the five
 corners of the specification; the worst corner is named. `signoff/core.toml` ended in **SIGNOFF PASS**
 and `signoff/driver.toml` in **SIGNOFF OPEN**: every binding row is met, and the only failing row is the
 model's, which is not built yet. The 80 dB stretch row is missed.
@@ -44,7 +44,7 @@ model's, which is not built yet. The 80 dB stretch row is missed.
 | Zero less p2 phase, 30 mismatch samples (own row) | ≤ 5° | 2.87° | tt | extracted core | met |
 | Phase margin, 30 mismatch samples (own row) | ≥ 60° | 72.2° | tt | extracted core | met |
 | Output error against −2 transfer, 30 mismatch samples (own row) | ≤ 20 mV | 13.3 mV | tt | extracted core | met |
-| Core alone, open-loop DC gain (`signoff/core.toml`) | ≥ 66 dB | 72.4 dB | ff_hot | extracted core | met |
+| Core alone, open-loop DC gain (`signoff/core.toml`) | ≥ 66 dB | 72.3 dB | ff_hot | extracted core | met |
 
 signoff's own table labels the driver's figures "on the schematic", because bias and gain_res are
 still schematics. Its note names those two as the cells simulated from SPICE netlists, and
@@ -115,7 +115,7 @@ installed into `build/venv` from requirements.txt. Only **SIGNOFF PASS**, the la
     make test     # netlists, pytest, the whole sign-off, a check that every bench ran at every corner
                   # on the extracted core, the tables and the pending list
 
-`.ci/run` calls `make test`. The CI run above took 76 s on this machine with 8 cores.
+`.ci/run` calls `make test`. The CI run above took 80 s on this machine with 8 cores.
 
 Other targets: `make crossings` runs every bench at the crossings outside CI and writes
 doc/crossings.md; `make mutants` breaks the measurement code one way at a time and checks that pytest
