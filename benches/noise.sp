@@ -14,11 +14,15 @@ xdut vdd 0 vin vref ibias pd vout driver
 cload vout 0 10p
 
 .control
+set wr_singlescale
+set wr_vecnames
 * a driver that is not working gives no figure
 op
 let vout_op = v(vout)
 if abs(vout_op - 0.8) < 0.05
   noise v(vout) vsig dec 50 10 1e6
+  setplot noise1
+  wrdata noise_density.txt inoise_spectrum onoise_spectrum
   setplot noise2
   let in_uvrms = inoise_total*1e6
   let out_uvrms = onoise_total*1e6
