@@ -406,6 +406,15 @@ def loop_gain(params, frequency):
     return -vid
 
 
+def closed_loop(params, frequency):
+    """vout / vin of the driver, small signal at the quiescent point."""
+    driver = Driver(params, linear=True)
+    conductance, capacitance = driver.small_signal()
+    n = params["network"]
+    excitation = np.array([1 / (n["rin"] + n["rs"]), 0.0, 0.0, 0.0])
+    return _solve(conductance, capacitance, frequency, excitation)[:, 3]
+
+
 def phase_margin(params):
     frequency = np.logspace(-2, 10, 4801)
     gain = loop_gain(params, frequency)
@@ -462,7 +471,7 @@ def settling(params, band=SETTLE_BAND):
     return {"rise_ns": max(rises) * 1e9, "fall_ns": max(falls) * 1e9}
 
 
-def slew_rates(params, low=0.3, high=1.3, dwell=2e-6):
+def slew_rates(params, low=0.3, high=1.3, dwell=1e-6):
     """Peak dv/dt of vout on the rising and the falling edge, V/s."""
     time, vout, _ = step_response(params, [low, high, low], dwell, step=0.5e-9)
     slope = np.diff(vout) / np.diff(time)

@@ -3,15 +3,25 @@
 # Usage, from the project root: bash tests/mutants.sh [python]
 set -u
 python=${1:-python3}
+# the copy runs elsewhere, so a relative interpreter path must be made absolute
+case $python in */*) python="$(cd "$(dirname "$python")" && pwd)/$(basename "$python")";; esac
 work=$(mktemp -d)
 missed=0
+# the measurement and model tests only: the others need the built netlists
+cases="tests/test_thd.py tests/test_settling.py tests/test_post.py tests/test_loopgain.py tests/test_tracking.py tests/test_wakeup.py tests/test_model.py"
+copy() { rm -rf "$work" && mkdir "$work" && cp -r lipzero tests "$work"/; }
+
+# a copy that fails unbroken would make every mutant look caught
+copy
+(cd "$work" && $python -m pytest -q -x $cases >/dev/null 2>&1) || { echo "the unbroken copy fails its tests"; rm -rf "$work"; exit 2; }
+
 run() { desc=$1; file=$2; from=$3; to=$4
-  rm -rf "$work" && mkdir "$work" && cp -r lipzero tests "$work"/
+  copy
   python3 - "$file" "$from" "$to" "$work" <<'PY'
 import sys; p=sys.argv[4]+'/'+sys.argv[1]; s=open(p).read()
 assert sys.argv[2] in s, ("pattern not found", sys.argv[2]); open(p,'w').write(s.replace(sys.argv[2], sys.argv[3], 1))
 PY
-  (cd "$work" && $python -m pytest -q -x tests >/dev/null 2>&1) && { echo "MISSED: $desc"; missed=$((missed + 1)); } || echo "caught: $desc"; }
+  (cd "$work" && $python -m pytest -q -x $cases >/dev/null 2>&1) && { echo "MISSED: $desc"; missed=$((missed + 1)); } || echo "caught: $desc"; }
 run "thd factor 2" lipzero/thd.py "distortion = np.sqrt(np.sum(spectrum[bins[1:]] ** 2)) * 2" "distortion = np.sqrt(np.sum(spectrum[bins[1:]] ** 2)) * 4"
 run "thd dead check removed" lipzero/thd.py "if fundamental < min_amplitude:" "if False:"
 run "settle rise/fall swapped" lipzero/post.py "(rises if step > 0 else falls)" "(falls if step > 0 else rises)"
@@ -34,5 +44,11 @@ run "tracking run check removed" lipzero/tracking.py "if np.any(np.abs(determina
 run "post loop abs removed" lipzero/post.py "abs(tracking['error_deg'])" "tracking['error_deg']"
 run "edges merge removed" lipzero/settling.py "if time[index] - time[groups[-1][1] + 1] < gap:" "if False:"
 run "reader NaN check removed" lipzero/spicedata.py "if not np.all(np.isfinite(data)):" "if False:"
+run "model noise factor 2" lipzero/model.py 'power = noise["white"] * (high_hz - low_hz)' 'power = 2 * noise["white"] * (high_hz - low_hz)'
+run "model distortion current halved" lipzero/model.py 'self.scale = -opamp["gm1"] * opamp["gm6"] / opamp["go1"]' 'self.scale = -opamp["gm1"] * opamp["gm6"] / opamp["go1"] / 2'
+run "model settle edges swapped" lipzero/model.py '(rises if change > 0 else falls).append(settled)' '(falls if change > 0 else rises).append(settled)'
+run "model finite check removed" lipzero/model.py 'if not math.isfinite(value):' 'if False:'
+run "model pull-up clamp removed" lipzero/model.py 'return gm6 * v1 + correction, gm6 * slope' 'return gm6 * v1, gm6'
+run "model feedback capacitor sign" lipzero/model.py '[cinn + cf, 0.0, 0.0, -cf],' '[cinn + cf, 0.0, 0.0, cf],'
 rm -rf "$work"
 exit $((missed > 0))

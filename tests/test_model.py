@@ -147,6 +147,16 @@ def test_phase_margin_of_single_pole_loop():
                                      rel=0.01)
 
 
+def test_closed_loop_follows_the_network_when_the_amplifier_is_fast():
+    params = single_pole()
+    params["opamp"]["gm1"] = 10.0
+    params["network"]["cf"] = 0.2e-12
+    n = params["network"]
+    frequency = np.array([1e3, 1 / (2 * math.pi * n["rf"] * n["cf"]), 30e6])
+    ideal = -(1 / (n["rin"] + n["rs"])) / (1 / n["rf"] + 2j * math.pi * frequency * n["cf"])
+    assert np.allclose(model.closed_loop(params, frequency), ideal, rtol=1e-3)
+
+
 def test_slew_fit_recovers_limits():
     params = base()
     params["opamp"].update(i5=15e-6, i7=60e-6)
@@ -219,3 +229,10 @@ def test_round_trip(tmp_path):
     path = tmp_path / "parameters.json"
     model.save_parameters(base(), path)
     assert model.load_parameters(path) == base()
+
+
+def test_weak_pull_up_slows_the_rising_edge_only():
+    params = base()
+    params["opamp"].update(i5=20e-6, i7=40e-6)
+    settled = model.settling(params)
+    assert settled["rise_ns"] > 1.3 * settled["fall_ns"]
