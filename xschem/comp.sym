@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -100 -60 100 -60 100 60 -100 60 -100 -60 {}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+L 4 -120 -10 -100 -10 {}
+L 4 100 -30 120 -30 {}
+L 4 -120 10 -100 10 {}
+L 4 100 -10 120 -10 {}
+L 4 100 10 120 10 {}
+L 4 100 30 120 30 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+B 5 -122.5 -12.5 -117.5 -7.5 {name=v1 dir=in}
+B 5 117.5 -32.5 122.5 -27.5 {name=vout dir=inout}
+B 5 -122.5 7.5 -117.5 12.5 {name=vbp dir=in}
+B 5 117.5 -12.5 122.5 -7.5 {name=vc dir=inout}
+B 5 117.5 7.5 122.5 12.5 {name=vz dir=inout}
+B 5 117.5 27.5 122.5 32.5 {name=vr dir=inout}
+T {vdd} 0 -57 0 0 0.2 0.2 {hcenter=true}
+T {vss} 0 43 0 0 0.2 0.2 {hcenter=true}
+T {v1} -95 -17 0 0 0.2 0.2 {}
+T {vout} 95 -37 0 1 0.2 0.2 {}
+T {vbp} -95 3 0 0 0.2 0.2 {}
+T {vc} 95 -17 0 1 0.2 0.2 {}
+T {vz} 95 3 0 1 0.2 0.2 {}
+T {vr} 95 23 0 1 0.2 0.2 {}
+T {@symname} -100 -82 0 0 0.25 0.25 {}
+T {@name} 100 -80 0 1 0.2 0.2 {}
