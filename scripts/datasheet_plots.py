@@ -167,8 +167,9 @@ def arguments(argv):
                     "from a sign-off run.",
         epilog="SPEC holds one folder a bench with one folder a corner below it, as "
                "build/signoff/driver/spec after 'signoff run'. A bench run on its own with "
-               "'signoff sim' sits in build/signoff/driver.sim.BENCH/spec, which --BENCH names in "
-               "place of SPEC for that bench.")
+               "'signoff sim signoff/driver.toml BENCH --corner tt,ss_hot,...' sits in "
+               "build/signoff/driver.sim.BENCH/spec, which --BENCH names in place of SPEC for that "
+               "bench.")
     parser.add_argument("spec", type=Path, help="spec folder of the run")
     parser.add_argument("label", help='run named on every plot, e.g. "signoff run on commit abc1234"')
     parser.add_argument("output", type=Path, help="folder for the PNG files")
