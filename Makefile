@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SOURCES := layout/core.tcl layout/pair.tcl layout/stage2.tcl layout/comp.tcl
 
-.PHONY: all netlists shadows layout layout-png signoff table pending test pytest corners crossings mutants thd-floor diagram clean
+.PHONY: all netlists shadows layout layout-png signoff table pending test pytest corners crossings mutants thd-floor diagram datasheet-plots sweeps clean
 # xschem runs started together can drop netlists, so the leaf cells go one after another
 .NOTPARALLEL:
 
@@ -74,6 +74,17 @@ test: pytest signoff corners table pending
 crossings: $(PYTHON) netlists
 	$(WITH_VENV) signoff run crossings/driver.toml --only spec
 	python3 scripts/crossings_table.py crossings/driver.toml build/signoff/crossings/spec doc/crossings.md
+
+# The datasheet's plots and the model's THD sweeps are drawn from the last whole run of
+# signoff/driver.toml, whose commit names them.
+RUN_LABEL ?= signoff run of signoff/driver.toml on commit $(shell git rev-parse --short HEAD)
+
+datasheet-plots: $(PYTHON)
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/driver/spec "$(RUN_LABEL)" doc
+
+# the spot checks run ngspice one at a time; numpy stays on one thread
+sweeps: $(PYTHON)
+	OMP_NUM_THREADS=1 $(PYTHON) scripts/thd_sweeps.py build/signoff/driver/spec "$(RUN_LABEL)" doc
 
 # every planted break of the measurement code must fail pytest
 mutants: $(PYTHON)

@@ -19,7 +19,7 @@ class ModelError(Exception):
 
 
 OPAMP_KEYS = ["gm1", "go1", "c1", "gm6", "g2", "c2", "cc", "rz", "i5", "i7", "vout_q"]
-NETWORK_KEYS = ["rin", "rf", "cf", "c_inn", "c_out", "res_vc2", "units_rf", "rs", "cload", "vin_q", "vref"]
+NETWORK_KEYS = ["rin", "rf", "cf", "c_inn", "c_out", "res_vc1", "res_vc2", "units_rf", "rs", "cload", "vin_q", "vref"]
 NOISE_KEYS = ["white", "flicker"]
 POSITIVE = {"gm1", "go1", "c1", "gm6", "g2", "c2", "cc", "rz", "i5", "i7",
             "rin", "rf", "c_inn", "cload", "units_rf"}
@@ -108,7 +108,7 @@ def save_parameters(params, path):
     Path(path).write_text(json.dumps(params, indent=2) + "\n")
 
 
-def _copy(params):
+def copy_parameters(params):
     return json.loads(json.dumps(params))
 
 
@@ -202,14 +202,15 @@ class Driver:
         rin = self.n["rin"] + self.n["rs"]
         return (vin / rin + vout / self.n["rf"]) / (1 / rin + 1 / self.n["rf"])
 
-    # resistor currents into inn, with the voltage coefficient per unit
+    # resistor currents into inn, with the voltage coefficients per unit
     def resistor_currents(self, vin, vinn, vout):
+        """R = R0 (1 + vc1 V + vc2 V^2) for each unit, V from its signal end to inn."""
         n = self.n
-        vc2 = 0.0 if self.linear else n["res_vc2"]
+        vc1, vc2 = (0.0, 0.0) if self.linear else (n["res_vc1"], n["res_vc2"])
         across_rin = (vin - vinn) * n["rin"] / (n["rin"] + n["rs"])
-        i_rin = (vin - vinn) / (n["rs"] + n["rin"] * (1 + vc2 * across_rin ** 2))
+        i_rin = (vin - vinn) / (n["rs"] + n["rin"] * (1 + vc1 * across_rin + vc2 * across_rin ** 2))
         per_unit = (vout - vinn) / n["units_rf"]
-        i_rf = (vout - vinn) / (n["rf"] * (1 + vc2 * per_unit ** 2))
+        i_rf = (vout - vinn) / (n["rf"] * (1 + vc1 * per_unit + vc2 * per_unit ** 2))
         return i_rin, i_rf
 
     def first_stage(self, vinn):
@@ -372,7 +373,7 @@ def fit_first_stage(params, a0, pole_hz):
     """Set gm1 and go1 so that the open loop has gain a0 (linear) and its -3 dB point at pole_hz."""
     if not (a0 > 1 and pole_hz > 0 and math.isfinite(a0) and math.isfinite(pole_hz)):
         raise ModelError(f"open-loop gain {a0!r} and pole {pole_hz!r} Hz cannot set the first stage")
-    params = _copy(params)
+    params = copy_parameters(params)
     o, n = params["opamp"], params["network"]
     load = o["g2"] + 1 / (n["rf"] + n["rin"] + n["rs"])
 
@@ -490,7 +491,7 @@ def fit_slew_limits(params, rise_v_per_s, fall_v_per_s, low=0.3, high=1.3):
     """
     if not (rise_v_per_s > 0 and fall_v_per_s > 0):
         raise ModelError("slew rates must be positive")
-    params = _copy(params)
+    params = copy_parameters(params)
     o = params["opamp"]
     cc = o["cc"]
     o["i5"] = fall_v_per_s * cc

@@ -20,7 +20,7 @@ def base():
              "coefficients": [0.0, -7.6e-5], "order": 1, "residual_v": 1e-10},
         ],
         "network": {"rin": 24.8e3, "rf": 49.6e3, "cf": 0.2e-12, "c_inn": 0.3e-12, "c_out": 0.05e-12,
-                    "res_vc2": 0.0, "units_rf": 2, "rs": 100.0, "cload": 10e-12, "vin_q": 0.35,
+                    "res_vc1": 0.0, "res_vc2": 0.0, "units_rf": 2, "rs": 100.0, "cload": 10e-12, "vin_q": 0.35,
                     "vref": 0.5},
         "noise": {"white": 0.0, "flicker": 0.0},
         "measured": {},
@@ -104,11 +104,20 @@ def test_linear_model_floor():
     assert model.thd_dbc(params, 1.0, 10e3) < -140
 
 
-def test_resistor_coefficient_adds_distortion():
+def test_first_order_resistor_coefficient_gives_hd2():
     clean = base()
     bent = base()
-    bent["network"]["res_vc2"] = 1e-3
+    bent["network"]["res_vc1"] = 1e-3
     assert model.thd_dbc(bent) > model.thd_dbc(clean) + 40
+
+
+def test_even_resistor_coefficient_cancels_between_equal_units():
+    """Rin and each Rf unit carry the same voltage, so their ratio does not bend."""
+    bent = base()
+    bent["network"]["res_vc2"] = 1e-2
+    one_unit = copy.deepcopy(bent)
+    one_unit["network"]["units_rf"] = 1
+    assert model.thd_dbc(one_unit) > model.thd_dbc(bent) + 20
 
 
 def test_no_fit_for_wider_swing():
