@@ -31,32 +31,40 @@ def stage_nets(table):
     return {"vout": table["v(vx)"], "v1": table["v(n_v1)"], "vc": table["v(n_vc)"], "vinn": table.get("v(inn)")}
 
 
+def loop_level(folder, level):
+    """Loop gain, phase margin and the Miller stage at one output level of the loop bench."""
+    files = {run: folder / f"loop_{level}_{run}.txt" for run in "vins"}
+    voltage = read_table(files["v"], ["v(vx)", "v(vy)"], complex_values=True)
+    current = read_table(files["i"], ["i(vinj)", "v(vx)", "v(n_v1)", "v(n_vc)"], complex_values=True)
+    into_v1 = read_table(files["n"], ["v(vx)", "v(inn)", "v(n_v1)", "v(n_vc)", "i(vcc)"],
+                         complex_values=True)
+    signal = read_table(files["s"], ["v(vx)", "v(inn)", "v(n_v1)", "v(n_vc)"], complex_values=True)
+    frequency = voltage["frequency"]
+    for table in (current, into_v1, signal):
+        if not np.array_equal(frequency, table["frequency"]):
+            raise MeasureError(f"loop {level}: the runs were swept differently")
+
+    tv = -voltage["v(vx)"] / voltage["v(vy)"]
+    load = -current["i(vinj)"]
+    ti = -(load - 1) / load
+    gain = middlebrook(tv, ti)
+    margin = phase_margin(frequency, gain)
+    fc = crossover(frequency, gain)
+
+    cc = float(np.interp(np.log(fc), np.log(frequency),
+                         np.abs(into_v1["i(vcc)"].imag) / (2 * np.pi * frequency)))
+    nets = {"out": stage_nets(current), "v1": stage_nets(into_v1), "sig": stage_nets(signal)}
+    tracking = zero_tracking(frequency, nets["out"], nets["v1"], nets["sig"], cc, fc)
+    return {"frequency": frequency, "pm_deg": margin, "crossover": fc, "cc": cc,
+            "tracking": tracking, "nets": nets, "load": load}
+
+
 def loop(folder):
     for level in LOOP_LEVELS:
-        files = {run: folder / f"loop_{level}_{run}.txt" for run in "vins"}
-        voltage = read_table(files["v"], ["v(vx)", "v(vy)"], complex_values=True)
-        current = read_table(files["i"], ["i(vinj)", "v(vx)", "v(n_v1)", "v(n_vc)"], complex_values=True)
-        into_v1 = read_table(files["n"], ["v(vx)", "v(inn)", "v(n_v1)", "v(n_vc)", "i(vcc)"],
-                             complex_values=True)
-        signal = read_table(files["s"], ["v(vx)", "v(inn)", "v(n_v1)", "v(n_vc)"], complex_values=True)
-        frequency = voltage["frequency"]
-        for table in (current, into_v1, signal):
-            if not np.array_equal(frequency, table["frequency"]):
-                raise MeasureError(f"loop {level}: the runs were swept differently")
-
-        tv = -voltage["v(vx)"] / voltage["v(vy)"]
-        load = -current["i(vinj)"]
-        ti = -(load - 1) / load
-        gain = middlebrook(tv, ti)
-        margin = phase_margin(frequency, gain)
-        fc = crossover(frequency, gain)
-
-        cc = float(np.interp(np.log(fc), np.log(frequency),
-                             np.abs(into_v1["i(vcc)"].imag) / (2 * np.pi * frequency)))
-        tracking = zero_tracking(frequency, stage_nets(current), stage_nets(into_v1), stage_nets(signal), cc, fc)
-
-        print(f"pm_deg = {margin:.3f}")
-        print(f"crossover_mhz = {fc / 1e6:.4f}")
+        result = loop_level(folder, level)
+        tracking = result["tracking"]
+        print(f"pm_deg = {result['pm_deg']:.3f}")
+        print(f"crossover_mhz = {result['crossover'] / 1e6:.4f}")
         print(f"zero_error_deg = {abs(tracking['error_deg']):.3f}")
         if np.isfinite(tracking["zero"]):
             print(f"zero_mhz = {tracking['zero'] / (2 * np.pi * 1e6):.3f}")
@@ -64,7 +72,8 @@ def loop(folder):
         print(f"rz_gm6 = {tracking['rz'] * tracking['gm6']:.3f}")
 
 
-def settle(folder):
+def settle_times(folder):
+    """Slowest rising and slowest falling settling time of the settle bench, in seconds."""
     table = read_table(folder / "settle.txt", ["v(vout)", "v(sig)"])
     time, output, stimulus = table["time"], table["v(vout)"], table["v(sig)"]
     edges = input_edges(time, stimulus)
@@ -80,15 +89,25 @@ def settle(folder):
         (rises if step > 0 else falls).append(settled)
     if not rises or not falls:
         raise MeasureError("settle: the record needs rising and falling output steps")
-    print(f"rise_ns = {max(rises) * 1e9:.2f}")
-    print(f"fall_ns = {max(falls) * 1e9:.2f}")
+    return max(rises), max(falls)
 
 
-def thd(folder):
+def settle(folder):
+    rise, fall = settle_times(folder)
+    print(f"rise_ns = {rise * 1e9:.2f}")
+    print(f"fall_ns = {fall * 1e9:.2f}")
+
+
+def thd_figure(folder):
+    """THD in dBc of the thd bench's record."""
     table = read_table(folder / "thd.txt", ["v(vout)"])
     samples = uniform_window(table["time"], table["v(vout)"], THD_START, THD_PERIOD,
                              THD_CYCLES, THD_POINTS_PER_CYCLE)
-    print(f"thd_dbc = {thd_dbc(samples, THD_CYCLES):.2f}")
+    return thd_dbc(samples, THD_CYCLES)
+
+
+def thd(folder):
+    print(f"thd_dbc = {thd_figure(folder):.2f}")
 
 
 def startup(folder):

@@ -1,0 +1,28 @@
+* inputcap: capacitance into the op-amp's inverting input, loop closed for DC only
+.include spice/ota.spice
+
+vdd vdd 0 {vdd}
+ibias vdd ibias dc 10u
+vpd pd 0 dc 0
+
+vsig sig 0 dc 0.35
+rsig sig vin 100
+vrefsrc refsrc 0 dc 0.5
+rref refsrc vref 1k
+
+* the open-loop bench's break: 1 MH closes the loop for DC, the input is driven for AC
+xota vdd 0 vref amp_inn ibias pd vout ota
+xres vin res_inn vout 0 gain_res
+lbreak res_inn amp_inn 1e6
+cinject amp_inn drive 1
+vdrive drive 0 dc 0 ac 1
+cload vout 0 10p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vdrive) v(amp_inn) i(lbreak)
+ac dec 10 100k 10meg
+wrdata inputcap.txt i(vdrive) v(amp_inn) i(lbreak)
+.endc
+.end
