@@ -27,19 +27,19 @@ def low_frequency_value(frequency, values, upper=1e3, spread=0.01):
 
 
 def stage_admittances(frequency, out, v1, sig, cc):
-    """Complex Y1 (node v1) and Y2 (output node, load included) of the Miller stage.
+    """Complex Y1 (node v1), Y2 (output node, load included) and first-stage gm of the Miller stage.
 
-    The same equations as tracking.stage_elements, which keeps only their imaginary parts.
+    The same equations as tracking.stage_elements, which keeps only their real or imaginary parts.
     """
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
     ycc = 1j * omega * cc
     _, y2 = _solve_pairs(
         (out["v1"], out["vout"]), (v1["v1"], v1["vout"]),
         1 - ycc * (out["vout"] - out["vc"]), -ycc * (v1["vout"] - v1["vc"]))
-    y1, _ = _solve_pairs(
+    y1, minus_gm1 = _solve_pairs(
         (v1["v1"], v1["vinn"]), (sig["v1"], sig["vinn"]),
         1 - ycc * (v1["vc"] - v1["vout"]), -ycc * (sig["vc"] - sig["vout"]))
-    return y1, y2
+    return y1, y2, -minus_gm1
 
 
 def miller_stage(frequency, out, v1, sig, load, cc, crossover):
@@ -49,13 +49,15 @@ def miller_stage(frequency, out, v1, sig, load, cc, crossover):
     from the op-amp output into the load in the out run. Removing load / vout
     from Y2 leaves the op-amp's own output admittance. gm6, c1, c2 and rz are
     taken at the crossover, g2, go1 and gm1 where they are flat at low frequency.
+    tau1 is the first stage's delay, mostly the mirror pole, from the phase lag of
+    its transconductance at the crossover, read as one pole.
     """
     frequency = np.asarray(frequency, dtype=float)
     if not frequency[0] < crossover < frequency[-1]:
         raise MeasureError("loop crossover lies outside the sweep")
     omega = 2 * np.pi * frequency
     elements = stage_elements(frequency, out, v1, sig, cc)
-    y1, y2 = stage_admittances(frequency, out, v1, sig, cc)
+    y1, y2, gm1 = stage_admittances(frequency, out, v1, sig, cc)
     own = y2 - np.asarray(load) / out["vout"]
 
     def at_crossover(values):
@@ -70,8 +72,9 @@ def miller_stage(frequency, out, v1, sig, load, cc, crossover):
         "g2": low_frequency_value(frequency, own.real),
         "go1": low_frequency_value(frequency, y1.real),
         "gm1": low_frequency_value(frequency, elements["g1"]),
+        "tau1": at_crossover(np.tan(-np.angle(gm1)) / omega),
     }
-    for name in ("gm6", "c1", "c2", "rz", "cc", "g2", "go1", "gm1"):
+    for name in ("gm6", "c1", "c2", "rz", "cc", "g2", "go1", "gm1", "tau1"):
         if not result[name] > 0:
             raise MeasureError(f"Miller stage: {name} is {result[name]:.4g}, not positive")
     return result

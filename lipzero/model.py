@@ -18,10 +18,10 @@ class ModelError(Exception):
     """A parameter set or a model run that cannot give a trustworthy figure."""
 
 
-OPAMP_KEYS = ["gm1", "go1", "c1", "gm6", "g2", "c2", "cc", "rz", "i5", "i7", "vout_q"]
+OPAMP_KEYS = ["gm1", "go1", "tau1", "c1", "gm6", "g2", "c2", "cc", "rz", "i5", "i7", "vout_q"]
 NETWORK_KEYS = ["rin", "rf", "cf", "c_inn", "c_out", "res_vc1", "res_vc2", "units_rf", "rs", "cload", "vin_q", "vref"]
 NOISE_KEYS = ["white", "flicker"]
-POSITIVE = {"gm1", "go1", "c1", "gm6", "g2", "c2", "cc", "rz", "i5", "i7",
+POSITIVE = {"gm1", "go1", "tau1", "c1", "gm6", "g2", "c2", "cc", "rz", "i5", "i7",
             "rin", "rf", "c_inn", "cload", "units_rf"}
 
 # settle bench: vout 0.8 -> 1.3 -> 0.8 -> 0.3 -> 0.8 V, 4 us a level, 5 ns edges
@@ -156,18 +156,20 @@ class _Stage:
 # Node equations
 
 class Driver:
-    """The driver as four node equations in (vinn, v1, vc, vout).
+    """The driver as five state equations in (vinn, vm, v1, vc, vout).
 
-    v1 and vc are deviations from their quiescent values; vinn and vout are node
-    voltages. C dy/dt = f(y, t), with constant C:
+    vm is the first stage's drive after its mirror delay; it, v1 and vc are
+    deviations from their quiescent values, and vinn and vout are node voltages.
+    C dy/dt = f(y, t), with constant C:
 
         inn:   (c_inn + cf) vinn' - cf vout'  = i_rin + i_rf
-        v1:    c1 v1'                        = i1(vid) - go1 v1 - (v1 - vc) / rz
+        delay: tau1 vm'                      = vid - vm
+        v1:    c1 v1'                        = i1(vm) - go1 v1 - (v1 - vc) / rz
         vc:    cc (vc' - vout')              = (v1 - vc) / rz
         vout:  (c2 + cload + c_out + cf + cc) vout' - cf vinn' - cc vc'
                                              = -(i6(v1) + g2 (vout - vout_q) + i_nl(vout) + i_q + i_rf)
 
-    i1 = i5 tanh(gm1 vid / i5) limits the first stage to its tail current, and
+    i1 = i5 tanh(gm1 vm / i5) limits the first stage to its tail current, and
     i6 = gm6 v1 stops at -i7, where M6 is cut off and only M7 pulls up.
     """
 
@@ -182,10 +184,11 @@ class Driver:
         cinn, cf, cc = network["c_inn"], network["cf"], opamp["cc"]
         cout = opamp["c2"] + network["cload"] + network["c_out"]
         self.capacitance = np.array([
-            [cinn + cf, 0.0, 0.0, -cf],
-            [0.0, opamp["c1"], 0.0, 0.0],
-            [0.0, 0.0, cc, -cc],
-            [-cf, 0.0, -cc, cout + cf + cc],
+            [cinn + cf, 0.0, 0.0, 0.0, -cf],
+            [0.0, opamp["tau1"], 0.0, 0.0, 0.0],
+            [0.0, 0.0, opamp["c1"], 0.0, 0.0],
+            [0.0, 0.0, 0.0, cc, -cc],
+            [-cf, 0.0, 0.0, -cc, cout + cf + cc],
         ])
         self.inverse = np.linalg.inv(self.capacitance)
 
@@ -213,12 +216,11 @@ class Driver:
         i_rf = (vout - vinn) / (n["rf"] * (1 + vc1 * per_unit + vc2 * per_unit ** 2))
         return i_rin, i_rf
 
-    def first_stage(self, vinn):
-        vid = vinn - self.n["vref"] - self.offset
+    def first_stage(self, vm):
         if self.linear:
-            return self.o["gm1"] * vid, self.o["gm1"]
+            return self.o["gm1"] * vm, self.o["gm1"]
         i5 = self.o["i5"]
-        t = np.tanh(self.o["gm1"] * vid / i5)
+        t = np.tanh(self.o["gm1"] * vm / i5)
         return i5 * t, self.o["gm1"] * (1 - t * t)
 
     def second_stage(self, v1):
@@ -233,47 +235,49 @@ class Driver:
         return gm6 * v1 + correction, gm6 * slope
 
     def currents(self, y, vin):
-        vinn, v1, vc, vout = y
+        vinn, vm, v1, vc, vout = y
         o = self.o
         i_rin, i_rf = self.resistor_currents(vin, vinn, vout)
-        i1, _ = self.first_stage(vinn)
+        i1, _ = self.first_stage(vm)
         i6, _ = self.second_stage(v1)
         i_nl = 0.0 if self.linear else self.stage.current(vout)
         return np.array([
             i_rin + i_rf,
+            vinn - self.n["vref"] - self.offset - vm,
             i1 - o["go1"] * v1 - (v1 - vc) / o["rz"],
             (v1 - vc) / o["rz"],
             -(i6 + o["g2"] * (vout - self.vout_q) + i_nl + self.i_q + i_rf),
         ])
 
     def jacobian(self, y, vin):
-        vinn, v1, vc, vout = y
-        o, n = self.o, self.n
+        vinn, vm, v1, vc, vout = y
+        o = self.o
         step = 1e-7
         # resistor derivatives by difference: they are linear in sign-off
         i0 = np.array(self.resistor_currents(vin, vinn, vout))
         d_inn = (np.array(self.resistor_currents(vin, vinn + step, vout)) - i0) / step
         d_out = (np.array(self.resistor_currents(vin, vinn, vout + step)) - i0) / step
-        _, g1 = self.first_stage(vinn)
+        _, g1 = self.first_stage(vm)
         _, g6 = self.second_stage(v1)
         g_nl = 0.0 if self.linear else self.stage.conductance(vout)
         gz = 1 / o["rz"]
         return np.array([
-            [d_inn[0] + d_inn[1], 0.0, 0.0, d_out[0] + d_out[1]],
-            [g1, -o["go1"] - gz, gz, 0.0],
-            [0.0, gz, -gz, 0.0],
-            [-d_inn[1], -g6, 0.0, -(o["g2"] + g_nl + d_out[1])],
+            [d_inn[0] + d_inn[1], 0.0, 0.0, 0.0, d_out[0] + d_out[1]],
+            [1.0, -1.0, 0.0, 0.0, 0.0],
+            [0.0, g1, -o["go1"] - gz, gz, 0.0],
+            [0.0, 0.0, gz, -gz, 0.0],
+            [-d_inn[1], 0.0, -g6, 0.0, -(o["g2"] + g_nl + d_out[1])],
         ])
 
     def quiescent(self, vin):
         """DC solution for a constant input, by Newton's method from the quiescent point."""
-        y = np.array([self.vinn_q, 0.0, 0.0, self.vout_q])
+        y = np.array([self.vinn_q, 0.0, 0.0, 0.0, self.vout_q])
         for _ in range(200):
             f = self.currents(y, vin)
             j = self.jacobian(y, vin)
             delta = np.linalg.solve(j, -f)
             # keep steps on the output inside the supply range
-            largest = np.max(np.abs(delta[[0, 3]]))
+            largest = np.max(np.abs(delta[[0, 4]]))
             if largest > 0.1:
                 delta *= 0.1 / largest
             y = y + delta
@@ -311,7 +315,7 @@ class Driver:
 
     # small-signal matrices at the quiescent point
     def small_signal(self):
-        y = np.array([self.vinn_q, 0.0, 0.0, self.vout_q])
+        y = np.array([self.vinn_q, 0.0, 0.0, 0.0, self.vout_q])
         return -self.jacobian(y, self.n["vin_q"]), self.capacitance
 
 
@@ -334,23 +338,25 @@ def open_loop(params, frequency):
     o, n = params["opamp"], params["network"]
     gz = 1 / o["rz"]
     gf, gi = 1 / n["rf"], 1 / (n["rin"] + n["rs"])
-    # nodes: v1, vc, vout, middle of the resistor string
+    # nodes: first-stage drive, v1, vc, vout, middle of the resistor string
     conductance = np.array([
-        [o["go1"] + gz, -gz, 0.0, 0.0],
-        [-gz, gz, 0.0, 0.0],
-        [o["gm6"], 0.0, o["g2"] + gf, -gf],
-        [0.0, 0.0, -gf, gf + gi],
+        [1.0, 0.0, 0.0, 0.0, 0.0],
+        [-o["gm1"], o["go1"] + gz, -gz, 0.0, 0.0],
+        [0.0, -gz, gz, 0.0, 0.0],
+        [0.0, o["gm6"], 0.0, o["g2"] + gf, -gf],
+        [0.0, 0.0, 0.0, -gf, gf + gi],
     ])
     cout = o["c2"] + n["cload"] + n["c_out"]
     capacitance = np.array([
-        [o["c1"], 0.0, 0.0, 0.0],
-        [0.0, o["cc"], -o["cc"], 0.0],
-        [0.0, -o["cc"], cout + o["cc"] + n["cf"], -n["cf"]],
-        [0.0, 0.0, -n["cf"], n["cf"]],
+        [o["tau1"], 0.0, 0.0, 0.0, 0.0],
+        [0.0, o["c1"], 0.0, 0.0, 0.0],
+        [0.0, 0.0, o["cc"], -o["cc"], 0.0],
+        [0.0, 0.0, -o["cc"], cout + o["cc"] + n["cf"], -n["cf"]],
+        [0.0, 0.0, 0.0, -n["cf"], n["cf"]],
     ])
-    # vid = -1: first-stage current gm1 out of v1
-    excitation = np.array([-o["gm1"], 0.0, 0.0, 0.0])
-    return _solve(conductance, capacitance, frequency, excitation)[:, 2]
+    # vid = -1 drives the delay line
+    excitation = np.array([-1.0, 0.0, 0.0, 0.0, 0.0])
+    return _solve(conductance, capacitance, frequency, excitation)[:, 3]
 
 
 def dc_gain_db(params):
@@ -401,10 +407,10 @@ def loop_gain(params, frequency):
     gm1 = params["opamp"]["gm1"]
     # cut the controlled source out of the matrix and drive it as a test current
     conductance = conductance.copy()
-    conductance[1, 0] += gm1
-    excitation = np.array([0.0, gm1, 0.0, 0.0])
-    vid = _solve(conductance, capacitance, frequency, excitation)[:, 0]
-    return -vid
+    conductance[2, 1] += gm1
+    excitation = np.array([0.0, 0.0, gm1, 0.0, 0.0])
+    drive = _solve(conductance, capacitance, frequency, excitation)[:, 1]
+    return -drive
 
 
 def closed_loop(params, frequency):
@@ -412,8 +418,8 @@ def closed_loop(params, frequency):
     driver = Driver(params, linear=True)
     conductance, capacitance = driver.small_signal()
     n = params["network"]
-    excitation = np.array([1 / (n["rin"] + n["rs"]), 0.0, 0.0, 0.0])
-    return _solve(conductance, capacitance, frequency, excitation)[:, 3]
+    excitation = np.array([1 / (n["rin"] + n["rs"]), 0.0, 0.0, 0.0, 0.0])
+    return _solve(conductance, capacitance, frequency, excitation)[:, 4]
 
 
 def phase_margin(params):
@@ -454,7 +460,7 @@ def step_response(params, levels, dwell, step=1e-9, rtol=1e-9):
     time = np.minimum(np.arange(0.0, end + step / 2, step), end)
     y = driver.simulate(source, (0.0, end), driver.quiescent(inputs[0]), time, breakpoints, rtol=rtol)
     stimulus = np.array([source(t) for t in time])
-    return time, y[3], stimulus
+    return time, y[4], stimulus
 
 
 def settling(params, band=SETTLE_BAND):
@@ -543,7 +549,7 @@ def thd_dbc(params, amplitude_vpp=1.0, frequency_hz=10e3):
     y = driver.simulate(source, (0.0, start + THD_CYCLES * period), driver.quiescent(n["vin_q"]),
                         time, rtol=1e-11, atol=1e-15, max_step=period / 400)
     try:
-        return float(spectrum_thd_dbc(y[3], THD_CYCLES))
+        return float(spectrum_thd_dbc(y[4], THD_CYCLES))
     except MeasureError as error:
         raise ModelError(f"model THD: {error}") from None
 

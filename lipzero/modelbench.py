@@ -134,7 +134,7 @@ def block_runs(simulator, folder, journal):
     nets = loop["nets"]
     stage = blockfit.miller_stage(loop["frequency"], nets["out"], nets["v1"], nets["sig"],
                                   loop["load"], loop["cc"], loop["crossover"])
-    opamp.update({name: stage[name] for name in ("gm6", "c1", "c2", "rz", "cc", "g2")})
+    opamp.update({name: stage[name] for name in ("tau1", "gm6", "c1", "c2", "rz", "cc", "g2")})
     tracking = loop["tracking"]
     measured.update(loop_vout_v=echoed(levels, f"vout_{LOOP_LEVEL}_v", "loop"),
                     loop_crossover_hz=loop["crossover"], go1_ac=stage["go1"], gm1_ac=stage["gm1"],
@@ -180,7 +180,8 @@ def block_runs(simulator, folder, journal):
     capacitances = blockfit.network_capacitances(
         NETWORK_FREQUENCY, port_currents(folder / "network_out.txt"),
         port_currents(folder / "network_inn.txt"))
-    network.update(cf=capacitances["cf"], c_out=capacitances["c_out"], res_vc2=0.0, units_rf=UNITS_RF)
+    network.update(cf=capacitances["cf"], c_out=capacitances["c_out"], res_vc1=0.0, res_vc2=0.0,
+                   units_rf=UNITS_RF)
 
     # inverting input of the pair
     simulator.run(BENCHES / "model" / "inputcap.sp", "inputcap")
@@ -216,7 +217,7 @@ def fit_model(params):
     params = model.fit_first_stage(params, measured["a0"], measured["pole_hz"])
     params = model.fit_slew_limits(params, measured["slew_rise_v_per_s"],
                                    measured["slew_fall_v_per_s"], *SWING)
-    order = ["gm1", "go1", "c1", "gm6", "g2", "c2", "cc", "rz", "i5", "i7", "vout_q"]
+    order = ["gm1", "go1", "tau1", "c1", "gm6", "g2", "c2", "cc", "rz", "i5", "i7", "vout_q"]
     params["opamp"] = {name: params["opamp"][name] for name in order}
     model.validate(params)
     return params
@@ -254,7 +255,7 @@ def compare(params, transistors):
         "model_noise_uvrms": noise,
         "tran_noise_uvrms": transistors["noise_uvrms"],
         "noise_error_pct": relative_error(noise, transistors["noise_uvrms"]),
-        "fit_residual_uv": fit["residual_v"] * 1e6,
+        "fit_residual_nv": fit["residual_v"] * 1e9,
         "fit_order": fit["order"],
         "model_p2_mhz": measured["p2_hz"] / 1e6,
         "model_zero_mhz": measured["zero_hz"] / 1e6,

@@ -8,7 +8,7 @@ case $python in */*) python="$(cd "$(dirname "$python")" && pwd)/$(basename "$py
 work=$(mktemp -d)
 missed=0
 # the measurement and model tests only: the others need the built netlists
-cases="tests/test_thd.py tests/test_settling.py tests/test_post.py tests/test_loopgain.py tests/test_tracking.py tests/test_wakeup.py tests/test_model.py"
+cases="tests/test_thd.py tests/test_settling.py tests/test_post.py tests/test_loopgain.py tests/test_tracking.py tests/test_wakeup.py tests/test_model.py tests/test_blockfit.py"
 copy() { rm -rf "$work" && mkdir "$work" && cp -r lipzero tests "$work"/; }
 
 # a copy that fails unbroken would make every mutant look caught
@@ -25,7 +25,7 @@ PY
 run "thd factor 2" lipzero/thd.py "distortion = np.sqrt(np.sum(spectrum[bins[1:]] ** 2)) * 2" "distortion = np.sqrt(np.sum(spectrum[bins[1:]] ** 2)) * 4"
 run "thd dead check removed" lipzero/thd.py "if fundamental < min_amplitude:" "if False:"
 run "settle rise/fall swapped" lipzero/post.py "(rises if step > 0 else falls)" "(falls if step > 0 else rises)"
-run "settle worst as min" lipzero/post.py 'print(f"rise_ns = {max(rises)' 'print(f"rise_ns = {min(rises)'
+run "settle worst as min" lipzero/post.py 'return max(rises), max(falls)' 'return min(rises), max(falls)'
 run "settle step check removed" lipzero/settling.py "if abs(moved - step) > abs(step) * step_error:" "if False:"
 run "settle end-in-band removed" lipzero/settling.py "if outside[-1] or np.any(outside[t >= end - final_span]):" "if False:"
 run "edge size from its first large move" lipzero/settling.py "edges.append((time[start], stimulus[after] - before))" "edges.append((time[start], stimulus[after] - stimulus[first]))"
@@ -49,6 +49,7 @@ run "model distortion current halved" lipzero/model.py 'self.scale = -opamp["gm1
 run "model settle edges swapped" lipzero/model.py '(rises if change > 0 else falls).append(settled)' '(falls if change > 0 else rises).append(settled)'
 run "model finite check removed" lipzero/model.py 'if not math.isfinite(value):' 'if False:'
 run "model pull-up clamp removed" lipzero/model.py 'return gm6 * v1 + correction, gm6 * slope' 'return gm6 * v1, gm6'
+run "blockfit first-stage delay sign" lipzero/blockfit.py '"tau1": at_crossover(np.tan(-np.angle(gm1)) / omega),' '"tau1": at_crossover(np.tan(np.angle(gm1)) / omega),'
 run "model feedback capacitor sign" lipzero/model.py '[cinn + cf, 0.0, 0.0, -cf],' '[cinn + cf, 0.0, 0.0, cf],'
 rm -rf "$work"
 exit $((missed > 0))

@@ -36,6 +36,15 @@ def test_miller_stage_elements_recovered():
     assert stage["gm1"] == pytest.approx(160e-6, rel=1e-4, abs=0)
 
 
+def test_first_stage_delay_from_the_mirror_doublet():
+    # the fixture's mirror: pole at 30 MHz, zero at 60 MHz; the delay is read as one pole
+    omega = 2 * np.pi * 3.7e6
+    lag = np.arctan(3.7e6 / 30e6) - np.arctan(3.7e6 / 60e6)
+    assert miller()["tau1"] == pytest.approx(np.tan(lag) / omega, rel=1e-3, abs=0)
+    slower = miller({"mirror_pole": 15e6})
+    assert slower["tau1"] > 1.8 * miller()["tau1"]
+
+
 def test_miller_stage_follows_its_elements():
     stage = miller({"g2": 40e-6, "c2": 0.6e-12, "g1": 1.5e-6})
     assert stage["g2"] == pytest.approx(40e-6, rel=1e-6, abs=0)

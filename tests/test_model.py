@@ -11,7 +11,7 @@ from lipzero import model
 def base():
     return {
         "corner": "test",
-        "opamp": {"gm1": 137e-6, "go1": 0.74e-6, "c1": 0.3e-12, "gm6": 1.7e-3, "g2": 20e-6,
+        "opamp": {"gm1": 137e-6, "go1": 0.74e-6, "tau1": 8e-9, "c1": 0.3e-12, "gm6": 1.7e-3, "g2": 20e-6,
                   "c2": 0.5e-12, "cc": 2e-12, "rz": 5.9e3, "i5": 20e-6, "i7": 120e-6, "vout_q": 0.8},
         "output_stage": [
             {"window": [0.27, 1.33], "center": 0.8, "half_span": 0.53,
@@ -30,7 +30,7 @@ def base():
 def single_pole():
     """A Miller integrator with a fast second stage: one closed-loop pole at gm1 beta / Cc."""
     params = base()
-    params["opamp"].update(gm1=100e-6, go1=1e-6, c1=1e-15, gm6=1.0, g2=1e-6, rz=1.0, i5=1.0, i7=1.0)
+    params["opamp"].update(gm1=100e-6, go1=1e-6, tau1=1e-13, c1=1e-15, gm6=1.0, g2=1e-6, rz=1.0, i5=1.0, i7=1.0)
     params["network"].update(cf=0.0, c_inn=1e-15, c_out=0.0)
     return params
 
