@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SOURCES := layout/core.tcl layout/pair.tcl layout/stage2.tcl layout/comp.tcl
 
-.PHONY: all netlists shadows layout layout-png signoff table pending test pytest corners crossings mutants thd-floor diagram datasheet-plots sweeps clean
+.PHONY: all netlists shadows layout layout-png signoff table pending test pytest corners crossings mutants thd-floor diagram datasheet-plots datasheet-table sweeps clean
 # xschem runs started together can drop netlists, so the leaf cells go one after another
 .NOTPARALLEL:
 
@@ -85,6 +85,12 @@ datasheet-plots: $(PYTHON)
 # the spot checks run ngspice one at a time; numpy stays on one thread
 sweeps: $(PYTHON)
 	OMP_NUM_THREADS=1 $(PYTHON) scripts/thd_sweeps.py build/signoff/driver/spec "$(RUN_LABEL)" doc
+	OMP_NUM_THREADS=1 $(PYTHON) scripts/resistor_sweep.py build/signoff/driver/spec "$(RUN_LABEL)" doc
+
+# the datasheet's table of rows, from the last whole runs of both configurations
+datasheet-table: $(PYTHON)
+	$(PYTHON) scripts/datasheet_table.py doc/datasheet.md "$(RUN_LABEL)" \
+		signoff/driver.toml=build/signoff/driver/spec/values.csv signoff/core.toml=build/signoff/core/spec/values.csv
 
 # every planted break of the measurement code must fail pytest
 mutants: $(PYTHON)

@@ -134,8 +134,6 @@ the stage that closed the corners and drew the core.
 Review of the layout and model plan
 -----------------------------------
 
-L2 to L4 concern the error model, which is built in the next stage.
-
 .. list-table::
    :header-rows: 1
    :widths: 5 30 9 30 26
@@ -156,19 +154,28 @@ L2 to L4 concern the error model, which is built in the next stage.
    * - L2
      - A static nonlinearity placed after the dominant pole overstates the 10 kHz THD by 10 dB or more.
      - serious
-     - Open: the model will carry the output nonlinearity as a conductance at the output node.
-     - open; row ``model_thd`` and the sweeps' spot checks, with the model
+     - The model solves the Miller stage's node equations (v1, vc, vout, with the first stage's delay
+       and the -2 network's inn node) and carries the output nonlinearity as a current at the output
+       node, inside the Miller loop. It matches the transistors within 0.5 dB at every corner.
+     - row ``model_thd`` at five corners; the sweeps' spot checks at 1, 10 and 100 kHz; pytest
+       ``test_cubic_inside_known_loop_gives_analytic_hd3``
    * - L3
      - A polynomial fit that reaches the knees of M6 and M7 moves the THD by 10 dB or more.
      - serious
-     - Open: the fit will cover the modelled swing plus a small margin, with its residual printed.
-     - open; row ``model_thd`` and the amplitude sweep's spot checks, with the model
+     - The op-amp's input is fitted as a function of its output over 0.27 to 1.33 V in scaled
+       variables, the order chosen as the lowest whose residual reaches 3 nV or twice the sweep's
+       own scatter. The 1.2 Vpp sweep points use a second fit over 0.17 to 1.43 V.
+     - row ``model_thd``; printed row ``model_fit_residual`` (2.3 nV at most); the amplitude sweep's
+       spot checks at 0.2, 1.0 and 1.2 Vpp
    * - L4
      - A difference row cannot catch a circuit slip that the model follows.
      - serious
-     - Open: rows on the model's own THD, settling and phase margin, and a planted circuit fault
-       aimed at one of them.
-     - open; the model's own rows and the second circuit fault (``fault_model`` in pending)
+     - Binding rows of our own on the model's own THD, settling on each edge and phase margin, and
+       a planted fault that draws the tail source M5 with one finger in place of five, in the
+       layout and the schematic alike. The model's block runs see the weaker first stage, and its
+       rising-edge settling reads 730 to 1338 ns at the five corners, three of them over 1000 ns.
+     - rows ``model_own_thd``, ``model_own_settle_rise``, ``model_own_settle_fall``,
+       ``model_own_phase_margin``; fault ``tail_one_finger``
    * - L5
      - Dummies that share a drain's diffusion stay in LVS, and dummies on v1 load it.
      - moderate

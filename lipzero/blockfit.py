@@ -80,6 +80,37 @@ def miller_stage(frequency, out, v1, sig, load, cc, crossover):
     return result
 
 
+def bias_line(frequency, vbp_held, out_held, vbp_loop, vout_loop, upper=1e6):
+    """The vbp line's elements from two AC runs, at frequencies up to `upper`.
+
+    Held run: 1 A into vbp with vout and v1 held, so vbp = 1 / (gbp + s c) and
+    the current into the vout holder is -gm7 vbp (real part). Loop run: the
+    driver's own loop, where vbp / vout = s cbo / (gbp + s (cbp + cbo)), whose
+    inverse has real part 1/k and imaginary part -1 / (k omega tau) with
+    k = cbo / (cbp + cbo) and tau = (cbp + cbo) / gbp.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    band = frequency <= upper
+    if np.count_nonzero(band) < 3:
+        raise MeasureError(f"bias line: fewer than three points up to {upper:.3g} Hz")
+    omega = 2 * np.pi * frequency[band]
+    admittance = 1 / np.asarray(vbp_held, dtype=complex)[band]
+    transconductance = -np.asarray(out_held, dtype=complex)[band] * admittance
+    inverse = np.asarray(vout_loop, dtype=complex)[band] / np.asarray(vbp_loop, dtype=complex)[band]
+    gbp = float(np.median(admittance.real))
+    gm7 = float(np.median(transconductance.real))
+    share = 1 / float(np.median(inverse.real))
+    tau = float(np.median(inverse.real / (-inverse.imag * omega)))
+    for name, value, values in (("gbp", gbp, admittance.real), ("gm7", gm7, transconductance.real),
+                                ("1/k", 1 / share, inverse.real)):
+        if not value > 0 or np.max(np.abs(values - value)) > 0.02 * value:
+            raise MeasureError(f"bias line: {name} is {value:.4g}, not positive and flat below {upper:.3g} Hz")
+    if not tau > 0:
+        raise MeasureError(f"bias line: time constant {tau:.4g} s is not positive")
+    total = tau * gbp
+    return {"gbp": gbp, "gm7": gm7, "cbo": share * total, "cbp": (1 - share) * total}
+
+
 def open_loop(frequency, gain):
     """DC gain (linear) and the -3 dB frequency of an open-loop response."""
     frequency = np.asarray(frequency, dtype=float)

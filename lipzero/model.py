@@ -18,10 +18,11 @@ class ModelError(Exception):
     """A parameter set or a model run that cannot give a trustworthy figure."""
 
 
-OPAMP_KEYS = ["gm1", "go1", "tau1", "c1", "gm6", "g2", "c2", "cc", "rz", "i5", "i7", "vout_q"]
+OPAMP_KEYS = ["gm1", "go1", "tau1", "c1", "gm6", "g2", "c2", "cc", "rz", "i5", "i7", "vout_q",
+              "gbp", "cbp", "cbo", "gm7"]
 NETWORK_KEYS = ["rin", "rf", "cf", "c_inn", "c_out", "res_vc1", "res_vc2", "units_rf", "rs", "cload", "vin_q", "vref"]
 NOISE_KEYS = ["white", "flicker"]
-POSITIVE = {"gm1", "go1", "tau1", "c1", "gm6", "g2", "c2", "cc", "rz", "i5", "i7",
+POSITIVE = {"gm1", "go1", "tau1", "c1", "gm6", "g2", "c2", "cc", "rz", "i5", "i7", "gbp", "cbp",
             "rin", "rf", "c_inn", "cload", "units_rf"}
 
 # settle bench: vout 0.8 -> 1.3 -> 0.8 -> 0.3 -> 0.8 V, 4 us a level, 5 ns edges
@@ -156,18 +157,22 @@ class _Stage:
 # Node equations
 
 class Driver:
-    """The driver as five state equations in (vinn, vm, v1, vc, vout).
+    """The driver as six state equations in (vinn, vm, v1, vc, vout, vb).
 
-    vm is the first stage's drive after its mirror delay; it, v1 and vc are
-    deviations from their quiescent values, and vinn and vout are node voltages.
-    C dy/dt = f(y, t), with constant C:
+    vm is the first stage's drive after its mirror delay and vb the vbp line; they,
+    v1 and vc are deviations from their quiescent values, and vinn and vout are
+    node voltages. C dy/dt = f(y, t), with constant C:
 
         inn:   (c_inn + cf) vinn' - cf vout'  = i_rin + i_rf
         delay: tau1 vm'                      = vid - vm
         v1:    c1 v1'                        = i1(vm) - go1 v1 - (v1 - vc) / rz
         vc:    cc (vc' - vout')              = (v1 - vc) / rz
-        vout:  (c2 + cload + c_out + cf + cc) vout' - cf vinn' - cc vc'
-                                             = -(i6(v1) + g2 (vout - vout_q) + i_nl(vout) + i_q + i_rf)
+        vout:  (c2 + cload + c_out + cf + cc + cbo) vout' - cf vinn' - cc vc' - cbo vb'
+                                             = -(i6(v1) + g2 (vout - vout_q) + i_nl(vout) + i_q + i_rf + gm7 vb)
+        vbp:   (cbp + cbo) vb' - cbo vout'   = -gbp vb
+
+    The output's steps kick the vbp line through cbo, and M7's current follows vbp
+    until the bias diode (gbp) has recharged the line.
 
     i1 = i5 tanh(gm1 vm / i5) limits the first stage to its tail current, and
     i6 = gm6 v1 stops at -i7, where M6 is cut off and only M7 pulls up.
@@ -183,12 +188,14 @@ class Driver:
 
         cinn, cf, cc = network["c_inn"], network["cf"], opamp["cc"]
         cout = opamp["c2"] + network["cload"] + network["c_out"]
+        cbo = opamp["cbo"]
         self.capacitance = np.array([
-            [cinn + cf, 0.0, 0.0, 0.0, -cf],
-            [0.0, opamp["tau1"], 0.0, 0.0, 0.0],
-            [0.0, 0.0, opamp["c1"], 0.0, 0.0],
-            [0.0, 0.0, 0.0, cc, -cc],
-            [-cf, 0.0, 0.0, -cc, cout + cf + cc],
+            [cinn + cf, 0.0, 0.0, 0.0, -cf, 0.0],
+            [0.0, opamp["tau1"], 0.0, 0.0, 0.0, 0.0],
+            [0.0, 0.0, opamp["c1"], 0.0, 0.0, 0.0],
+            [0.0, 0.0, 0.0, cc, -cc, 0.0],
+            [-cf, 0.0, 0.0, -cc, cout + cf + cc + cbo, -cbo],
+            [0.0, 0.0, 0.0, 0.0, -cbo, opamp["cbp"] + cbo],
         ])
         self.inverse = np.linalg.inv(self.capacitance)
 
@@ -235,7 +242,7 @@ class Driver:
         return gm6 * v1 + correction, gm6 * slope
 
     def currents(self, y, vin):
-        vinn, vm, v1, vc, vout = y
+        vinn, vm, v1, vc, vout, vb = y
         o = self.o
         i_rin, i_rf = self.resistor_currents(vin, vinn, vout)
         i1, _ = self.first_stage(vm)
@@ -246,11 +253,12 @@ class Driver:
             vinn - self.n["vref"] - self.offset - vm,
             i1 - o["go1"] * v1 - (v1 - vc) / o["rz"],
             (v1 - vc) / o["rz"],
-            -(i6 + o["g2"] * (vout - self.vout_q) + i_nl + self.i_q + i_rf),
+            -(i6 + o["g2"] * (vout - self.vout_q) + i_nl + self.i_q + i_rf + o["gm7"] * vb),
+            -o["gbp"] * vb,
         ])
 
     def jacobian(self, y, vin):
-        vinn, vm, v1, vc, vout = y
+        vinn, vm, v1, vc, vout, vb = y
         o = self.o
         step = 1e-7
         # resistor derivatives by difference: they are linear in sign-off
@@ -262,16 +270,17 @@ class Driver:
         g_nl = 0.0 if self.linear else self.stage.conductance(vout)
         gz = 1 / o["rz"]
         return np.array([
-            [d_inn[0] + d_inn[1], 0.0, 0.0, 0.0, d_out[0] + d_out[1]],
-            [1.0, -1.0, 0.0, 0.0, 0.0],
-            [0.0, g1, -o["go1"] - gz, gz, 0.0],
-            [0.0, 0.0, gz, -gz, 0.0],
-            [-d_inn[1], 0.0, -g6, 0.0, -(o["g2"] + g_nl + d_out[1])],
+            [d_inn[0] + d_inn[1], 0.0, 0.0, 0.0, d_out[0] + d_out[1], 0.0],
+            [1.0, -1.0, 0.0, 0.0, 0.0, 0.0],
+            [0.0, g1, -o["go1"] - gz, gz, 0.0, 0.0],
+            [0.0, 0.0, gz, -gz, 0.0, 0.0],
+            [-d_inn[1], 0.0, -g6, 0.0, -(o["g2"] + g_nl + d_out[1]), -o["gm7"]],
+            [0.0, 0.0, 0.0, 0.0, 0.0, -o["gbp"]],
         ])
 
     def quiescent(self, vin):
         """DC solution for a constant input, by Newton's method from the quiescent point."""
-        y = np.array([self.vinn_q, 0.0, 0.0, 0.0, self.vout_q])
+        y = np.array([self.vinn_q, 0.0, 0.0, 0.0, self.vout_q, 0.0])
         for _ in range(200):
             f = self.currents(y, vin)
             j = self.jacobian(y, vin)
@@ -315,7 +324,7 @@ class Driver:
 
     # small-signal matrices at the quiescent point
     def small_signal(self):
-        y = np.array([self.vinn_q, 0.0, 0.0, 0.0, self.vout_q])
+        y = np.array([self.vinn_q, 0.0, 0.0, 0.0, self.vout_q, 0.0])
         return -self.jacobian(y, self.n["vin_q"]), self.capacitance
 
 
@@ -338,24 +347,27 @@ def open_loop(params, frequency):
     o, n = params["opamp"], params["network"]
     gz = 1 / o["rz"]
     gf, gi = 1 / n["rf"], 1 / (n["rin"] + n["rs"])
-    # nodes: first-stage drive, v1, vc, vout, middle of the resistor string
+    # nodes: first-stage drive, v1, vc, vout, middle of the resistor string, vbp line
     conductance = np.array([
-        [1.0, 0.0, 0.0, 0.0, 0.0],
-        [-o["gm1"], o["go1"] + gz, -gz, 0.0, 0.0],
-        [0.0, -gz, gz, 0.0, 0.0],
-        [0.0, o["gm6"], 0.0, o["g2"] + gf, -gf],
-        [0.0, 0.0, 0.0, -gf, gf + gi],
+        [1.0, 0.0, 0.0, 0.0, 0.0, 0.0],
+        [-o["gm1"], o["go1"] + gz, -gz, 0.0, 0.0, 0.0],
+        [0.0, -gz, gz, 0.0, 0.0, 0.0],
+        [0.0, o["gm6"], 0.0, o["g2"] + gf, -gf, o["gm7"]],
+        [0.0, 0.0, 0.0, -gf, gf + gi, 0.0],
+        [0.0, 0.0, 0.0, 0.0, 0.0, o["gbp"]],
     ])
     cout = o["c2"] + n["cload"] + n["c_out"]
+    cbo = o["cbo"]
     capacitance = np.array([
-        [o["tau1"], 0.0, 0.0, 0.0, 0.0],
-        [0.0, o["c1"], 0.0, 0.0, 0.0],
-        [0.0, 0.0, o["cc"], -o["cc"], 0.0],
-        [0.0, 0.0, -o["cc"], cout + o["cc"] + n["cf"], -n["cf"]],
-        [0.0, 0.0, 0.0, -n["cf"], n["cf"]],
+        [o["tau1"], 0.0, 0.0, 0.0, 0.0, 0.0],
+        [0.0, o["c1"], 0.0, 0.0, 0.0, 0.0],
+        [0.0, 0.0, o["cc"], -o["cc"], 0.0, 0.0],
+        [0.0, 0.0, -o["cc"], cout + o["cc"] + n["cf"] + cbo, -n["cf"], -cbo],
+        [0.0, 0.0, 0.0, -n["cf"], n["cf"], 0.0],
+        [0.0, 0.0, 0.0, -cbo, 0.0, o["cbp"] + cbo],
     ])
     # vid = -1 drives the delay line
-    excitation = np.array([-1.0, 0.0, 0.0, 0.0, 0.0])
+    excitation = np.array([-1.0, 0.0, 0.0, 0.0, 0.0, 0.0])
     return _solve(conductance, capacitance, frequency, excitation)[:, 3]
 
 
@@ -408,7 +420,7 @@ def loop_gain(params, frequency):
     # cut the controlled source out of the matrix and drive it as a test current
     conductance = conductance.copy()
     conductance[2, 1] += gm1
-    excitation = np.array([0.0, 0.0, gm1, 0.0, 0.0])
+    excitation = np.array([0.0, 0.0, gm1, 0.0, 0.0, 0.0])
     drive = _solve(conductance, capacitance, frequency, excitation)[:, 1]
     return -drive
 
@@ -418,8 +430,18 @@ def closed_loop(params, frequency):
     driver = Driver(params, linear=True)
     conductance, capacitance = driver.small_signal()
     n = params["network"]
-    excitation = np.array([1 / (n["rin"] + n["rs"]), 0.0, 0.0, 0.0, 0.0])
+    excitation = np.array([1 / (n["rin"] + n["rs"]), 0.0, 0.0, 0.0, 0.0, 0.0])
     return _solve(conductance, capacitance, frequency, excitation)[:, 4]
+
+
+def bias_line(params, frequency):
+    """vbp / vout of the driver, small signal: the output's kick on the bias line."""
+    driver = Driver(params, linear=True)
+    conductance, capacitance = driver.small_signal()
+    n = params["network"]
+    excitation = np.array([1 / (n["rin"] + n["rs"]), 0.0, 0.0, 0.0, 0.0, 0.0])
+    states = _solve(conductance, capacitance, frequency, excitation)
+    return states[:, 5] / states[:, 4]
 
 
 def phase_margin(params):

@@ -150,6 +150,15 @@ def block_runs(simulator, folder, journal):
     transistors["gain_db"] = echoed(figures, "gain_db", "openloop")
     transistors["ugb_mhz"] = echoed(figures, "ugb_mhz", "openloop")
 
+    # the vbp line, which the output's steps kick through M7
+    simulator.run(BENCHES / "model" / "biasline.sp", "biasline")
+    held = read_table(folder / "biasline_held.txt", ["v(xota.vbp)", "i(vhold)"], complex_values=True)
+    closed = read_table(folder / "biasline_loop.txt", ["v(xota.vbp)", "v(vout)"], complex_values=True)
+    if not np.array_equal(held["frequency"], closed["frequency"]):
+        raise MeasureError("biasline: the two runs were swept differently")
+    opamp.update(blockfit.bias_line(held["frequency"], held["v(xota.vbp)"], held["i(vhold)"],
+                                    closed["v(xota.vbp)"], closed["v(vout)"]))
+
     # slewing
     simulator.run(BENCHES / "model" / "slew.sp", "slew")
     table = read_table(folder / "slew.txt", ["v(vout)", "v(sig)"])
@@ -217,7 +226,8 @@ def fit_model(params):
     params = model.fit_first_stage(params, measured["a0"], measured["pole_hz"])
     params = model.fit_slew_limits(params, measured["slew_rise_v_per_s"],
                                    measured["slew_fall_v_per_s"], *SWING)
-    order = ["gm1", "go1", "tau1", "c1", "gm6", "g2", "c2", "cc", "rz", "i5", "i7", "vout_q"]
+    order = ["gm1", "go1", "tau1", "c1", "gm6", "g2", "c2", "cc", "rz", "i5", "i7", "vout_q",
+             "gbp", "cbp", "cbo", "gm7"]
     params["opamp"] = {name: params["opamp"][name] for name in order}
     model.validate(params)
     return params

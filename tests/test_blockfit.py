@@ -306,3 +306,32 @@ def test_deck_without_a_driver_level_fails(tmp_path):
     template.write_text("* bench\nr1 a 0 1k\n.end\n")
     with pytest.raises(MeasureError, match="no level"):
         Simulator(tmp_path, tmp_path / "h", tmp_path / "n", print).deck(template, "bench")
+
+
+# Bias line
+
+def bias_runs(frequency, gbp=105e-6, cbp=4.0e-12, cbo=52e-15, gm7=1.57e-3, held_extra=0.66e-12):
+    s = 2j * np.pi * frequency
+    vbp_held = 1 / (gbp + s * (cbp + cbo + held_extra))
+    out_held = -(gm7 - s * cbo) * vbp_held
+    vout_loop = np.full(frequency.size, 0.5 + 0.1j)
+    vbp_loop = vout_loop * s * cbo / (gbp + s * (cbp + cbo))
+    return vbp_held, out_held, vbp_loop, vout_loop
+
+
+def test_bias_line_elements_recovered():
+    frequency = np.logspace(5, 7, 21)
+    line = blockfit.bias_line(frequency, *bias_runs(frequency))
+    assert line["gbp"] == pytest.approx(105e-6, rel=1e-9, abs=0)
+    assert line["gm7"] == pytest.approx(1.57e-3, rel=1e-9, abs=0)
+    assert line["cbo"] == pytest.approx(52e-15, rel=1e-6, abs=0)
+    assert line["cbp"] == pytest.approx(4.0e-12, rel=1e-6, abs=0)
+
+
+def test_bias_line_of_the_wrong_sign_fails():
+    frequency = np.logspace(5, 7, 21)
+    vbp_held, out_held, vbp_loop, vout_loop = bias_runs(frequency)
+    with pytest.raises(MeasureError, match="gm7"):
+        blockfit.bias_line(frequency, vbp_held, -out_held, vbp_loop, vout_loop)
+    with pytest.raises(MeasureError, match="1/k"):
+        blockfit.bias_line(frequency, vbp_held, out_held, -vbp_loop, vout_loop)

@@ -12,7 +12,8 @@ def base():
     return {
         "corner": "test",
         "opamp": {"gm1": 137e-6, "go1": 0.74e-6, "tau1": 8e-9, "c1": 0.3e-12, "gm6": 1.7e-3, "g2": 20e-6,
-                  "c2": 0.5e-12, "cc": 2e-12, "rz": 5.9e3, "i5": 20e-6, "i7": 120e-6, "vout_q": 0.8},
+                  "c2": 0.5e-12, "cc": 2e-12, "rz": 5.9e3, "i5": 20e-6, "i7": 120e-6, "vout_q": 0.8,
+                  "gbp": 105e-6, "cbp": 4e-12, "cbo": 0.0, "gm7": 1.5e-3},
         "output_stage": [
             {"window": [0.27, 1.33], "center": 0.8, "half_span": 0.53,
              "coefficients": [0.0, -6.4e-5], "order": 1, "residual_v": 1e-10},
@@ -164,6 +165,35 @@ def test_closed_loop_follows_the_network_when_the_amplifier_is_fast():
     frequency = np.array([1e3, 1 / (2 * math.pi * n["rf"] * n["cf"]), 30e6])
     ideal = -(1 / (n["rin"] + n["rs"])) / (1 / n["rf"] + 2j * math.pi * frequency * n["cf"])
     assert np.allclose(model.closed_loop(params, frequency), ideal, rtol=1e-3)
+
+
+def test_bias_line_is_a_high_pass_of_the_output():
+    params = base()
+    params["opamp"]["cbo"] = 50e-15
+    o = params["opamp"]
+    frequency = np.array([1e5, 1e6, 1e7])
+    s = 2j * math.pi * frequency
+    expected = s * o["cbo"] / (o["gbp"] + s * (o["cbp"] + o["cbo"]))
+    assert np.allclose(model.bias_line(params, frequency), expected, rtol=1e-9)
+
+
+def typical():
+    """Rounded parameters of the driver at tt, with the 1 Vpp fit left linear."""
+    params = base()
+    params["opamp"].update(gm1=145e-6, go1=1.63e-6, tau1=8.1e-9, c1=1.32e-12, gm6=2.82e-3, g2=18.9e-6,
+                           c2=0.87e-12, cc=1.96e-12, rz=3.93e3, i5=22e-6, i7=116e-6,
+                           gbp=105e-6, cbp=4.0e-12, cbo=0.0, gm7=1.57e-3)
+    params["network"].update(cf=0.205e-12, c_inn=0.633e-12, c_out=4e-15)
+    return params
+
+
+def test_bias_line_kick_slows_both_edges():
+    quiet = model.settling(typical())
+    kicked = typical()
+    kicked["opamp"]["cbo"] = 52e-15
+    kicked = model.settling(kicked)
+    assert kicked["rise_ns"] > 1.1 * quiet["rise_ns"]
+    assert kicked["fall_ns"] > 1.1 * quiet["fall_ns"]
 
 
 def test_slew_fit_recovers_limits():

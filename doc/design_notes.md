@@ -148,3 +148,38 @@ extraction's match, which is a crash rather than a caught fault. The fault now c
 between Mz and M10 in the layout script and relabels M10's gate in the schematic to match, so LVS
 still passes. M12's current then has no diode to flow into, Mz's gate rises to vdd, and the
 zero-tracking row reads 8.2 to 12.8 deg at the five corners.
+
+## Mutant check that could not fail
+`make mutants` reported every break as caught while it could never have missed one. It copied the
+code to a scratch folder and ran pytest there through the venv's interpreter by its relative path,
+which does not exist from inside the copy, so each run failed to start and counted as caught. The
+copy also ran the netlist tests, which fail without the built netlists. The script now makes the
+interpreter's path absolute, runs only the measurement and model tests, and first checks that the
+unbroken copy passes. All 22 earlier breaks were then caught for real.
+
+## Model phase margin 10 deg high
+The first model, with the first stage as a plain transconductance, read the phase margin about 10 deg
+high and the unity-gain frequency 16 to 18 % high at every corner, though its open loop matched the
+transistors at 1 MHz. The first stage's transconductance from the loop bench's runs lags by 10.9 deg
+at the 3.76 MHz crossover at tt and still has 98 % of its low-frequency size there, which is one pole
+near 20 MHz (mostly the mirror). The model now has that delay as tau1, read from the lag at crossover,
+and agrees within 0.2 deg on phase margin and 1.5 % on UGB.
+
+## Model settled faster than the transistors
+With the first stage's delay in, the model's 0.05 % settling was still 10 to 27 % shorter than the
+settle bench's, worst at tt on the rising edge (199 ns against 272 ns). The transistor output has a
+slow tail about 0.5 mV high after each edge that the model lacked. Most of it is the vbp line: the
+output step couples into vbp (about 52 fF of effective coupling in the closed loop, mostly through
+M7), vbp recovers through the bias diode with a 39 ns time constant, and M7's current follows it.
+With vbp held by 1 uF in a copy of the settle deck, the transistors settled in 210 ns rising and
+243 ns falling at tt, against 270 and 259 ns as built. The model now has the vbp line as one more
+node (gbp, cbp, cbo and gm7 from two AC runs) and reads 245 ns at tt, and the error is 10 to 16 % at
+the five corners. A first try measured the coupling with v1 and vout both held and found 712 fF,
+which does not describe the closed loop, so the coupling is now taken from the loop's own vbp/vout.
+What is left is the falling edge's undershoot after slewing, which the model does not have; the
+model stays on the fast side at every corner, and the agreement row allows 20 %.
+
+## Noise fit
+The kit's flicker noise falls as about f^-0.84 rather than 1/f, so the white + 1/f fit of the
+input-referred density, weighted alike in every decade, lands the white level at 55.3 nV/rtHz at tt
+where the density at 1 MHz is 50.6 nV/rtHz. The model's integrated noise reads 6.2 to 6.7 % high.
