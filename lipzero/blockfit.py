@@ -111,6 +111,27 @@ def bias_line(frequency, vbp_held, out_held, vbp_loop, vout_loop, upper=1e6):
     return {"gbp": gbp, "gm7": gm7, "cbo": share * total, "cbp": (1 - share) * total}
 
 
+def level_dependence(levels, values, centre):
+    """Relative slope (1/V) and curvature (1/V^2) of a value against the output level.
+
+    levels and values hold three output levels and the value at each; the value at
+    `centre` (one of the levels) is the reference, and value / reference - 1 =
+    slope (v - centre) + curve (v - centre)^2 goes through the other two exactly.
+    """
+    levels = np.asarray(levels, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if levels.size != 3 or values.size != 3 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("level dependence needs three positive values at three levels")
+    middle = int(np.argmin(np.abs(levels - centre)))
+    others = [index for index in range(3) if index != middle]
+    shifts = levels[others] - levels[middle]
+    if np.min(np.abs(shifts)) < 0.1 or shifts[0] * shifts[1] >= 0:
+        raise MeasureError("level dependence needs one level on each side of the centre")
+    relative = values[others] / values[middle] - 1
+    slope, curve = np.linalg.solve(np.column_stack([shifts, shifts ** 2]), relative)
+    return float(slope), float(curve)
+
+
 def open_loop(frequency, gain):
     """DC gain (linear) and the -3 dB frequency of an open-loop response."""
     frequency = np.asarray(frequency, dtype=float)

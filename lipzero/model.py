@@ -19,7 +19,8 @@ class ModelError(Exception):
 
 
 OPAMP_KEYS = ["gm1", "go1", "tau1", "c1", "gm6", "g2", "c2", "cc", "rz", "i5", "i7", "vout_q",
-              "gbp", "cbp", "cbo", "gm7"]
+              "gbp", "cbp", "cbo", "gm7", "gm6_slope", "gm6_curve", "rz_slope",
+              "rz_curve"]
 NETWORK_KEYS = ["rin", "rf", "cf", "c_inn", "c_out", "res_vc1", "res_vc2", "units_rf", "rs", "cload", "vin_q", "vref"]
 NOISE_KEYS = ["white", "flicker"]
 POSITIVE = {"gm1", "go1", "tau1", "c1", "gm6", "g2", "c2", "cc", "rz", "i5", "i7", "gbp", "cbp",
@@ -230,29 +231,58 @@ class Driver:
         t = np.tanh(self.o["gm1"] * vm / i5)
         return i5 * t, self.o["gm1"] * (1 - t * t)
 
-    def second_stage(self, v1):
+    def v1_static(self, vout):
+        """v1 that holds the output node at vout at DC, with inn at its quiescent level, and its slope."""
+        n, o = self.n, self.o
+        held = o["g2"] * (vout - self.vout_q) + self.stage.current(vout) + (vout - self.vinn_q) / n["rf"] + self.i_q
+        slope = o["g2"] + self.stage.conductance(vout) + 1 / n["rf"]
+        return -held / o["gm6"], -slope / o["gm6"]
+
+    def second_stage(self, v1, vout):
+        """M6's current, and its slopes against v1 and vout."""
         gm6, i7 = self.o["gm6"], self.o["i7"]
         if self.linear:
-            return gm6 * v1, gm6
+            return gm6 * v1, gm6, 0.0
+
         # softplus clamp: gm6 v1 where M6 conducts, -i7 where it is cut off. It is written
         # as gm6 v1 plus a correction so that rounding adds no jitter for the solver.
         u = CUTOFF_SHARPNESS * (1 + gm6 * v1 / i7)
         correction = (np.logaddexp(0.0, -u) - np.logaddexp(0.0, -CUTOFF_SHARPNESS)) * i7 / CUTOFF_SHARPNESS
         slope = expit(u)
-        return gm6 * v1 + correction, gm6 * slope
+
+        # gm6 follows the output level. The static curve already holds that at DC, so only
+        # v1's departure from its DC value for this vout meets the change.
+        shift = vout - self.vout_q
+        change = self.o["gm6_slope"] * shift + self.o["gm6_curve"] * shift ** 2
+        change_slope = self.o["gm6_slope"] + 2 * self.o["gm6_curve"] * shift
+        static, static_slope = self.v1_static(vout)
+        departure = v1 - static
+        current = gm6 * v1 + correction + gm6 * change * departure
+        return (current, gm6 * slope + gm6 * change,
+                gm6 * (change_slope * departure - change * static_slope))
+
+    def nulling(self, vout):
+        """Conductance of Mz, which moves with the output level through its gate drive, and its slope."""
+        if self.linear:
+            return 1 / self.o["rz"], 0.0
+        shift = vout - self.vout_q
+        ratio = 1 + self.o["rz_slope"] * shift + self.o["rz_curve"] * shift ** 2
+        ratio_slope = self.o["rz_slope"] + 2 * self.o["rz_curve"] * shift
+        return 1 / (self.o["rz"] * ratio), -ratio_slope / (self.o["rz"] * ratio ** 2)
 
     def currents(self, y, vin):
         vinn, vm, v1, vc, vout, vb = y
         o = self.o
         i_rin, i_rf = self.resistor_currents(vin, vinn, vout)
         i1, _ = self.first_stage(vm)
-        i6, _ = self.second_stage(v1)
+        i6, _, _ = self.second_stage(v1, vout)
         i_nl = 0.0 if self.linear else self.stage.current(vout)
+        gz, _ = self.nulling(vout)
         return np.array([
             i_rin + i_rf,
             vinn - self.n["vref"] - self.offset - vm,
-            i1 - o["go1"] * v1 - (v1 - vc) / o["rz"],
-            (v1 - vc) / o["rz"],
+            i1 - o["go1"] * v1 - (v1 - vc) * gz,
+            (v1 - vc) * gz,
             -(i6 + o["g2"] * (vout - self.vout_q) + i_nl + self.i_q + i_rf + o["gm7"] * vb),
             -o["gbp"] * vb,
         ])
@@ -266,15 +296,16 @@ class Driver:
         d_inn = (np.array(self.resistor_currents(vin, vinn + step, vout)) - i0) / step
         d_out = (np.array(self.resistor_currents(vin, vinn, vout + step)) - i0) / step
         _, g1 = self.first_stage(vm)
-        _, g6 = self.second_stage(v1)
+        _, g6, g6_out = self.second_stage(v1, vout)
         g_nl = 0.0 if self.linear else self.stage.conductance(vout)
-        gz = 1 / o["rz"]
+        gz, gz_out = self.nulling(vout)
+        across = (v1 - vc) * gz_out
         return np.array([
             [d_inn[0] + d_inn[1], 0.0, 0.0, 0.0, d_out[0] + d_out[1], 0.0],
             [1.0, -1.0, 0.0, 0.0, 0.0, 0.0],
-            [0.0, g1, -o["go1"] - gz, gz, 0.0, 0.0],
-            [0.0, 0.0, gz, -gz, 0.0, 0.0],
-            [-d_inn[1], 0.0, -g6, 0.0, -(o["g2"] + g_nl + d_out[1]), -o["gm7"]],
+            [0.0, g1, -o["go1"] - gz, gz, -across, 0.0],
+            [0.0, 0.0, gz, -gz, across, 0.0],
+            [-d_inn[1], 0.0, -g6, 0.0, -(o["g2"] + g_nl + d_out[1] + g6_out), -o["gm7"]],
             [0.0, 0.0, 0.0, 0.0, 0.0, -o["gbp"]],
         ])
 

@@ -30,6 +30,7 @@ SWING = (0.3, 1.3)
 WIDE_SWING = (0.2, 1.4)
 WINDOW_MARGIN = 0.03
 LOOP_LEVEL = "0v8"
+LOOP_LEVELS = ["0v3", "0v8", "1v3"]
 NETWORK_FREQUENCY = 1e6
 
 
@@ -129,17 +130,31 @@ def block_runs(simulator, folder, journal):
     opamp, network, measured, transistors = {}, dict(BENCH), {}, {}
 
     # Miller stage at 0.8 V
-    levels = simulator.run(BENCHES / "loop.sp", "loop")
+    levels_printed = simulator.run(BENCHES / "loop.sp", "loop")
     loop = post.loop_level(folder, LOOP_LEVEL)
     nets = loop["nets"]
     stage = blockfit.miller_stage(loop["frequency"], nets["out"], nets["v1"], nets["sig"],
                                   loop["load"], loop["cc"], loop["crossover"])
     opamp.update({name: stage[name] for name in ("tau1", "gm6", "c1", "c2", "rz", "cc", "g2")})
     tracking = loop["tracking"]
-    measured.update(loop_vout_v=echoed(levels, f"vout_{LOOP_LEVEL}_v", "loop"),
+    measured.update(loop_vout_v=echoed(levels_printed, f"vout_{LOOP_LEVEL}_v", "loop"),
                     loop_crossover_hz=loop["crossover"], go1_ac=stage["go1"], gm1_ac=stage["gm1"],
                     p2_hz=tracking["pole"] / (2 * np.pi), zero_hz=tracking["zero"] / (2 * np.pi))
     transistors["pm_deg"] = loop["pm_deg"]
+
+    # gm6 and Mz at every output level of the loop bench
+    levels, gm6, rz = [], [], []
+    for level in LOOP_LEVELS:
+        run = post.loop_level(folder, level)
+        elements = blockfit.miller_stage(run["frequency"], run["nets"]["out"], run["nets"]["v1"],
+                                         run["nets"]["sig"], run["load"], run["cc"], run["crossover"])
+        levels.append(echoed(levels_printed, f"vout_{level}_v", "loop"))
+        gm6.append(elements["gm6"])
+        rz.append(elements["rz"])
+    opamp["gm6_slope"], opamp["gm6_curve"] = blockfit.level_dependence(levels, gm6, levels[1])
+    opamp["rz_slope"], opamp["rz_curve"] = blockfit.level_dependence(levels, rz, levels[1])
+    measured.update({f"gm6_{level}": value for level, value in zip(LOOP_LEVELS, gm6)})
+    measured.update({f"rz_{level}": value for level, value in zip(LOOP_LEVELS, rz)})
 
     # open loop
     figures = simulator.run(BENCHES / "openloop.sp", "openloop", [
@@ -227,7 +242,7 @@ def fit_model(params):
     params = model.fit_slew_limits(params, measured["slew_rise_v_per_s"],
                                    measured["slew_fall_v_per_s"], *SWING)
     order = ["gm1", "go1", "tau1", "c1", "gm6", "g2", "c2", "cc", "rz", "i5", "i7", "vout_q",
-             "gbp", "cbp", "cbo", "gm7"]
+             "gbp", "cbp", "cbo", "gm7", "gm6_slope", "gm6_curve", "rz_slope", "rz_curve"]
     params["opamp"] = {name: params["opamp"][name] for name in order}
     model.validate(params)
     return params

@@ -37,10 +37,23 @@ def main(config, limits, runs):
                 continue
             corner = corners[name]
             deck = folder / "run.sp"
-            if not deck.is_file():
+            header = folder / "header.spice"
+            if deck.is_file():
+                text = deck.read_text()
+            elif header.is_file():
+                # a command bench: its own decks must each take signoff's header and cells
+                text = header.read_text()
+                decks = sorted(folder.glob("*.sp"))
+                if not decks:
+                    problems.append(f"{bench.name}/{folder.name}: the command wrote no deck")
+                for own in decks:
+                    lines = own.read_text().splitlines()
+                    for needed in (header, folder / "cells.spice"):
+                        if f".include {needed.resolve()}" not in lines:
+                            problems.append(f"{bench.name}/{folder.name}/{own.name}: does not include {needed.name}")
+            else:
                 problems.append(f"{bench.name}/{folder.name}: no run deck")
                 continue
-            text = deck.read_text()
             passives = f"res_{corner.get('res', 'typical')}__cap_{corner.get('cap', 'typical')}.spice"
             wanted = [f"/corners/{corner['process']}.spice", f"/rescap/{passives}",
                       f"\n.temp {corner['temp']}\n", f"\n.param vdd={corner['vdd']}\n"]

@@ -335,3 +335,22 @@ def test_bias_line_of_the_wrong_sign_fails():
         blockfit.bias_line(frequency, vbp_held, -out_held, vbp_loop, vout_loop)
     with pytest.raises(MeasureError, match="1/k"):
         blockfit.bias_line(frequency, vbp_held, out_held, -vbp_loop, vout_loop)
+
+
+# Level dependence
+
+def test_level_dependence_of_a_known_quadratic():
+    levels = [0.3, 0.8, 1.3]
+    values = [3e-3 * (1 + 0.2 * (v - 0.8) - 0.05 * (v - 0.8) ** 2) for v in levels]
+    slope, curve = blockfit.level_dependence(levels, values, 0.8)
+    assert slope == pytest.approx(0.2, rel=1e-9, abs=0)
+    assert curve == pytest.approx(-0.05, rel=1e-9, abs=0)
+    # the order of the levels does not matter
+    assert blockfit.level_dependence(levels[::-1], values[::-1], 0.8) == pytest.approx((slope, curve))
+
+
+def test_level_dependence_needs_both_sides():
+    with pytest.raises(MeasureError, match="each side"):
+        blockfit.level_dependence([0.8, 1.0, 1.3], [1.0, 1.1, 1.2], 0.8)
+    with pytest.raises(MeasureError, match="three positive"):
+        blockfit.level_dependence([0.3, 0.8, 1.3], [1.0, float("nan"), 1.2], 0.8)

@@ -13,7 +13,8 @@ def base():
         "corner": "test",
         "opamp": {"gm1": 137e-6, "go1": 0.74e-6, "tau1": 8e-9, "c1": 0.3e-12, "gm6": 1.7e-3, "g2": 20e-6,
                   "c2": 0.5e-12, "cc": 2e-12, "rz": 5.9e3, "i5": 20e-6, "i7": 120e-6, "vout_q": 0.8,
-                  "gbp": 105e-6, "cbp": 4e-12, "cbo": 0.0, "gm7": 1.5e-3},
+                  "gbp": 105e-6, "cbp": 4e-12, "cbo": 0.0, "gm7": 1.5e-3,
+                  "gm6_slope": 0.0, "gm6_curve": 0.0, "rz_slope": 0.0, "rz_curve": 0.0},
         "output_stage": [
             {"window": [0.27, 1.33], "center": 0.8, "half_span": 0.53,
              "coefficients": [0.0, -6.4e-5], "order": 1, "residual_v": 1e-10},
@@ -92,6 +93,20 @@ def test_cubic_inside_known_loop_gives_analytic_hd3():
     a3 = 2e-6
     params = with_cubic(base(), a3)
     assert model.thd_dbc(params, 1.0, 20.0) == pytest.approx(analytic_hd3(params, a3, 0.25), abs=0.05)
+
+
+def test_level_dependence_keeps_the_static_curve():
+    a3 = 2e-6
+    params = with_cubic(base(), a3)
+    params["opamp"].update(gm6_slope=-0.14, gm6_curve=-0.02, rz_slope=-0.24, rz_curve=0.05)
+    assert model.thd_dbc(params, 1.0, 20.0) == pytest.approx(analytic_hd3(params, a3, 0.25), abs=0.05)
+
+
+def test_level_dependence_distorts_at_high_frequency():
+    flat = base()
+    bent = base()
+    bent["opamp"].update(gm6_slope=-0.14, gm6_curve=-0.02, rz_slope=-0.24, rz_curve=0.05)
+    assert model.thd_dbc(bent, 1.0, 100e3) > model.thd_dbc(flat, 1.0, 100e3) + 20
 
 
 def test_hd3_rises_9_db_for_double_cubic():

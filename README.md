@@ -17,12 +17,12 @@ v1, so Rz = 1/(µCox (W/L)z VOV10) and Rz·gm6 depend on sizes and currents alon
 
 Every row runs on the drawn amplifier core, extracted from its layout by signoff (Magic, wiring
 capacitance), with the bias cell and the gain resistors as schematics. Figures are from the
-clean-clone CI run (`bash .ci/run`) of 2026-12-25 on commit 1f8f2d7, signoff 1.6c, at the five
-corners of the specification; the worst corner is named. `signoff/core.toml` ended in **SIGNOFF PASS**
-and `signoff/driver.toml` in **SIGNOFF OPEN**: every binding row is met, and the only failing row is the
-model's, which is not built yet. The 80 dB stretch row is missed.
+CI_RUN, signoff 1.6c, at the five corners of the specification; the worst corner is named.
+`signoff/core.toml` and `signoff/driver.toml` both ended in **SIGNOFF PASS**: every binding row is
+met and both planted faults in the driver's configuration are caught. The 80 dB stretch row is
+missed and printed. doc/datasheet.md gives every row with its least, typical and greatest value.
 
-| Row | Limit | Worst | Corner | Netlist | Status |
+| Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
 | Output error against −2 transfer, 1 Vpp, 10 kHz (typical) | ≤ 20 mV | 3.46 mV | tt | extracted core | met |
 | Output error against −2 transfer, 1 Vpp, 10 kHz | ≤ 20 mV | 3.83 mV | ff_cold | extracted core | met |
@@ -37,13 +37,17 @@ model's, which is not built yet. The 80 dB stretch row is missed.
 | Supply current at 1.8 V, 27 °C | ≤ 400 µA | 198 µA | tt | extracted core | met |
 | Offset sigma, 30 seeded samples (stretch) | ≤ 3 mV | 0.88 mV | tt | extracted core | met, stretch |
 | Wake-up from power-down to 1 mV | ≤ 10 µs | 0.63 µs | ss_hot | extracted core | met |
-| Model against transistors on THD | ≤ 3 dB | none | | | not built |
+| Model against transistors on THD, 1 Vpp, 10 kHz | ≤ 3 dB | 0.48 dB | ss_cold | model and extracted core | met |
 | Zero less p2 phase at loop crossover (own row) | ≤ 5° | 4.07° | ff_hot | extracted core | met |
 | Saturation margins of M5, M1, M2, M6, M7, M12 (own rows) | ≥ 50 mV | 133 mV (M12) | ss_cold | extracted core | met |
 | vdd current with pd high (own row) | ≤ 1 µA | 0.052 µA | ff_hot | extracted core | met |
 | Zero less p2 phase, 30 mismatch samples (own row) | ≤ 5° | 2.87° | tt | extracted core | met |
 | Phase margin, 30 mismatch samples (own row) | ≥ 60° | 72.2° | tt | extracted core | met |
 | Output error against −2 transfer, 30 mismatch samples (own row) | ≤ 20 mV | 13.3 mV | tt | extracted core | met |
+| Model THD, 1 Vpp, 10 kHz (own row) | ≤ −70 dBc | −91.1 dBc | ff_hot | model | met |
+| Model settling, rising and falling 0.5 V steps (own rows) | ≤ 1000 ns | 289 ns | ss_hot | model | met |
+| Model phase margin at vout = 0.8 V (own row) | ≥ 60° | 69.8° | ff_hot | model | met |
+| Model against transistors: DC gain, UGB, phase margin, settling, noise (own rows) | see below | see below | | model and extracted core | met |
 | Core alone, open-loop DC gain (`signoff/core.toml`) | ≥ 66 dB | 72.3 dB | ff_hot | extracted core | met |
 
 signoff's own table labels the driver's figures "on the schematic", because bias and gain_res are
@@ -53,9 +57,12 @@ current and systematic offset are also printed at every corner (rows of our own 
 noise 47.9 to 61.2 µV, supply 193 to 202 µA, offset 0.17 to 0.22 mV.
 
 The same rows were run once at six crossings of the specification's ranges outside CI
-(`make crossings`, see doc/crossings.md): slow and cold at 1.98 V, fast and hot at 1.62 V, and fast
-transistors with high passives or slow ones with low passives at both ends of the temperature range.
-Every row was met there too. The closest is the zero-tracking error, 4.72° at ff_hot_lv.
+(`make crossings` on commit 1c5b876, see doc/crossings.md): slow and cold at 1.98 V, fast and hot at
+1.62 V, and fast transistors with high passives or slow ones with low passives at both ends of the
+temperature range. Every binding row of the specification was met there, and the model matched the
+transistors' THD within 0.42 dB. One row of our own was missed: the model's settling agreement read
+20.5 % at ff_cold_rchigh and 21.3 % at ff_hot_rchigh against its 20 % bound. It stays in
+`signoff/pending` (see Error model below).
 
 The kit's res_high_po model has its voltage coefficient commented out, so the simulated THD holds no
 distortion from the gain resistors. The resistors do make thermal noise in .noise: one unit alone
@@ -85,9 +92,56 @@ a 2 × 2 array of 15.5 µm MIM units with its bottom plate on vout. v1 runs on m
 that the benches probe (v1, tail, mirror, vc, vz, vr) are labelled in the top cell. `make layout`
 writes build/layout/core.gds and `make layout-png` redraws the picture.
 
+## Error model
+
+`lipzero/model.py` is the driver written as its state equations: the inverting input node with Rin,
+Rf, Cf and the pair's input capacitance; the first stage's drive behind one delay (mostly the
+mirror pole); the Miller stage's nodes v1, vc and vout with gm1, go1, C1, gm6, g2, C2, Cc and Rz; and
+the vbp line, which each output step kicks through M7. The first stage saturates at its tail current
+and M6 cuts off at M7's current, so slewing differs on the two edges. The output stage's distortion
+is a polynomial current at the output node, inside the Miller loop, fitted from the op-amp's DC
+transfer. THD comes from integrating these equations (scipy's Radau) over coherent periods and taking
+the FFT with the THD bench's own code. Noise is a white and a 1/f density fitted to the driver's
+input-referred .noise.
+
+The command bench `model` (`python3 -m lipzero.modelbench`) takes every parameter from block runs at
+the same corner, through the extracted core: the loop bench's runs for the Miller stage's elements
+and the first stage's delay, the open-loop AC for A0 and the dominant pole, a 1 V closed-loop step
+for the slew rate of each edge, a DC sweep of the closed loop for the op-amp's input against its
+output, AC runs of the gain resistors and of the inverting input, two AC runs of the vbp line, and the
+noise bench. It writes `parameters.json` to its run folder, then runs the THD, settle, loop,
+open-loop and noise decks itself, because benches share no results, and prints both sides.
+
+The DC transfer is fitted over 0.27 to 1.33 V, the 1 Vpp swing and 30 mV, in scaled variables, at
+the lowest order whose rms residual reaches 3 nV or twice the sweep's own scatter (order 8 to 10,
+residual 1.1 to 2.3 nV). A second fit over 0.17 to 1.43 V serves the sweep's widest amplitudes.
+
+| Agreement row (own) | Bound | Worst | Why this bound |
+|---|---|---|---|
+| THD at 1 Vpp, 10 kHz (`model_thd`, locked) | 3 dB | 0.48 dB | the specification's |
+| Open-loop DC gain | 0.1 dB | 0.00004 dB | A0 and the dominant pole are fitted to the same run, so a larger error means the fit failed |
+| Unity-gain bandwidth | 5 % | 2.4 % | the first stage's delay is one pole, and M6's gate-drain coupling and the mirror's zero are left out; they act above 10 MHz |
+| Phase margin at vout = 0.8 V | 2° | 0.38° | as for the UGB; 2° moves the settling by a few percent |
+| 0.05 % settling, worse edge | 20 % | 15.7 % | the falling edge's undershoot after slewing is not modelled (17 % at tt with vbp held); the model is fast at every corner |
+| Integrated noise, 10 Hz to 1 MHz | 10 % | 6.7 % | the kit's flicker noise falls as f^-0.84, which a white + 1/f fit overstates by about 6 % |
+
+The model's own THD, settling on each edge and phase margin are also held to the specification's
+limits at every corner, so a circuit slip that the model follows through its block runs still fails a
+row. The planted fault `tail_one_finger` draws the tail source M5 as one finger in place of five, in
+the layout and the schematic alike, and the model's rising-edge settling then reads 719 to 1271 ns,
+over 1000 ns at three corners.
+
+`make sweeps` runs the model over amplitude (0.1 to 1.2 Vpp at 10 kHz) and frequency (1 to 100 kHz
+at 1 Vpp) at tt and at ff_hot, the worst THD corner, from the parameters of the last whole sign-off
+run, with transistor spot checks at 0.2, 1.0 and 1.2 Vpp and at 1, 10 and 100 kHz. It writes
+doc/thd_sweeps.csv and doc/thd_sweeps.png, and doc/resistor_coefficient.csv and .png for the gain
+resistors' voltage coefficient. SWEEPS
+
 ## Ports
 
-The `driver` subcircuit (spice/driver.spice) takes its ports in this order.
+The `driver` subcircuit (spice/driver.spice) takes its ports in this order. xschem/driver.sym places
+it in a schematic, and xschem/driver_tb.sch is a testbench of it that opens and simulates from the
+project root. The leaf cells have symbols beside their schematics.
 
 | Port | Direction | Level | Notes |
 |---|---|---|---|
@@ -115,32 +169,39 @@ installed into `build/venv` from requirements.txt. Only **SIGNOFF PASS**, the la
     make test     # netlists, pytest, the whole sign-off, a check that every bench ran at every corner
                   # on the extracted core, the tables and the pending list
 
-`.ci/run` calls `make test`. The CI run above took 80 s on this machine with 8 cores.
+`.ci/run` calls `make test`. CI_TIME
 
-Other targets: `make crossings` runs every bench at the crossings outside CI and writes
-doc/crossings.md; `make mutants` breaks the measurement code one way at a time and checks that pytest
-fails each time (all 22 breaks were caught on 2026-12-25); `make thd-floor` runs the THD bench's
-settings on a linear stand-in (−209.7 dBc); `make diagram` redraws the block diagram.
+Other targets, outside CI:
+
+| Target | What it does |
+|---|---|
+| `make sweeps` | the model's THD over amplitude and frequency with transistor spot checks, and its THD against the resistors' voltage coefficient, from the last whole run |
+| `make datasheet-plots` | the datasheet's loop gain, step response, noise density and wake-up plots from the last whole run |
+| `make datasheet-table` | the datasheet's table of rows from the last whole runs of both configurations |
+| `make crossings` | every bench at the crossings of the specification's ranges, into doc/crossings.md |
+| `make mutants` | breaks the measurement and model code one way at a time and checks that pytest fails each time MUTANTS |
+| `make thd-floor` | the THD bench's settings on a linear stand-in (−209.7 dBc) |
+| `make layout-png`, `make diagram` | the layout picture and the block diagram |
 
 ## Contents
 
 | Folder | What it holds |
 |---|---|
-| xschem/ | leaf cells `bias`, `pair`, `stage2`, `comp`, `gain_res` (draw.py typed out bias, stage2 and pair) |
+| xschem/ | leaf cells `bias`, `pair`, `stage2`, `comp`, `gain_res` (draw.py typed out bias, stage2 and pair), their symbols, the driver's symbol and a testbench schematic |
 | layout/ | Magic Tcl scripts of the core: `core.tcl` and the `pair`, `stage2` and `comp` parts it sources |
 | spice/ | hand-written levels `core`, `ota`, `driver` |
-| benches/ | ngspice decks, one a bench |
-| lipzero/ | measurements: THD, settling, wake-up, loop gain and phase margin, zero against p2 |
+| benches/ | ngspice decks, one a bench; benches/model/ holds the model bench's block runs |
+| lipzero/ | measurements (THD, settling, wake-up, loop gain and phase margin, zero against p2), the error model, its block-run fits and its command bench |
 | signoff/ | the locked limits, the driver's and the core's configurations with our own rows and planted faults, and `pending` |
 | crossings/ | the configuration of the crossings run, kept out of signoff/ so that CI does not run it |
-| scripts/ | shadow-device writer for the benches, corner check, crossings table, block diagram, layout picture |
+| scripts/ | shadow-device writer for the benches, corner check, crossings table, datasheet table and plots, THD and resistor sweeps, block diagram, layout picture |
 | tests/ | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review table, design notes, crossings table, block diagram and layout picture |
+| doc/ | datasheet with its plots, sweeps (CSV and PNG), design review table, design notes, crossings table, block diagram and layout picture |
 
 ## Open items
 
-`signoff/pending` lists what is not built yet, and CI prints it with every run: the error model with
-its bench and THD sweeps (and so the model row, in the driver's configuration and the crossings'),
-the datasheet, and the planted circuit fault that must move a model figure. The open-loop gain at
-typical is 77.8 dB against the 80 dB stretch row after three recorded attempts (see
-doc/design_notes.md).
+Every row, cell and fault of the specification is built. `signoff/pending`, which CI prints with every
+run, holds one row of our own: outside CI, at two crossings of the specification's ranges, the model's
+settling is 20.5 and 21.3 % faster than the transistors' against the 20 % bound that the row sets.
+The open-loop gain at typical is 77.8 dB against the 80 dB stretch row after three recorded attempts
+(see doc/design_notes.md); it is a stretch row, so it is printed as missed and gates nothing. RELEASE

@@ -179,6 +179,19 @@ which does not describe the closed loop, so the coupling is now taken from the l
 What is left is the falling edge's undershoot after slewing, which the model does not have; the
 model stays on the fast side at every corner, and the agreement row allows 20 %.
 
+## Model THD at 100 kHz
+The first THD sweep matched every amplitude spot check within 0.7 dB and the 1 and 10 kHz points
+within 0.4 dB, but missed the 100 kHz spot checks by 5.9 dB at tt and 3.2 dB at ff_hot, reading low.
+At 100 kHz the loop gain at the harmonics is about 20, so distortion that is not static starts to
+show. Two candidates were tried on the tt parameters. The output's junction capacitance, which the
+loop bench shows moving from 0.874 pF at 0.8 V to 0.932 pF at 1.3 V, moved the THD by less than
+0.01 dB. The level dependence of the Miller stage did it: gm6 falls from 3.00 to 2.62 mS and Mz's
+resistance from 4.44 to 3.51 kOhm as vout goes from 0.3 to 1.3 V, because both follow M6's current
+and the replica's gate drive. With both as quadratics in vout (from the loop bench's three output
+levels), and gm6's change applied only to v1's departure from its DC value so that the static fit
+still holds, the model reads -88.0 dBc at 100 kHz against -85.3 dBc, and the 10 kHz figure moves by
+0.1 dB. The same change brought the tt settling error from 10 % to 5 %.
+
 ## Noise fit
 The kit's flicker noise falls as about f^-0.84 rather than 1/f, so the white + 1/f fit of the
 input-referred density, weighted alike in every decade, lands the white level at 55.3 nV/rtHz at tt
