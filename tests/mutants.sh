@@ -17,7 +17,8 @@ copy
 
 run() { desc=$1; file=$2; from=$3; to=$4
   copy
-  python3 - "$file" "$from" "$to" "$work" <<'PY'
+  # a break whose pattern is gone is a fault of this script, never a caught mutant
+  python3 - "$file" "$from" "$to" "$work" <<'PY' || { echo "PATTERN NOT FOUND: $desc"; missed=$((missed + 1)); return; }
 import sys; p=sys.argv[4]+'/'+sys.argv[1]; s=open(p).read()
 assert sys.argv[2] in s, ("pattern not found", sys.argv[2]); open(p,'w').write(s.replace(sys.argv[2], sys.argv[3], 1))
 PY
@@ -52,6 +53,6 @@ run "model pull-up clamp removed" lipzero/model.py 'return gm6 * v1 + correction
 run "blockfit first-stage delay sign" lipzero/blockfit.py '"tau1": at_crossover(np.tan(-np.angle(gm1)) / omega),' '"tau1": at_crossover(np.tan(np.angle(gm1)) / omega),'
 run "model gm6 change on all of v1" lipzero/model.py 'departure = v1 - static' 'departure = v1'
 run "model Mz slope sign" lipzero/model.py 'ratio = 1 + self.o["rz_slope"] * shift' 'ratio = 1 - self.o["rz_slope"] * shift'
-run "model feedback capacitor sign" lipzero/model.py '[cinn + cf, 0.0, 0.0, -cf],' '[cinn + cf, 0.0, 0.0, cf],'
+run "model feedback capacitor sign" lipzero/model.py '[cinn + cf, 0.0, 0.0, 0.0, -cf, 0.0],' '[cinn + cf, 0.0, 0.0, 0.0, cf, 0.0],'
 rm -rf "$work"
 exit $((missed > 0))
