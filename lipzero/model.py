@@ -238,28 +238,34 @@ class Driver:
         slope = o["g2"] + self.stage.conductance(vout) + 1 / n["rf"]
         return -held / o["gm6"], -slope / o["gm6"]
 
-    def second_stage(self, v1, vout):
-        """M6's current, and its slopes against v1 and vout."""
-        gm6, i7 = self.o["gm6"], self.o["i7"]
-        if self.linear:
-            return gm6 * v1, gm6, 0.0
+    def clamped(self, v1):
+        """gm6 v1 where M6 conducts, -i7 where it is cut off, and its slope.
 
-        # softplus clamp: gm6 v1 where M6 conducts, -i7 where it is cut off. It is written
-        # as gm6 v1 plus a correction so that rounding adds no jitter for the solver.
+        A softplus, written as gm6 v1 plus a correction so that rounding adds no
+        jitter for the solver.
+        """
+        gm6, i7 = self.o["gm6"], self.o["i7"]
         u = CUTOFF_SHARPNESS * (1 + gm6 * v1 / i7)
         correction = (np.logaddexp(0.0, -u) - np.logaddexp(0.0, -CUTOFF_SHARPNESS)) * i7 / CUTOFF_SHARPNESS
-        slope = expit(u)
+        return gm6 * v1 + correction, gm6 * expit(u)
 
-        # gm6 follows the output level. The static curve already holds that at DC, so only
-        # v1's departure from its DC value for this vout meets the change.
+    def second_stage(self, v1, vout):
+        """M6's current, and its slopes against v1 and vout."""
+        gm6 = self.o["gm6"]
+        if self.linear:
+            return gm6 * v1, gm6, 0.0
+        current, slope = self.clamped(v1)
+
+        # gm6 follows the output level. The static curve already holds that at DC, so the
+        # change acts only on M6's current away from its DC value for this vout.
         shift = vout - self.vout_q
         change = self.o["gm6_slope"] * shift + self.o["gm6_curve"] * shift ** 2
         change_slope = self.o["gm6_slope"] + 2 * self.o["gm6_curve"] * shift
         static, static_slope = self.v1_static(vout)
-        departure = v1 - static
-        current = gm6 * v1 + correction + gm6 * change * departure
-        return (current, gm6 * slope + gm6 * change,
-                gm6 * (change_slope * departure - change * static_slope))
+        static_current, static_gm = self.clamped(static)
+        departure = current - static_current
+        return (current + change * departure, slope * (1 + change),
+                change_slope * departure - change * static_gm * static_slope)
 
     def nulling(self, vout):
         """Conductance of Mz, which moves with the output level through its gate drive, and its slope."""
@@ -569,18 +575,31 @@ def fit_slew_limits(params, rise_v_per_s, fall_v_per_s, low=0.3, high=1.3):
             raise ModelError("no tail current gives the falling slew rate") from None
         keep = o["i7"]
         o["i7"] = 1.0
+        floor = 1.5 * static_pull_up(params, high)
         unlimited = slew_rates(params, low, high)[0]
         if unlimited <= rise_v_per_s:
             # the rising edge is the first stage's too: M7 never limits
             o["i7"] = keep if keep < 1.0 else 1.0
             continue
-        guess = math.log(rise_v_per_s * params["network"]["cload"])
-        try:
-            o["i7"] = math.exp(brentq(lambda v: mismatch("i7", v, 0, rise_v_per_s),
-                                      guess - 3, guess + 3, xtol=1e-4))
-        except ValueError:
-            raise ModelError("no pull-up current gives the rising slew rate") from None
+        # The pull-up limit must hold the top of the swing at DC, so it never goes under
+        # half as much again as that; a slower measured edge then stays unmatched.
+        if mismatch("i7", math.log(floor), 0, rise_v_per_s) < 0:
+            guess = math.log(max(rise_v_per_s * params["network"]["cload"], floor))
+            try:
+                o["i7"] = math.exp(brentq(lambda v: mismatch("i7", v, 0, rise_v_per_s),
+                                          max(guess - 3, math.log(floor)), guess + 3, xtol=1e-4))
+            except ValueError:
+                raise ModelError("no pull-up current gives the rising slew rate") from None
+        else:
+            o["i7"] = floor
     return params
+
+
+def static_pull_up(params, vout):
+    """How far M6's current must fall from its quiescent value to hold vout at DC."""
+    driver = Driver(params, linear=False)
+    static, _ = driver.v1_static(vout)
+    return max(-params["opamp"]["gm6"] * static, 0.0)
 
 
 def thd_dbc(params, amplitude_vpp=1.0, frequency_hz=10e3):
