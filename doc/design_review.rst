@@ -156,7 +156,7 @@ Review of the layout and model plan
      - serious
      - The model solves the Miller stage's node equations (v1, vc, vout, with the first stage's delay
        and the -2 network's inn node) and carries the output nonlinearity as a current at the output
-       node, inside the Miller loop. It matches the transistors within 0.5 dB at every corner.
+       node, inside the Miller loop. It matches the transistors within 0.34 dB at every corner.
      - row ``model_thd`` at five corners; the sweeps' spot checks at 1, 10 and 100 kHz; pytest
        ``test_cubic_inside_known_loop_gives_analytic_hd3``
    * - L3
@@ -173,7 +173,7 @@ Review of the layout and model plan
      - Binding rows of our own on the model's own THD, settling on each edge and phase margin, and
        a planted fault that draws the tail source M5 with one finger in place of five, in the
        layout and the schematic alike. The model's block runs see the weaker first stage, and its
-       rising-edge settling reads 730 to 1338 ns at the five corners, three of them over 1000 ns.
+       rising-edge settling reads 722 to 1215 ns at the five corners, three of them over 1000 ns.
      - rows ``model_own_thd``, ``model_own_settle_rise``, ``model_own_settle_fall``,
        ``model_own_phase_margin``; fault ``tail_one_finger``
    * - L5
@@ -185,3 +185,7 @@ Review of the layout and model plan
 
 The layout fault ``pair_finger_on_v1`` wires the drain strip of two M1 fingers to v1, and the core's
 LVS refuses it.
+
+The rows and the fault named for L2 to L4 were run in the ``make signoff`` run on commit 64188bc,
+where every one was met and ``tail_one_finger`` was caught, and the spot checks in ``make sweeps``
+from that run (see doc/thd_sweeps.csv). The rows also run in every CI run.

@@ -49,7 +49,7 @@ run "model noise factor 2" lipzero/model.py 'power = noise["white"] * (high_hz -
 run "model distortion current halved" lipzero/model.py 'self.scale = -opamp["gm1"] * opamp["gm6"] / opamp["go1"]' 'self.scale = -opamp["gm1"] * opamp["gm6"] / opamp["go1"] / 2'
 run "model settle edges swapped" lipzero/model.py '(rises if change > 0 else falls).append(settled)' '(falls if change > 0 else rises).append(settled)'
 run "model finite check removed" lipzero/model.py 'if not math.isfinite(value):' 'if False:'
-run "model pull-up clamp removed" lipzero/model.py 'return gm6 * v1 + correction, gm6 * slope' 'return gm6 * v1, gm6'
+run "model pull-up clamp removed" lipzero/model.py 'return gm6 * v1 + correction, gm6 * expit(u)' 'return gm6 * v1, gm6'
 run "blockfit first-stage delay sign" lipzero/blockfit.py '"tau1": at_crossover(np.tan(-np.angle(gm1)) / omega),' '"tau1": at_crossover(np.tan(np.angle(gm1)) / omega),'
 run "model gm6 change on all of v1" lipzero/model.py 'departure = v1 - static' 'departure = v1'
 run "model Mz slope sign" lipzero/model.py 'ratio = 1 + self.o["rz_slope"] * shift' 'ratio = 1 - self.o["rz_slope"] * shift'

@@ -17,7 +17,7 @@ v1, so Rz = 1/(µCox (W/L)z VOV10) and Rz·gm6 depend on sizes and currents alon
 
 Every row runs on the drawn amplifier core, extracted from its layout by signoff (Magic, wiring
 capacitance), with the bias cell and the gain resistors as schematics. Figures are from the
-CI_RUN, signoff 1.6c, at the five corners of the specification; the worst corner is named.
+`make signoff` run on commit 64188bc, signoff 1.6c, at the five corners of the specification; the worst corner is named.
 `signoff/core.toml` and `signoff/driver.toml` both ended in **SIGNOFF PASS**: every binding row is
 met and both planted faults in the driver's configuration are caught. The 80 dB stretch row is
 missed and printed. doc/datasheet.md gives every row with its least, typical and greatest value.
@@ -37,7 +37,7 @@ missed and printed. doc/datasheet.md gives every row with its least, typical and
 | Supply current at 1.8 V, 27 °C | ≤ 400 µA | 198 µA | tt | extracted core | met |
 | Offset sigma, 30 seeded samples (stretch) | ≤ 3 mV | 0.88 mV | tt | extracted core | met, stretch |
 | Wake-up from power-down to 1 mV | ≤ 10 µs | 0.63 µs | ss_hot | extracted core | met |
-| Model against transistors on THD, 1 Vpp, 10 kHz | ≤ 3 dB | 0.48 dB | ss_cold | model and extracted core | met |
+| Model against transistors on THD, 1 Vpp, 10 kHz | ≤ 3 dB | 0.34 dB | ss_hot | model and extracted core | met |
 | Zero less p2 phase at loop crossover (own row) | ≤ 5° | 4.07° | ff_hot | extracted core | met |
 | Saturation margins of M5, M1, M2, M6, M7, M12 (own rows) | ≥ 50 mV | 133 mV (M12) | ss_cold | extracted core | met |
 | vdd current with pd high (own row) | ≤ 1 µA | 0.052 µA | ff_hot | extracted core | met |
@@ -45,7 +45,7 @@ missed and printed. doc/datasheet.md gives every row with its least, typical and
 | Phase margin, 30 mismatch samples (own row) | ≥ 60° | 72.2° | tt | extracted core | met |
 | Output error against −2 transfer, 30 mismatch samples (own row) | ≤ 20 mV | 13.3 mV | tt | extracted core | met |
 | Model THD, 1 Vpp, 10 kHz (own row) | ≤ −70 dBc | −91.1 dBc | ff_hot | model | met |
-| Model settling, rising and falling 0.5 V steps (own rows) | ≤ 1000 ns | 289 ns | ss_hot | model | met |
+| Model settling, rising and falling 0.5 V steps (own rows) | ≤ 1000 ns | 311 ns | ss_hot | model | met |
 | Model phase margin at vout = 0.8 V (own row) | ≥ 60° | 69.8° | ff_hot | model | met |
 | Model against transistors: DC gain, UGB, phase margin, settling, noise (own rows) | see below | see below | | model and extracted core | met |
 | Core alone, open-loop DC gain (`signoff/core.toml`) | ≥ 66 dB | 72.3 dB | ff_hot | extracted core | met |
@@ -57,11 +57,11 @@ current and systematic offset are also printed at every corner (rows of our own 
 noise 47.9 to 61.2 µV, supply 193 to 202 µA, offset 0.17 to 0.22 mV.
 
 The same rows were run once at six crossings of the specification's ranges outside CI
-(`make crossings` on commit 1c5b876, see doc/crossings.md): slow and cold at 1.98 V, fast and hot at
+(`make crossings` on commit 64188bc, see doc/crossings.md): slow and cold at 1.98 V, fast and hot at
 1.62 V, and fast transistors with high passives or slow ones with low passives at both ends of the
 temperature range. Every binding row of the specification was met there, and the model matched the
-transistors' THD within 0.42 dB. One row of our own was missed: the model's settling agreement read
-20.5 % at ff_cold_rchigh and 21.3 % at ff_hot_rchigh against its 20 % bound. It stays in
+transistors' THD within 0.28 dB. One row of our own was missed: the model's settling agreement read
+20.1 % at ff_hot_rchigh against its 20 % bound. It stays in
 `signoff/pending` (see Error model below).
 
 The kit's res_high_po model has its voltage coefficient commented out, so the simulated THD holds no
@@ -94,9 +94,10 @@ writes build/layout/core.gds and `make layout-png` redraws the picture.
 
 ## Error model
 
-`lipzero/model.py` is the driver written as its state equations: the inverting input node with Rin,
-Rf, Cf and the pair's input capacitance; the first stage's drive behind one delay (mostly the
-mirror pole); the Miller stage's nodes v1, vc and vout with gm1, go1, C1, gm6, g2, C2, Cc and Rz; and
+`lipzero/model.py` is the driver written as its state equations. They cover the inverting input
+node with Rin, Rf, Cf and the pair's input capacitance, and the first stage's drive behind one delay
+(mostly the mirror pole). The Miller stage's nodes v1, vc and vout carry gm1, go1, C1, gm6, g2, C2,
+Cc and Rz, where gm6 and Rz follow the output level as they do in the transistors. The last node is
 the vbp line, which each output step kicks through M7. The first stage saturates at its tail current
 and M6 cuts off at M7's current, so slewing differs on the two edges. The output stage's distortion
 is a polynomial current at the output node, inside the Miller loop, fitted from the op-amp's DC
@@ -107,7 +108,8 @@ input-referred .noise.
 The command bench `model` (`python3 -m lipzero.modelbench`) takes every parameter from block runs at
 the same corner, through the extracted core: the loop bench's runs for the Miller stage's elements
 and the first stage's delay, the open-loop AC for A0 and the dominant pole, a 1 V closed-loop step
-for the slew rate of each edge, a DC sweep of the closed loop for the op-amp's input against its
+for the slew rate of each edge, the loop bench's three output levels for the level dependence of gm6
+and Rz, a DC sweep of the closed loop for the op-amp's input against its
 output, AC runs of the gain resistors and of the inverting input, two AC runs of the vbp line, and the
 noise bench. It writes `parameters.json` to its run folder, then runs the THD, settle, loop,
 open-loop and noise decks itself, because benches share no results, and prints both sides.
@@ -118,17 +120,17 @@ residual 1.1 to 2.3 nV). A second fit over 0.17 to 1.43 V serves the sweep's wid
 
 | Agreement row (own) | Bound | Worst | Why this bound |
 |---|---|---|---|
-| THD at 1 Vpp, 10 kHz (`model_thd`, locked) | 3 dB | 0.48 dB | the specification's |
+| THD at 1 Vpp, 10 kHz (`model_thd`, locked) | 3 dB | 0.34 dB | the specification's |
 | Open-loop DC gain | 0.1 dB | 0.00004 dB | A0 and the dominant pole are fitted to the same run, so a larger error means the fit failed |
 | Unity-gain bandwidth | 5 % | 2.4 % | the first stage's delay is one pole, and M6's gate-drain coupling and the mirror's zero are left out; they act above 10 MHz |
 | Phase margin at vout = 0.8 V | 2° | 0.38° | as for the UGB; 2° moves the settling by a few percent |
-| 0.05 % settling, worse edge | 20 % | 15.7 % | the falling edge's undershoot after slewing is not modelled (17 % at tt with vbp held); the model is fast at every corner |
+| 0.05 % settling, worse edge | 20 % | 15.3 % | the slow approach to the final value after slewing, which the transistors show at the slow corners, is not modelled; the model is fast at every corner |
 | Integrated noise, 10 Hz to 1 MHz | 10 % | 6.7 % | the kit's flicker noise falls as f^-0.84, which a white + 1/f fit overstates by about 6 % |
 
 The model's own THD, settling on each edge and phase margin are also held to the specification's
 limits at every corner, so a circuit slip that the model follows through its block runs still fails a
 row. The planted fault `tail_one_finger` draws the tail source M5 as one finger in place of five, in
-the layout and the schematic alike, and the model's rising-edge settling then reads 719 to 1271 ns,
+the layout and the schematic alike, and the model's rising-edge settling then reads 722 to 1215 ns,
 over 1000 ns at three corners.
 
 `make sweeps` runs the model over amplitude (0.1 to 1.2 Vpp at 10 kHz) and frequency (1 to 100 kHz
@@ -201,7 +203,8 @@ Other targets, outside CI:
 ## Open items
 
 Every row, cell and fault of the specification is built. `signoff/pending`, which CI prints with every
-run, holds one row of our own: outside CI, at two crossings of the specification's ranges, the model's
-settling is 20.5 and 21.3 % faster than the transistors' against the 20 % bound that the row sets.
+run, holds one row of our own: outside CI, at one crossing of the specification's ranges
+(ff_hot_rchigh), the model's settling is 20.1 % faster than the transistors' against the 20 % bound
+that the row sets. Three recorded attempts are in doc/design_notes.md.
 The open-loop gain at typical is 77.8 dB against the 80 dB stretch row after three recorded attempts
 (see doc/design_notes.md); it is a stretch row, so it is printed as missed and gates nothing. RELEASE

@@ -192,6 +192,19 @@ levels), and gm6's change applied only to v1's departure from its DC value so th
 still holds, the model reads -88.0 dBc at 100 kHz against -85.3 dBc, and the 10 kHz figure moves by
 0.1 dB. The same change brought the tt settling error from 10 % to 5 %.
 
+## Settling agreement at the crossings
+The model's settling row of our own allows 20 % against the settle bench. Three attempts moved the
+worst case, each recorded above:
+
+| Attempt | Worst at the five corners | Worst at the crossings |
+|---|---|---|
+| First stage's delay (tau1) | 26.8 % (tt) | not run |
+| vbp line kicked through M7 | 15.7 % (ss_hot) | 21.3 % (ff_hot_rchigh) |
+| gm6 and Mz following the output level | 15.3 % (ss_hot) | 20.1 % (ff_hot_rchigh) |
+
+What is left is the slow approach to the final value after slewing at the slow and high-resistance
+corners, which the model does not have, so the crossing stays listed in `signoff/pending`.
+
 ## Noise fit
 The kit's flicker noise falls as about f^-0.84 rather than 1/f, so the white + 1/f fit of the
 input-referred density, weighted alike in every decade, lands the white level at 55.3 nV/rtHz at tt
