@@ -51,7 +51,7 @@ run "model settle edges swapped" lipzero/model.py '(rises if change > 0 else fal
 run "model finite check removed" lipzero/model.py 'if not math.isfinite(value):' 'if False:'
 run "model pull-up clamp removed" lipzero/model.py 'return gm6 * v1 + correction, gm6 * expit(u)' 'return gm6 * v1, gm6'
 run "blockfit first-stage delay sign" lipzero/blockfit.py '"tau1": at_crossover(np.tan(-np.angle(gm1)) / omega),' '"tau1": at_crossover(np.tan(np.angle(gm1)) / omega),'
-run "model gm6 change on all of v1" lipzero/model.py 'departure = v1 - static' 'departure = v1'
+run "model gm6 change on all of M6's current" lipzero/model.py 'departure = current - static_current' 'departure = current'
 run "model Mz slope sign" lipzero/model.py 'ratio = 1 + self.o["rz_slope"] * shift' 'ratio = 1 - self.o["rz_slope"] * shift'
 run "model feedback capacitor sign" lipzero/model.py '[cinn + cf, 0.0, 0.0, 0.0, -cf, 0.0],' '[cinn + cf, 0.0, 0.0, 0.0, cf, 0.0],'
 rm -rf "$work"
