@@ -56,7 +56,7 @@ def _number(section, key, where):
     return float(value)
 
 
-def validate(params, first_stage=True, slew=True):
+def validate(params):
     """Raise ModelError unless every parameter is present and finite."""
     if not isinstance(params, dict):
         raise ModelError("parameters are not a JSON object")
@@ -65,10 +65,6 @@ def validate(params, first_stage=True, slew=True):
         if not isinstance(section, dict):
             raise ModelError(f"parameter section {where} is missing")
         for key in keys:
-            if key in ("gm1", "go1") and not first_stage:
-                continue
-            if key in ("i5", "i7") and not slew:
-                continue
             _number(section, key, where)
     if params["noise"]["white"] < 0 or params["noise"]["flicker"] < 0:
         raise ModelError("noise densities must not be negative")
@@ -176,7 +172,10 @@ class Driver:
     until the bias diode (gbp) has recharged the line.
 
     i1 = i5 tanh(gm1 vm / i5) limits the first stage to its tail current, and
-    i6 = gm6 v1 stops at -i7, where M6 is cut off and only M7 pulls up.
+    i6 = gm6 v1 stops at -i7, where M6 is cut off and only M7 pulls up. gm6 and
+    rz follow vout as quadratics about vout_q; gm6's change acts only on M6's
+    current away from its DC value for that vout, so the DC curve still follows
+    the fit.
     """
 
     def __init__(self, params, fit=None, linear=False):

@@ -17,7 +17,9 @@ v1, so Rz = 1/(µCox (W/L)z VOV10) and Rz·gm6 depend on sizes and currents alon
 
 Every row runs on the drawn amplifier core, extracted from its layout by signoff (Magic, wiring
 capacitance), with the bias cell and the gain resistors as schematics. Figures are from the
-`make signoff` run on commit 64188bc, signoff 1.6c, at the five corners of the specification; the worst corner is named.
+`make signoff` run on commit 64188bc, signoff 1.6c, at the five corners of the specification, and
+the worst corner is named. The clean-clone CI run
+(`bash .ci/run`) on commit 0257481 gave the same figures, value for value, and the same verdicts.
 `signoff/core.toml` and `signoff/driver.toml` both ended in **SIGNOFF PASS**: every binding row is
 met and both planted faults in the driver's configuration are caught. The 80 dB stretch row is
 missed and printed. doc/datasheet.md gives every row with its least, typical and greatest value.
@@ -65,7 +67,9 @@ transistors' THD within 0.28 dB. One row of our own was missed: the model's sett
 `signoff/pending` (see Error model below).
 
 The kit's res_high_po model has its voltage coefficient commented out, so the simulated THD holds no
-distortion from the gain resistors. The resistors do make thermal noise in .noise: one unit alone
+distortion from the gain resistors. The error model carries the coefficients as parameters, zero in
+sign-off, and `make sweeps` shows that a first-order coefficient of 1.24 × 10⁻³ /V (tt) or
+1.17 × 10⁻³ /V (ff_hot) would bring the THD to −70 dBc (doc/datasheet.md). The resistors do make thermal noise in .noise: one unit alone
 gave 20.29 nV/√Hz, its 4kTR value (see doc/design_notes.md), so the noise row includes them.
 
 ### Mismatch
@@ -173,7 +177,9 @@ installed into `build/venv` from requirements.txt. Only **SIGNOFF PASS**, the la
     make test     # netlists, pytest, the whole sign-off, a check that every bench ran at every corner
                   # on the extracted core, the tables and the pending list
 
-`.ci/run` calls `make test`. CI_TIME
+`.ci/run` calls `make test`. The CI run on commit 0257481 took 411 s on this machine with 8 cores
+(pytest 174 s, the core's sign-off and the driver's, the latter 111 s of benches and 100 s of
+planted faults).
 
 Other targets, outside CI:
 
@@ -183,7 +189,7 @@ Other targets, outside CI:
 | `make datasheet-plots` | the datasheet's loop gain, step response, noise density and wake-up plots from the last whole run |
 | `make datasheet-table` | the datasheet's table of rows from the last whole runs of both configurations |
 | `make crossings` | every bench at the crossings of the specification's ranges, into doc/crossings.md |
-| `make mutants` | breaks the measurement and model code one way at a time and checks that pytest fails each time MUTANTS |
+| `make mutants` | breaks the measurement and model code one way at a time and checks that pytest fails each time (31 of 31 caught on commit 0257481) |
 | `make thd-floor` | the THD bench's settings on a linear stand-in (−209.7 dBc) |
 | `make layout-png`, `make diagram` | the layout picture and the block diagram |
 
@@ -209,4 +215,9 @@ run, holds one row of our own: outside CI, at one crossing of the specification'
 (ff_hot_rchigh), the model's settling is 20.1 % faster than the transistors' against the 20 % bound
 that the row sets. Three recorded attempts are in doc/design_notes.md.
 The open-loop gain at typical is 77.8 dB against the 80 dB stretch row after three recorded attempts
-(see doc/design_notes.md); it is a stretch row, so it is printed as missed and gates nothing. RELEASE
+(see doc/design_notes.md); it is a stretch row, so it is printed as missed and gates nothing.
+
+`signoff run signoff/driver.toml --release`, which holds the release bars and lets nothing stay open,
+was run once on commit 0257481 and ended in **SIGNOFF PASS** (32 of 32 rows, both planted faults
+caught). The crossings' listed row belongs to crossings/driver.toml, which the release run does not
+include.

@@ -177,8 +177,9 @@ The drawn core, 125.7 × 67.2 µm, from `make layout` (layout/core.tcl).
 
 With pd high the bias cell pulls vbp to vdd, so the pfet current sources stop, and shunts the
 ibias pin to vss, while MS in the second stage holds v1 at vss so M6 is off. vout then follows vin
-through the resistors, and the driver draws 0.052 µA at most (ff_hot) from vdd. A bias source that stays on keeps its 10 µA flowing into the
-pin, so the chip's bias generator should be gated with pd too. When pd falls, vout is back within
+through the resistors, and the driver draws 0.052 µA at most (ff_hot) from vdd. A bias source that
+stays on keeps its 10 µA flowing into the pin, so the chip's bias generator should be gated with pd
+too. When pd falls, vout is back within
 1 mV of its final value after 0.63 µs at most (ss_hot).
 
 ## Gain resistors' voltage coefficient
@@ -186,7 +187,17 @@ pin, so the chip's bias generator should be gated with pd too. When pd falls, vo
 The kit's res_high_po model has its voltage coefficient commented out, so every transistor-level THD
 figure here holds no distortion from the resistors. The error model carries the coefficients as
 parameters, zero in sign-off, with R = R0 (1 + res_vc1 V + res_vc2 V²) for each 24.8 kΩ unit and V
-the voltage from the unit's signal end to inn. RESISTOR
+the voltage from the unit's signal end to inn. scripts/resistor_sweep.py sweeps each coefficient at
+1 Vpp and 10 kHz at tt and ff_hot, from the parameters of the run named on the plot.
+
+![Model THD against the resistors' voltage coefficients](resistor_coefficient.png)
+
+The first-order coefficient brings the THD to −70 dBc at 1.24 × 10⁻³ /V at tt and 1.17 × 10⁻³ /V at
+ff_hot. Rin and each Rf unit carry the same voltage with opposite sign, so a first-order
+coefficient changes the gain ratio over the cycle and makes even harmonics. The second-order
+coefficient cancels between the equal units, and even 0.1 /V² leaves the THD at −89.7 dBc at tt and
+−85.3 dBc at ff_hot. A res_high_po with a first-order coefficient above about 1 × 10⁻³ /V would
+therefore take the driver out of its THD limit, and the figures on transistors here cannot show it.
 
 ## Error model
 
@@ -212,13 +223,14 @@ Its main parameters at tt, from the run above:
 | gm6 | 2.82 mS | loop bench's runs at crossover |
 | Rz (Mz in triode) | 3.93 kΩ | loop bench's runs at crossover |
 | Cc | 1.96 pF | loop bench's copy of the capacitor |
-| Slew limits, tail / pull-up | 22.5 µA / 119 µA | 1 V closed-loop step, each edge |
+| Slew limits, tail / pull-up | 22.0 µA / 111 µA | 1 V closed-loop step, each edge |
+| gm6 and Rz against vout, slope and curvature | −0.138 /V, −0.017 /V² and −0.238 /V, 0.053 /V² | loop bench's runs at 0.3, 0.8 and 1.3 V |
 | vbp line: conductance, capacitance, coupling from vout, gm7 | 105 µS, 4.01 pF, 52 fF, 1.57 mS | two AC runs of the line |
 | Input capacitance at inn | 0.63 pF | AC runs of the pair's input and the resistors |
 | DC-transfer fit, 1 Vpp | order 8, 1.9 nV rms | closed-loop DC sweep |
 
-At ss_hot the measured rising slew rate is no faster than the tail current allows, so the model
-sees no pull-up limit there and its file holds 1 A for it. The model agrees with the transistors at
-every corner within 0.48 dB on THD, 2.4 % on UGB, 0.38° on phase margin, 15.7 % on settling (the
-model is the faster) and 6.7 % on integrated noise (the model is the higher). The README gives the
+The pull-up limit is never set under one and a half times what holds the output at 1.3 V at DC. The
+model agrees with the transistors at every corner within 0.34 dB on THD, 2.4 % on UGB, 0.38° on
+phase margin, 15.3 % on settling (the model is the faster) and 6.7 % on integrated noise (the model
+is the higher). The README gives the
 bounds of these rows and their reasons.

@@ -155,7 +155,9 @@ code to a scratch folder and ran pytest there through the venv's interpreter by 
 which does not exist from inside the copy, so each run failed to start and counted as caught. The
 copy also ran the netlist tests, which fail without the built netlists. The script now makes the
 interpreter's path absolute, runs only the measurement and model tests, and first checks that the
-unbroken copy passes. All 22 earlier breaks were then caught for real.
+unbroken copy passes. All 22 earlier breaks were then caught for real. Later, two breaks of the model
+lost their patterns when the code around them changed, and the script went on to test an unbroken
+copy. It now reports a lost pattern as a miss of its own and tests nothing for it.
 
 ## Model phase margin 10 deg high
 The first model, with the first stage as a plain transconductance, read the phase margin about 10 deg
