@@ -18,8 +18,9 @@ v1, so Rz = 1/(µCox (W/L)z VOV10) and Rz·gm6 depend on sizes and currents alon
 Every row runs on the drawn amplifier core, extracted from its layout by signoff (Magic, wiring
 capacitance), with the bias cell and the gain resistors as schematics. Figures are from the
 `make signoff` run on commit 64188bc, signoff 1.6c, at the five corners of the specification, and
-the worst corner is named. The clean-clone CI run
-(`bash .ci/run`) on commit 0257481 gave the same figures, value for value, and the same verdicts.
+the worst corner is named. The clean-clone CI runs
+(`bash .ci/run`) on commits 0257481 and 73539fc gave the same figures, value for value, and the same
+verdicts.
 `signoff/core.toml` and `signoff/driver.toml` both ended in **SIGNOFF PASS**: every binding row is
 met and both planted faults in the driver's configuration are caught. The 80 dB stretch row is
 missed and printed. doc/datasheet.md gives every row with its least, typical and greatest value.
@@ -177,9 +178,9 @@ installed into `build/venv` from requirements.txt. Only **SIGNOFF PASS**, the la
     make test     # netlists, pytest, the whole sign-off, a check that every bench ran at every corner
                   # on the extracted core, the tables and the pending list
 
-`.ci/run` calls `make test`. The CI run on commit 0257481 took 411 s on this machine with 8 cores
-(pytest 174 s, the core's sign-off and the driver's, the latter 111 s of benches and 100 s of
-planted faults).
+`.ci/run` calls `make test`. The clean-clone CI run on commit 73539fc took 399 s on this machine
+with 8 cores. pytest took 167 s, and in the driver's sign-off the rows took 106 s and the planted
+faults 100 s.
 
 Other targets, outside CI:
 
