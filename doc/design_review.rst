@@ -37,7 +37,8 @@ that covers it now. Every driver row now runs on the extracted core.
      - The rising edge is limited by M7, not by the tail, so the two edges slew differently.
      - moderate
      - I7 = 150 uA; the settle bench steps to both ends of the swing; the model treats the edges apart.
-     - rows ``settle_rise`` and ``settle_fall``; the model is not built yet (pending)
+     - rows ``settle_rise`` and ``settle_fall``; the model fits the tail and pull-up limits to each
+       edge's slew rate, rows ``model_own_settle_rise`` and ``model_own_settle_fall``
    * - R5
      - Wake-up and settling measures read about zero on a dead output or one that never sleeps.
      - moderate
