@@ -169,7 +169,8 @@ pd falls at 5 µs and vout settles at 0.8 V from the 0.35 V it follows while pow
 
 ### Layout
 
-The drawn core, 125.7 × 67.2 µm, from `make layout` (layout/core.tcl).
+The drawn core, 125.7 × 67.2 µm, drawn by `make layout-png` from the `make layout` run on commit
+52351e3, the last commit that changed the layout scripts.
 
 ![Core layout](core_layout.png)
 
