@@ -71,9 +71,12 @@ pytest: $(PYTHON) netlists
 test: pytest signoff corners table pending
 
 # once, outside CI: every bench at the crossings of the specification's ranges
+# the table is written even when a row fails there, and the target then fails
 crossings: $(PYTHON) netlists
-	$(WITH_VENV) signoff run crossings/driver.toml --only spec
-	python3 scripts/crossings_table.py crossings/driver.toml build/signoff/crossings/spec doc/crossings.md
+	@status=0; \
+	$(WITH_VENV) signoff run crossings/driver.toml --only spec || status=1; \
+	python3 scripts/crossings_table.py crossings/driver.toml build/signoff/crossings/spec doc/crossings.md || status=1; \
+	exit $$status
 
 # The datasheet's plots and the model's THD sweeps are drawn from the last whole run of
 # signoff/driver.toml, whose commit names them.

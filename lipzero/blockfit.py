@@ -4,7 +4,7 @@ from scipy.optimize import least_squares
 
 from .settling import input_edges
 from .spicedata import MeasureError
-from .tracking import _solve_pairs, stage_elements
+from .tracking import stage_admittances, stage_elements
 
 # The op-amp's harmonics are near 1 uV at its input, so a DC fit is good once its
 # rms residual is a few nV.
@@ -26,22 +26,6 @@ def low_frequency_value(frequency, values, upper=1e3, spread=0.01):
     return value
 
 
-def stage_admittances(frequency, out, v1, sig, cc):
-    """Complex Y1 (node v1), Y2 (output node, load included) and first-stage gm of the Miller stage.
-
-    The same equations as tracking.stage_elements, which keeps only their real or imaginary parts.
-    """
-    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-    ycc = 1j * omega * cc
-    _, y2 = _solve_pairs(
-        (out["v1"], out["vout"]), (v1["v1"], v1["vout"]),
-        1 - ycc * (out["vout"] - out["vc"]), -ycc * (v1["vout"] - v1["vc"]))
-    y1, minus_gm1 = _solve_pairs(
-        (v1["v1"], v1["vinn"]), (sig["v1"], sig["vinn"]),
-        1 - ycc * (v1["vc"] - v1["vout"]), -ycc * (sig["vc"] - sig["vout"]))
-    return y1, y2, -minus_gm1
-
-
 def miller_stage(frequency, out, v1, sig, load, cc, crossover):
     """Op-amp elements from the loop bench's runs at one output level.
 
@@ -57,7 +41,7 @@ def miller_stage(frequency, out, v1, sig, load, cc, crossover):
         raise MeasureError("loop crossover lies outside the sweep")
     omega = 2 * np.pi * frequency
     elements = stage_elements(frequency, out, v1, sig, cc)
-    y1, y2, gm1 = stage_admittances(frequency, out, v1, sig, cc)
+    _, y2, y1, gm1 = stage_admittances(frequency, out, v1, sig, cc)
     own = y2 - np.asarray(load) / out["vout"]
 
     def at_crossover(values):

@@ -572,13 +572,13 @@ def fit_slew_limits(params, rise_v_per_s, fall_v_per_s, low=0.3, high=1.3):
                                       guess - 2.5, guess + 2.5, xtol=1e-4))
         except ValueError:
             raise ModelError("no tail current gives the falling slew rate") from None
-        keep = o["i7"]
+        # with no pull-up limit, a rising edge no faster than measured is the first stage's
+        # alone, so the limit stays as it was (none, on the first pass)
+        kept = o["i7"]
         o["i7"] = 1.0
         floor = 1.5 * static_pull_up(params, high)
-        unlimited = slew_rates(params, low, high)[0]
-        if unlimited <= rise_v_per_s:
-            # the rising edge is the first stage's too: M7 never limits
-            o["i7"] = keep if keep < 1.0 else 1.0
+        if slew_rates(params, low, high)[0] <= rise_v_per_s:
+            o["i7"] = kept
             continue
         # The pull-up limit must hold the top of the swing at DC, so it never goes under
         # half as much again as that; a slower measured edge then stays unmatched.

@@ -17,8 +17,8 @@ def _solve_pairs(first, second, rhs_first, rhs_second):
     return x, y
 
 
-def stage_elements(frequency, out, v1, sig, cc):
-    """Small-signal elements of the Miller stage at every frequency.
+def stage_admittances(frequency, out, v1, sig, cc):
+    """Complex gm6, Y2, Y1 and first-stage transconductance of the Miller stage.
 
     Three AC runs of the closed loop are used, each with one excitation: 1 A
     into the op-amp output (out), 1 A into v1 (v1), and the signal source
@@ -28,7 +28,6 @@ def stage_elements(frequency, out, v1, sig, cc):
 
         output node:  gm6 v1 + Y2 vout + Ycc (vout - vc) = i_out    (runs out, v1)
         node v1:      Y1 v1 - g1 vinn + Ycc (vc - vout) = i_v1      (runs v1, sig)
-        branch:       v1 - vc = Zz Ycc (vc - vout)                   (run v1)
 
     Each pair of runs gives two complex equations at every frequency, so the
     unknowns are found point by point with no model of the rest of the loop;
@@ -36,20 +35,33 @@ def stage_elements(frequency, out, v1, sig, cc):
     """
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
     ycc = 1j * omega * cc
-
     gm6, y2 = _solve_pairs(
         (out["v1"], out["vout"]), (v1["v1"], v1["vout"]),
         1 - ycc * (out["vout"] - out["vc"]), -ycc * (v1["vout"] - v1["vc"]))
     y1, minus_g1 = _solve_pairs(
         (v1["v1"], v1["vinn"]), (sig["v1"], sig["vinn"]),
         1 - ycc * (v1["vc"] - v1["vout"]), -ycc * (sig["vc"] - sig["vout"]))
+    return gm6, y2, y1, -minus_g1
+
+
+def stage_elements(frequency, out, v1, sig, cc):
+    """Small-signal elements of the Miller stage at every frequency.
+
+    The admittances come from stage_admittances; Mz is the branch from v1 to vc
+    in the v1 run:
+
+        branch:       v1 - vc = Zz Ycc (vc - vout)                   (run v1)
+    """
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    ycc = 1j * omega * cc
+    gm6, y2, y1, g1 = stage_admittances(frequency, out, v1, sig, cc)
     zz = (v1["v1"] - v1["vc"]) / (ycc * (v1["vc"] - v1["vout"]))
 
     return {
         "gm6": gm6.real,
         "c2": y2.imag / omega,
         "c1": y1.imag / omega,
-        "g1": -minus_g1.real,
+        "g1": g1.real,
         "rz": zz.real,
     }
 

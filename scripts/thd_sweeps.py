@@ -3,7 +3,6 @@
 import argparse
 import csv
 import importlib
-import re
 import resource
 import shutil
 import subprocess
@@ -18,6 +17,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from lipzero.modelbench import ERROR_LINE, level_subcircuits
 from lipzero.post import DRIVER_GAIN
 from lipzero.spicedata import MeasureError, read_table
 from lipzero.thd import thd_dbc, uniform_window
@@ -42,9 +42,11 @@ POINTS_PER_CYCLE = 10000
 AMPLITUDE_ERROR = 0.1
 
 MODEL_FILES = ["parameters.json", "header.spice", "cells.spice"]
-LEVELS = ["spice/ota.spice", "spice/driver.spice"]
 COLUMNS = ["sweep", "corner", "amplitude_vpp", "frequency_hz", "source", "thd_dbc",
            "model_thd_dbc", "difference_db", "miss"]
+
+# as the sweeps in doc/ were run; the model bench also sets numdgt for its own tables
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 
 DECK = """\
 * thd spot check: {amplitude:g} Vpp out at {frequency:g} Hz, corner {corner}
@@ -77,19 +79,6 @@ wrdata thd.txt v(vout)
 .end
 """
 
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
-
-
-def levels_without_includes():
-    """The ota and driver levels, without ota's .include of the schematic core.
-
-    The extracted core comes from cells.spice and must not be replaced.
-    """
-    lines = []
-    for level in LEVELS:
-        text = (ROOT / level).read_text()
-        lines += [line for line in text.splitlines() if not re.match(r"\s*\.include\b", line, re.I)]
-    return "\n".join(lines) + "\n"
 
 
 def deck(corner, amplitude, frequency):
@@ -98,7 +87,7 @@ def deck(corner, amplitude, frequency):
     period = 1 / frequency
     step = period / POINTS_PER_CYCLE
     return DECK.format(amplitude=amplitude, frequency=frequency, corner=corner,
-                       levels=levels_without_includes(),
+                       levels="\n".join(level_subcircuits()) + "\n",
                        input_amplitude=amplitude / 2 / abs(DRIVER_GAIN),
                        step=step, stop=(SETTLE_CYCLES + CYCLES) * period)
 
@@ -135,7 +124,7 @@ def run_spot_check(model_folder, work, corner, amplitude, frequency):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
     log_text = (folder / "run.log").read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*error|simulation\(s\) aborted", log_text, re.I | re.M):
+    if result.returncode != 0 or any(ERROR_LINE.search(line) for line in log_text.splitlines()):
         raise MeasureError(f"{folder}: ngspice failed, see run.log")
     return spot_thd(folder, amplitude, frequency), cpu
 

@@ -252,30 +252,29 @@ def test_garbled_parameter_file(tmp_path):
         model.load_parameters(path)
 
 
-def test_non_finite_parameter(tmp_path):
-    params = base()
+def nan_cc(params):
     params["opamp"]["cc"] = float("nan")
-    path = tmp_path / "parameters.json"
-    path.write_text(json.dumps(params))
-    with pytest.raises(model.ModelError, match="opamp.cc is not finite"):
-        model.load_parameters(path)
 
 
-def test_missing_parameter(tmp_path):
-    params = base()
+def no_rf(params):
     del params["network"]["rf"]
-    path = tmp_path / "parameters.json"
-    path.write_text(json.dumps(params))
-    with pytest.raises(model.ModelError, match="network.rf is missing"):
-        model.load_parameters(path)
 
 
-def test_text_in_place_of_number(tmp_path):
-    params = base()
+def text_gm6(params):
     params["opamp"]["gm6"] = "1.7m"
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (nan_cc, "opamp.cc is not finite"),
+    (no_rf, "network.rf is missing"),
+    (text_gm6, "opamp.gm6 is not a number"),
+])
+def test_bad_parameter(tmp_path, spoil, message):
+    params = base()
+    spoil(params)
     path = tmp_path / "parameters.json"
     path.write_text(json.dumps(params))
-    with pytest.raises(model.ModelError, match="opamp.gm6 is not a number"):
+    with pytest.raises(model.ModelError, match=message):
         model.load_parameters(path)
 
 

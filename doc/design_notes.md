@@ -207,6 +207,39 @@ worst case, each recorded above:
 What is left is the slow approach to the final value after slewing at the slow and high-resistance
 corners, which the model does not have, so the crossing stays listed in `signoff/pending`.
 
+## DC-transfer fit at the default tolerance
+The first DC sweep of the closed loop, at ngspice's default reltol, scattered v(inn) by 21 to 28 nV
+from point to point, and the fit's residual stalled near 28 nV from order 7 on, ten times the few nV
+that the op-amp's harmonics need. The sweep now runs at the THD bench's tolerances (reltol 1e-6),
+where the scatter is 3 to 4 pV, and the fit refuses a sweep whose own scatter is above 3 nV.
+
+## Model solver stalled on an unlimited pull-up
+With the pull-up limit set to 1 A (no limit), Radau at rtol 1e-11 did not finish a 10 kHz THD run
+in minutes. The softplus clamp was written as i7 (softplus - 1), and at 1 A the rounding of that
+difference put femtoamp jitter into the output node, which the step control kept chasing. The clamp
+is now gm6 v1 plus a small correction term, and the same run takes about a second.
+
+## Model broke under the tail fault
+After gm6 was made to follow the output level, the planted tail fault crashed the model bench at
+ff_hot instead of failing its row: the model's output stuck 20 mV above its start on a 0.5 V step.
+Two faults met there. gm6's change was applied to all of v1's departure from its DC value, and while
+M6 was cut off during slewing that departure was hundreds of millivolts, so the term sank tens of
+microamps that no transistor can. And the slew fit had set the pull-up limit to 23 uA, barely above
+the 19 uA that holding 1.3 V at DC needs, which left almost nothing to charge the load. The change now acts on M6's clamped
+current, and the pull-up limit is never under 1.5 times the static need. A first version of that
+floor tested the wrong sign and set every corner's limit to the floor, which the model bench showed
+at once as 1100 ns rising edges.
+
+## Corner check and the command bench
+`make corners` refused the model bench's runs at every corner because a command bench leaves no
+run.sp. For a command bench it now checks signoff's header for the corner and that every deck the
+command wrote includes that header and the cells.
+
+## Crossings table lost on a failing row
+When a row failed at the crossings, `make crossings` stopped after the sign-off and left
+doc/crossings.md from the earlier run. The table is now written either way, and the target then
+fails.
+
 ## Noise fit
 The kit's flicker noise falls as about f^-0.84 rather than 1/f, so the white + 1/f fit of the
 input-referred density, weighted alike in every decade, lands the white level at 55.3 nV/rtHz at tt
