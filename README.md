@@ -213,10 +213,10 @@ Other targets, outside CI:
 ## Open items
 
 Every row, cell and fault of the specification is built. `signoff/pending`, which CI prints with every
-run, holds one row of our own: outside CI, at one crossing of the specification's ranges
+run, holds two rows. The first is a row of our own: outside CI, at one crossing of the specification's ranges
 (ff_hot_rchigh), the model's settling is 20.1 % faster than the transistors' against the 20 % bound
 that the row sets. Three recorded attempts are in doc/design_notes.md.
-The open-loop gain at typical is 77.8 dB against the 80 dB stretch row after three recorded attempts
+The second is the open-loop gain at typical, 77.8 dB against the 80 dB stretch row after three recorded attempts
 (see doc/design_notes.md); it is a stretch row, so it is printed as missed and gates nothing. It is
 listed in `signoff/pending` under a key of our own, because signoff refuses a pending row under the
 row's key when nothing fails there.
