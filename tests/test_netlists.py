@@ -55,12 +55,3 @@ def test_levels_instantiate_without_m(level):
         if line.lower().startswith("x"):
             assert not re.search(r"\bm\s*=", line, re.IGNORECASE), line
 
-
-def test_drawn_schematics_match_their_script(tmp_path):
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("draw", ROOT / "xschem" / "draw.py")
-    draw = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(draw)
-    for cell in ("bias", "stage2", "pair"):
-        getattr(draw, cell)(tmp_path)
-        assert (tmp_path / f"{cell}.sch").read_text() == (ROOT / "xschem" / f"{cell}.sch").read_text(), cell

@@ -4,16 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {first stage: PMOS LVT input pair, NMOS mirror load} -200 -260 0 0 0.4 0.4 {}
-C {iopin.sym} -200 -180 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -200 -160 0 0 {name=p2 lab=vss}
-C {ipin.sym} -200 -140 0 0 {name=p3 lab=inp}
-C {ipin.sym} -200 -120 0 0 {name=p4 lab=inn}
-C {ipin.sym} -200 -100 0 0 {name=p5 lab=vbp}
-C {opin.sym} -200 -80 0 0 {name=p6 lab=v1}
-C {iopin.sym} -200 -60 0 0 {name=p7 lab=tail}
-C {iopin.sym} -200 -40 0 0 {name=p8 lab=mirror}
-C {sky130_fd_pr/pfet_01v8.sym} 250 -100 0 0 {name=M5
+T {first stage: PMOS LVT input pair, NMOS mirror load} -120 -400 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M5
 W=50
 L=2
 nf=5
@@ -27,12 +19,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 270 -70 0 1 {name=l1 lab=tail}
-C {lab_pin.sym} 230 -100 0 0 {name=l2 lab=vbp}
-C {lab_pin.sym} 270 -130 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 270 -100 0 1 {name=l4 lab=vdd}
-T {M5 five bias unit fingers, 25 uA tail} 190 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M1
+T {five bias unit fingers, 25 uA tail} 360 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=M1
 W=120
 L=3
 nf=8
@@ -46,12 +34,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 130 0 1 {name=l5 lab=mirror}
-C {lab_pin.sym} -20 100 0 0 {name=l6 lab=inn}
-C {lab_pin.sym} 20 70 0 1 {name=l7 lab=tail}
-C {lab_pin.sym} 20 100 0 1 {name=l8 lab=tail}
-T {M1 LVT with body on tail for 0.5 V common mode, L = 3 for gain} -60 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 100 0 0 {name=M2
+T {LVT, body on tail for the 0.5 V common mode,
+L = 3 for gain} -120 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 0 0 1 {name=M2
 W=120
 L=3
 nf=8
@@ -65,12 +50,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 520 130 0 1 {name=l9 lab=v1}
-C {lab_pin.sym} 480 100 0 0 {name=l10 lab=inp}
-C {lab_pin.sym} 520 70 0 1 {name=l11 lab=tail}
-C {lab_pin.sym} 520 100 0 1 {name=l12 lab=tail}
-T {M2 matches M1 finger for finger} 440 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3
+T {matches M1 finger for finger} 580 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 140 200 0 1 {name=M3
 W=60
 L=4
 nf=4
@@ -84,12 +65,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 270 0 1 {name=l13 lab=mirror}
-C {lab_pin.sym} -20 300 0 0 {name=l14 lab=mirror}
-C {lab_pin.sym} 20 330 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 20 300 0 1 {name=l16 lab=vss}
-T {M3 low current density keeps VGS low} -60 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=M4
+T {low current density keeps VGS low} -120 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M4
 W=60
 L=4
 nf=4
@@ -103,8 +80,40 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 520 270 0 1 {name=l17 lab=v1}
-C {lab_pin.sym} 480 300 0 0 {name=l18 lab=mirror}
-C {lab_pin.sym} 520 330 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 520 300 0 1 {name=l20 lab=vss}
-T {M4 matches M3, long L for output resistance} 440 350 0 0 0.2 0.2 {}
+T {matches M3, long L for output resistance} 560 240 0 0 0.2 0.2 {}
+C {iopin.sym} 320 -300 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 0 300 0 1 {name=p2 lab=vss}
+C {ipin.sym} 640 0 0 1 {name=p3 lab=inp}
+C {ipin.sym} 0 0 0 0 {name=p4 lab=inn}
+C {ipin.sym} 200 -200 0 0 {name=p5 lab=vbp}
+C {opin.sym} 640 100 0 0 {name=p6 lab=v1}
+C {iopin.sym} 640 -100 0 0 {name=p7 lab=tail}
+C {iopin.sym} 0 100 0 1 {name=p8 lab=mirror}
+C {lab_pin.sym} 320 -200 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 120 0 0 1 {name=l2 lab=tail}
+C {lab_pin.sym} 520 0 0 0 {name=l3 lab=tail}
+C {lab_pin.sym} 120 200 0 0 {name=l4 lab=vss}
+C {lab_pin.sym} 520 200 0 1 {name=l5 lab=vss}
+N 320 -300 320 -230 {lab=vdd}
+N 200 -200 280 -200 {lab=vbp}
+N 320 -170 320 -100 {lab=tail}
+N 120 -100 320 -100 {lab=tail}
+N 320 -100 520 -100 {lab=tail}
+N 520 -100 640 -100 {lab=tail}
+N 120 -100 120 -30 {lab=tail}
+N 520 -100 520 -30 {lab=tail}
+N 0 0 80 0 {lab=inn}
+N 560 0 640 0 {lab=inp}
+N 120 30 120 100 {lab=mirror}
+N 120 100 120 170 {lab=mirror}
+N 0 100 120 100 {lab=mirror}
+N 120 100 160 100 {lab=mirror}
+N 160 100 160 200 {lab=mirror}
+N 160 200 480 200 {lab=mirror}
+N 520 30 520 100 {lab=v1}
+N 520 100 520 170 {lab=v1}
+N 520 100 640 100 {lab=v1}
+N 120 230 120 300 {lab=vss}
+N 520 230 520 300 {lab=vss}
+N 0 300 120 300 {lab=vss}
+N 120 300 520 300 {lab=vss}

@@ -199,7 +199,7 @@ Other targets, outside CI:
 
 | Folder | What it holds |
 |---|---|
-| xschem/ | leaf cells `bias`, `pair`, `stage2`, `comp`, `gain_res` (draw.py typed out bias, stage2 and pair), their symbols, the driver's symbol and a testbench schematic |
+| xschem/ | leaf cells `bias`, `pair`, `stage2`, `comp`, `gain_res`, their symbols, the driver's symbol and a testbench schematic |
 | layout/ | Magic Tcl scripts of the core: `core.tcl` and the `pair`, `stage2` and `comp` parts it sources |
 | spice/ | hand-written levels `core`, `ota`, `driver` |
 | benches/ | ngspice decks, one a bench; benches/model/ holds the model bench's block runs |
