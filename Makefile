@@ -11,9 +11,17 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SOURCES := layout/core.tcl layout/pair.tcl layout/stage2.tcl layout/comp.tcl
 
-.PHONY: all netlists shadows layout layout-png signoff table pending test pytest corners crossings mutants thd-floor diagram datasheet-plots datasheet-table sweeps clean
+.PHONY: all netlists shadows layout layout-png signoff table pending test pytest corners crossings mutants thd-floor diagram datasheet-plots datasheet-table sweeps clean kit
 # xschem runs started together can drop netlists, so the leaf cells go one after another
 .NOTPARALLEL:
+
+# A wrong PDK_ROOT otherwise shows up only as xschem's "Error 1" or Magic's unknown sky130:: commands.
+KIT_PROBLEM := $(if $(PDK_ROOT),$(if $(wildcard $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc),,PDK_ROOT=$(PDK_ROOT) holds no sky130A kit (no sky130A/libs.tech/xschem/xschemrc there)),PDK_ROOT is not set; point it at the folder that holds sky130A)
+SIGNOFF_RUNS := build/signoff/core/spec/table.md build/signoff/driver/spec/table.md
+
+kit:
+	$(if $(KIT_PROBLEM),$(error $(KIT_PROBLEM)))
+	@true
 
 all: signoff table pending
 
@@ -24,7 +32,7 @@ $(PYTHON): requirements.txt
 
 netlists: $(NETLISTS) shadows
 
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch | kit
 	@mkdir -p build/xschem "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; exit 1; }
@@ -37,13 +45,15 @@ build/spice/shadows.spice: scripts/shadows.py build/xschem/pair.spice build/xsch
 
 layout: build/layout/core.gds
 
-build/layout/core.gds: $(LAYOUT_SOURCES)
+build/layout/core.gds: $(LAYOUT_SOURCES) | kit
 	@mkdir -p build/layout && rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1
 	@grep -q "core.gds written" build/layout/magic.log || { echo "magic wrote no core.gds; see build/layout/magic.log"; exit 1; }
 
 # the committed picture of the core, drawn with the kit's layer colours
 layout-png: build/layout/core.gds
+	@[ -n "$(PYTHON_EXE)" ] && "$(PYTHON_EXE)" -c 'import klayout.lay' 2> /dev/null || \
+		{ echo "layout-png needs PYTHON_EXE, a Python with KLayout's klayout.lay module (it is '$(PYTHON_EXE)')"; exit 1; }
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds core doc/core_layout.png
 
 # every configuration in signoff/ runs whole, and a failure of the first still lets the second run
@@ -54,6 +64,9 @@ signoff: $(PYTHON) netlists layout
 	exit $$status
 
 table:
+	@for file in $(SIGNOFF_RUNS); do \
+		[ -f $$file ] || { echo "$$file is missing: run make signoff (or make) first"; exit 1; }; \
+	done
 	@cat build/signoff/core/spec/table.md
 	@echo
 	@cat build/signoff/driver/spec/table.md
@@ -83,15 +96,20 @@ crossings: $(PYTHON) netlists
 RUN_LABEL ?= signoff run of signoff/driver.toml on commit $(shell git rev-parse --short HEAD)
 
 datasheet-plots: $(PYTHON)
+	@[ -d build/signoff/driver/spec ] || { echo "no run of signoff/driver.toml in build/signoff/driver: run make signoff (or make) first"; exit 1; }
 	$(PYTHON) scripts/datasheet_plots.py build/signoff/driver/spec "$(RUN_LABEL)" doc
 
 # the spot checks run ngspice one at a time; numpy stays on one thread
 sweeps: $(PYTHON)
+	@[ -d build/signoff/driver/spec ] || { echo "no run of signoff/driver.toml in build/signoff/driver: run make signoff (or make) first"; exit 1; }
 	OMP_NUM_THREADS=1 $(PYTHON) scripts/thd_sweeps.py build/signoff/driver/spec "$(RUN_LABEL)" doc
 	OMP_NUM_THREADS=1 $(PYTHON) scripts/resistor_sweep.py build/signoff/driver/spec "$(RUN_LABEL)" doc
 
 # the datasheet's table of rows, from the last whole runs of both configurations
 datasheet-table: $(PYTHON)
+	@for file in $(SIGNOFF_RUNS:table.md=values.csv); do \
+		[ -f $$file ] || { echo "$$file is missing: run make signoff (or make) first"; exit 1; }; \
+	done
 	$(PYTHON) scripts/datasheet_table.py doc/datasheet.md "$(RUN_LABEL)" \
 		signoff/driver.toml=build/signoff/driver/spec/values.csv signoff/core.toml=build/signoff/core/spec/values.csv
 
