@@ -78,6 +78,21 @@ def test_middlebrook_recovers_a_known_loop():
     np.testing.assert_allclose(middlebrook(tv, ti), gain * zl / (ro + zl), rtol=1e-9)
 
 
+
+def test_two_pole_margin_through_the_break():
+    # a two-pole amplifier behind ro into rl, broken at its output: the loop is
+    # a(s) rl / (ro + rl), whose margin has the closed form above
+    gain, p1, p2, ro, rl = 6000.0, 1.5e3, 20e6, 1e3, 3e3
+    amplifier = two_pole(gain, p1, p2)
+    vy = (1 / ro) / ((1 + amplifier) / ro + 1 / rl)
+    tv = -(vy - 1) / vy
+    load = (1 / ((1 + amplifier) / ro + 1 / rl)) / rl
+    ti = -(load - 1) / load
+    margin, fc = exact_margin(gain * rl / (ro + rl), p1, p2)
+    loop = middlebrook(tv, ti)
+    assert phase_margin(FREQUENCY, loop) == pytest.approx(margin, abs=0.1)
+    assert crossover(FREQUENCY, loop) == pytest.approx(fc, rel=0.005)
+
 def test_garbled_loop_gain_fails():
     loop = two_pole(3000, 1.5e3, 20e6)
     loop[300] = np.nan

@@ -95,6 +95,18 @@ def test_thd_figure(tmp_path, capsys):
     assert figures(capsys)["thd_dbc"][0] == pytest.approx(-80, abs=0.01)
 
 
+
+def test_thd_window_skips_the_start_up(tmp_path, capsys):
+    # Until 150 us the output clips at 1.1 V while it starts, then settles to a sine with
+    # a third harmonic at -60 dBc. A window that reaches back into the clipping reads far worse.
+    time = np.arange(0, 400e-6 + 5e-9, 10e-9)
+    phase = 2 * np.pi * 10e3 * time
+    settled = 0.8 + 0.5 * np.sin(phase) + 0.5e-3 * np.sin(3 * phase)
+    output = np.where(time < 150e-6, np.minimum(settled, 1.1), settled)
+    write_table(tmp_path / "thd.txt", "time", time, {"v(vout)": output})
+    post.thd(tmp_path)
+    assert figures(capsys)["thd_dbc"][0] == pytest.approx(-60, abs=0.01)
+
 def test_startup_figure(tmp_path, capsys):
     time = np.arange(0, 35e-6, 2e-9)
     output = np.where(time < 5e-6, 0.35, 0.8 - 0.45 * np.exp(-(time - 5e-6) / 1e-6))
