@@ -26,6 +26,14 @@ THD_POINTS_PER_CYCLE = 10000
 
 WAKE_OUTPUT = 0.8
 
+# load-range bench: capacitance on vout, as the deck names its tables
+LOAD_RANGE = ["0.5p", "2p", "5p", "10p", "20p", "50p"]
+
+# sampling bench: vout before each acquisition and the level the capacitor was reset to
+SAMPLE_LEVELS = [(1.3, 0.3), (0.3, 1.3)]
+SAMPLE_LEVEL_ERROR = 0.02
+SAMPLE_OPENING = 20e-9
+
 
 def stage_nets(table):
     return {"vout": table["v(vx)"], "v1": table["v(n_v1)"], "vc": table["v(n_vc)"], "vinn": table.get("v(inn)")}
@@ -117,7 +125,70 @@ def startup(folder):
     print(f"wake_us = {wake_time(time, output, release, WAKE_OUTPUT) * 1e6:.3f}")
 
 
-COMMANDS = {"loop": loop, "settle": settle, "thd": thd, "startup": startup}
+def load_margins(folder):
+    """Phase margin of the loop at each capacitance of the load-range bench, in pF order."""
+    margins = []
+    for load in LOAD_RANGE:
+        voltage = read_table(folder / f"loadrange_{load}_v.txt", ["v(vx)", "v(vy)"], complex_values=True)
+        current = read_table(folder / f"loadrange_{load}_i.txt", ["i(vinj)", "v(vx)"], complex_values=True)
+        if not np.array_equal(voltage["frequency"], current["frequency"]):
+            raise MeasureError(f"loadrange {load}: the runs were swept differently")
+        tv = -voltage["v(vx)"] / voltage["v(vy)"]
+        into_load = -current["i(vinj)"]
+        gain = middlebrook(tv, -(into_load - 1) / into_load)
+        margins.append((load, phase_margin(voltage["frequency"], gain)))
+    return margins
+
+
+def loadrange(folder):
+    for load, margin in load_margins(folder):
+        print(f"pm_{load.replace('.', 'p')}f_deg = {margin:.3f}")
+
+
+def switch_edges(time, drive):
+    """Times at which a switch's drive rises through, then falls back through, half its swing."""
+    middle = (np.max(drive) + np.min(drive)) / 2
+    high = drive > middle
+    rises = time[1:][high[1:] & ~high[:-1]]
+    falls = time[1:][~high[1:] & high[:-1]]
+    return rises, falls
+
+
+def sample_times(folder):
+    """Settling of the sampling capacitor onto vout, and vout's kick, for each acquisition."""
+    table = read_table(folder / "sampling.txt", ["v(vout)", "v(cs)", "v(sample)"])
+    time, vout, held = table["time"], table["v(vout)"], table["v(cs)"]
+    rises, falls = switch_edges(time, table["v(sample)"])
+    if len(rises) != len(SAMPLE_LEVELS):
+        raise MeasureError(f"{len(rises)} acquisitions where {len(SAMPLE_LEVELS)} were expected")
+    results = []
+    for edge, (output, reset) in zip(rises, SAMPLE_LEVELS):
+        later = falls[falls > edge]
+        if later.size == 0:
+            raise MeasureError("the switch never opens after an acquisition")
+        before = np.searchsorted(time, edge) - 1
+        # a dead driver or a stuck reset would still let the capacitor follow vout
+        if abs(vout[before] - output) > SAMPLE_LEVEL_ERROR or abs(held[before] - reset) > SAMPLE_LEVEL_ERROR:
+            raise MeasureError(f"vout {vout[before]:.3f} V and capacitor {held[before]:.3f} V "
+                               f"before the switch closes, not {output} and {reset} V")
+        # stop short of the opening edge, whose charge injection would count as unsettled
+        end = later[0] - SAMPLE_OPENING
+        settled = settling_time(time, held, edge, end, output - reset, SETTLE_BAND)
+        window = (time >= edge) & (time <= end)
+        kick = np.max(np.abs(vout[window] - vout[before]))
+        results.append((output - reset, settled, kick))
+    return results
+
+
+def sampling(folder):
+    for step, settled, kick in sample_times(folder):
+        edge = "rise" if step > 0 else "fall"
+        print(f"sample_{edge}_ns = {settled * 1e9:.2f}")
+        print(f"sample_{edge}_kick_mv = {kick * 1e3:.1f}")
+
+
+COMMANDS = {"loop": loop, "settle": settle, "thd": thd, "startup": startup, "sampling": sampling,
+            "loadrange": loadrange}
 
 
 def main(argv):

@@ -32,6 +32,8 @@ run "settle end-in-band removed" lipzero/settling.py "if outside[-1] or np.any(o
 run "edge size from its first large move" lipzero/settling.py "edges.append((time[start], stimulus[after] - before))" "edges.append((time[start], stimulus[after] - stimulus[first]))"
 run "settle band factor 2" lipzero/post.py "SETTLE_BAND = 0.0005 * SETTLE_STEP" "SETTLE_BAND = 0.001 * SETTLE_STEP"
 run "thd window on the start-up" lipzero/post.py "THD_START = 200e-6" "THD_START = 100e-6"
+run "sampling dead-driver check removed" lipzero/post.py "if abs(vout[before] - output) > SAMPLE_LEVEL_ERROR" "if False and abs(vout[before] - output) > SAMPLE_LEVEL_ERROR"
+run "sampling band factor 2" lipzero/post.py "settled = settling_time(time, held, edge, end, output - reset, SETTLE_BAND)" "settled = settling_time(time, held, edge, end, output - reset, 2 * SETTLE_BAND)"
 run "wake never-slept check removed" lipzero/wakeup.py "if abs(asleep - final) < asleep_distance:" "if False:"
 run "wake did-not-wake check removed" lipzero/wakeup.py "if abs(final - expected) > final_error:" "if False:"
 run "wake factor 2" lipzero/wakeup.py "return t[last + 1] - release" "return 2 * (t[last + 1] - release)"

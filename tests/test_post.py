@@ -146,3 +146,64 @@ def test_command_needs_its_folder(monkeypatch):
 def test_table_with_nan_fails():
     with pytest.raises(MeasureError, match="NaN"):
         read_table(CASES / "nan_table.txt", ["v(vout)"])
+
+
+def sampling_record(path, tau=40e-9, output=(1.3, 0.3), reset=(0.3, 1.3)):
+    """Two acquisitions: the capacitor at its reset level settles onto vout with time constant tau."""
+    time = np.arange(0, 21.5e-6, 1e-9)
+    closed = ((time >= 8.1e-6) & (time < 12e-6)) | ((time >= 17.1e-6) & (time < 21e-6))
+    vout = np.where(time < 12.5e-6, output[0], output[1])
+    held = np.where(time < 12.5e-6, reset[0], reset[1])
+    for start, level, preset in ((8.1e-6, output[0], reset[0]), (17.1e-6, output[1], reset[1])):
+        span = (time >= start) & (time < start + 3.9e-6)
+        held = np.where(span, level + (preset - level) * np.exp(-(time - start) / tau), held)
+    write_table(path / "sampling.txt", "time", time,
+                {"v(vout)": vout, "v(cs)": held, "v(sample)": np.where(closed, 1.8, 0.0)})
+
+
+def test_sampling_settles_a_known_exponential(tmp_path, capsys):
+    sampling_record(tmp_path, tau=40e-9)
+    post.sampling(tmp_path)
+    printed = figures(capsys)
+    # a 1 V step into a 250 uV band takes tau ln(4000)
+    assert printed["sample_rise_ns"][0] == pytest.approx(40 * np.log(1 / 250e-6), abs=1.0)
+    assert printed["sample_fall_ns"][0] == pytest.approx(40 * np.log(1 / 250e-6), abs=1.0)
+
+
+def test_sampling_refuses_a_dead_driver(tmp_path):
+    # vout never leaves 0.3 V, and the capacitor still follows it
+    sampling_record(tmp_path, output=(0.3, 0.3))
+    with pytest.raises(MeasureError, match="before the switch closes"):
+        post.sample_times(tmp_path)
+
+
+def test_sampling_refuses_a_switch_that_never_closes(tmp_path):
+    time = np.arange(0, 21.5e-6, 1e-9)
+    write_table(tmp_path / "sampling.txt", "time", time,
+                {"v(vout)": np.full_like(time, 1.3), "v(cs)": np.full_like(time, 0.3),
+                 "v(sample)": np.zeros_like(time) + 1e-6 * (time > 1e-6)})
+    with pytest.raises(MeasureError):
+        post.sample_times(tmp_path)
+
+
+def test_load_margins_known_two_pole(tmp_path, capsys):
+    # amplifier -a(s) behind ro into rl: the loop a(s) rl / (ro + rl) for every load, with
+    # the second pole moving with the load, so the margins fall in the deck's order
+    from test_loopgain import exact_margin, two_pole
+    frequency = np.logspace(1, 9, 321)
+    ro, rl, gain, p1 = 1e3, 3e3, 6000.0, 1.5e3
+    wanted = []
+    for number, load in enumerate(post.LOAD_RANGE):
+        p2 = 40e6 / (number + 1)
+        amplifier = two_pole(gain, p1, p2, frequency)
+        vy = (1 / ro) / ((1 + amplifier) / ro + 1 / rl)
+        node = 1 / ((1 + amplifier) / ro + 1 / rl)
+        write_table(tmp_path / f"loadrange_{load}_v.txt", "frequency", frequency,
+                    {"v(vx)": vy - 1, "v(vy)": vy + 0j})
+        write_table(tmp_path / f"loadrange_{load}_i.txt", "frequency", frequency,
+                    {"i(vinj)": -node / rl + 0j, "v(vx)": node + 0j})
+        wanted.append(exact_margin(gain * rl / (ro + rl), p1, p2)[0])
+    post.loadrange(tmp_path)
+    printed = figures(capsys)
+    names = [f"pm_{load.replace('.', 'p')}f_deg" for load in post.LOAD_RANGE]
+    assert [printed[name][0] for name in names] == pytest.approx(wanted, abs=0.2)
