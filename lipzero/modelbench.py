@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 LEVELS = ("spice/core.spice", "spice/ota.spice", "spice/driver.spice")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n"
-ERROR_LINE = re.compile(r"^\s*(error|fatal)|error:|simulation\(s\) aborted|timestep too small|"
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
                         r"singular matrix|no such vector|measure .* failed", re.IGNORECASE)
 FIGURE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*) = ([-+0-9.eE]+)\s*$")
 
