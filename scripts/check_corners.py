@@ -41,16 +41,30 @@ def main(config, limits, runs):
             if deck.is_file():
                 text = deck.read_text()
             elif header.is_file():
-                # a command bench: its own decks must each take signoff's header and cells
+                # A command bench: its own decks must each take signoff's header, and signoff's
+                # cells or a rewrite of them in the run folder that still holds every drawn cell
+                # as extracted (the stress bench adds SA and SB to the core's fingers).
                 text = header.read_text()
                 decks = sorted(folder.glob("*.sp"))
                 if not decks:
                     problems.append(f"{bench.name}/{folder.name}: the command wrote no deck")
                 for own in decks:
+                    where = f"{bench.name}/{folder.name}/{own.name}"
                     lines = own.read_text().splitlines()
-                    for needed in (header, folder / "cells.spice"):
-                        if f".include {needed.resolve()}" not in lines:
-                            problems.append(f"{bench.name}/{folder.name}/{own.name}: does not include {needed.name}")
+                    if f".include {header.resolve()}" not in lines:
+                        problems.append(f"{where}: does not include {header.name}")
+                    included = [Path(line.split(None, 1)[1]) for line in lines if line.startswith(".include ")]
+                    netlists = [path for path in included
+                                if path.parent == folder.resolve() and path != header.resolve()]
+                    if not netlists:
+                        problems.append(f"{where}: includes neither cells.spice nor a rewrite of it")
+                    for netlist in netlists:
+                        if netlist == (folder / "cells.spice").resolve():
+                            continue
+                        rewrite = netlist.read_text() if netlist.is_file() else ""
+                        problems += [f"{where}: {netlist.name} holds {cell} not as the extracted layout"
+                                     for cell in drawn
+                                     if f"* {cell}, extracted by Magic\n.subckt {cell} " not in rewrite]
             else:
                 problems.append(f"{bench.name}/{folder.name}: no run deck")
                 continue
