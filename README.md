@@ -97,6 +97,27 @@ a 2 × 2 array of 15.5 µm MIM units with its bottom plate on vout. v1 runs on m
 that the benches probe (v1, tail, mirror, vc, vz, vr) are labelled in the top cell. `make layout`
 writes build/layout/core.gds and `make layout-png` redraws the picture.
 
+### Layout stress
+
+signoff's extraction writes no SA or SB, so its runs leave out the diffusion-length stress terms of
+the kit's models. The command bench `stress` (`lipzero/stress.py`) stands in. It reads every gate of
+build/layout/core.gds with KLayout, measures SA and SB, names the gate's nets from the top cell's
+labels, and writes SA and SB onto an extracted finger with the same model, W, L, gate net and
+source/drain nets. It then runs the offset, function and loop decks on that netlist at the corner.
+Fingers of one class are in parallel, so it does not matter which of them takes which distances. The
+bench fails when a gate sits in no diffusion, a net has no single label, or the layout and the
+extraction disagree on any class's finger count.
+
+| Row (own) | Figure | Limit |
+|---|---|---|
+| stress_offset | stress.stress_vos_mv | −1 to 1 mV |
+| stress_transfer | stress.stress_error_mv | ≤ 20 mV |
+| stress_phase_margin | stress.stress_pm_deg, vout 0.3 / 0.8 / 1.3 V | ≥ 60° |
+| stress_zero_tracking | stress.stress_zero_error_deg, vout 0.3 / 0.8 / 1.3 V | ≤ 5° |
+
+On the current core the offset reads 2.86 mV and the zero tracking 6.6 to 9.1° at tt, which confirms
+the review's findings V1 and V2 (doc/design_notes.md). Both rows fail until the redrawn core lands.
+
 ## Error model
 
 `lipzero/model.py` is the driver written as its state equations. They cover the inverting input
@@ -203,7 +224,7 @@ Other targets, outside CI:
 | layout/ | Magic Tcl scripts of the core: `core.tcl` and the `pair`, `stage2` and `comp` parts it sources |
 | spice/ | hand-written levels `core`, `ota`, `driver` |
 | benches/ | ngspice decks, one a bench; benches/model/ holds the model bench's block runs |
-| lipzero/ | measurements (THD, settling, wake-up, loop gain and phase margin, zero against p2), the error model, its block-run fits and its command bench |
+| lipzero/ | measurements (THD, settling, wake-up, loop gain and phase margin, zero against p2), the error model, its block-run fits and its command bench, and the stress bench with its GDS reader |
 | signoff/ | the locked limits, the driver's and the core's configurations with our own rows and planted faults, and `pending` |
 | crossings/ | the configuration of the crossings run, kept out of signoff/ so that CI does not run it |
 | scripts/ | shadow-device writer for the benches, corner check, crossings table, datasheet table and plots, THD and resistor sweeps, block diagram, layout picture |
@@ -213,13 +234,16 @@ Other targets, outside CI:
 ## Open items
 
 Every row, cell and fault of the specification is built. `signoff/pending`, which CI prints with every
-run, holds two rows. The first is a row of our own: outside CI, at one crossing of the specification's ranges
+run, holds three rows. The first is a row of our own: outside CI, at one crossing of the specification's ranges
 (ff_hot_rchigh), the model's settling is 20.1 % faster than the transistors' against the 20 % bound
 that the row sets. Three recorded attempts are in doc/design_notes.md.
 The second is the open-loop gain at typical, 77.8 dB against the 80 dB stretch row after three recorded attempts
 (see doc/design_notes.md); it is a stretch row, so it is printed as missed and gates nothing. It is
 listed in `signoff/pending` under a key of our own, because signoff refuses a pending row under the
 row's key when nothing fails there.
+The third says that signoff's extraction writes no SA or SB (its reason starts with 'tool:'), and
+names the stress bench that stands in. The stress bench's offset and zero-tracking rows fail on the
+current core, and are not pending: the redrawn core is meant to meet them.
 
 `signoff run signoff/driver.toml --release`, which holds the release bars and lets nothing stay open,
 was run once on commit 0257481 and ended in **SIGNOFF PASS** (32 of 32 rows, both planted faults

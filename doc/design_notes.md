@@ -244,3 +244,48 @@ fails.
 The kit's flicker noise falls as about f^-0.84 rather than 1/f, so the white + 1/f fit of the
 input-referred density, weighted alike in every decade, lands the white level at 55.3 nV/rtHz at tt
 where the density at 1 MHz is 50.6 nV/rtHz. The model's integrated noise reads 6.2 to 6.7 % high.
+
+## Stress bench against signoff's extracted runs
+The stress bench rewrites signoff's cells before it simulates, so we checked that the rewrite changes
+nothing but SA and SB. With `LIPZERO_STRESS_OFF=1` set, the bench still reads the layout and places
+every gate, but writes the core's lines without SA and SB. At tt on commit 16938a4 it gave exactly
+the figures of signoff's own benches, and its loop tables were byte for byte those of the loop bench.
+
+| Figure | Own bench | Stress bench without SA and SB |
+|---|---|---|
+| function error_mv | 3.45956 | 3.45956 |
+| offset vos_mv | 0.1702 | 0.1702 |
+| loop pm_deg at vout 0.3, 0.8, 1.3 V | 76.506, 74.607, 72.896 | 76.5063, 74.6071, 72.8965 |
+| loop zero_error_deg at vout 0.3, 0.8, 1.3 V | 1.749, 0.032, 1.980 | 1.7494, 0.0324101, 1.98047 |
+
+The commands were `LIPZERO_STRESS_OFF=1 signoff sim signoff/driver.toml stress --corner tt --samples 0`
+and `signoff sim signoff/driver.toml BENCH --corner tt --samples 0` for function, offset and loop (the
+loop bench prints three decimals).
+
+The values of sa and sb go on the netlist in microns, like w and l. The kit's models set
+`.option scale=1u`, and ngspice scales sa and sb by it too: `sa=0.29u` reached BSIM4 as 2.9e-13 m.
+A finger with sa = 2.75 and sb = 2.74, the saref and sbref of its bin, carries exactly the current of
+one without SA and SB, which confirms the unit.
+
+## Error measure read as an ngspice error
+The first stress run stopped at the function deck with its own `error_peak = ...` measure line as
+the reason. The model bench's Simulator took any log line that begins with "error" for an ngspice
+error, and no deck of the model bench had a figure named so. The pattern now needs the word to end
+there, so `Error: ...` lines still fail a run.
+
+## Layout stress on the current core
+With SA and SB from the GDS, the drawn core misses two of the stress rows at tt (commit 16938a4,
+`signoff sim signoff/driver.toml stress --corner tt --samples 0`, 114 gates placed):
+
+| Figure | Without stress | With stress | Row |
+|---|---|---|---|
+| Systematic offset | 0.17 mV | 2.86 mV | −1 to 1 mV, missed |
+| Transfer error | 3.46 mV | 10.12 mV | ≤ 20 mV |
+| Phase margin at vout 0.3, 0.8, 1.3 V | 76.5, 74.6, 72.9° | 68.4, 67.1, 65.9° | ≥ 60° |
+| Zero tracking at vout 0.3, 0.8, 1.3 V | 1.75, 0.03, 1.98° | 6.63, 7.72, 9.07° | ≤ 5°, missed |
+| Rz·gm6 at vout 0.3, 0.8, 1.3 V | 13.3, 11.1, 9.19 | 4.75, 4.08, 3.48 | |
+
+The causes are the ones that the design review found (V1, V2). The mirror's end fingers are all M3
+(SA = 0.29 µm at both ends, M4 sits 8.9 to 21.7 µm inside), and M11 and M12 are single fingers on
+their own diffusion (SA = SB = 0.29 µm) beside 30-finger arrays. The rows stay failing until the
+redrawn core lands.
