@@ -14,9 +14,9 @@ C {iopin.sym} -200 -40 0 0 {name=p6 lab=vc}
 C {iopin.sym} -200 -20 0 0 {name=p7 lab=vz}
 C {iopin.sym} -200 0 0 0 {name=p8 lab=vr}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M12
-W=10
+W=20
 L=2
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -31,11 +31,11 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vz}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {one bias unit finger, 5 uA into replica} 60 -10 0 0 0.2 0.2 {}
+T {two M7 unit fingers inside M7's row, 10 uA into replica} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M10
-W=8
+W=16
 L=1
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -50,11 +50,11 @@ C {lab_pin.sym} 20 170 0 1 {name=l5 lab=vz}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=vz}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=vr}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
-T {diode, same 2 um fingers as Mz} 60 190 0 0 0.2 0.2 {}
+T {diode, Mz's 2 um fingers, eight for twice the replica current} 60 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M11
-W=8
+W=16
 L=0.75
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -69,7 +69,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l9 lab=vr}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=vr}
 C {lab_pin.sym} 20 430 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=vss}
-T {one M6 finger at M6 density, vr = VGS6} 60 390 0 0 0.2 0.2 {}
+T {two M6 fingers inside M6's row, M6 density, vr = VGS6} 60 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=MZ
 W=24
 L=1
