@@ -1,75 +1,76 @@
-# Compensation network (Cc, Mz and its replica bias M10, M11, M12), drawn into cell stage2comp
+# Compensation: Cc, the nulling resistor Mz and its replica bias M10 (M11 and M12 sit in the M6 and M7 rows)
 
-load stage2comp
+namespace eval core {
+    # Mz and M10 as equal two-finger units on their own diffusions, interleaved in one row
+    # over the M6 row: Mz units vc|v1|vc, M10 units vz|vr|vz, every gate on vz
+    variable unit_kinds {mz m10 mz m10 mz mz m10 mz m10 mz}
+    variable unit_pitch 3.4
+    variable unit_y 10.6
+    variable vr_y 10.88
+    variable vc_y 12.33
 
-namespace eval stage2comp {
-    # Devices
-    device M12 pfet_01v8 $x12 $y7 w 10 l 2 nf 1 viagt 100
-    device M11 nfet_01v8 $x11 $y6 w 8 l 0.75 nf 1 botc 0 viagb 100
-    device MZ nfet_01v8_lvt $xz $yz w 2 l 1 nf 12 botc 0
-    device M10 nfet_01v8_lvt $x10 $yz w 2 l 1 nf 4 botc 0
-    device CC cap_mim_m3_1 [expr {$xc + 18.56}] [expr {$yc + 17.7}] w 15.5 l 15.5 nx 2 ny 2 bconnect 0
+    # Miller capacitor under the pair, four MIM units
+    variable xcc 21.0
+    variable ycc 19.6
 
-    # M12 source and drain (vz)
-    stripe_via [expr {$x12 + 2.745}] [expr {$y7 + 6.3}] [expr {$y7 + 10.5}]
-    stripe_via [expr {$x12 + $stripe}] [expr {$y7 + 1.1}] [expr {$y7 + 2.4}]
+    set centre [expr {$m6_x + ([llength $m6_roles] * 1.04 + 0.29) / 2.0}]
+    set count [llength $unit_kinds]
+    set units {}
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$centre + ($i - ($count - 1) / 2.0) * $unit_pitch - 1.435}]
+        row unit$i nfet_01v8_lvt $x $unit_y top w 2 l 1 nf 2
+        lappend units unit$i
+    }
+    lassign [span unit0] bottom top
+    lassign [row_get unit0 pad] p q
+    set first [strip unit0 0]
+    set last [strip unit[expr {$count - 1}] 2]
 
-    # M11 source down to vss, drain tied to its gate
-    set x [expr {$x11 + $stripe}]
-    rect m1 $x $y6 [expr {$x + 0.23}] [expr {$y6 + 0.5}]
-    rect m1 [expr {$x11 + 1.445}] [expr {$y6 + 8.475}] [expr {$x11 + 1.725}] [expr {$y6 + 8.865}]
-
-    # vr piece over the M11 gate, beside the v1 bar
-    rect m1 [expr {$x10 + $stripe + $pitchz}] [expr {$y6 + 8.635}] \
-        [expr {$x10 + $stripe + 3 * $pitchz + 0.23}] [expr {$y6 + 8.865}]
-
-    # MZ sources (odd stripes) down onto v1, drains (even) to the vc bus
-    rect m2 [expr {$xz + 0.3}] [expr {$yz + 0.8}] [expr {$xc - 0.6}] [expr {$yz + 2.15}]
-    for {set k 0} {$k <= 12} {incr k} {
-        set x [expr {$xz + $stripe + $pitchz * $k}]
-        if {$k % 2} {
-            rect m1 $x [expr {$y6 + 8.865}] [expr {$x + 0.23}] [expr {$yz + 0.5}]
+    foreach name $units kind $unit_kinds {
+        set left [strip $name 0]
+        set middle [strip $name 1]
+        set right [strip $name 2]
+        if {$kind eq "mz"} {
+            # source strip down onto the v1 bar, drain strips onto the vc bus
+            rect m1 [expr {$middle - 0.115}] $v1_bar_top [expr {$middle + 0.115}] [expr {$bottom + 0.1}]
+            via1 $left $vc_y
+            via1 $right $vc_y
         } else {
-            stripe_via $x [expr {$yz + 0.85}] [expr {$yz + 2.1}]
+            # diode: drain strips up into the vz bar, source strip onto the vr bus
+            foreach x [list $left $right] {
+                rect m1 [expr {$x - 0.115}] [expr {$top - 0.1}] [expr {$x + 0.115}] [expr {$p + 0.05}]
+            }
+            via1 $middle $vr_y
         }
     }
 
-    # M10 sources (odd stripes) down onto vr, drains (even) up to the gates
-    for {set k 0} {$k <= 4} {incr k} {
-        set x [expr {$x10 + $stripe + $pitchz * $k}]
-        if {$k % 2} {
-            rect m1 $x [expr {$y6 + 8.865}] [expr {$x + 0.23}] [expr {$yz + 0.5}]
-        } else {
-            rect m1 $x [expr {$yz + 2.45}] [expr {$x + 0.23}] [expr {$yz + 2.865}]
-        }
-    }
+    # vr bus over the M10 sources, down to the M11 drain strip in the M6 row
+    set k [lsearch [strip_nets $m6_roles vss {dummy vss m6 vout m11 vr}] vr]
+    set x [strip m6 $k]
+    set a [strip [lindex $units [lsearch $unit_kinds m10]] 1]
+    set b [strip [lindex $units [lindex [lsearch -all $unit_kinds m10] end]] 1]
+    rect m2 [expr {$a - 0.2}] [expr {$vr_y - 0.18}] [expr {$b + 0.2}] [expr {$vr_y + 0.18}]
+    rect m2 [expr {$x - 0.15}] [expr {$m6_y + 7.05}] [expr {$x + 0.15}] [expr {$vr_y + 0.18}]
 
-    # vz bar over the MZ and M10 gates, fed from the M12 drain
-    rect m1 [expr {$xz - 1.0}] [expr {$yz + 2.635}] [expr {$x10 + 5.845}] [expr {$yz + 2.865}]
-    rect m1 [expr {$xz - 1.0}] [expr {$yz + 2.52}] [expr {$xz - 0.4}] [expr {$yz + 2.98}]
-    via1 [expr {$xz - 0.83}] [expr {$yz + 2.62}] [expr {$xz - 0.57}] [expr {$yz + 2.88}]
-    rect m2 2.0 [expr {$yz + 2.52}] [expr {$xz - 0.4}] [expr {$yz + 2.98}]
-    rect m2 2.0 [expr {$yz + 2.52}] 2.5 [expr {$y7 + 2.5}]
-    rect m2 [expr {$x12 + 0.4}] [expr {$y7 + 1.0}] 2.5 [expr {$y7 + 2.5}]
+    # vc bus over the Mz drains, lifted to metal4 at its west end
+    rect m2 44.75 [expr {$vc_y - 0.18}] [expr {$last + 0.2}] [expr {$vc_y + 0.18}]
+    via2 45.0 $vc_y 0.36 0.4
+    rect m3 44.75 [expr {$vc_y - 0.2}] 45.25 13.4
+    via3 45.0 13.1 0.4 0.4
 
-    # MZ/M10 ring tied to the M6 ring
-    rect li [expr {$xz - 0.085}] [expr {$y6 + 9.175}] [expr {$xz + 0.085}] [expr {$yz + 0.085}]
+    # vz bar over every gate of the row, fed from the M12 drain by a metal3 riser at its west end
+    rect m1 43.4 $p [lindex [pad_x unit[expr {$count - 1}] 1] 1] [expr {$q + 0.17}]
+    via1 43.6 [expr {$p + 0.2}]
+    rect m2 43.45 $p 43.75 13.7
+    via2 43.6 13.5 0.3 0.3
+    rect m3 43.45 13.3 43.75 [expr {$m7_y + 1.85}]
 
-    # Cc bottom plates joined in metal3 (vout), top plates by a metal4 bar below (vc)
-    rect m3 [expr {$xc + 17.36}] [expr {$yc + 0.6}] [expr {$xc + 18.56}] [expr {$yc + 33.6}]
-    rect m3 $xc [expr {$yc + 16.5}] $right [expr {$yc + 17.7}]
-    rect m4 [expr {$xc + 7.69}] [expr {$yc - 0.5}] [expr {$xc + 26.77}] [expr {$yc + 0.1}]
-
-    # vc from the MZ drain bus up to the lower left top plate
-    # The metal3 landing keeps 1.2 um from the bottom plate (capm.2b) and 1.34 um from the MiM edge (capm.11).
-    via2 [expr {$xc - 2.9}] [expr {$yz + 1.05}] [expr {$xc - 2.5}] [expr {$yz + 1.9}]
-    rect m3 [expr {$xc - 3.0}] [expr {$yz + 0.95}] [expr {$xc - 1.3}] [expr {$yz + 2.0}]
-    via3 [expr {$xc - 1.9}] [expr {$yz + 1.0}] [expr {$xc - 1.5}] [expr {$yz + 1.95}]
-    rect m4 [expr {$xc - 1.95}] [expr {$yz + 0.95}] [expr {$xc + 1.0}] [expr {$yz + 2.0}]
-
-    # Pins
-    pin vc m2 [expr {$xc - 4.2}] [expr {$yz + 0.8}] [expr {$xc - 3.4}] [expr {$yz + 2.15}]
-    pin vz m1 [expr {$xz - 1.0}] [expr {$yz + 2.52}] [expr {$xz - 0.4}] [expr {$yz + 2.98}]
-    pin vr m1 [expr {$x10 + $stripe + $pitchz}] [expr {$y6 + 8.635}] \
-        [expr {$x10 + $stripe + 3 * $pitchz + 0.23}] [expr {$y6 + 8.865}]
+    # Cc: bottom plates joined by metal3 in the gap between the units and tapped off the vout bus.
+    # The generator joins each column's top plates by a metal4 spine down its middle, and a metal4
+    # bar through the gap between the rows of units takes both spines out to the vc riser.
+    device cc $xcc $ycc cap_mim_m3_1 w 15.5 l 15.5 nx 2 ny 2 bconnect 0
+    rect m3 [expr {$xcc - 0.6}] $bus_bottom [expr {$xcc + 0.6}] [expr {$ycc + 16.5}]
+    via2 $xcc [expr {($bus_bottom + $bus_top) / 2.0}] 0.8 0.8
+    rect m4 [expr {$xcc - 10.2}] [expr {$ycc - 0.3}] 45.3 [expr {$ycc + 0.3}]
+    rect m4 44.7 12.9 45.3 [expr {$ycc + 0.3}]
 }

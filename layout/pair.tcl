@@ -1,249 +1,231 @@
-# Op-amp first stage with its input pair, mirror load and tail source M5
+# First stage: input pair, mirror load M3/M4 and tail source M5
 
-namespace eval pair {
+namespace eval core {
+    # Pair rows centred on cx, in the left column above Cc
+    variable cx 22.0
+    variable ybottom 46.66
+    variable ytop [expr {$ybottom + 16.6}]
+    variable gate_rail [dict create inn 8.55 inp 9.35]
+    variable link [dict create inn 0.75 inp 1.95]
+    variable pair_channel_top [expr {$ytop - 8.5}]
+    variable inp_pin [expr {$ytop + 9.35}]
+    variable inn_pin [expr {$ybottom - 8.55}]
+    variable tail_trunk_x1 [expr {$cx - 18.09}]
+    variable tail_trunk_x2 [expr {$cx - 17.49}]
 
-    proc setbox {x1 y1 x2 y2} {
-        set corners [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-                         [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
-        box {*}[lmap v $corners {format %.3fum $v}]
+    # Mirror rows in the right column, M5 above them under the M7 row
+    variable mirror_x 44.6
+    variable mirror_low 30.1
+    variable mirror_high 46.0
+    variable mirror_strap_low [expr {$mirror_low + 7.5}]
+    variable mirror_strap_high [expr {$mirror_high + 7.5}]
+    variable mirror_join 40.65
+    variable xm5 43.0
+    variable ym5 62.85
+
+    # The generator centres each finger outline with its gate contact,
+    # so with contacts on one side only the diffusion sits 0.18 um off
+    # the origin. Pair rows are placed by diffusion centre.
+    set pair_rows {w 15 l 3 guard 0}
+    device pair_top $cx [expr {$ytop + 0.18}] pfet_01v8_lvt {*}$pair_rows nf 8 topc 1 botc 0
+    device pair_bottom $cx [expr {$ybottom - 0.18}] pfet_01v8_lvt {*}$pair_rows nf 8 topc 0 botc 1
+    foreach side {-1 1} tag {left right} {
+        set x [expr {$cx + $side * 15.395}]
+        device dummy_top_$tag $x [expr {$ytop + 0.18}] pfet_01v8_lvt {*}$pair_rows nf 1 topc 1 botc 0
+        device dummy_bottom_$tag $x [expr {$ybottom - 0.18}] pfet_01v8_lvt {*}$pair_rows nf 1 topc 0 botc 1
     }
 
-    proc rect {layer args} {
-        setbox {*}$args
-        paint $layer
-    }
+    # Pair well on tail with its tap ring and the tap strip between the rows,
+    # then the substrate ring outside the well
+    rect nwell [expr {$cx - 18.2}] [expr {$ybottom - 8.75}] [expr {$cx + 18.2}] [expr {$ytop + 8.75}]
+    ring nsd nsc [expr {$cx - 17.995}] [expr {$ybottom - 8.56}] [expr {$cx + 17.995}] [expr {$ytop + 8.56}]
+    rect nsd [expr {$cx - 17.995}] [expr {$ytop - 8.31}] [expr {$cx + 17.995}] [expr {$ytop - 7.9}]
+    rect li [expr {$cx - 17.875}] [expr {$ytop - 8.19}] [expr {$cx + 17.875}] [expr {$ytop - 8.02}]
+    rect nsc [expr {$cx - 17.495}] [expr {$ytop - 8.19}] [expr {$cx + 17.495}] [expr {$ytop - 8.02}]
+    ring psd psc [expr {$cx - 19.11}] [expr {$ybottom - 9.66}] [expr {$cx + 19.11}] [expr {$ytop + 9.66}]
 
-    proc via1 {x y {h 0.26}} {
-        setbox [expr {$x - 0.13}] [expr {$y - $h / 2}] [expr {$x + 0.13}] [expr {$y + $h / 2}]
-        sky130::via1_draw
-    }
+    # Pair rows: quad A B B A over B A A B, A = M1, B = M2
+    set pitch 3.29
+    set v1_strips {}
+    set pair_row(top) [list $ytop 1 {tail mirror tail v1 tail v1 tail mirror tail} \
+                      {inn inn inp inp inp inp inn inn}]
+    set pair_row(bottom) [list $ybottom -1 {tail v1 tail mirror tail mirror tail v1 tail} \
+                         {inp inp inn inn inn inn inp inp}]
+    foreach r {top bottom} {
+        lassign $pair_row($r) y s strips gates
 
-    proc mcon {args} {
-        setbox {*}$args
-        sky130::mcon_draw vert
-    }
-
-    # Tap ring 0.41 um wide, contacted all round, outer edge given
-    proc ring {diff contact x1 y1 x2 y2} {
-        set w 0.41
-        foreach {layer inset width} [list $diff 0 $w li 0.12 0.17] {
-            set a [expr {$x1 + $inset}]
-            set b [expr {$y1 + $inset}]
-            set c [expr {$x2 - $inset}]
-            set d [expr {$y2 - $inset}]
-            rect $layer $a $b $c [expr {$b + $width}]
-            rect $layer $a [expr {$d - $width}] $c $d
-            rect $layer $a $b [expr {$a + $width}] $d
-            rect $layer [expr {$c - $width}] $b $c $d
+        # Gate rails over the ring, inn nearer than inp
+        foreach net {inn inp} {
+            set rail($net) [expr {$y + $s * [dict get $gate_rail $net]}]
         }
-        rect $contact [expr {$x1 + 0.5}] [expr {$y1 + 0.12}] [expr {$x2 - 0.5}] [expr {$y1 + 0.29}]
-        rect $contact [expr {$x1 + 0.5}] [expr {$y2 - 0.29}] [expr {$x2 - 0.5}] [expr {$y2 - 0.12}]
-        rect $contact [expr {$x1 + 0.12}] [expr {$y1 + 0.5}] [expr {$x1 + 0.29}] [expr {$y2 - 0.5}]
-        rect $contact [expr {$x2 - 0.29}] [expr {$y1 + 0.5}] [expr {$x2 - 0.12}] [expr {$y2 - 0.5}]
-    }
-
-    # Kit device with its origin at x y
-    proc device {name x y type args} {
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args]
-        getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-        identify $name
-    }
-
-    proc pin {name layer x1 y1 x2 y2 index} {
-        rect $layer $x1 $y1 $x2 $y2
-        label $name c $layer
-        port make $index
-    }
-
-    proc draw {} {
-        set previous [cellname list window]
-        load pair
-
-        # Cell outline is 0..47 um by 0..67.2 um, rows centred on cx
-        set right 47.0
-        set cx 23.5
-        set ymirror 9.5
-        set ybottom 28.3
-        set ytop 44.9
-        set ym5 61.1
-        set xm5 40.0
-        set top 67.2
-        set mirror_x 4.65
-        set link(inn) 0.75
-        set link(inp) 1.95
-        set gate_rail(inn) 8.55
-        set gate_rail(inp) 9.35
-
-        # The generator centres each finger outline with its gate contact,
-        # so with contacts on one side only the diffusion sits 0.18 um
-        # (pfet) or 0.155 um (nfet) off the origin. Rows are placed by
-        # diffusion centre.
-        set pair_rows {w 15 l 3 guard 0}
-        device pair_top $cx [expr {$ytop + 0.18}] pfet_01v8_lvt {*}$pair_rows nf 8 topc 1 botc 0
-        device pair_bottom $cx [expr {$ybottom - 0.18}] pfet_01v8_lvt {*}$pair_rows nf 8 topc 0 botc 1
-        foreach side {-1 1} tag {left right} {
-            set x [expr {$cx + $side * 15.395}]
-            device dummy_top_$tag $x [expr {$ytop + 0.18}] pfet_01v8_lvt {*}$pair_rows nf 1 topc 1 botc 0
-            device dummy_bottom_$tag $x [expr {$ybottom - 0.18}] pfet_01v8_lvt {*}$pair_rows nf 1 topc 0 botc 1
+        for {set j 0} {$j < 8} {incr j} {
+            set x [expr {$cx + ($j - 3.5) * $pitch}]
+            set net [lindex $gates $j]
+            rect m1 [expr {$x - 0.15}] [expr {$y + $s * 7.705}] [expr {$x + 0.15}] [expr {$rail($net) + $s * 0.25}]
+            via1 $x $rail($net)
+            set reach($net) $x
+        }
+        foreach net {inn inp} {
+            rect m2 0 [expr {$rail($net) - 0.25}] [expr {$reach($net) + 0.25}] [expr {$rail($net) + 0.25}]
         }
 
-        set mirror_row {w 15 l 4 guard 0 topc 0 botc 1}
-        device mirror $cx [expr {$ymirror - 0.155}] nfet_01v8 {*}$mirror_row nf 8
-        foreach side {-1 1} tag {left right} {
-            device dummy_mirror_$tag [expr {$cx + $side * 19.895}] [expr {$ymirror - 0.155}] \
-                nfet_01v8 {*}$mirror_row nf 1
-        }
-
-        device m5 $xm5 $ym5 pfet_01v8 w 10 l 2 nf 5
-
-        # Pair well, tail ring and the tap strip between the rows
-        rect nwell [expr {$cx - 18.2}] [expr {$ybottom - 8.75}] [expr {$cx + 18.2}] [expr {$ytop + 8.75}]
-        ring nsd nsc [expr {$cx - 17.995}] [expr {$ybottom - 8.56}] [expr {$cx + 17.995}] [expr {$ytop + 8.56}]
-        rect nsd [expr {$cx - 17.995}] [expr {$ytop - 8.31}] [expr {$cx + 17.995}] [expr {$ytop - 7.9}]
-        rect li [expr {$cx - 17.875}] [expr {$ytop - 8.19}] [expr {$cx + 17.875}] [expr {$ytop - 8.02}]
-        rect nsc [expr {$cx - 17.495}] [expr {$ytop - 8.19}] [expr {$cx + 17.495}] [expr {$ytop - 8.02}]
-
-        # Mirror substrate ring and M5 well out to the right edge
-        ring psd psc [expr {$cx - 22.995}] [expr {$ymirror - 8.81}] [expr {$cx + 22.995}] [expr {$ymirror + 8.31}]
-        rect nwell $xm5 [expr {$ym5 - 6.095}] $right [expr {$ym5 + 6.095}]
-
-        # Pair rows: quad A B B A over B A A B, A = M1, B = M2
-        set pitch 3.29
-        set row(top) [list $ytop 1 {tail mirror tail v1 tail v1 tail mirror tail} \
-                          {inn inn inp inp inp inp inn inn}]
-        set row(bottom) [list $ybottom -1 {tail v1 tail mirror tail mirror tail v1 tail} \
-                             {inp inp inn inn inn inn inp inp}]
-        foreach r {top bottom} {
-            lassign $row($r) y s strips gates
-
-            # Gate rails over the ring, inn nearer than inp
-            foreach net {inn inp} {
-                set rail($net) [expr {$y + $s * $gate_rail($net)}]
-            }
-            for {set j 0} {$j < 8} {incr j} {
-                set x [expr {$cx + ($j - 3.5) * $pitch}]
-                set net [lindex $gates $j]
-                rect m1 [expr {$x - 0.15}] [expr {$y + $s * 7.705}] [expr {$x + 0.15}] [expr {$rail($net) + $s * 0.25}]
-                via1 $x $rail($net)
-                set reach($net) $x
-            }
-            foreach net {inn inp} {
-                rect m2 0 [expr {$rail($net) - 0.25}] [expr {$reach($net) + 0.25}] [expr {$rail($net) + 0.25}]
-            }
-
-            # Drain and source rails over the row
-            set tail_y [expr {$y + $s * 4.0}]
-            set mirror_y [expr {$y - $s * 1.0}]
-            rect m2 [expr {$cx - 17.25}] [expr {$tail_y - 0.5}] [expr {$cx + 18.1}] [expr {$tail_y + 0.5}]
-            for {set k 0} {$k < 9} {incr k} {
-                set x [expr {$cx + ($k - 4) * $pitch}]
-                switch [lindex $strips $k] {
-                    tail {via1 $x $tail_y 0.9}
-                    mirror {
-                        rect m2 $mirror_x [expr {$mirror_y - 0.25}] [expr {$x + 0.2}] [expr {$mirror_y + 0.25}]
-                        via1 $x $mirror_y 0.4
+        # Tail rail over the outer half of the row, mirror rail over the inner half out to the east join
+        set tail_y [expr {$y + $s * 4.0}]
+        set mirror_y [expr {$y - $s * 1.0}]
+        rect m2 $tail_trunk_x1 [expr {$tail_y - 0.5}] [expr {$cx + 17.25}] [expr {$tail_y + 0.5}]
+        set first_mirror ""
+        for {set k 0} {$k < 9} {incr k} {
+            set x [expr {$cx + ($k - 4) * $pitch}]
+            switch [lindex $strips $k] {
+                tail {via1 $x $tail_y 0.9}
+                mirror {
+                    via1 $x $mirror_y 0.4
+                    if {$first_mirror eq ""} {
+                        set first_mirror $x
                     }
-                    v1 {
-                        # v1 drains run into the channel between the rows
-                        rect m1 [expr {$x - 0.115}] [expr {$y - $s * 7.4}] [expr {$x + 0.115}] [expr {$ytop - 8.8}]
+                }
+                v1 {
+                    # v1 drains run into the channel between the rows
+                    lappend v1_strips $x
+                    rect m1 [expr {$x - 0.115}] [expr {$y - $s * 7.4}] [expr {$x + 0.115}] [expr {$ytop - 8.8}]
+                }
+            }
+        }
+        rect m2 [expr {$first_mirror - 0.2}] [expr {$mirror_y - 0.25}] [expr {$mirror_join + 0.25}] [expr {$mirror_y + 0.25}]
+
+        # Dummies: gate tied to the outer strip, both strips on tail
+        foreach side {-1 1} {
+            set x [expr {$cx + $side * 15.395}]
+            rect m1 [expr {$x + $side * 1.3}] [expr {$y + $s * 7.3}] [expr {$x + $side * 1.76}] [expr {$y + $s * 7.935}]
+            via1 [expr {$x - 1.645}] $tail_y 0.9
+            via1 [expr {$x + 1.645}] $tail_y 0.9
+        }
+    }
+
+    # Gate links at the left edge
+    foreach net {inn inp} {
+        set x [dict get $link $net]
+        set dy [dict get $gate_rail $net]
+        rect m1 [expr {$x - 0.15}] [expr {$ybottom - $dy - 0.25}] [expr {$x + 0.15}] [expr {$ytop + $dy + 0.25}]
+        via1 $x [expr {$ybottom - $dy}]
+        via1 $x [expr {$ytop + $dy}]
+    }
+
+    # Tail trunk over the west side of the ring, tied to it at both rows
+    set x [expr {$cx - 17.79}]
+    rect m2 $tail_trunk_x1 [expr {$ybottom - 4.5}] $tail_trunk_x2 [expr {$ytop + 4.5}]
+    foreach y [list [expr {$ybottom - 4.0}] [expr {$ytop + 4.0}]] {
+        mcon [expr {$x - 0.085}] [expr {$y - 0.3}] [expr {$x + 0.085}] [expr {$y + 0.3}]
+        via1 $x $y
+    }
+
+    # v1 channel rail from the westmost v1 drain out to the trunk between the columns
+    set x [tcl::mathfunc::min {*}$v1_strips]
+    rect m1 [expr {$x - 0.115}] [expr {$ytop - 8.8}] $v1_right $pair_channel_top
+
+    # Mirror join east of the pair; the upper rail goes on to the mirror rows
+    rect m2 [expr {$mirror_join - 0.25}] [expr {$ybottom + 0.75}] [expr {$mirror_join + 0.25}] [expr {$ytop - 0.75}]
+
+    # Mirror: two swapped rows, D A A B B D over D B B A A D, A = M3, B = M4.
+    # Each device holds every position in the diffusion once, and the abutted
+    # dummies keep every active finger away from the diffusion ends.
+    set mirror_rows {w 15 l 4 nf 6}
+    row mirror_high nfet_01v8 $mirror_x $mirror_high top {*}$mirror_rows
+    row mirror_low nfet_01v8 $mirror_x $mirror_low bottom {*}$mirror_rows
+    set mirror_roles(mirror_high) {dummy m3 m3 m4 m4 dummy}
+    set mirror_roles(mirror_low) {dummy m4 m4 m3 m3 dummy}
+    set mirror_right [expr {$mirror_x + 6 * 4.29 + 0.29}]
+    ring psd psc [expr {$mirror_x - 1.21}] [expr {$mirror_low - 1.31}] \
+        [expr {$mirror_right + 0.81}] [expr {$mirror_high + 15 + 1.2}]
+    set side_x [expr {$mirror_right + 0.4}]
+
+    foreach name {mirror_high mirror_low} strap [list $mirror_strap_high $mirror_strap_low] {
+        set roles $mirror_roles($name)
+        set nets [strip_nets $roles vss {dummy vss m3 mirror m4 v1}]
+        lassign [span $name] bottom top
+        lassign [row_get $name pad] p q
+        set high [expr {$name eq "mirror_high"}]
+
+        # Sources on the vss strap across the row
+        rect m2 43.4 [expr {$strap - 0.45}] 83.2 [expr {$strap + 0.45}]
+        for {set k 0} {$k <= 6} {incr k} {
+            set x [strip $name $k]
+            switch [lindex $nets $k] {
+                vss {via1 $x $strap 0.9}
+                mirror {
+                    # diode strip up into the gate bar
+                    if {$high} {
+                        rect m1 [expr {$x - 0.115}] [expr {$top - 0.1}] [expr {$x + 0.115}] $q
+                    } else {
+                        rect m1 [expr {$x - 0.115}] $p [expr {$x + 0.115}] [expr {$bottom + 0.1}]
+                    }
+                }
+                v1 {
+                    # drain into the channel between the rows
+                    rect m1 [expr {$x - 0.115}] 45.4 [expr {$x + 0.115}] 45.7
+                    if {$high} {
+                        rect m1 [expr {$x - 0.115}] 45.4 [expr {$x + 0.115}] [expr {$bottom + 0.1}]
+                    } else {
+                        rect m1 [expr {$x - 0.115}] [expr {$top - 0.1}] [expr {$x + 0.115}] 45.7
                     }
                 }
             }
-            via1 $mirror_x $mirror_y 0.4
-
-            # Dummies: gate tied to the outer strip, both strips on tail
-            foreach side {-1 1} {
-                set x [expr {$cx + $side * 15.395}]
-                rect m1 [expr {$x + $side * 1.3}] [expr {$y + $s * 7.3}] [expr {$x + $side * 1.76}] [expr {$y + $s * 7.935}]
-                via1 [expr {$x - 1.645}] $tail_y 0.9
-                via1 [expr {$x + 1.645}] $tail_y 0.9
-            }
         }
 
-        # Gate links at the left edge
-        foreach net {inn inp} {
-            set x $link($net)
-            set dy $gate_rail($net)
-            rect m1 [expr {$x - 0.15}] [expr {$ybottom - $dy - 0.25}] [expr {$x + 0.15}] [expr {$ytop + $dy + 0.25}]
-            via1 $x [expr {$ybottom - $dy}]
-            via1 $x [expr {$ytop + $dy}]
+        # Gate bar over M3 and M4, round the east dummy to the side link
+        set a [lindex [pad_x $name 1] 0]
+        set b [lindex [pad_x $name 4] 1]
+        if {$high} {
+            rect m1 $a $p $b [expr {$q + 0.46}]
+            rect m1 $a [expr {$q + 0.24}] [expr {$side_x + 0.3}] [expr {$q + 0.46}]
+        } else {
+            rect m1 $a [expr {$p - 0.46}] $b $q
+            rect m1 $a [expr {$p - 0.46}] [expr {$side_x + 0.3}] [expr {$p - 0.24}]
         }
+        tie_gate $name 0 0
+        tie_gate $name 5 6
+    }
 
-        # Mirror row: M3 on the outer drains, M4 on the inner ones
-        set pitch 4.29
-        rect m1 [expr {$cx - 16.995}] [expr {$ymirror - 7.89}] [expr {$cx + 16.995}] [expr {$ymirror - 7.66}]
-        rect m2 0 [expr {$ymirror - 5.0}] $right [expr {$ymirror - 3.0}]
-        foreach k {0 1 2 3 4 5 6 7 8} net {vss mirror vss v1 vss v1 vss mirror vss} {
-            set x [expr {$cx + ($k - 4) * $pitch}]
-            switch $net {
-                vss {via1 $x [expr {$ymirror - 4.0}] 1.9}
-                mirror {rect m1 [expr {$x - 0.115}] [expr {$ymirror - 7.7}] [expr {$x + 0.115}] [expr {$ymirror - 7.4}]}
-                v1 {rect m1 [expr {$x - 0.115}] [expr {$ymirror + 7.4}] [expr {$x + 0.115}] [expr {$ymirror + 8.9}]}
-            }
-        }
-        foreach side {-1 1} {
-            set x [expr {$cx + $side * 19.895}]
-            rect m1 [expr {$x + $side * 1.8}] [expr {$ymirror - 7.89}] [expr {$x + $side * 2.26}] [expr {$ymirror - 7.3}]
-            via1 [expr {$x - 2.145}] [expr {$ymirror - 4.0}] 1.9
-            via1 [expr {$x + 2.145}] [expr {$ymirror - 4.0}] 1.9
-        }
+    # Side link between the two gate bars, and the mirror rail from the pair onto the upper bar
+    lassign [row_get mirror_low pad] low_p
+    lassign [row_get mirror_high pad] - high_q
+    rect m1 $side_x [expr {$low_p - 0.46}] [expr {$side_x + 0.3}] [expr {$high_q + 0.46}]
+    set x [gate mirror_high 1]
+    set y [expr {$ytop - 1.0}]
+    rect m2 $mirror_join [expr {$y - 0.25}] [expr {$x + 0.18}] [expr {$y + 0.25}]
+    rect m1 [expr {$x - 0.18}] $high_q [expr {$x + 0.18}] [expr {$y + 0.25}]
+    via1 $x $y
 
-        # Mirror trunk from the pair rails to the M3 drain
-        set x [expr {$cx - 12.87}]
-        rect m1 [expr {$x - 0.115}] [expr {$ymirror + 7.4}] [expr {$x + 0.115}] [expr {$ymirror + 8.9}]
-        rect m1 [expr {$mirror_x - 0.15}] [expr {$ymirror + 8.6}] [expr {$x + 0.115}] [expr {$ymirror + 8.9}]
-        rect m1 [expr {$mirror_x - 0.15}] [expr {$ymirror + 8.6}] [expr {$mirror_x + 0.15}] [expr {$ytop - 0.75}]
+    # v1 channel bar between the mirror rows, from the trunk
+    rect m1 $v1_left 45.4 [expr {[strip mirror_high 4] + 0.115}] 45.7
 
-        # v1: channel rail, trunk east of the pair, rail over the mirror row
-        set x [expr {$cx + 18.7}]
-        rect m1 [expr {$cx - 9.985}] [expr {$ytop - 8.8}] [expr {$x + 0.3}] [expr {$ytop - 8.5}]
-        rect m1 $x [expr {$ymirror + 8.6}] [expr {$x + 0.3}] [expr {$ytop - 8.5}]
-        rect m1 [expr {$cx - 4.405}] [expr {$ymirror + 8.6}] $right [expr {$ymirror + 8.9}]
+    # Mirror ring to the vss straps at its west side
+    foreach y [list $mirror_strap_low $mirror_strap_high] {
+        mcon [expr {$mirror_x - 1.09}] [expr {$y - 0.3}] [expr {$mirror_x - 0.92}] [expr {$y + 0.3}]
+        via1 [expr {$mirror_x - 1.005}] $y 0.6
+    }
 
-        # Tail trunk over the east side of the ring, up to M5
-        set x [expr {$cx + 17.79}]
-        rect m2 [expr {$x - 0.3}] [expr {$ybottom - 4.5}] [expr {$x + 0.3}] [expr {$ym5 - 2.0}]
-        foreach y [list [expr {$ybottom - 4.0}] [expr {$ytop + 4.0}]] {
-            mcon [expr {$x - 0.085}] [expr {$y - 0.3}] [expr {$x + 0.085}] [expr {$y + 0.3}]
-            via1 $x $y
-        }
-
-        # M5: strips 0 2 4 on tail, 1 3 5 on vdd, ring tied to strip 5
-        rect m2 [expr {$xm5 - 5.925}] [expr {$ym5 - 4.0}] [expr {$xm5 + 3.635}] [expr {$ym5 - 2.0}]
-        foreach k {0 1 2 3 4 5} {
-            set x [expr {$xm5 + ($k - 2.5) * 2.29}]
-            if {$k % 2 == 0} {
-                via1 $x [expr {$ym5 - 3.0}] 1.8
-            } else {
-                via1 $x [expr {$ym5 + 3.0}] 3.6
-            }
-        }
-        rect li [expr {$xm5 + 5.64}] [expr {$ym5 - 1.0}] [expr {$xm5 + 6.38}] [expr {$ym5 + 1.0}]
-        rect m1 [expr {$xm5 - 5.56}] [expr {$ym5 + 5.205}] $right [expr {$ym5 + 5.435}]
-
-        # Edge straps
-        rect m2 0 [expr {$ym5 + 1.0}] $right $top
-        rect m1 0 0 $right 1.2
-        mcon [expr {$cx - 22.3}] 0.81 [expr {$cx + 22.3}] 0.98
-        foreach x [list 0.2 [expr {$right - 0.2}]] {
-            rect m2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] [expr {$ymirror - 3.0}]
-            via1 $x 0.6
-        }
-
-        # Ports
-        pin vdd m2 [expr {$right - 1.0}] [expr {$ym5 + 1.0}] $right $top 1
-        pin vss m1 [expr {$right - 1.0}] 0 $right 1.2 2
-        pin inp m2 0 [expr {$ytop + 9.1}] 0.5 [expr {$ytop + 9.6}] 3
-        pin inn m2 0 [expr {$ytop + 8.3}] 0.5 [expr {$ytop + 8.8}] 4
-        pin vbp m1 [expr {$right - 0.5}] [expr {$ym5 + 5.205}] $right [expr {$ym5 + 5.435}] 5
-        pin v1 m1 [expr {$right - 0.5}] [expr {$ymirror + 8.6}] $right [expr {$ymirror + 8.9}] 6
-        pin tail m2 [expr {$cx + 17.49}] [expr {$ytop + 9.5}] [expr {$cx + 18.09}] [expr {$ytop + 10.0}] 7
-        pin mirror m1 [expr {$mirror_x - 0.15}] [expr {$ybottom + 1.5}] [expr {$mirror_x + 0.15}] [expr {$ybottom + 2.5}] 8
-
-        if {$previous ne "" && $previous ne "(UNNAMED)"} {
-            load $previous
+    # M5 under the M7 row, in the same well: strips 0 2 4 on tail, 1 3 5 on vdd
+    row m5 pfet_01v8 $xm5 $ym5 top w 10 l 2 nf 5
+    set tail_y [expr {$ytop + 4.0}]
+    set vdd_y [expr {$ym5 + 1.4}]
+    rect m2 [expr {$cx + 17.25}] [expr {$tail_y - 0.5}] [expr {$xm5 + 9.6}] [expr {$tail_y + 0.5}]
+    rect m2 [expr {$xm5 + 2.1}] [expr {$vdd_y - 0.75}] [expr {$xm5 + 13.45}] [expr {$vdd_y + 0.75}]
+    foreach k {0 1 2 3 4 5} {
+        set x [expr {$xm5 + 0.145 + $k * 2.29}]
+        if {$k % 2 == 0} {
+            via1 $x $tail_y 0.8
+        } else {
+            via1 $x $vdd_y 1.2
         }
     }
-}
 
-pair::draw
+    # M5 well tap and the vdd riser through the M7 row
+    tap_strip nsd nsc [expr {$xm5 + 12.2}] [expr {$ym5 + 0.15}] [expr {$xm5 + 12.61}] [expr {$ym5 + 9.85}]
+    mcon [expr {$xm5 + 12.32}] [expr {$vdd_y - 0.3}] [expr {$xm5 + 12.49}] [expr {$vdd_y + 0.3}]
+    via1 [expr {$xm5 + 12.405}] $vdd_y 0.6
+    rect nwell [expr {$xm5 - 0.4}] [expr {$ym5 - 0.45}] [expr {$xm5 + 13.0}] 73.7
+    via2 [expr {$xm5 + 13.15}] $vdd_y 1.0 0.3
+    rect m3 [expr {$xm5 + 12.95}] $vdd_y [expr {$xm5 + 13.35}] 85.3
+    via2 [expr {$xm5 + 13.15}] 84.9 0.8 0.3
+}
