@@ -4,6 +4,7 @@ namespace eval core {
     # Mz and M10 as equal two-finger units on their own diffusions, interleaved in one row
     # over the M6 row: Mz units vc|v1|vc, M10 units vz|vr|vz, every gate on vz
     variable unit_kinds {mz m10 mz m10 mz mz m10 mz m10 mz}
+    variable unit_x 45.69
     variable unit_pitch 3.4
     variable unit_y 10.6
     variable vr_y 10.88
@@ -13,12 +14,10 @@ namespace eval core {
     variable xcc 21.0
     variable ycc 19.6
 
-    set centre [expr {$m6_x + ([llength $m6_roles] * 1.04 + 0.29) / 2.0}]
     set count [llength $unit_kinds]
     set units {}
     for {set i 0} {$i < $count} {incr i} {
-        set x [expr {$centre + ($i - ($count - 1) / 2.0) * $unit_pitch - 1.435}]
-        row unit$i nfet_01v8_lvt $x $unit_y top w 2 l 1 nf 2
+        row unit$i nfet_01v8_lvt [expr {$unit_x + $i * $unit_pitch}] $unit_y top w 2 l 1 nf 2
         lappend units unit$i
     }
     lassign [span unit0] bottom top

@@ -15,16 +15,16 @@ namespace eval core {
     variable m6_roles [concat dummy [lrepeat 14 m6] m11 m11 [lrepeat 16 m6] dummy]
     variable v1_bar_bottom [expr {$m6_y + 8.55}]
     variable v1_bar_top [expr {$m6_y + 8.85}]
-    variable ms_x 80.835
-    variable ms_y 9.89
-    variable pd_bottom 10.44
+    variable ms_x 80.0
+    variable ms_y 11.0
+    variable pd_bottom [expr {$ms_y + 0.54}]
 
     row m7 pfet_01v8 $m7_x $m7_y bottom w 10 l 2 nf [llength $m7_roles]
 
-    # pfet well under the vdd rail, joined to M5's, tapped along its top edge
-    rect nwell [expr {$m7_x - 0.435}] [expr {$m7_y - 0.5}] [expr {$m7_x + 78.565}] $height
-    tap_strip nsd nsc [expr {$m7_x - 0.235}] [expr {$vdd_bottom + 0.2}] [expr {$m7_x + 78.365}] [expr {$vdd_bottom + 0.61}]
-    mcon [expr {$m7_x + 0.265}] [expr {$vdd_bottom + 0.32}] [expr {$m7_x + 77.865}] [expr {$vdd_bottom + 0.49}]
+    # pfet well under the vdd rail out to the vss strap, joined to M5's, tapped along its top edge
+    rect nwell [expr {$m7_x - 0.435}] [expr {$m7_y - 0.5}] 82.2 $height
+    tap_strip nsd nsc [expr {$m7_x - 0.235}] [expr {$vdd_bottom + 0.2}] 82.0 [expr {$vdd_bottom + 0.61}]
+    mcon [expr {$m7_x + 0.265}] [expr {$vdd_bottom + 0.32}] 81.5 [expr {$vdd_bottom + 0.49}]
     row m6 nfet_01v8 $m6_x $m6_y top w 8 l 0.75 nf [llength $m6_roles]
 
     # M7 row: sources up into the vdd rail, drains onto the vout rail, gates on the vbp bar
@@ -81,10 +81,11 @@ namespace eval core {
     }
     tie_gate m6 0 0
     tie_gate m6 [expr {$last - 1}] $last
-    rect m1 $v1_left $v1_bar_bottom [expr {$ms_x + 0.165}] $v1_bar_top
+    rect m1 $v1_left $v1_bar_bottom [expr {$ms_x + 0.26}] $v1_bar_top
 
-    # MS at the east end of the M6 row: drain on the v1 bar, source to the ring, gate to pd
+    # MS over the east end of the M6 row: drain down onto the v1 bar, source to the ring, gate to pd
     device ms [expr {$ms_x + 0.365}] [expr {$ms_y + 0.365}] nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
+    rect m1 [expr {$ms_x + 0.03}] [expr {$v1_bar_top - 0.1}] [expr {$ms_x + 0.26}] [expr {$ms_y + 0.1}]
     rect m1 [expr {$ms_x + 0.47}] $ms_y 83.2 [expr {$ms_y + 0.42}]
     mcon 82.09 [expr {$ms_y + 0.06}] 82.26 [expr {$ms_y + 0.36}]
     via1 [expr {$ms_x + 0.365}] [expr {$pd_bottom + 0.18}]
