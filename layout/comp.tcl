@@ -22,7 +22,6 @@ namespace eval core {
     }
     lassign [span unit0] bottom top
     lassign [row_get unit0 pad] p q
-    set first [strip unit0 0]
     set last [strip unit[expr {$count - 1}] 2]
 
     foreach name $units kind $unit_kinds {

@@ -17,6 +17,7 @@ namespace eval core {
     variable mirror_x 44.6
     variable mirror_low 30.1
     variable mirror_high 46.0
+    variable mirror_channel [expr {$mirror_high - 0.6}]
     variable mirror_strap_low [expr {$mirror_low + 7.5}]
     variable mirror_strap_high [expr {$mirror_high + 7.5}]
     variable mirror_join 40.65
@@ -153,7 +154,7 @@ namespace eval core {
             switch [lindex $nets $k] {
                 vss {via1 $x $strap 0.9}
                 mirror {
-                    # diode strip up into the gate bar
+                    # diode strip into the gate bar
                     if {$high} {
                         rect m1 [expr {$x - 0.115}] [expr {$top - 0.1}] [expr {$x + 0.115}] $q
                     } else {
@@ -162,11 +163,10 @@ namespace eval core {
                 }
                 v1 {
                     # drain into the channel between the rows
-                    rect m1 [expr {$x - 0.115}] 45.4 [expr {$x + 0.115}] 45.7
                     if {$high} {
-                        rect m1 [expr {$x - 0.115}] 45.4 [expr {$x + 0.115}] [expr {$bottom + 0.1}]
+                        rect m1 [expr {$x - 0.115}] $mirror_channel [expr {$x + 0.115}] [expr {$bottom + 0.1}]
                     } else {
-                        rect m1 [expr {$x - 0.115}] [expr {$top - 0.1}] [expr {$x + 0.115}] 45.7
+                        rect m1 [expr {$x - 0.115}] [expr {$top - 0.1}] [expr {$x + 0.115}] [expr {$mirror_channel + 0.3}]
                     }
                 }
             }
@@ -197,7 +197,7 @@ namespace eval core {
     via1 $x $y
 
     # v1 channel bar between the mirror rows, from the trunk
-    rect m1 $v1_left 45.4 [expr {[strip mirror_high 4] + 0.115}] 45.7
+    rect m1 $v1_left $mirror_channel [expr {[strip mirror_high 4] + 0.115}] [expr {$mirror_channel + 0.3}]
 
     # Mirror ring to the vss straps at its west side
     foreach y [list $mirror_strap_low $mirror_strap_high] {

@@ -1,8 +1,8 @@
 # Second stage: M7 row under the vdd rail, M6 row over the vss rail, power-down clamp MS
 
 namespace eval core {
-    # M7 row across the top. M12's two fingers sit in it, M11's two in the M6 row;
-    # a dummy is abutted at each end, every terminal on the row's source net.
+    # Each row has a dummy abutted at both ends, every terminal on the row's source net.
+    # M12's two fingers sit in the middle of the M7 row and M11's in the M6 row.
     variable m7_x 2.235
     variable m7_y 74.1
     variable m7_roles [concat dummy [lrepeat 16 m7] m12 m12 [lrepeat 14 m7] dummy]
@@ -20,12 +20,12 @@ namespace eval core {
     variable pd_bottom [expr {$ms_y + 0.54}]
 
     row m7 pfet_01v8 $m7_x $m7_y bottom w 10 l 2 nf [llength $m7_roles]
+    row m6 nfet_01v8 $m6_x $m6_y top w 8 l 0.75 nf [llength $m6_roles]
 
     # pfet well under the vdd rail out to the vss strap, joined to M5's, tapped along its top edge
     rect nwell [expr {$m7_x - 0.435}] [expr {$m7_y - 0.5}] 82.2 $height
     tap_strip nsd nsc [expr {$m7_x - 0.235}] [expr {$vdd_bottom + 0.2}] 82.0 [expr {$vdd_bottom + 0.61}]
     mcon [expr {$m7_x + 0.265}] [expr {$vdd_bottom + 0.32}] 81.5 [expr {$vdd_bottom + 0.49}]
-    row m6 nfet_01v8 $m6_x $m6_y top w 8 l 0.75 nf [llength $m6_roles]
 
     # M7 row: sources up into the vdd rail, drains onto the vout rail, gates on the vbp bar
     set nets [strip_nets $m7_roles vdd {dummy vdd m7 vout m12 vz}]
