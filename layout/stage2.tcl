@@ -22,7 +22,7 @@ namespace eval core {
     row m7 pfet_01v8 $m7_x $m7_y bottom w 10 l 2 nf [llength $m7_roles]
     row m6 nfet_01v8 $m6_x $m6_y top w 8 l 0.75 nf [llength $m6_roles]
 
-    # pfet well under the vdd rail out to the vss strap, joined to M5's, tapped along its top edge
+    # pfet well past the M7 row's east end, joined to M5's, tapped under the vdd rail
     rect nwell [expr {$m7_x - 0.435}] [expr {$m7_y - 0.5}] 82.2 $height
     tap_strip nsd nsc [expr {$m7_x - 0.235}] [expr {$vdd_bottom + 0.2}] 82.0 [expr {$vdd_bottom + 0.61}]
     mcon [expr {$m7_x + 0.265}] [expr {$vdd_bottom + 0.32}] 81.5 [expr {$vdd_bottom + 0.49}]
