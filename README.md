@@ -87,15 +87,36 @@ their own.
 
 ![Core layout](doc/core_layout.png)
 
-The core (pair, stage2 and comp) is drawn by `layout/core.tcl`, which sources one script for the pair
-and one each for stage2 and comp, and places the kit's device generators with the wires painted
-between them. It measures 125.7 × 67.2 µm (8448 µm²). The input pair is a common-centroid quad
-(A B B A over B A A B) in its own n-well on tail, with end dummies whose terminals are all on tail.
-The mirror is interdigitated under it with dummies on vss. M11 ends M6's row, Mz and M10 share one row
-of 2 µm fingers, the pfet source units of M5, M7 and M12 share one n-well, and the Miller capacitor is
-a 2 × 2 array of 15.5 µm MIM units with its bottom plate on vout. v1 runs on metal 1 only. The nets
-that the benches probe (v1, tail, mirror, vc, vz, vr) are labelled in the top cell. `make layout`
-writes build/layout/core.gds and `make layout-png` redraws the picture.
+The core (pair, stage2 and comp) is drawn flat by `layout/core.tcl`, which sources one script for
+the first stage (`pair.tcl`), one for the second stage (`stage2.tcl`) and one for the compensation
+(`comp.tcl`). They place the kit's device generators and paint the wires between them. The core
+measures 84.4 × 85.5 µm (7216 µm²).
+
+Every matched finger sits inside its diffusion with the same context as its partner, so that the
+diffusion-length stress terms of the kit's models act alike on both. The input pair is a
+common-centroid quad (A B B A over B A A B) in its own n-well on tail, with end dummies whose
+terminals are all on tail and a p+ substrate ring round the well. The mirror is two swapped rows
+(D A A B B D over D B B A A D), so M3 and M4 each hold every position of the diffusion once, and the
+dummies are abutted on the vss end strips. M11's two fingers sit in the middle of M6's row and M12's
+in the middle of M7's, and each of these rows ends in an abutted dummy on its source net. Mz and M10
+are ten equal two-finger units on their own diffusions, interleaved in one row (Mz M10 Mz M10 Mz Mz
+M10 Mz M10 Mz), so every finger of both has the same distances to its diffusion ends. A metal bus
+joins the M6 and M7 drains, and the Miller capacitor, a 2 × 2 array of 15.5 µm MIM units, is tapped
+off it. v1 runs on metal 1 only and no dummy touches it.
+
+| Port | Place on the outline | Layer |
+|---|---|---|
+| vdd | rail along the top edge | metal 2 over metal 1 |
+| vss | rail along the bottom edge | metal 1 over metal 2 |
+| inp | west edge, y = 72.6 µm | metal 2 |
+| inn | west edge, y = 38.1 µm, the nearer to vout | metal 2 |
+| vbp | east edge, y = 73.2 µm | metal 1 |
+| pd | east edge, y = 11.7 µm | metal 2 |
+| vout | west edge, y = 1.6 to 3.0 µm, beside Cc | metal 2 |
+
+The bias cell is meant to join on the east edge. The nets that the benches probe (v1, tail, mirror,
+vc, vz, vr) are labelled in the top cell. `make layout` writes build/layout/core.gds and
+`make layout-png` redraws the picture.
 
 ## Error model
 

@@ -60,7 +60,7 @@ same run as the full table below.
 | Offset, one sigma over 30 mismatch samples | 0.88 mV | | | ≤ 3 mV (stretch) |
 | Wake-up from power-down to 1 mV | 0.56 µs | 0.63 µs | ss_hot | ≤ 10 µs |
 | Supply current with pd high | 0.0004 µA | 0.052 µA | ff_hot | ≤ 1 µA |
-| Core area (drawn) | 8448 µm² | | | |
+| Core area (drawn) | 7216 µm² | | | |
 
 ## Every row
 
@@ -169,8 +169,8 @@ pd falls at 5 µs and vout settles at 0.8 V from the 0.35 V it follows while pow
 
 ### Layout
 
-The drawn core, 125.7 × 67.2 µm, drawn by `make layout-png` from the `make layout` run on commit
-52351e3, the last commit that changed the layout scripts.
+The drawn core, 84.4 × 85.5 µm, drawn by `make layout-png` from the `make layout` run on commit
+1f4b574, the last commit that changed the layout scripts.
 
 ![Core layout](core_layout.png)
 

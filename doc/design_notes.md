@@ -123,6 +123,64 @@ the settling time at ss_hot from 311 to 343 ns (rising) and 299 to 331 ns (falli
 from `signoff sim signoff/driver.toml BENCH --schematic`; extracted ones from the CI run named in the
 README.
 
+## Matched fingers at the ends of their diffusions
+Design review V1 and V2 found the mirror drawn as one diffusion A A B B B B A A, whose two ends both
+belong to M3, and the replica devices M11 and M12 drawn as single fingers beside the 30-finger rows
+of M6 and M7, with M10's fingers apart from Mz's. With the kit's stress terms on the drawn SA and SB
+the systematic offset rose from 0.17 to 2.99 mV and the zero tracking at tt read 6.6 to 8.8 deg.
+The core is now drawn so that every matched finger sits inside its diffusion with its partner's
+context (see the README's layout section). The mirror is two swapped rows, D A A B B D over
+D B B A A D, with dummies abutted on the vss end strips. M11's fingers sit in the middle of M6's row
+and M12's in the middle of M7's, with M6's 30 fingers split 14 and 16 (M7's 16 and 14) so that every
+segment starts and ends on a source strip, and a dummy is abutted at each row end. Mz and M10 share
+no net, so they cannot share a diffusion. They are equal two-finger units instead (vc|v1|vc for Mz,
+vz|vr|vz for M10), six and four of them, interleaved in one row. Putting v1 and vr on the middle
+strips keeps v1's junction area where it was with twelve shared fingers.
+
+The extraction carries no SA or SB, so the driver's benches on the redrawn core see its wiring but
+not the stress. On the extracted core of commit 1f4b574 (`signoff sim signoff/driver.toml BENCH
+--corner CORNER --samples 0`) they read:
+
+| Bench | Corner | Figure |
+|---|---|---|
+| loop | tt | phase margin 72.9 to 76.5 deg, zero error 0.02 to 1.97 deg |
+| loop | ff_hot | phase margin 68.4 to 72.2 deg, zero error 0.26 to 4.07 deg |
+| function | tt | 3.46 mV |
+| offset | tt | 0.17 mV |
+
+The wire loads stayed close to those of the first drawing. Summed from build/extracted/core.spice:
+
+| Net | Extracted | Largest parts |
+|---|---|---|
+| v1 | 72.5 fF | 25.7 fF to vss, 13.4 fF to vout (M6's own drain fringe), 10.1 fF to inp |
+| vout | 221 fF | 93.3 fF to vc, in parallel with Cc, 59.3 fF to vss, 27.3 fF to vbp |
+| tail | 196 fF | 128 fF to vss (the pair's n-well junction), 20.9 fF to inn, 19.9 fF to inp |
+| inn | 45.6 fF | 20.9 fF to tail, 10.8 fF to mirror, 8.0 fF to inp |
+
+The planted fault replica_single_fingers draws M11 and M12 as single fingers again, east of their
+rows. To leave room for it without moving anything else, MS sits over the east end of the M6 row and
+the pfet well runs out past the east end of the M7 row. short_mz now cuts the vz bar at every boundary between an
+Mz unit and an M10 unit, and on the extracted core at tt the zero-tracking row reads 9.8 to 11.0 deg
+under it.
+
+## Mirror rows half a micron low
+The row helper placed a diffusion by its centre, y + w / 2, and the mirror's finger width was given
+as the integer 15, which Tcl divides to 7. Both mirror rows sat 0.5 µm below their planned place.
+DRC and LVS passed, and the slip showed only when the diffusion extents were read back from the GDS.
+Every division in the layout scripts is now by 2.0.
+
+## Miller capacitor's top plates left open
+LVS found the two columns of Cc's top plates apart from vc. The kit's generator joins the top plates
+of each column by a metal-4 spine down the column's middle, and the vc bar ended at the columns'
+edges in the gap between the two rows of units, where there is no metal 4. The bar now runs through
+that gap across both spines.
+
+## Planted pair fault wired to nothing
+The v1 rail in the pair's channel started at a fixed place east of M1's outer drains, so the slipped
+strip of pair_finger_on_v1 ended short of it. LVS failed on a floating drain, not on the v1 that the
+patch describes. The rail now starts at the westmost v1 drain that the rows list, and the slipped
+strip joins v1.
+
 ## Transfer error under mismatch on the extracted core
 On the schematic the 30-sample transfer row read 15.8 mV at worst. On the extracted core it read
 21.1 mV (sample 3) against 20 mV, and the offset sigma rose from 0.47 to 0.88 mV. The hand estimate
