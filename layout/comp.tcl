@@ -2,13 +2,15 @@
 
 namespace eval core {
     # Mz and M10 as equal two-finger units on their own diffusions, interleaved in one row
-    # over the M6 row: Mz units vc|v1|vc, M10 units vz|vr|vz, every gate on vz
-    variable unit_kinds {mz m10 mz m10 mz mz m10 mz m10 mz}
+    # over the M6 row: Mz units vc|v1|vc, M10 units vz|vr|vz, every gate on vz. Narrow fingers
+    # run Mz at a high overdrive, so Rz follows v1 less over the output swing.
+    variable unit_kinds {mz mz m10 mz m10 mz m10 mz mz}
     variable unit_x 45.69
     variable unit_pitch 3.4
     variable unit_y 10.6
-    variable vr_y 10.88
-    variable vc_y 12.33
+    variable unit_w 1
+    variable vr_y 10.785
+    variable vc_y 11.415
 
     # Miller capacitor under the pair, four MIM units
     variable xcc 21.0
@@ -17,7 +19,7 @@ namespace eval core {
     set count [llength $unit_kinds]
     set units {}
     for {set i 0} {$i < $count} {incr i} {
-        row unit$i nfet_01v8_lvt [expr {$unit_x + $i * $unit_pitch}] $unit_y top w 2 l 1 nf 2
+        row unit$i nfet_01v8_lvt [expr {$unit_x + $i * $unit_pitch}] $unit_y top w $unit_w l 1 nf 2
         lappend units unit$i
     }
     lassign [span unit0] bottom top
@@ -47,7 +49,7 @@ namespace eval core {
     set x [strip m6 $k]
     set a [strip [lindex $units [lsearch $unit_kinds m10]] 1]
     set b [strip [lindex $units [lindex [lsearch -all $unit_kinds m10] end]] 1]
-    rect m2 [expr {$a - 0.2}] [expr {$vr_y - 0.18}] [expr {$b + 0.2}] [expr {$vr_y + 0.18}]
+    rect m2 [expr {min($a, $x) - 0.2}] [expr {$vr_y - 0.18}] [expr {max($b, $x) + 0.2}] [expr {$vr_y + 0.18}]
     rect m2 [expr {$x - 0.15}] [expr {$m6_y + 7.05}] [expr {$x + 0.15}] [expr {$vr_y + 0.18}]
 
     # vc bus over the Mz drains, lifted to metal4 at its west end

@@ -239,7 +239,7 @@ namespace eval core {
     net_label mirror m2 40.4 50.0 40.9 51.0
     net_label vc m4 44.7 15.0 45.3 16.0
     net_label vz m3 43.45 20.0 43.75 21.0
-    net_label vr m2 62.0 10.7 63.0 11.06
+    net_label vr m2 56.0 [expr {$vr_y - 0.18}] 57.0 [expr {$vr_y + 0.18}]
 }
 
 select top cell

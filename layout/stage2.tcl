@@ -2,17 +2,19 @@
 
 namespace eval core {
     # Each row has a dummy abutted at both ends, every terminal on the row's source net.
-    # M12's two fingers sit in the middle of the M7 row and M11's in the M6 row.
+    # M12's two fingers sit fifth and sixth in the M7 row and M11's in the M6 row. There the
+    # pair's mean of 1/SA + 1/SB is within 6 % of the row's, so the replica carries the row's
+    # stress; in the middle it would carry half of it.
     variable m7_x 2.235
     variable m7_y 74.1
-    variable m7_roles [concat dummy [lrepeat 16 m7] m12 m12 [lrepeat 14 m7] dummy]
+    variable m7_roles [concat dummy [lrepeat 4 m7] m12 m12 [lrepeat 26 m7] dummy]
     variable m7_drain_bottom [expr {$m7_y + 7.4}]
     variable m7_drain_top [expr {$m7_y + 8.9}]
     variable vbp_bottom [expr {$m7_y - 1.045}]
 
     variable m6_x 44.6
     variable m6_y 1.4
-    variable m6_roles [concat dummy [lrepeat 14 m6] m11 m11 [lrepeat 16 m6] dummy]
+    variable m6_roles [concat dummy [lrepeat 4 m6] m11 m11 [lrepeat 26 m6] dummy]
     variable v1_bar_bottom [expr {$m6_y + 8.55}]
     variable v1_bar_top [expr {$m6_y + 8.85}]
     variable ms_x 80.0
@@ -38,10 +40,11 @@ namespace eval core {
             vdd {rect m1 [expr {$x - 0.115}] [expr {$top - 0.1}] [expr {$x + 0.115}] [expr {$vdd_bottom + 0.7}]}
             vout {via1 $x [expr {($m7_drain_bottom + $m7_drain_top) / 2.0}] 1.3}
             vz {
-                # M12 drain down onto metal3, for the vz riser
+                # M12 drain down onto metal3, east along the row to the vz riser
                 via1 $x [expr {$bottom + 0.9}] 0.4
                 rect m2 [expr {$x - 0.15}] [expr {$bottom + 0.65}] [expr {$x + 0.15}] [expr {$bottom + 1.85}]
                 via2 $x [expr {$bottom + 1.6}] 0.4 0.3
+                rect m3 [expr {$x - 0.25}] [expr {$bottom + 1.4}] 43.75 [expr {$bottom + 1.85}]
             }
         }
     }

@@ -33,9 +33,9 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vz}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {two M7 unit fingers inside M7's row, 10 uA into replica} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M10
-W=16
+W=6
 L=1
-nf=8
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -50,7 +50,8 @@ C {lab_pin.sym} 20 170 0 1 {name=l5 lab=vz}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=vz}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=vr}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
-T {diode, Mz's 2 um fingers, eight for twice the replica current} 60 190 0 0 0.2 0.2 {}
+T {diode, six of Mz's 1 um fingers: narrow for a high overdrive,
+which M12 can still afford when slow and cold} 60 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M11
 W=16
 L=0.75
@@ -71,7 +72,7 @@ C {lab_pin.sym} 20 430 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=vss}
 T {two M6 fingers inside M6's row, M6 density, vr = VGS6} 60 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=MZ
-W=24
+W=12
 L=1
 nf=12
 mult=1
@@ -88,7 +89,8 @@ C {lab_pin.sym} 520 170 0 1 {name=l13 lab=vc}
 C {lab_pin.sym} 480 200 0 0 {name=l14 lab=vz}
 C {lab_pin.sym} 520 230 0 1 {name=l15 lab=v1}
 C {lab_pin.sym} 520 200 0 1 {name=l16 lab=vss}
-T {triode, twelve M10 fingers, Rz*gm6 about 10} 560 250 0 0 0.2 0.2 {}
+T {triode, twelve of M10's fingers, Rz*gm6 about 11 at vout = 0.8 V;
+its high overdrive keeps Rz from following v1 over the swing} 560 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CC model=cap_mim_m3_1 W=15.5 L=15.5 MF=4 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l17 lab=vc}
 C {lab_pin.sym} 800 230 0 0 {name=l18 lab=vout}
