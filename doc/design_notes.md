@@ -130,12 +130,12 @@ of M6 and M7, with M10's fingers apart from Mz's. With the kit's stress terms on
 the systematic offset rose from 0.17 to 2.99 mV and the zero tracking at tt read 6.6 to 8.8 deg.
 The core is now drawn so that every matched finger sits inside its diffusion with its partner's
 context (see the README's layout section). The mirror is two swapped rows, D A A B B D over
-D B B A A D, with dummies abutted on the vss end strips. M11's fingers sit in the middle of M6's row
-and M12's in the middle of M7's, with M6's 30 fingers split 14 and 16 (M7's 16 and 14) so that every
-segment starts and ends on a source strip, and a dummy is abutted at each row end. Mz and M10 share
-no net, so they cannot share a diffusion. They are equal two-finger units instead (vc|v1|vc for Mz,
-vz|vr|vz for M10), six and four of them, interleaved in one row. Putting v1 and vr on the middle
-strips keeps v1's junction area where it was with twelve shared fingers.
+D B B A A D, with dummies abutted on the vss end strips. M11's two fingers sit in M6's row and M12's
+in M7's, each pair between two source strips, and a dummy is abutted at each row end. They were
+first drawn in the middle of their rows and later moved to the fifth and sixth places (see Zero
+tracking under stress). Mz and M10 share no net, so they cannot share a diffusion. They are equal
+two-finger units instead (vc|v1|vc for Mz, vz|vr|vz for M10), interleaved in one row. Putting v1
+and vr on the middle strips keeps v1's junction area small.
 
 The extraction carries no SA or SB, so the driver's benches on the redrawn core see its wiring but
 not the stress. On the extracted core of commit 1f4b574 (`signoff sim signoff/driver.toml BENCH
@@ -345,5 +345,37 @@ With SA and SB from the GDS, the drawn core misses two of the stress rows at tt 
 
 The causes are the ones that the design review found (V1, V2). The mirror's end fingers are all M3
 (SA = 0.29 µm at both ends, M4 sits 8.9 to 21.7 µm inside), and M11 and M12 are single fingers on
-their own diffusion (SA = SB = 0.29 µm) beside 30-finger arrays. The rows stay failing until the
-redrawn core lands.
+their own diffusion (SA = SB = 0.29 µm) beside 30-finger arrays. The redrawn core meets these rows
+(see Zero tracking under stress).
+
+## Zero tracking under stress
+On the redrawn core with the replica pairs in the middle of their rows, the stress bench read a
+zero-tracking error of 5.19 deg at ss_cold (vout = 0.3 V) and 4.99 deg at ff_cold (1.3 V), against
+the 5 deg row. The matched groups were no longer the cause: with stress on every device but the
+pfet current sources the errors moved by 0.04 deg. The pfet units of M5, M7 and M12 take their gate
+from the bias cell's diode MB3, which is still a schematic and so sits at the models' reference
+stress. The long M7 row is far less stressed than that reference, so M7 and M12 carry about a fifth
+less current than on the schematic, p2 falls by about 10 % and the loop crossover rises by 2 to 3 %
+(tt). The zero tracks p2, but the error at the crossover grows with fc/p2. With the pfet units
+unstressed the errors came back to 3.67 and 4.23 deg.
+
+Three attempts, each run with the stress bench at the five corners (`signoff sim
+signoff/driver.toml stress --corner CORNER --samples 0`):
+
+| Attempt | Change | Worst error, ss | Worst error, ff | Other effect |
+|---|---|---|---|---|
+| 1 | replica pairs moved to the fifth and sixth places of their rows, where the pair's mean of 1/SA + 1/SB is within 6 % of the row's (in the middle it was half) | 4.51 deg (ss_cold) | 5.39 deg (ff_cold) | M12 now carries M7's stress |
+| 2 | Mz and M10 on 1 um fingers at L = 1.4 um, ten and four of them, which raises Mz's overdrive so that Rz follows v1 less over the swing | 4.25 deg | 4.15 deg | M12's margin at ss_cold fell to 34 mV against the 50 mV row |
+| 3 | as 2 with twelve and six 1/1 um fingers | 4.38 deg (ss_cold, 0.3 V) | 4.60 deg (ff_cold, 1.3 V) | M12's margin 70 mV at ss_cold |
+
+The third is kept. The unstressed zero-tracking error fell from 4.07 to 3.80 deg at worst on the
+extracted core, the level span at tt from 4.9 to 3.9 deg. Because the bias cell's stress is unknown
+until it is drawn, MB3 should then be drawn in M7's context (for example its two fingers in the M7
+row beside M12's), or the bench will show a shift of all pfet currents again.
+
+## Probe label on a floating piece
+The stress bench refused the core once the Mz and M10 units moved: a gate's source net carried no
+label. The vr label sat at a fixed place east of the vr bus, which now ended short of it, so the
+label named an island of metal 2. LVS still matched, since netgen pairs nets by their devices. The
+label now sits on the bus.
+
