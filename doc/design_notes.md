@@ -369,7 +369,7 @@ signoff/driver.toml stress --corner CORNER --samples 0`):
 | 3 | as 2 with twelve and six 1/1 um fingers | 4.38 deg (ss_cold, 0.3 V) | 4.60 deg (ff_cold, 1.3 V) | M12's margin 70 mV at ss_cold |
 
 The third is kept. The unstressed zero-tracking error fell from 4.07 to 3.80 deg at worst on the
-extracted core, the level span at tt from 4.9 to 3.9 deg. Because the bias cell's stress is unknown
+extracted core, and the stressed level span at tt from 4.9 to 3.9 deg. Because the bias cell's stress is unknown
 until it is drawn, MB3 should then be drawn in M7's context (for example its two fingers in the M7
 row beside M12's), or the bench will show a shift of all pfet currents again.
 
