@@ -6,10 +6,21 @@ from .settling import input_edges
 from .spicedata import MeasureError
 from .tracking import stage_admittances, stage_elements
 
-# The op-amp's harmonics are near 1 uV at its input, so a DC fit is good once its
-# rms residual is a few nV.
-FIT_TARGET = 3e-9
-FIT_MAX_ORDER = 20
+# The loop returns about 0.08 A/V at the output node at low frequency, so 0.5 nA of
+# error in the output stage's law moves vout by some 6 nV, 40 dB under its harmonics.
+OUTPUT_TARGET = 0.5e-9
+OUTPUT_MAX_ORDERS = (4, 16)
+LINE_TARGET = 1e-6
+# The pair's harmonic currents at 100 kHz are near 0.1 nA.
+PAIR_TARGET = 0.1e-12
+PAIR_MAX_ORDER = 9
+# the wide sweep serves slewing only
+TAIL_TARGET = 0.01
+GATE_DRAIN_TARGET = 0.05e-15
+# Mz carries the Miller current, 0.6 uA at 100 kHz
+NULLING_TARGET = 0.5e-9
+NULLING_SPANS = (12e-3, 10e-3)
+NULLING_MAX_ORDERS = (6, 7)
 
 
 def low_frequency_value(frequency, values, upper=1e3, spread=0.01):
@@ -26,11 +37,12 @@ def low_frequency_value(frequency, values, upper=1e3, spread=0.01):
     return value
 
 
-def miller_stage(frequency, out, v1, sig, load, cc, crossover):
+def miller_stage(frequency, out, v1, sig, load, cc, crossover, cgd=0.0, cdg=0.0):
     """Op-amp elements from the loop bench's runs at one output level.
 
     out, v1 and sig are the runs of tracking.stage_elements; load is the current
-    from the op-amp output into the load in the out run. Removing load / vout
+    from the op-amp output into the load in the out run; cc, cgd and cdg are
+    the capacitances of tracking.stage_admittances. Removing load / vout
     from Y2 leaves the op-amp's own output admittance. gm6, c1, c2 and rz are
     taken at the crossover, g2, go1 and gm1 where they are flat at low frequency.
     tau1 is the first stage's delay, mostly the mirror pole, from the phase lag of
@@ -40,8 +52,8 @@ def miller_stage(frequency, out, v1, sig, load, cc, crossover):
     if not frequency[0] < crossover < frequency[-1]:
         raise MeasureError("loop crossover lies outside the sweep")
     omega = 2 * np.pi * frequency
-    elements = stage_elements(frequency, out, v1, sig, cc)
-    _, y2, y1, gm1 = stage_admittances(frequency, out, v1, sig, cc)
+    elements = stage_elements(frequency, out, v1, sig, cc, cgd, cdg)
+    _, y2, y1, gm1 = stage_admittances(frequency, out, v1, sig, cc, cgd, cdg)
     own = y2 - np.asarray(load) / out["vout"]
 
     def at_crossover(values):
@@ -95,47 +107,6 @@ def bias_line(frequency, vbp_held, out_held, vbp_loop, vout_loop, upper=1e6):
     return {"gbp": gbp, "gm7": gm7, "cbo": share * total, "cbp": (1 - share) * total}
 
 
-def level_dependence(levels, values, centre):
-    """Relative slope (1/V) and curvature (1/V^2) of a value against the output level.
-
-    levels and values hold three output levels and the value at each; the value at
-    `centre` (one of the levels) is the reference, and value / reference - 1 =
-    slope (v - centre) + curve (v - centre)^2 goes through the other two exactly.
-    """
-    levels = np.asarray(levels, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if levels.size != 3 or values.size != 3 or not np.all(np.isfinite(values)) or np.any(values <= 0):
-        raise MeasureError("level dependence needs three positive values at three levels")
-    middle = int(np.argmin(np.abs(levels - centre)))
-    others = [index for index in range(3) if index != middle]
-    shifts = levels[others] - levels[middle]
-    if np.min(np.abs(shifts)) < 0.1 or shifts[0] * shifts[1] >= 0:
-        raise MeasureError("level dependence needs one level on each side of the centre")
-    relative = values[others] / values[middle] - 1
-    slope, curve = np.linalg.solve(np.column_stack([shifts, shifts ** 2]), relative)
-    return float(slope), float(curve)
-
-
-def open_loop(frequency, gain):
-    """DC gain (linear) and the -3 dB frequency of an open-loop response."""
-    frequency = np.asarray(frequency, dtype=float)
-    magnitude = np.abs(np.asarray(gain, dtype=complex))
-    if frequency.size < 4 or magnitude.size != frequency.size or not np.all(np.isfinite(magnitude)):
-        raise MeasureError("open loop needs matching, finite frequency and gain records")
-    a0 = float(magnitude[0])
-    if abs(magnitude[1] / a0 - 1) > 1e-3:
-        raise MeasureError("open-loop gain is not flat at the lowest frequency")
-    below = np.nonzero(magnitude < a0 / np.sqrt(2))[0]
-    if below.size == 0:
-        raise MeasureError("open-loop gain never falls 3 dB")
-    index = below[0]
-    l0, l1 = np.log(magnitude[index - 1]), np.log(magnitude[index])
-    fraction = (l0 - np.log(a0 / np.sqrt(2))) / (l0 - l1)
-    pole = np.exp(np.log(frequency[index - 1]) + fraction *
-                  (np.log(frequency[index]) - np.log(frequency[index - 1])))
-    return a0, float(pole)
-
-
 def slew_rates(time, output, stimulus, low, high, step=0.5e-9, level_error=0.02):
     """Peak dv/dt of the output on its rising and on its falling steps, in V/s.
 
@@ -185,49 +156,210 @@ def scatter_floor(values):
     return float(np.std(np.diff(values, 4)) / np.sqrt(70))
 
 
-def polynomial_fit(vout, vid, window, target=FIT_TARGET, max_order=FIT_MAX_ORDER):
-    """vid as a polynomial of x = (vout - center) / half_span over a window of vout.
+def _finite(*records):
+    arrays = [np.asarray(record, dtype=float) for record in records]
+    if any(array.shape != arrays[0].shape for array in arrays) or arrays[0].size == 0:
+        raise MeasureError("records of different lengths")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise MeasureError("records hold NaN or infinite values")
+    return arrays
 
-    The order is the lowest whose rms residual is below `target`, or below
-    twice the sweep's own scatter when that is larger: higher orders would only
-    follow the solver. The fit is made in Legendre form, which stays well
-    conditioned at high orders, and the residual is taken on the converted
-    power-series coefficients that the model evaluates.
+
+def lowest_order(x, y, target, max_order, what):
+    """Power-series fit of y in x (scaled to about +-1) at the lowest order whose rms residual
+    reaches the target, or twice the record's own scatter when that is larger.
+
+    Returns the coefficients, the residual and the residual of every order tried.
     """
-    vout = np.asarray(vout, dtype=float)
-    vid = np.asarray(vid, dtype=float)
-    if vout.size != vid.size or not np.all(np.isfinite(vout)) or not np.all(np.isfinite(vid)):
-        raise MeasureError("DC fit needs matching, finite vout and vid records")
-    low, high = window
-    inside = (vout >= low) & (vout <= high)
-    if vout.min() > low or vout.max() < high:
-        raise MeasureError(f"the sweep reaches {vout.min():.3f} to {vout.max():.3f} V, "
-                           f"short of the window {low} to {high} V")
-    ordering = np.argsort(vout[inside])
-    center, half_span = (low + high) / 2, (high - low) / 2
-    x = (vout[inside][ordering] - center) / half_span
-    y = vid[inside][ordering]
-    if x.size < 2 * max_order:
-        raise MeasureError(f"{x.size} points in the window are too few for the fit")
-
-    floor = scatter_floor(y)
-    if floor > target:
-        raise MeasureError(f"the sweep scatters by {floor * 1e9:.2f} nV, above the "
-                           f"{target * 1e9:.1f} nV that the fit must reach")
+    floor = scatter_floor(y[np.argsort(x)])
     wanted = max(target, 2 * floor)
     residuals = []
     for order in range(1, max_order + 1):
-        series = np.polynomial.Legendre.fit(x, y, order, domain=[-1, 1])
-        coefficients = series.convert(kind=np.polynomial.Polynomial).coef
+        if x.size < 2 * (order + 1):
+            break
+        coefficients = np.polynomial.polynomial.polyfit(x, y, order)
         residual = float(np.sqrt(np.mean((y - np.polynomial.polynomial.polyval(x, coefficients)) ** 2)))
         residuals.append(residual)
         if residual <= wanted:
-            return {"window": [float(low), float(high)], "center": float(center),
-                    "half_span": float(half_span), "coefficients": [float(c) for c in coefficients],
-                    "order": order, "residual_v": residual, "scatter_v": floor,
-                    "residuals_v": residuals}
-    raise MeasureError(f"no order up to {max_order} fits the window {low} to {high} V within "
-                       f"{wanted * 1e9:.1f} nV (best {min(residuals) * 1e9:.2f} nV)")
+            return coefficients, residual, residuals
+    raise MeasureError(f"{what}: no order up to {len(residuals)} fits within {wanted:.3g} "
+                       f"(best {min(residuals, default=float('nan')):.3g})")
+
+
+def first_stage(near_input, near_current, wide_input, wide_current, near_target=PAIR_TARGET,
+                tail_target=TAIL_TARGET, max_order=PAIR_MAX_ORDER):
+    """The pair's law i = i5 tanh(gm1 w / i5) from its current into a held v1.
+
+    w = v + k2 v^2 + k3 v^3 + ... with v the input less the offset. The near sweep
+    (a few mV) fixes gm1, the offset and the slope and curvature at the centre,
+    which set k2 and k3 for any i5. The wide sweep (to both plateaus) then sets
+    the tail current i5 and the higher terms, as few as reach `tail_target` of i5
+    in rms.
+    """
+    near_input, near_current = _finite(near_input, near_current)
+    wide_input, wide_current = _finite(wide_input, wide_current)
+    span = np.max(np.abs(near_input))
+    series, near_residual, _ = lowest_order(near_input / span, near_current, near_target,
+                                            max_order, "first stage near its centre")
+    series = series / span ** np.arange(series.size)
+    if series.size < 4:
+        series = np.concatenate([series, np.zeros(4 - series.size)])
+    gm1 = float(series[1])
+    if not gm1 > 0:
+        raise MeasureError(f"first stage: gm1 is {gm1:.4g} S, not positive")
+    # expand about the zero crossing, by Newton from the centre
+    offset = -series[0] / gm1
+    for _ in range(20):
+        value = np.polynomial.polynomial.polyval(offset, series)
+        offset -= value / np.polynomial.polynomial.polyval(offset, np.polynomial.polynomial.polyder(series))
+    about = np.polynomial.Polynomial(series)(np.polynomial.Polynomial([offset, 1.0])).coef
+    about = np.concatenate([about, np.zeros(max(0, 4 - about.size))])
+    gm1 = float(about[1])
+    curvature = float(about[2])
+    cubic = float(about[3])
+
+    plateau = np.max(np.abs(wide_current))
+    order = np.argsort(wide_input)
+    ends = np.abs(np.diff(wide_current[order])[[0, -1]] / np.diff(wide_input[order])[[0, -1]])
+    if np.min(wide_current) > -0.9 * plateau or np.max(wide_current) < 0.9 * plateau or np.max(ends) > 0.05 * gm1:
+        raise MeasureError("first stage: the wide sweep does not reach both plateaus")
+    v = wide_input - offset
+
+    def law(parameters, higher):
+        i5 = parameters[0]
+        shape = [curvature / gm1, cubic / gm1 + gm1 ** 2 / (3 * i5 ** 2), *parameters[1:1 + higher]]
+        return i5 * np.tanh(gm1 * (v + sum(k * v ** (n + 2) for n, k in enumerate(shape))) / i5), shape
+
+    residuals = []
+    for higher in range(0, 5):
+        start = [plateau] + [0.0] * higher
+        solution = least_squares(lambda p: (law(p, higher)[0] - wide_current) / plateau, start,
+                                 x_scale=[plateau] + [1.0] * higher, xtol=1e-14, ftol=1e-14, gtol=1e-14)
+        current, shape = law(solution.x, higher)
+        residual = float(np.sqrt(np.mean((current - wide_current) ** 2)))
+        residuals.append(residual)
+        if residual <= tail_target * solution.x[0]:
+            i5 = float(solution.x[0])
+            if not i5 > 0:
+                raise MeasureError(f"first stage: tail current {i5:.4g} A is not positive")
+            return {"gm1": gm1, "i5": i5, "offset": float(offset), "shape": [float(k) for k in shape],
+                    "near_residual_a": near_residual, "wide_residual_a": residual,
+                    "wide_residuals_a": residuals}
+    raise MeasureError(f"first stage: no law fits the wide sweep within {tail_target:.0%} of its tail "
+                       f"current (best {min(residuals):.3g} A)")
+
+
+def pair_conductance(v1, current, target=PAIR_TARGET, max_order=PAIR_MAX_ORDER):
+    """go1 and the higher terms of the pair's current against v1 with the input at its centre.
+
+    Returns go1 (S), the terms of order 2 and up (A/V^k) and the swept range.
+    """
+    v1, current = _finite(v1, current)
+    span = np.max(np.abs(v1))
+    series, residual, _ = lowest_order(v1 / span, current, target, max_order, "first stage against v1")
+    series = series / span ** np.arange(series.size)
+    go1 = -float(series[1])
+    if not go1 > 0:
+        raise MeasureError(f"first stage: go1 is {go1:.4g} S, not positive")
+    return {"go1": go1, "v1_terms": [float(c) for c in series[2:]],
+            "v1_range": [float(v1.min()), float(v1.max())], "v1_residual_a": residual}
+
+
+def output_stage(runs, window, target=OUTPUT_TARGET, max_orders=OUTPUT_MAX_ORDERS, line_target=LINE_TARGET):
+    """The second stage's current as a polynomial law of v1 and vout.
+
+    runs holds (v1, vout, current) records of v1 sweeps with the output loaded,
+    the first with the load as in the driver. In the window of vout, that first
+    run gives the line u0(x) that v1 follows; the law is a polynomial in
+    d = (v1 - u0(x)) / delta_scale and x = (vout - center) / half_span, so the
+    band that the runs cover is a rectangle. The orders are the smallest (by
+    count of terms) whose rms residual reaches the target, or twice the runs'
+    own scatter when that is larger.
+    """
+    low, high = window
+    center, half_span = (low + high) / 2, (high - low) / 2
+    points = []
+    for number, run in enumerate(runs):
+        v1, vout, current = _finite(*run)
+        if vout.min() > low or vout.max() < high:
+            raise MeasureError(f"output stage: run {number} reaches {vout.min():.3f} to {vout.max():.3f} V, "
+                               f"short of the window {low} to {high} V")
+        inside = (vout >= low) & (vout <= high)
+        points.append((v1[inside], (vout[inside] - center) / half_span, current[inside]))
+    if len(points) < 3:
+        raise MeasureError("output stage: the law needs the line and two runs or more beside it")
+
+    line, line_residual, _ = lowest_order(points[0][1], points[0][0], line_target, 16, "output stage line")
+    u = np.concatenate([p[0] for p in points])
+    x = np.concatenate([p[1] for p in points])
+    current = np.concatenate([p[2] for p in points])
+    departure = u - np.polynomial.polynomial.polyval(x, line)
+    delta_range = [float(departure.min()), float(departure.max())]
+    delta_scale = max(abs(delta_range[0]), abs(delta_range[1]))
+    d = departure / delta_scale
+    floor = max(scatter_floor(p[2][np.argsort(p[1])]) for p in points)
+    wanted = max(target, 2 * floor)
+
+    candidates = sorted(((a, b) for a in range(1, max_orders[0] + 1) for b in range(1, max_orders[1] + 1)),
+                        key=lambda order: ((order[0] + 1) * (order[1] + 1), order))
+    residuals = {}
+    for a, b in candidates:
+        basis = np.polynomial.polynomial.polyvander2d(d, x, [a, b])
+        coefficients = np.linalg.lstsq(basis, current, rcond=None)[0]
+        residual = float(np.sqrt(np.mean((current - basis @ coefficients) ** 2)))
+        residuals[a, b] = residual
+        if residual <= wanted:
+            return {"window": [float(low), float(high)], "center": float(center), "half_span": float(half_span),
+                    "line": [float(c) for c in line], "line_residual_v": line_residual,
+                    "delta_range": delta_range, "delta_scale": float(delta_scale),
+                    "coefficients": coefficients.reshape(a + 1, b + 1).tolist(), "order": [a, b],
+                    "residual_a": residual, "scatter_a": floor, "residuals_a": residuals}
+    raise MeasureError(f"output stage: no orders up to {max_orders} fit the window {low} to {high} V "
+                       f"within {wanted * 1e9:.2f} nA (best {min(residuals.values()) * 1e9:.2f} nA)")
+
+
+def pull_up(vout, current, window, target=OUTPUT_TARGET):
+    """M7's current against vout with M6 off, as a polynomial of x = (vout - center) / half_span."""
+    vout, current = _finite(vout, current)
+    low, high = window
+    if vout.min() > low or vout.max() < high:
+        raise MeasureError(f"pull-up: the sweep misses the window {low} to {high} V")
+    inside = (vout >= low) & (vout <= high)
+    center, half_span = (low + high) / 2, (high - low) / 2
+    coefficients, residual, _ = lowest_order((vout[inside] - center) / half_span, current[inside],
+                                             target, 8, "pull-up")
+    if not np.min(current[inside]) > 0:
+        raise MeasureError("pull-up: M7 carries no current")
+    return [float(c) for c in coefficients], residual
+
+
+def miller_capacitances(frequency, driven_vc, driven_v1, driven_vout, upper=1e6):
+    """The Miller capacitor and M6's couplings between v1 and vout, measured in place.
+
+    Each run drives one of vc, v1 and vout with the others held, and maps "v1",
+    "vc" and "vout" to the current into that node's holder (ngspice's i(vsource),
+    positive out of the node). cc comes from vc to vout, cdg from v1 to vout and
+    cgd from vout to v1; the capacitor must read alike both ways.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    band = frequency <= upper
+    if np.count_nonzero(band) < 3:
+        raise MeasureError(f"Miller capacitances: fewer than three points up to {upper:.3g} Hz")
+    omega = 2 * np.pi * frequency[band]
+
+    def coupling(name, current):
+        values = np.asarray(current, dtype=complex)[band].imag / omega
+        value = float(np.median(values))
+        if not value > 0 or np.max(np.abs(values - value)) > 0.02 * value:
+            raise MeasureError(f"Miller capacitances: {name} is {value:.4g} F, not positive and flat")
+        return value
+
+    result = {"cc": coupling("cc", driven_vc["vout"]), "cdg": coupling("cdg", driven_v1["vout"]),
+              "cgd": coupling("cgd", driven_vout["v1"])}
+    back = coupling("cc from vout", driven_vout["vc"])
+    if abs(back - result["cc"]) > 0.01 * result["cc"]:
+        raise MeasureError(f"Miller capacitances: cc reads {result['cc']:.4g} F one way and {back:.4g} F the other")
+    return result
 
 
 def slope_resistance(voltage, current):
@@ -273,10 +405,11 @@ def input_capacitance(frequency, current, voltage):
 
 
 def noise_fit(frequency, density, low=10.0, high=1e6):
-    """White level and 1/f coefficient of S(f) = white + flicker / f, in V^2/Hz and V^2.
+    """White level, flicker level at 1 Hz and flicker slope of S(f) = white + flicker / f^slope.
 
-    density is in V/sqrt(Hz). The fit is made on log S, so every decade of a
-    log-spaced sweep weighs alike; the rms of the log error is returned in dB.
+    density is in V/sqrt(Hz); the levels come out in V^2/Hz. The fit is made on
+    log S, so every decade of a log-spaced sweep weighs alike; the rms of the
+    log error is returned in dB.
     """
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
@@ -287,11 +420,92 @@ def noise_fit(frequency, density, low=10.0, high=1e6):
     if not np.all(np.isfinite(spectrum)) or np.any(spectrum <= 0):
         raise MeasureError("noise density holds values that are not positive and finite")
 
-    def error(logs):
-        return np.log(np.exp(logs[0]) + np.exp(logs[1]) / f) - np.log(spectrum)
+    def error(parameters):
+        white, flicker, slope = parameters
+        return np.log(np.exp(white) + np.exp(flicker) / f ** slope) - np.log(spectrum)
 
-    start = [np.log(spectrum[-1]), np.log(spectrum[0] * f[0])]
+    start = [np.log(spectrum[-1]), np.log(spectrum[0] * f[0]), 1.0]
     solution = least_squares(error, start, method="lm", xtol=1e-12, ftol=1e-12)
-    white, flicker = np.exp(solution.x)
+    white, flicker, slope = solution.x
+    if not 0.3 < slope < 2.0:
+        raise MeasureError(f"noise: flicker slope {slope:.3g} is not that of flicker noise")
     rms_db = float(10 * np.sqrt(np.mean(error(solution.x) ** 2)) / np.log(10))
-    return float(white), float(flicker), rms_db
+    return {"white": float(np.exp(white)), "flicker": float(np.exp(flicker)), "slope": float(slope),
+            "misfit_db": rms_db}
+
+
+def thermal_energy(density, resistance):
+    """kT from the noise density (V/sqrt(Hz)) of a plain resistor, which is 4kTR."""
+    spectrum = np.asarray(density, dtype=float) ** 2
+    if spectrum.size < 2 or not np.all(np.isfinite(spectrum)) or not np.all(spectrum > 0):
+        raise MeasureError("resistor noise: no positive, finite density")
+    if np.ptp(spectrum) > 1e-3 * np.max(spectrum):
+        raise MeasureError("resistor noise: the density is not flat")
+    return float(np.mean(spectrum) / (4 * resistance))
+
+
+def gate_drain(levels, currents, frequency, target=GATE_DRAIN_TARGET):
+    """M6's coupling from vout into v1 against the output level, as a polynomial.
+
+    currents holds the current into the v1 holder per volt on vout at each level.
+    Returns the window of the levels and the coefficients (F) in x = (vout -
+    center) / half_span.
+    """
+    levels, values = np.asarray(levels, dtype=float), np.asarray(currents, dtype=complex)
+    if levels.size < 6 or levels.size != values.size:
+        raise MeasureError("gate-drain coupling needs six output levels or more")
+    capacitance = values.imag / (2 * np.pi * frequency)
+    if not np.all(np.isfinite(capacitance)) or not np.all(capacitance > 0):
+        raise MeasureError("gate-drain coupling: a level reads no positive capacitance")
+    order = np.argsort(levels)
+    levels, capacitance = levels[order], capacitance[order]
+    low, high = float(levels[0]), float(levels[-1])
+    center, half_span = (low + high) / 2, (high - low) / 2
+    x = (levels - center) / half_span
+    for degree in range(1, levels.size - 3):
+        coefficients = np.polynomial.polynomial.polyfit(x, capacitance, degree)
+        residual = float(np.sqrt(np.mean((np.polynomial.polynomial.polyval(x, coefficients) - capacitance) ** 2)))
+        if residual <= target:
+            return {"window": [low, high], "center": center, "half_span": half_span,
+                    "coefficients": [float(c) for c in coefficients], "residual_f": residual}
+    raise MeasureError(f"gate-drain coupling: no polynomial fits within {target:.3g} F (best {residual:.3g} F)")
+
+
+def nulling(runs, s_span=NULLING_SPANS[0], d_span=NULLING_SPANS[1], target=NULLING_TARGET,
+            max_orders=NULLING_MAX_ORDERS):
+    """Mz's current from v1 to vc as a polynomial law of its terminals.
+
+    runs holds (v1, vc, current) records, each a sweep of vc at one v1, both
+    measured from v1_ref. The law runs in s = ((v1 + vc) / 2) / s_span and
+    d = (v1 - vc) / d_span over |s|, |d| <= 1, with d to odd and even powers from
+    one up, so that no current flows without a voltage across Mz. The orders
+    are the fewest terms that reach the target.
+    """
+    points = [_finite(*run) for run in runs]
+    v1 = np.concatenate([p[0] for p in points])
+    vc = np.concatenate([p[1] for p in points])
+    current = np.concatenate([p[2] for p in points])
+    s, d = (v1 + vc) / 2 / s_span, (v1 - vc) / d_span
+    inside = (np.abs(s) <= 1 + 1e-9) & (np.abs(d) <= 1 + 1e-9)
+    if np.count_nonzero(inside) < 40 or np.ptp(s[inside]) < 1.5 or np.ptp(d[inside]) < 1.5:
+        raise MeasureError("nulling resistor: the runs do not cover the law's square")
+    s, d, current = s[inside], d[inside], current[inside]
+    candidates = sorted(((a, b) for a in range(0, max_orders[0] + 1) for b in range(1, max_orders[1] + 1)),
+                        key=lambda order: ((order[0] + 1) * order[1], order))
+    residuals = {}
+    for a, b in candidates:
+        basis = np.polynomial.polynomial.polyvander2d(s, d, [a, b])[:, [j for j in range((a + 1) * (b + 1))
+                                                                         if j % (b + 1) != 0]]
+        coefficients = np.linalg.lstsq(basis, current, rcond=None)[0]
+        residual = float(np.sqrt(np.mean((current - basis @ coefficients) ** 2)))
+        residuals[a, b] = residual
+        if residual <= target:
+            table = np.zeros((a + 1, b + 1))
+            table[:, 1:] = coefficients.reshape(a + 1, b)
+            conductance = table[0, 1] / d_span
+            if not conductance > 0:
+                raise MeasureError(f"nulling resistor: conductance {conductance:.4g} S is not positive")
+            return {"s_span": float(s_span), "d_span": float(d_span), "coefficients": table.tolist(),
+                    "order": [a, b], "residual_a": residual, "rz": float(1 / conductance)}
+    raise MeasureError(f"nulling resistor: no orders up to {max_orders} fit within {target:.3g} A "
+                       f"(best {min(residuals.values()):.3g} A)")

@@ -23,15 +23,16 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)|error:|simulation\(s\) aborted|times
 FIGURE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*) = ([-+0-9.eE]+)\s*$")
 
 # bench conditions, as in every driver bench
-BENCH = {"rs": 100.0, "cload": 10e-12, "vin_q": 0.35, "vref": 0.5}
+BENCH = {"rs": 100.0, "r_vref": 1000.0, "cload": 10e-12, "vin_q": 0.35, "vref": 0.5}
 UNITS_RF = 2
 
 SWING = (0.3, 1.3)
 WIDE_SWING = (0.2, 1.4)
 WINDOW_MARGIN = 0.03
 LOOP_LEVEL = "0v8"
-LOOP_LEVELS = ["0v3", "0v8", "1v3"]
 NETWORK_FREQUENCY = 1e6
+COUPLING_FREQUENCY = 100e3
+THD_100K_PERIOD = 10e-6
 
 
 def level_subcircuits():
@@ -53,10 +54,16 @@ class Simulator:
         self.journal = journal
         (self.folder / ".spiceinit").write_text(SPICEINIT)
 
-    def deck(self, template, name, extra_control=()):
-        """Copy a deck with its include of a driver level swapped for the corner's cells."""
+    def deck(self, template, name, extra_control=(), parameters=None):
+        """Copy a deck with its include of a driver level swapped for the corner's cells.
+
+        parameters become .param lines under the title.
+        """
         out, cells = [], False
-        for line in Path(template).read_text().splitlines():
+        lines = Path(template).read_text().splitlines()
+        out.append(lines[0])
+        out += [f".param {key}={value:.12g}" for key, value in (parameters or {}).items()]
+        for line in lines[1:]:
             fields = line.split()
             if fields and fields[0].lower() == ".include":
                 target = fields[1].strip("'\"")
@@ -77,9 +84,9 @@ class Simulator:
         path.write_text("\n".join(out) + "\n")
         return path
 
-    def run(self, template, name, extra_control=()):
+    def run(self, template, name, extra_control=(), parameters=None):
         """Run one deck and return the figures that it echoed."""
-        deck = self.deck(template, name, extra_control)
+        deck = self.deck(template, name, extra_control, parameters)
         log = self.folder / f"{name}.log"
         start = time.monotonic()
         with open(log, "w") as handle:
@@ -125,45 +132,62 @@ def swept_resistance(path, source):
     return blockfit.slope_resistance(table["v-sweep"], -table[f"i({source})"])
 
 
+def miller_elements(folder, level, cc, cgd, cdg):
+    """The loop bench's Miller-stage elements at one output level, with the capacitances in place."""
+    run = post.loop_level(folder, level)
+    nets = run["nets"]
+    return blockfit.miller_stage(run["frequency"], nets["out"], nets["v1"], nets["sig"], run["load"],
+                                 cc, run["crossover"], cgd, cdg), run
+
+
 def block_runs(simulator, folder, journal):
     """Every block run at this corner: the parameters and the transistor figures."""
-    opamp, network, measured, transistors = {}, dict(BENCH), {}, {}
+    opamp, first, network, noise, measured, transistors = {}, {}, dict(BENCH), {}, {}, {}
 
-    # Miller stage at 0.8 V
-    levels_printed = simulator.run(BENCHES / "loop.sp", "loop")
-    loop = post.loop_level(folder, LOOP_LEVEL)
-    nets = loop["nets"]
-    stage = blockfit.miller_stage(loop["frequency"], nets["out"], nets["v1"], nets["sig"],
-                                  loop["load"], loop["cc"], loop["crossover"])
-    opamp.update({name: stage[name] for name in ("tau1", "gm6", "c1", "c2", "rz", "cc", "g2")})
+    # operating point of the driver's loop, and the pair's input capacitance
+    operating = simulator.run(BENCHES / "model" / "inputcap.sp", "inputcap")
+    reference = {name: echoed(operating, name, "inputcap") for name in ("v1_ref", "inn_ref", "vout_ref")}
+    opamp.update(v1_ref=reference["v1_ref"], inn_ref=reference["inn_ref"])
+    table = row_at(read_table(folder / "inputcap.txt", ["i(vdrive)", "v(amp_inn)", "i(lbreak)"],
+                              complex_values=True), NETWORK_FREQUENCY)
+    into_input = -table["i(vdrive)"] + table["i(lbreak)"]
+    network["c_inn_pair"] = blockfit.input_capacitance(NETWORK_FREQUENCY, into_input, table["v(amp_inn)"])
+
+    # Miller capacitor and M6's gate to drain, in place
+    miller = simulator.run(BENCHES / "model" / "miller.sp", "miller", parameters=reference)
+    runs = {}
+    for node in ("vc", "v1", "vout"):
+        table = read_table(folder / f"miller_{node}.txt", ["i(vv1)", "i(vvc)", "i(vvout)"], complex_values=True)
+        runs[node] = {name[1:]: table[f"i({name})"] for name in ("vv1", "vvc", "vvout")}
+    frequency = table["frequency"]
+    coupling = blockfit.miller_capacitances(frequency, runs["vc"], runs["v1"], runs["vout"])
+    opamp.update(cc=coupling["cc"], cdg=coupling["cdg"])
+    levels, currents = [], []
+    for number in range(int(echoed(miller, "levels", "miller"))):
+        table = read_table(folder / f"miller_level_{number}.txt", ["i(vv1)"], complex_values=True)
+        levels.append(echoed(miller, f"level_{number}_v", "miller"))
+        currents.append(row_at(table, COUPLING_FREQUENCY)["i(vv1)"])
+    gate_drain = blockfit.gate_drain(levels, currents, COUPLING_FREQUENCY)
+    journal(f"gate-drain coupling: {len(gate_drain['coefficients']) - 1}th order, residual "
+            f"{gate_drain['residual_f'] * 1e18:.3g} aF")
+    runs = []
+    for number in range(int(echoed(miller, "mz_runs", "miller"))):
+        table = read_table(folder / f"miller_mz_{number}.txt", ["i(vvc)"])
+        v1 = np.full(table["v-sweep"].size, echoed(miller, f"mz_{number}_v", "miller"))
+        runs.append((v1, table["v-sweep"], table["i(vvc)"]))
+    nulling = blockfit.nulling(runs)
+    journal(f"nulling resistor: order {nulling['order']}, residual {nulling['residual_a'] * 1e9:.3g} nA")
+    measured.update(cgd_at_ref=coupling["cgd"], rz_dc=nulling["rz"], nulling_residual_a=nulling["residual_a"])
+
+    # Miller stage at 0.8 V from the loop bench's runs
+    levels = simulator.run(BENCHES / "loop.sp", "loop")
+    stage, loop = miller_elements(folder, LOOP_LEVEL, opamp["cc"], coupling["cgd"], opamp["cdg"])
+    opamp.update({name: stage[name] for name in ("gm1", "go1", "tau1", "c1", "c2")})
     tracking = loop["tracking"]
-    measured.update(loop_vout_v=echoed(levels_printed, f"vout_{LOOP_LEVEL}_v", "loop"),
-                    loop_crossover_hz=loop["crossover"], go1_ac=stage["go1"], gm1_ac=stage["gm1"],
+    measured.update(loop_vout_v=echoed(levels, f"vout_{LOOP_LEVEL}_v", "loop"), loop_crossover_hz=loop["crossover"],
+                    cc_copy=loop["cc"], gm6_ac=stage["gm6"], g2_ac=stage["g2"], rz_ac=stage["rz"],
                     p2_hz=tracking["pole"] / (2 * np.pi), zero_hz=tracking["zero"] / (2 * np.pi))
     transistors["pm_deg"] = loop["pm_deg"]
-
-    # gm6 and Mz at every output level of the loop bench
-    levels, gm6, rz = [], [], []
-    for level in LOOP_LEVELS:
-        run = post.loop_level(folder, level)
-        elements = blockfit.miller_stage(run["frequency"], run["nets"]["out"], run["nets"]["v1"],
-                                         run["nets"]["sig"], run["load"], run["cc"], run["crossover"])
-        levels.append(echoed(levels_printed, f"vout_{level}_v", "loop"))
-        gm6.append(elements["gm6"])
-        rz.append(elements["rz"])
-    opamp["gm6_slope"], opamp["gm6_curve"] = blockfit.level_dependence(levels, gm6, levels[1])
-    opamp["rz_slope"], opamp["rz_curve"] = blockfit.level_dependence(levels, rz, levels[1])
-    measured.update({f"gm6_{level}": value for level, value in zip(LOOP_LEVELS, gm6)})
-    measured.update({f"rz_{level}": value for level, value in zip(LOOP_LEVELS, rz)})
-
-    # open loop
-    figures = simulator.run(BENCHES / "openloop.sp", "openloop", [
-        "set wr_singlescale", "set wr_vecnames", "wrdata openloop.txt v(vout) v(amp_inn)"])
-    table = read_table(folder / "openloop.txt", ["v(vout)", "v(amp_inn)"], complex_values=True)
-    a0, pole = blockfit.open_loop(table["frequency"], table["v(vout)"] / table["v(amp_inn)"])
-    measured.update(a0=a0, pole_hz=pole)
-    transistors["gain_db"] = echoed(figures, "gain_db", "openloop")
-    transistors["ugb_mhz"] = echoed(figures, "ugb_mhz", "openloop")
 
     # the vbp line, which the output's steps kick through M7
     simulator.run(BENCHES / "model" / "biasline.sp", "biasline")
@@ -174,28 +198,49 @@ def block_runs(simulator, folder, journal):
     opamp.update(blockfit.bias_line(held["frequency"], held["v(xota.vbp)"], held["i(vhold)"],
                                     closed["v(xota.vbp)"], closed["v(vout)"]))
 
-    # slewing
-    simulator.run(BENCHES / "model" / "slew.sp", "slew")
-    table = read_table(folder / "slew.txt", ["v(vout)", "v(sig)"])
-    rise, fall = blockfit.slew_rates(table["time"], table["v(vout)"], table["v(sig)"], *SWING)
-    measured.update(slew_rise_v_per_s=rise, slew_fall_v_per_s=fall)
+    # DC laws of the pair and of the second stage, v1 held
+    figures = simulator.run(BENCHES / "model" / "stages.sp", "stages", parameters=reference)
+    near = read_table(folder / "stages_pair_near.txt", ["i(vu)"])
+    wide = read_table(folder / "stages_pair_wide.txt", ["i(vu)"])
+    pair = blockfit.first_stage(near["v-sweep"], near["i(vu)"], wide["v-sweep"], wide["i(vu)"])
+    journal(f"first stage: near residual {pair['near_residual_a'] * 1e12:.3g} pA, wide residual by "
+            "higher terms (nA) " + " ".join(f"{value * 1e9:.3g}" for value in pair["wide_residuals_a"]))
+    against_v1 = read_table(folder / "stages_pair_v1.txt", ["i(vu)"])
+    conductance = blockfit.pair_conductance(against_v1["v-sweep"], against_v1["i(vu)"])
+    first.update(i5=pair["i5"], offset=pair["offset"], shape=pair["shape"],
+                 input_range=[float(wide["v-sweep"][0]), float(wide["v-sweep"][-1])],
+                 v1_terms=conductance["v1_terms"], v1_range=conductance["v1_range"])
+    measured.update(gm1_dc=pair["gm1"], go1_dc=conductance["go1"], pair_near_residual_a=pair["near_residual_a"],
+                    pair_wide_residual_a=pair["wide_residual_a"], pair_v1_residual_a=conductance["v1_residual_a"])
 
-    # DC transfer of the op-amp inside the loop
-    simulator.run(BENCHES / "model" / "transfer.sp", "transfer")
-    table = read_table(folder / "transfer.txt", ["v(vout)", "v(inn)", "v(vref)"])
-    vout, vid = table["v(vout)"], table["v(inn)"] - table["v(vref)"]
-    sweep = table["v-sweep"]
-    if not sweep[0] <= BENCH["vin_q"] <= sweep[-1]:
-        raise MeasureError("transfer: the sweep misses the input centre")
-    opamp["vout_q"] = float(np.interp(BENCH["vin_q"], sweep, vout))
-    fits = []
+    runs = []
+    for number in range(int(echoed(figures, "output_runs", "stages"))):
+        table = read_table(folder / f"stages_out_{number}.txt", ["v(vout)", "i(vprobe)"])
+        # the stage takes from vout what the probe sends into the load
+        runs.append((table["v-sweep"], table["v(vout)"], -table["i(vprobe)"]))
+    pulled = read_table(folder / "stages_pull_up.txt", ["v(vout)", "i(vprobe)"])
+    laws = []
     for name, (low, high) in (("swing", SWING), ("wide", WIDE_SWING)):
-        fit = blockfit.polynomial_fit(vout, vid, (low - WINDOW_MARGIN, high + WINDOW_MARGIN))
-        journal(f"transfer {fit['window']}: rms residual by order (nV) " +
-                " ".join(f"{value * 1e9:.3g}" for value in fit["residuals_v"]))
-        measured[f"fit_{name}_scatter_v"] = fit["scatter_v"]
-        fits.append({key: fit[key] for key in
-                     ("window", "center", "half_span", "coefficients", "order", "residual_v")})
+        window = (low - WINDOW_MARGIN, high + WINDOW_MARGIN)
+        try:
+            law = blockfit.output_stage(runs, window)
+            law["pull_up"], pull_residual = blockfit.pull_up(pulled["v(vout)"], pulled["i(vprobe)"], window)
+        except MeasureError as error:
+            # the wide law serves only the THD sweeps beyond 1 Vpp
+            if name == "swing":
+                raise
+            journal(f"output stage {list(window)}: no wide law ({error})")
+            continue
+        by_order = {}
+        for (a, b), value in law["residuals_a"].items():
+            by_order.setdefault(a, []).append(f"{value * 1e9:.3g}")
+        journal(f"output stage {law['window']}: order {law['order']}, residual {law['residual_a'] * 1e9:.3g} nA; "
+                "rms residual (nA) by order in v1, then vout: " +
+                "; ".join(f"{a}: {' '.join(values)}" for a, values in sorted(by_order.items())))
+        measured.update({f"law_{name}_residual_a": law["residual_a"], f"law_{name}_scatter_a": law["scatter_a"],
+                         f"pull_up_{name}_residual_a": pull_residual})
+        laws.append({key: law[key] for key in ("window", "center", "half_span", "line", "delta_range",
+                                               "delta_scale", "coefficients", "order", "residual_a", "pull_up")})
 
     # gain resistors alone
     simulator.run(BENCHES / "model" / "network.sp", "network")
@@ -204,64 +249,64 @@ def block_runs(simulator, folder, journal):
     capacitances = blockfit.network_capacitances(
         NETWORK_FREQUENCY, port_currents(folder / "network_out.txt"),
         port_currents(folder / "network_inn.txt"))
-    network.update(cf=capacitances["cf"], c_out=capacitances["c_out"], res_vc1=0.0, res_vc2=0.0,
-                   units_rf=UNITS_RF)
+    network.update(cf=capacitances["cf"], c_out=capacitances["c_out"], c_inn=capacitances["c_inn"],
+                   res_vc1=0.0, res_vc2=0.0, units_rf=UNITS_RF)
 
-    # inverting input of the pair
-    simulator.run(BENCHES / "model" / "inputcap.sp", "inputcap")
-    table = row_at(read_table(folder / "inputcap.txt", ["i(vdrive)", "v(amp_inn)", "i(lbreak)"],
-                              complex_values=True), NETWORK_FREQUENCY)
-    into_input = -table["i(vdrive)"] + table["i(lbreak)"]
-    pair = blockfit.input_capacitance(NETWORK_FREQUENCY, into_input, table["v(amp_inn)"])
-    network["c_inn"] = pair + capacitances["c_inn"]
-    measured.update(c_inn_pair=pair, c_inn_network=capacitances["c_inn"])
+    # the op-amp's own noise, and 4kT from a plain resistor
+    simulator.run(BENCHES / "model" / "opamp_noise.sp", "opamp_noise")
+    table = read_table(folder / "opamp_noise.txt", ["inoise_spectrum"])
+    fitted = blockfit.noise_fit(table["frequency"], table["inoise_spectrum"])
+    table = read_table(folder / "resistor_noise.txt", ["onoise_spectrum"])
+    noise.update(white=fitted["white"], flicker=fitted["flicker"], slope=fitted["slope"],
+                 kt=blockfit.thermal_energy(table["onoise_spectrum"], 1e3))
+    measured["noise_fit_rms_db"] = fitted["misfit_db"]
 
-    # noise
+    # the transistors' own figures
+    figures = simulator.run(BENCHES / "openloop.sp", "openloop")
+    transistors["gain_db"] = echoed(figures, "gain_db", "openloop")
+    transistors["ugb_mhz"] = echoed(figures, "ugb_mhz", "openloop")
     figures = simulator.run(BENCHES / "noise.sp", "noise")
-    table = read_table(folder / "noise_density.txt", ["inoise_spectrum"])
-    white, flicker, misfit = blockfit.noise_fit(table["frequency"], table["inoise_spectrum"])
-    measured["noise_fit_rms_db"] = misfit
     transistors["noise_uvrms"] = echoed(figures, "in_uvrms", "noise")
-
-    # transistor references
+    simulator.run(BENCHES / "model" / "slew.sp", "slew")
+    table = read_table(folder / "slew.txt", ["v(vout)", "v(sig)"])
+    transistors["slew_rise_v_per_s"], transistors["slew_fall_v_per_s"] = blockfit.slew_rates(
+        table["time"], table["v(vout)"], table["v(sig)"], *SWING)
     simulator.run(BENCHES / "thd.sp", "thd")
     transistors["thd_dbc"] = post.thd_figure(folder)
+    simulator.run(BENCHES / "model" / "thd100k.sp", "thd100k")
+    transistors["thd_100k_dbc"] = post.thd_figure(folder, "thd100k.txt", THD_100K_PERIOD)
     simulator.run(BENCHES / "settle.sp", "settle")
     rise_time, fall_time = post.settle_times(folder)
     transistors.update(rise_ns=rise_time * 1e9, fall_ns=fall_time * 1e9)
 
-    params = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "opamp": opamp, "output_stage": fits,
-              "network": network, "noise": {"white": white, "flicker": flicker}, "measured": measured}
-    return params, transistors
-
-
-def fit_model(params):
-    """The first stage and the slew limits, fitted through the model itself."""
-    measured = params["measured"]
-    params = model.fit_first_stage(params, measured["a0"], measured["pole_hz"])
-    params = model.fit_slew_limits(params, measured["slew_rise_v_per_s"],
-                                   measured["slew_fall_v_per_s"], *SWING)
-    order = ["gm1", "go1", "tau1", "c1", "gm6", "g2", "c2", "cc", "rz", "i5", "i7", "vout_q",
-             "gbp", "cbp", "cbo", "gm7", "gm6_slope", "gm6_curve", "rz_slope", "rz_curve"]
-    params["opamp"] = {name: params["opamp"][name] for name in order}
+    params = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "units": model.UNITS, "opamp": opamp,
+              "first_stage": first, "gate_drain": {key: gate_drain[key] for key in
+                                                   ("window", "center", "half_span", "coefficients")},
+              "nulling": {key: nulling[key] for key in ("s_span", "d_span", "coefficients")},
+              "output_stage": laws, "network": network, "noise": noise, "measured": measured}
     model.validate(params)
-    return params
+    return params, transistors
 
 
 def compare(params, transistors):
     """Model and transistor figures side by side, with the error of each as a magnitude."""
     measured = params["measured"]
-    fit = params["output_stage"][0]
+    law = params["output_stage"][0]
     margin, _ = model.phase_margin(params)
     settling = model.settling(params)
     noise = model.input_noise_uvrms(params, 10, 1e6)
     thd = model.thd_dbc(params, 1.0, 10e3)
+    thd_100k = model.thd_dbc(params, 1.0, 100e3)
     gain = model.dc_gain_db(params)
     ugb = model.ugb_hz(params) / 1e6
+    rise, fall = model.slew_rates(params, *SWING)
     return {
         "model_thd_dbc": thd,
         "tran_thd_dbc": transistors["thd_dbc"],
         "thd_error_db": abs(thd - transistors["thd_dbc"]),
+        "model_thd_100k_dbc": thd_100k,
+        "tran_thd_100k_dbc": transistors["thd_100k_dbc"],
+        "thd_100k_error_db": abs(thd_100k - transistors["thd_100k_dbc"]),
         "model_gain_db": gain,
         "tran_gain_db": transistors["gain_db"],
         "gain_error_db": abs(gain - transistors["gain_db"]),
@@ -280,12 +325,17 @@ def compare(params, transistors):
         "model_noise_uvrms": noise,
         "tran_noise_uvrms": transistors["noise_uvrms"],
         "noise_error_pct": relative_error(noise, transistors["noise_uvrms"]),
-        "fit_residual_nv": fit["residual_v"] * 1e9,
-        "fit_order": fit["order"],
+        "model_slew_rise_v_us": rise / 1e6,
+        "model_slew_fall_v_us": fall / 1e6,
+        "tran_slew_rise_v_us": transistors["slew_rise_v_per_s"] / 1e6,
+        "tran_slew_fall_v_us": transistors["slew_fall_v_per_s"] / 1e6,
+        "fit_residual_na": law["residual_a"] * 1e9,
+        "fit_order_v1": law["order"][0],
+        "fit_order_vout": law["order"][1],
+        "pair_residual_pa": measured["pair_near_residual_a"] * 1e12,
+        "tail_ua": params["first_stage"]["i5"] * 1e6,
         "model_p2_mhz": measured["p2_hz"] / 1e6,
         "model_zero_mhz": measured["zero_hz"] / 1e6,
-        "slew_rise_v_us": measured["slew_rise_v_per_s"] / 1e6,
-        "slew_fall_v_us": measured["slew_fall_v_per_s"] / 1e6,
     }
 
 
@@ -322,8 +372,6 @@ def main():
         simulator = Simulator(folder, header, netlist, journal)
         params, transistors = block_runs(simulator, folder, journal)
         (folder / "transistors.json").write_text(json.dumps(transistors, indent=2) + "\n")
-        model.save_parameters(params, folder / "blocks.json")
-        params = fit_model(params)
         model.save_parameters(params, folder / "parameters.json")
         journal("parameters written")
         figures = compare(params, transistors)

@@ -20,8 +20,8 @@ SETTLE_STEP = 0.5
 SETTLE_BAND = 0.0005 * SETTLE_STEP
 
 THD_PERIOD = 100e-6
+THD_SKIP = 2
 THD_CYCLES = 2
-THD_START = 200e-6
 THD_POINTS_PER_CYCLE = 10000
 
 WAKE_OUTPUT = 0.8
@@ -98,10 +98,10 @@ def settle(folder):
     print(f"fall_ns = {fall * 1e9:.2f}")
 
 
-def thd_figure(folder):
-    """THD in dBc of the thd bench's record."""
-    table = read_table(folder / "thd.txt", ["v(vout)"])
-    samples = uniform_window(table["time"], table["v(vout)"], THD_START, THD_PERIOD,
+def thd_figure(folder, name="thd.txt", period=THD_PERIOD):
+    """THD in dBc of a THD record: two periods to settle, then two measured."""
+    table = read_table(folder / name, ["v(vout)"])
+    samples = uniform_window(table["time"], table["v(vout)"], THD_SKIP * period, period,
                              THD_CYCLES, THD_POINTS_PER_CYCLE)
     return thd_dbc(samples, THD_CYCLES)
 

@@ -17,17 +17,19 @@ def _solve_pairs(first, second, rhs_first, rhs_second):
     return x, y
 
 
-def stage_admittances(frequency, out, v1, sig, cc):
+def stage_admittances(frequency, out, v1, sig, cc, cgd=0.0, cdg=0.0):
     """Complex gm6, Y2, Y1 and first-stage transconductance of the Miller stage.
 
     Three AC runs of the closed loop are used, each with one excitation: 1 A
     into the op-amp output (out), 1 A into v1 (v1), and the signal source
     (sig). Each maps "vout", "vinn", "v1" and "vc" (between Mz and Cc) to
     complex node voltages; the out run needs no "vinn". cc is the Miller
-    capacitance in farads, measured on a copy of the capacitor.
+    capacitance in farads. M6 couples v1 and vout both ways, and not alike: cgd
+    carries vout's swing into v1 (overlap and wiring) and cdg carries v1's into
+    vout (the channel's charge as well). Both are zero unless measured in place.
 
-        output node:  gm6 v1 + Y2 vout + Ycc (vout - vc) = i_out    (runs out, v1)
-        node v1:      Y1 v1 - g1 vinn + Ycc (vc - vout) = i_v1      (runs v1, sig)
+        output node:  gm6 v1 + Y2 vout + Ycc (vout - vc) + Ydg (vout - v1) = i_out   (runs out, v1)
+        node v1:      Y1 v1 - g1 vinn + Ycc (vc - vout) + Ygd (v1 - vout) = i_v1     (runs v1, sig)
 
     Each pair of runs gives two complex equations at every frequency, so the
     unknowns are found point by point with no model of the rest of the loop;
@@ -35,16 +37,21 @@ def stage_admittances(frequency, out, v1, sig, cc):
     """
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
     ycc = 1j * omega * cc
+
+    def into_output(run):
+        return ycc * (run["vout"] - run["vc"]) + 1j * omega * cdg * (run["vout"] - run["v1"])
+
+    def out_of_v1(run):
+        return ycc * (run["vout"] - run["vc"]) + 1j * omega * cgd * (run["vout"] - run["v1"])
+
     gm6, y2 = _solve_pairs(
-        (out["v1"], out["vout"]), (v1["v1"], v1["vout"]),
-        1 - ycc * (out["vout"] - out["vc"]), -ycc * (v1["vout"] - v1["vc"]))
+        (out["v1"], out["vout"]), (v1["v1"], v1["vout"]), 1 - into_output(out), -into_output(v1))
     y1, minus_g1 = _solve_pairs(
-        (v1["v1"], v1["vinn"]), (sig["v1"], sig["vinn"]),
-        1 - ycc * (v1["vc"] - v1["vout"]), -ycc * (sig["vc"] - sig["vout"]))
+        (v1["v1"], v1["vinn"]), (sig["v1"], sig["vinn"]), 1 + out_of_v1(v1), out_of_v1(sig))
     return gm6, y2, y1, -minus_g1
 
 
-def stage_elements(frequency, out, v1, sig, cc):
+def stage_elements(frequency, out, v1, sig, cc, cgd=0.0, cdg=0.0):
     """Small-signal elements of the Miller stage at every frequency.
 
     The admittances come from stage_admittances; Mz is the branch from v1 to vc
@@ -54,7 +61,7 @@ def stage_elements(frequency, out, v1, sig, cc):
     """
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
     ycc = 1j * omega * cc
-    gm6, y2, y1, g1 = stage_admittances(frequency, out, v1, sig, cc)
+    gm6, y2, y1, g1 = stage_admittances(frequency, out, v1, sig, cc, cgd, cdg)
     zz = (v1["v1"] - v1["vc"]) / (ycc * (v1["vc"] - v1["vout"]))
 
     return {

@@ -8,7 +8,7 @@ case $python in */*) python="$(cd "$(dirname "$python")" && pwd)/$(basename "$py
 work=$(mktemp -d)
 missed=0
 # the measurement and model tests only: the others need the built netlists
-cases="tests/test_thd.py tests/test_settling.py tests/test_post.py tests/test_loopgain.py tests/test_tracking.py tests/test_wakeup.py tests/test_model.py tests/test_blockfit.py"
+cases="tests/test_thd.py tests/test_settling.py tests/test_post.py tests/test_loopgain.py tests/test_tracking.py tests/test_wakeup.py tests/test_blockfit.py tests/test_model.py"
 copy() { rm -rf "$work" && mkdir "$work" && cp -r lipzero tests "$work"/; }
 
 # a copy that fails unbroken would make every mutant look caught
@@ -45,14 +45,24 @@ run "tracking run check removed" lipzero/tracking.py "if np.any(np.abs(determina
 run "post loop abs removed" lipzero/post.py "abs(tracking['error_deg'])" "tracking['error_deg']"
 run "edges merge removed" lipzero/settling.py "if time[index] - time[groups[-1][1] + 1] < gap:" "if False:"
 run "reader NaN check removed" lipzero/spicedata.py "if not np.all(np.isfinite(data)):" "if False:"
-run "model noise factor 2" lipzero/model.py 'power = noise["white"] * (high_hz - low_hz)' 'power = 2 * noise["white"] * (high_hz - low_hz)'
-run "model distortion current halved" lipzero/model.py 'self.scale = -opamp["gm1"] * opamp["gm6"] / opamp["go1"]' 'self.scale = -opamp["gm1"] * opamp["gm6"] / opamp["go1"] / 2'
-run "model settle edges swapped" lipzero/model.py '(rises if change > 0 else falls).append(settled)' '(falls if change > 0 else rises).append(settled)'
-run "model finite check removed" lipzero/model.py 'if not math.isfinite(value):' 'if False:'
-run "model pull-up clamp removed" lipzero/model.py 'return gm6 * v1 + correction, gm6 * expit(u)' 'return gm6 * v1, gm6'
+run "model noise factor 2" lipzero/model/figures.py 'power = _white(params) * (high_hz - low_hz)' 'power = 2 * _white(params) * (high_hz - low_hz)'
+run "model noise gain inverted" lipzero/model/figures.py 'return (n["rs"] + n["rin"] + n["rf"]) / n["rf"]' 'return (n["rs"] + n["rin"] + n["rf"]) / (n["rs"] + n["rin"])'
+run "model Rf noise unscaled" lipzero/model/figures.py 'thermal = 4 * noise["kt"] * (source + source ** 2 / n["rf"])' 'thermal = 4 * noise["kt"] * (source + n["rf"])'
+run "model output-stage law halved" lipzero/model/laws.py 'return self.law_table((u - self.line(x)) / self.delta_scale, x)' 'return self.law_table((u - self.line(x)) / self.delta_scale, x) / 2'
+run "model settle edges swapped" lipzero/model/figures.py '(rises if change > 0 else falls).append(settled)' '(falls if change > 0 else rises).append(settled)'
+run "model finite check removed" lipzero/model/parameters.py 'if not math.isfinite(value):' 'if False:'
+run "model unit check removed" lipzero/model/parameters.py 'if params.get("units") != UNITS:' 'if False:'
+run "model pull-up clamp removed" lipzero/model/laws.py 'return law + i7 / CUTOFF_SHARPNESS * softplus_excess(CUTOFF_SHARPNESS * (law + i7) / i7)' 'return law'
+run "model Mz mean level sign" lipzero/model/laws.py 'return self.law((u + uc) / 2 / self.s_span, (u - uc) / self.d_span)' 'return self.law((u - uc) / 2 / self.s_span, (u - uc) / self.d_span)'
+run "model gate-drain charge sign" lipzero/model/laws.py 'return -self.charge((vout - u - self.center) / self.half_span)' 'return self.charge((vout - u - self.center) / self.half_span)'
+run "model feedback capacitor sign" lipzero/model/driver.py '(n["c_inn"] + gate) * vinn + n["cf"] * (vinn - vout),' '(n["c_inn"] + gate) * vinn + n["cf"] * (vinn + vout),'
 run "blockfit first-stage delay sign" lipzero/blockfit.py '"tau1": at_crossover(np.tan(-np.angle(gm1)) / omega),' '"tau1": at_crossover(np.tan(np.angle(gm1)) / omega),'
-run "model gm6 change on all of M6's current" lipzero/model.py 'departure = current - static_current' 'departure = current'
-run "model Mz slope sign" lipzero/model.py 'ratio = 1 + self.o["rz_slope"] * shift' 'ratio = 1 - self.o["rz_slope"] * shift'
-run "model feedback capacitor sign" lipzero/model.py '[cinn + cf, 0.0, 0.0, 0.0, -cf, 0.0],' '[cinn + cf, 0.0, 0.0, 0.0, cf, 0.0],'
+run "blockfit tanh cubic sign" lipzero/blockfit.py 'cubic / gm1 + gm1 ** 2 / (3 * i5 ** 2)' 'cubic / gm1 - gm1 ** 2 / (3 * i5 ** 2)'
+run "blockfit plateau check removed" lipzero/blockfit.py 'or np.max(ends) > 0.05 * gm1:' 'and False:'
+run "blockfit output law off its line" lipzero/blockfit.py 'departure = u - np.polynomial.polynomial.polyval(x, line)' 'departure = u'
+run "blockfit Miller capacitor check removed" lipzero/blockfit.py 'if abs(back - result["cc"]) > 0.01 * result["cc"]:' 'if False:'
+run "blockfit Mz conductance scaled wrong" lipzero/blockfit.py 'conductance = table[0, 1] / d_span' 'conductance = table[0, 1] * d_span'
+run "blockfit flicker slope fixed" lipzero/blockfit.py 'return np.log(np.exp(white) + np.exp(flicker) / f ** slope) - np.log(spectrum)' 'return np.log(np.exp(white) + np.exp(flicker) / f) - np.log(spectrum)'
+run "tracking M6 coupling sign" lipzero/tracking.py 'return ycc * (run["vout"] - run["vc"]) + 1j * omega * cdg * (run["vout"] - run["v1"])' 'return ycc * (run["vout"] - run["vc"]) - 1j * omega * cdg * (run["vout"] - run["v1"])'
 rm -rf "$work"
 exit $((missed > 0))

@@ -7,7 +7,8 @@ NODES = ["v1", "vc", "vx", "vy", "vn", "vi"]
 # vx is the op-amp output and vy the load side of the break, vn the inverting
 # input and vi the resistor input; the series source's current is one more unknown.
 def solve(frequency, gm1=160e-6, mirror_pole=30e6, g1=3e-6, c1=0.7e-12, rz=3.3e3, cc=1.94e-12,
-          gm6=2.55e-3, g2=20e-6, c2=0.3e-12, cl=10e-12, rf=50e3, rin=25e3, rs=100.0, cin=0.0):
+          gm6=2.55e-3, g2=20e-6, c2=0.3e-12, cl=10e-12, rf=50e3, rin=25e3, rs=100.0, cin=0.0,
+          cgd=0.0, cdg=0.0):
     results = {run: {name: np.empty(len(frequency), complex) for name in NODES + ["i(vinj)"]}
                for run in ("v", "i", "n", "s")}
     index = {name: number for number, name in enumerate(NODES)}
@@ -27,6 +28,11 @@ def solve(frequency, gm1=160e-6, mirror_pole=30e6, g1=3e-6, c1=0.7e-12, rz=3.3e3
             y[index[out], index[control]] += value
 
         admittance("v1", None, g1 + s * c1)
+        # M6 couples v1 and vx unlike each way
+        y[index["v1"], index["v1"]] += s * cgd
+        y[index["v1"], index["vx"]] -= s * cgd
+        y[index["vx"], index["vx"]] += s * cdg
+        y[index["vx"], index["v1"]] -= s * cdg
         transconductance("v1", "vn", -gm1s)
         admittance("v1", "vc", 1 / rz)
         admittance("vc", "vx", s * cc)

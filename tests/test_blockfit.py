@@ -78,32 +78,6 @@ def test_low_frequency_value_must_be_flat():
         blockfit.low_frequency_value(frequency, 2e-6 * (1 + frequency / 1e3))
 
 
-# Open loop
-
-def two_pole(frequency, a0=7760.0, p1=1481.0, p2=20e6):
-    s = 1j * frequency
-    return -a0 / ((1 + s / p1) * (1 + s / p2))
-
-
-def test_open_loop_gain_and_pole():
-    frequency = np.logspace(0, 9, 361)
-    a0, pole = blockfit.open_loop(frequency, two_pole(frequency))
-    assert a0 == pytest.approx(7760, rel=1e-5, abs=0)
-    assert pole == pytest.approx(1481, rel=2e-3, abs=0)
-
-
-def test_open_loop_sweep_starting_past_the_pole_fails():
-    frequency = np.logspace(3.5, 9, 221)
-    with pytest.raises(MeasureError, match="not flat"):
-        blockfit.open_loop(frequency, two_pole(frequency))
-
-
-def test_open_loop_that_never_falls_fails():
-    frequency = np.logspace(0, 2, 81)
-    with pytest.raises(MeasureError, match="never falls"):
-        blockfit.open_loop(frequency, two_pole(frequency))
-
-
 # Slewing
 
 def slew_record(rise=9e6, fall=11e6, high=1.3, low=0.3):
@@ -131,83 +105,151 @@ def test_slew_of_a_short_swing_fails():
         blockfit.slew_rates(*slew_record(high=1.2), 0.3, 1.3)
 
 
-# DC transfer
+# First stage
 
-WINDOW = (0.27, 1.33)
-TRUE = [1.7e-4, -8.3e-5, 1.5e-6, -2.7e-6, 1.1e-6, 0.4e-6]
-
-
-def transfer(noise=1e-12, seed=3):
-    vout = np.linspace(1.46, 0.14, 331)
-    x = (vout - 0.8) / 0.53
-    vid = np.polynomial.polynomial.polyval(x, TRUE)
-    return vout, vid + noise * np.random.default_rng(seed).standard_normal(vout.size)
+def tanh_pair(v, i5=24.5e-6, gm1=157e-6, offset=0.2e-3, k2=0.0):
+    w = (v - offset) + k2 * (v - offset) ** 2
+    return i5 * np.tanh(gm1 * w / i5)
 
 
-def test_polynomial_fit_recovers_a_known_transfer():
-    fit = blockfit.polynomial_fit(*transfer(), WINDOW)
-    assert fit["center"] == pytest.approx(0.8)
-    assert fit["half_span"] == pytest.approx(0.53)
-    assert fit["order"] == 5
-    np.testing.assert_allclose(fit["coefficients"], TRUE, rtol=0, atol=1e-10)
-    assert fit["residual_v"] < 3e-9
+NEAR = np.linspace(-10e-3, 10e-3, 201)
+WIDE = np.linspace(-0.4, 0.4, 401)
 
 
-def test_polynomial_fit_picks_the_lowest_order_that_reaches_the_target():
-    vout, vid = transfer()
-    fit = blockfit.polynomial_fit(vout, vid, WINDOW, target=1e-7)
-    assert fit["order"] < 5
-    assert fit["residual_v"] <= 1e-7
-    assert fit["residuals_v"][fit["order"] - 2] > 1e-7
+def test_first_stage_recovers_a_tanh_pair():
+    pair = blockfit.first_stage(NEAR, tanh_pair(NEAR), WIDE, tanh_pair(WIDE))
+    assert pair["gm1"] == pytest.approx(157e-6, rel=1e-6, abs=0)
+    assert pair["i5"] == pytest.approx(24.5e-6, rel=1e-4, abs=0)
+    assert pair["offset"] == pytest.approx(0.2e-3, rel=1e-5, abs=0)
+    assert pair["shape"][0] == pytest.approx(0.0, abs=1e-3)
+    assert pair["shape"][1] == pytest.approx(0.0, abs=0.05)
 
 
-def test_polynomial_fit_follows_the_window():
-    vout, vid = transfer()
-    fit = blockfit.polynomial_fit(vout, vid, (0.17, 1.43))
-    x = (np.array([0.3, 0.8, 1.3]) - fit["center"]) / fit["half_span"]
-    expected = np.polynomial.polynomial.polyval((np.array([0.3, 0.8, 1.3]) - 0.8) / 0.53, TRUE)
-    np.testing.assert_allclose(np.polynomial.polynomial.polyval(x, fit["coefficients"]), expected,
-                               rtol=0, atol=3e-9)
+def test_first_stage_recovers_its_curvature():
+    pair = blockfit.first_stage(NEAR, tanh_pair(NEAR, k2=0.5), WIDE, tanh_pair(WIDE, k2=0.5))
+    assert pair["shape"][0] == pytest.approx(0.5, rel=1e-3, abs=0)
+    assert pair["i5"] == pytest.approx(24.5e-6, rel=1e-3, abs=0)
 
 
-def test_polynomial_fit_stops_at_the_scatter():
-    # 2.5 nV of scatter passes the 3 nV check, and no order may chase it below twice that
-    vout, vid = transfer(noise=2.5e-9)
-    fit = blockfit.polynomial_fit(vout, vid, WINDOW)
-    assert fit["order"] == 5
-    assert fit["residual_v"] == pytest.approx(2.5e-9, rel=0.15, abs=0)
+def test_first_stage_needs_both_plateaus():
+    short = np.linspace(-0.05, 0.05, 101)
+    with pytest.raises(MeasureError, match="plateau"):
+        blockfit.first_stage(NEAR, tanh_pair(NEAR), short, tanh_pair(short))
 
 
-def test_scatter_floor_reads_the_noise():
-    vout, vid = transfer(noise=1e-9)
-    assert blockfit.scatter_floor(vid) == pytest.approx(1e-9, rel=0.1, abs=0)
+def test_pair_conductance_and_its_curvature():
+    v1 = np.linspace(-15e-3, 15e-3, 121)
+    found = blockfit.pair_conductance(v1, 2e-9 - 1.77e-6 * v1 - 1.0e-6 * v1 ** 2 - 4.4e-6 * v1 ** 3)
+    assert found["go1"] == pytest.approx(1.77e-6, rel=1e-6, abs=0)
+    np.testing.assert_allclose(found["v1_terms"], [-1.0e-6, -4.4e-6], rtol=1e-5)
+    assert found["v1_range"] == pytest.approx([-15e-3, 15e-3])
 
 
-def test_polynomial_fit_refuses_a_noisy_sweep():
-    with pytest.raises(MeasureError, match="scatters"):
-        blockfit.polynomial_fit(*transfer(noise=20e-9), WINDOW)
+# Output stage
+
+def stage(u, vout):
+    """A second stage: M6 square law less M7, with output conductance that bends."""
+    x = vout - 0.8
+    return 2.82e-3 * u + 14e-3 * u ** 2 + 18.9e-6 * x + 1.2e-6 * x ** 2 - 2e-6 * x ** 3 - 0.1 * u * x - 6e-6
 
 
-def test_polynomial_fit_refuses_a_sweep_short_of_the_window():
-    vout, vid = transfer()
-    keep = vout < 1.3
+def stage_runs(shift=0.0):
+    runs = []
+    for offset in np.linspace(-3e-3, 3e-3, 7):
+        vout = np.linspace(0.1, 1.5, 141)
+        u = -0.011 * (vout - 0.8) + 0.002 * (vout - 0.8) ** 2 + offset + shift
+        runs.append((u, vout, stage(u, vout)))
+    # the line as in the driver goes first
+    return runs[3:4] + runs[:3] + runs[4:]
+
+
+def test_output_stage_recovers_a_known_law():
+    law = blockfit.output_stage(stage_runs(), (0.27, 1.33), target=1e-13)
+    assert law["residual_a"] < 1e-13
+    from lipzero.model.laws import OutputStage
+    found = OutputStage(dict(law, pull_up=[1.0]))
+    for u, vout in ((0.0, 0.8), (2e-3, 0.3), (-2e-3, 1.3), (1e-3, 1.0)):
+        u = u - 0.011 * (vout - 0.8)
+        assert found.law(u, vout) == pytest.approx(stage(u, vout), abs=1e-12)
+
+
+def test_output_stage_order_follows_the_target():
+    loose = blockfit.output_stage(stage_runs(), (0.27, 1.33), target=1e-7)
+    tight = blockfit.output_stage(stage_runs(), (0.27, 1.33))
+    assert sum(loose["order"]) < sum(tight["order"])
+    assert loose["residual_a"] <= 1e-7
+
+
+def test_output_stage_refuses_runs_short_of_the_window():
+    runs = [(u[vout < 1.2], vout[vout < 1.2], i[vout < 1.2]) for u, vout, i in stage_runs()]
     with pytest.raises(MeasureError, match="short of the window"):
-        blockfit.polynomial_fit(vout[keep], vid[keep], WINDOW)
+        blockfit.output_stage(runs, (0.27, 1.33))
 
 
-def test_polynomial_fit_refuses_garbled_data():
-    vout, vid = transfer()
-    vid[100] = np.nan
+def test_output_stage_refuses_garbled_data():
+    runs = stage_runs()
+    current = runs[2][2].copy()
+    current[40] = np.nan
+    runs[2] = (runs[2][0], runs[2][1], current)
     with pytest.raises(MeasureError):
-        blockfit.polynomial_fit(vout, vid, WINDOW)
+        blockfit.output_stage(runs, (0.27, 1.33))
 
 
-def test_polynomial_fit_refuses_a_jump():
-    # a solver that lands on another branch for part of the sweep
-    vout, vid = transfer()
-    vid = vid + 1e-6 * (vout > 0.9)
-    with pytest.raises(MeasureError):
-        blockfit.polynomial_fit(vout, vid, WINDOW)
+def test_pull_up_of_m7():
+    vout = np.linspace(0.1, 1.5, 141)
+    coefficients, residual = blockfit.pull_up(vout, 148.6e-6 - 1.0e-6 * (vout - 0.8) / 0.53, (0.27, 1.33))
+    assert coefficients[:2] == pytest.approx([148.6e-6, -1.0e-6], rel=1e-6)
+    assert residual < 1e-12
+
+
+# Miller stage in place
+
+def test_miller_capacitances():
+    frequency = np.logspace(5, 7, 21)
+    s = 2j * np.pi * frequency
+    driven_vc = {"v1": -s * 16e-15, "vc": -s * 2.13e-12, "vout": s * 2.049e-12}
+    driven_v1 = {"v1": -s * 1.2e-12, "vc": s * 18e-15, "vout": -2.82e-3 + s * 342e-15}
+    driven_vout = {"v1": s * 72e-15, "vc": s * 2.049e-12, "vout": -s * 3.17e-12}
+    found = blockfit.miller_capacitances(frequency, driven_vc, driven_v1, driven_vout)
+    assert found == pytest.approx({"cc": 2.049e-12, "cdg": 342e-15, "cgd": 72e-15}, rel=1e-9)
+    driven_vout["vc"] = s * 2.2e-12
+    with pytest.raises(MeasureError, match="one way"):
+        blockfit.miller_capacitances(frequency, driven_vc, driven_v1, driven_vout)
+
+
+def test_gate_drain_against_the_output_level():
+    levels = np.linspace(0.2, 1.4, 16)
+    cgd = 72e-15 + 4e-15 * (0.8 - levels) ** 2
+    found = blockfit.gate_drain(levels, 2j * np.pi * 1e5 * cgd, 1e5)
+    x = (levels - found["center"]) / found["half_span"]
+    np.testing.assert_allclose(np.polynomial.polynomial.polyval(x, found["coefficients"]), cgd, rtol=1e-9)
+    assert len(found["coefficients"]) == 3
+
+
+def mz(v1, vc, conductance=1 / 3.75e3, overdrive=0.04):
+    """A MOS in triode: i = g (vds - vds^2 / (2 vov)) with vov following the source."""
+    d = v1 - vc
+    vov = overdrive - (v1 + vc) / 2
+    return conductance / overdrive * (vov * d)
+
+
+def test_nulling_recovers_a_triode_law():
+    runs = []
+    for v1 in np.linspace(-15e-3, 15e-3, 7):
+        vc = np.linspace(-25e-3, 25e-3, 101)
+        runs.append((np.full(vc.size, v1), vc, mz(v1, vc)))
+    law = blockfit.nulling(runs)
+    assert law["rz"] == pytest.approx(3.75e3, rel=1e-6)
+    from lipzero.model.laws import Nulling
+    found = Nulling({"nulling": law})
+    for v1, vc in ((0.0, 1e-3), (5e-3, 2e-3), (-4e-3, -8e-3)):
+        assert found.current(v1, vc) == pytest.approx(mz(v1, vc), abs=1e-13)
+
+
+def test_nulling_refuses_too_few_runs():
+    vc = np.linspace(-25e-3, 25e-3, 101)
+    with pytest.raises(MeasureError, match="square"):
+        blockfit.nulling([(np.zeros(vc.size), vc, mz(0.0, vc))])
 
 
 # Gain resistors and input capacitance
@@ -251,20 +293,21 @@ def test_input_capacitance():
 
 # Noise
 
-def test_noise_fit_recovers_white_and_flicker():
+def test_noise_fit_recovers_white_and_flicker_of_its_own_slope():
     frequency = np.logspace(1, 6, 251)
-    white, flicker, misfit = blockfit.noise_fit(frequency, np.sqrt(2.6e-15 + 2.5e-11 / frequency))
-    assert white == pytest.approx(2.6e-15, rel=1e-6, abs=0)
-    assert flicker == pytest.approx(2.5e-11, rel=1e-6, abs=0)
-    assert misfit < 1e-6
+    found = blockfit.noise_fit(frequency, np.sqrt(2.6e-15 + 2.5e-11 / frequency ** 0.84))
+    assert found["white"] == pytest.approx(2.6e-15, rel=1e-6, abs=0)
+    assert found["flicker"] == pytest.approx(2.5e-11, rel=1e-6, abs=0)
+    assert found["slope"] == pytest.approx(0.84, rel=1e-6, abs=0)
+    assert found["misfit_db"] < 1e-6
 
 
 def test_noise_fit_weighs_decades_alike():
     # four times the points in the top decade must not move the fit
     frequency = np.unique(np.concatenate([np.logspace(1, 6, 251), np.logspace(5, 6, 1001)]))
-    white, flicker, _ = blockfit.noise_fit(frequency, np.sqrt(2.6e-15 + 2.5e-11 / frequency))
-    assert white == pytest.approx(2.6e-15, rel=1e-6, abs=0)
-    assert flicker == pytest.approx(2.5e-11, rel=1e-6, abs=0)
+    found = blockfit.noise_fit(frequency, np.sqrt(2.6e-15 + 2.5e-11 / frequency))
+    assert found["white"] == pytest.approx(2.6e-15, rel=1e-6, abs=0)
+    assert found["slope"] == pytest.approx(1.0, rel=1e-6, abs=0)
 
 
 def test_noise_fit_refuses_a_dead_density():
@@ -273,6 +316,13 @@ def test_noise_fit_refuses_a_dead_density():
     density[10] = 0
     with pytest.raises(MeasureError):
         blockfit.noise_fit(frequency, density)
+
+
+def test_thermal_energy_of_a_resistor():
+    kt = 1.380649e-23 * 358.15
+    assert blockfit.thermal_energy(np.full(5, np.sqrt(4 * kt * 1e3)), 1e3) == pytest.approx(kt, rel=1e-12)
+    with pytest.raises(MeasureError, match="not flat"):
+        blockfit.thermal_energy(np.sqrt(4 * kt * 1e3) * np.array([1.0, 1.1]), 1e3)
 
 
 # Decks
@@ -289,10 +339,11 @@ def test_bench_deck_keeps_the_extracted_core(tmp_path, monkeypatch):
     template.write_text("* bench: title\n.include spice/driver.spice\n.include build/spice/shadows.spice\n"
                         "xdut vdd 0 vin vref ibias pd vout driver\n.control\nop\n.endc\n.end\n")
 
-    deck = Simulator(tmp_path, header, netlist, print).deck(template, "bench", ["echo done"])
+    deck = Simulator(tmp_path, header, netlist, print).deck(template, "bench", ["echo done"], {"v1_ref": 0.62})
     lines = deck.read_text().splitlines()
     assert lines[0] == "* bench: title"
-    assert lines[1:3] == [f".include {header.resolve()}", f".include {netlist.resolve()}"]
+    assert lines[1] == ".param v1_ref=0.62"
+    assert lines[2:4] == [f".include {header.resolve()}", f".include {netlist.resolve()}"]
     assert not any("core.spice" in line or "ota.spice" in line or "driver.spice" in line for line in lines)
     assert ".subckt ota vdd vss inp inn ibias pd vout" in lines
     assert ".subckt driver vdd vss vin vref ibias pd vout" in lines
@@ -335,22 +386,3 @@ def test_bias_line_of_the_wrong_sign_fails():
         blockfit.bias_line(frequency, vbp_held, -out_held, vbp_loop, vout_loop)
     with pytest.raises(MeasureError, match="1/k"):
         blockfit.bias_line(frequency, vbp_held, out_held, -vbp_loop, vout_loop)
-
-
-# Level dependence
-
-def test_level_dependence_of_a_known_quadratic():
-    levels = [0.3, 0.8, 1.3]
-    values = [3e-3 * (1 + 0.2 * (v - 0.8) - 0.05 * (v - 0.8) ** 2) for v in levels]
-    slope, curve = blockfit.level_dependence(levels, values, 0.8)
-    assert slope == pytest.approx(0.2, rel=1e-9, abs=0)
-    assert curve == pytest.approx(-0.05, rel=1e-9, abs=0)
-    # the order of the levels does not matter
-    assert blockfit.level_dependence(levels[::-1], values[::-1], 0.8) == pytest.approx((slope, curve))
-
-
-def test_level_dependence_needs_both_sides():
-    with pytest.raises(MeasureError, match="each side"):
-        blockfit.level_dependence([0.8, 1.0, 1.3], [1.0, 1.1, 1.2], 0.8)
-    with pytest.raises(MeasureError, match="three positive"):
-        blockfit.level_dependence([0.3, 0.8, 1.3], [1.0, float("nan"), 1.2], 0.8)

@@ -8,32 +8,49 @@ import pytest
 from lipzero import model
 
 
+def output_law(window, center=0.8, half_span=0.53, gm6=1.7e-3, g2=20e-6, load=6.04e-6, cubic=0.0, i7=150e-6):
+    """A second stage with S = -load + gm6 u + g2 (vout - center) + cubic x^3, and M7 carrying i7."""
+    return {"window": window, "center": center, "half_span": half_span, "line": [0.0],
+            "delta_range": [-0.05, 0.05], "delta_scale": 0.01,
+            "coefficients": [[-load, g2 * half_span, 0.0, cubic], [gm6 * 0.01, 0.0, 0.0, 0.0]],
+            "order": [1, 3], "residual_a": 1e-10, "pull_up": [i7]}
+
+
 def base():
     return {
         "corner": "test",
-        "opamp": {"gm1": 137e-6, "go1": 0.74e-6, "tau1": 8e-9, "c1": 0.3e-12, "gm6": 1.7e-3, "g2": 20e-6,
-                  "c2": 0.5e-12, "cc": 2e-12, "rz": 5.9e3, "i5": 20e-6, "i7": 120e-6, "vout_q": 0.8,
-                  "gbp": 105e-6, "cbp": 4e-12, "cbo": 0.0, "gm7": 1.5e-3,
-                  "gm6_slope": 0.0, "gm6_curve": 0.0, "rz_slope": 0.0, "rz_curve": 0.0},
-        "output_stage": [
-            {"window": [0.27, 1.33], "center": 0.8, "half_span": 0.53,
-             "coefficients": [0.0, -6.4e-5], "order": 1, "residual_v": 1e-10},
-            {"window": [0.17, 1.43], "center": 0.8, "half_span": 0.63,
-             "coefficients": [0.0, -7.6e-5], "order": 1, "residual_v": 1e-10},
-        ],
-        "network": {"rin": 24.8e3, "rf": 49.6e3, "cf": 0.2e-12, "c_inn": 0.3e-12, "c_out": 0.05e-12,
-                    "res_vc1": 0.0, "res_vc2": 0.0, "units_rf": 2, "rs": 100.0, "cload": 10e-12, "vin_q": 0.35,
-                    "vref": 0.5},
-        "noise": {"white": 0.0, "flicker": 0.0},
+        "units": model.UNITS,
+        "opamp": {"gm1": 137e-6, "go1": 0.74e-6, "tau1": 8e-9, "c1": 0.3e-12, "cc": 2e-12, "cdg": 0.0,
+                  "c2": 0.5e-12, "gbp": 105e-6, "cbp": 4e-12, "cbo": 0.0, "gm7": 1.5e-3,
+                  "v1_ref": 0.62, "inn_ref": 0.5},
+        "first_stage": {"i5": 20e-6, "offset": 0.0, "shape": [], "input_range": [-0.4, 0.4],
+                        "v1_terms": [], "v1_range": [-0.015, 0.015]},
+        "gate_drain": {"window": [0.2, 1.4], "center": 0.8, "half_span": 0.6, "coefficients": [0.0]},
+        "nulling": {"s_span": 0.012, "d_span": 0.01, "coefficients": [[0.0, 0.01 / 5.9e3]]},
+        "output_stage": [output_law([0.27, 1.33]), output_law([0.17, 1.43], half_span=0.63)],
+        "network": {"rin": 24.8e3, "rf": 49.6e3, "cf": 0.2e-12, "c_inn": 0.03e-12, "c_inn_pair": 0.27e-12,
+                    "c_out": 0.05e-12, "res_vc1": 0.0, "res_vc2": 0.0, "units_rf": 2, "rs": 100.0,
+                    "r_vref": 1000.0, "cload": 10e-12, "vin_q": 0.35, "vref": 0.5},
+        "noise": {"white": 0.0, "flicker": 0.0, "slope": 1.0, "kt": 0.0},
         "measured": {},
     }
+
+
+def set_gm6(params, gm6):
+    for law in params["output_stage"]:
+        law["coefficients"][1][0] = gm6 * law["delta_scale"]
 
 
 def single_pole():
     """A Miller integrator with a fast second stage: one closed-loop pole at gm1 beta / Cc."""
     params = base()
-    params["opamp"].update(gm1=100e-6, go1=1e-6, tau1=1e-13, c1=1e-15, gm6=1.0, g2=1e-6, rz=1.0, i5=1.0, i7=1.0)
-    params["network"].update(cf=0.0, c_inn=1e-15, c_out=0.0)
+    params["opamp"].update(gm1=100e-6, go1=1e-6, tau1=1e-13, c1=1e-15)
+    params["first_stage"]["i5"] = 1.0
+    params["nulling"]["coefficients"] = [[0.0, 0.01 / 1.0]]
+    for law in params["output_stage"]:
+        law.update(coefficients=output_law(law["window"], half_span=law["half_span"], gm6=1.0, g2=1e-6)["coefficients"],
+                   pull_up=[1.0])
+    params["network"].update(cf=0.0, c_inn=0.5e-15, c_inn_pair=0.5e-15, c_out=0.0)
     return params
 
 
@@ -62,56 +79,81 @@ def test_slower_first_stage_settles_later():
     assert model.settling(slow)["rise_ns"] > 1.8 * model.settling(fast)["rise_ns"]
 
 
+def test_tail_current_sets_the_slew_rate():
+    # with a fast second stage the first stage's whole tail current runs into Cc
+    params = single_pole()
+    params["first_stage"]["i5"] = 5e-6
+    rise, fall = model.slew_rates(params)
+    assert rise == pytest.approx(5e-6 / params["opamp"]["cc"], rel=0.01)
+    assert fall == pytest.approx(5e-6 / params["opamp"]["cc"], rel=0.01)
+
+
+def test_weak_pull_up_slows_the_rising_edge_only():
+    params = base()
+    params["first_stage"]["i5"] = 20e-6
+    for law in params["output_stage"]:
+        law["pull_up"] = [40e-6]
+    settled = model.settling(params)
+    assert settled["rise_ns"] > 1.3 * settled["fall_ns"]
+
+
 # THD
 
 def with_cubic(params, a3):
-    for fit in params["output_stage"]:
-        fit["coefficients"] = [0.0, -6.4e-5, 0.0, a3]
-    params["opamp"].update(i5=1.0, i7=1.0)
+    for law in params["output_stage"]:
+        law["coefficients"][0][3] = a3
+    params["first_stage"]["i5"] = 1.0
+    for law in params["output_stage"]:
+        law["pull_up"] = [1.0]
     return params
 
 
 def analytic_hd3(params, a3, amplitude):
     """HD3 in dBc of a cubic output current inside a static loop.
 
-    The current K a3 x^3 (K = gm1 gm6 / go1) leaves the output node, whose
-    resistance is 1/(g2 + gL) with the loop open and (1 + T0) times lower with
-    it closed; sin^3 holds a quarter of its amplitude at the third harmonic.
+    The current a3 x^3 leaves the output node, whose resistance is 1/(g2 + gL)
+    with the loop open and (1 + T0) times lower with it closed; sin^3 holds a
+    quarter of its amplitude at the third harmonic.
     """
     o, n = params["opamp"], params["network"]
+    law = params["output_stage"][0]
+    gm6 = law["coefficients"][1][0] / law["delta_scale"]
+    g2 = law["coefficients"][0][1] / law["half_span"]
     rin, rf = n["rin"] + n["rs"], n["rf"]
-    load = o["g2"] + 1 / (rin + rf)
-    loop = o["gm1"] * o["gm6"] / (o["go1"] * load) * rin / (rin + rf)
+    load = g2 + 1 / (rin + rf)
+    loop = o["gm1"] * gm6 / (o["go1"] * load) * rin / (rin + rf)
     gain = rf / rin * loop / (1 + loop)
     fundamental = gain * amplitude
-    half_span = params["output_stage"][0]["half_span"]
-    current = o["gm1"] * o["gm6"] / o["go1"] * a3 * (fundamental / half_span) ** 3 / 4
+    current = a3 * (fundamental / law["half_span"]) ** 3 / 4
     return 20 * math.log10(current / (load * (1 + loop)) / fundamental)
 
 
 def test_cubic_inside_known_loop_gives_analytic_hd3():
-    a3 = 2e-6
+    a3 = 0.2e-6
     params = with_cubic(base(), a3)
     assert model.thd_dbc(params, 1.0, 20.0) == pytest.approx(analytic_hd3(params, a3, 0.25), abs=0.05)
 
 
-def test_level_dependence_keeps_the_static_curve():
-    a3 = 2e-6
+def test_nulling_and_gate_drain_leave_the_static_curve():
+    # Mz carries no current at DC and M6's gate-drain capacitance none either
+    a3 = 0.2e-6
     params = with_cubic(base(), a3)
-    params["opamp"].update(gm6_slope=-0.14, gm6_curve=-0.02, rz_slope=-0.24, rz_curve=0.05)
+    params["nulling"]["coefficients"] = [[0.0, 0.01 / 5.9e3, 3e-8], [0.0, 4e-7, 0.0]]
+    params["gate_drain"]["coefficients"] = [72e-15, -3e-15, 4e-15]
     assert model.thd_dbc(params, 1.0, 20.0) == pytest.approx(analytic_hd3(params, a3, 0.25), abs=0.05)
 
 
-def test_level_dependence_distorts_at_high_frequency():
+def test_gate_drain_coupling_distorts_at_high_frequency():
     flat = base()
+    flat["gate_drain"]["coefficients"] = [72e-15]
     bent = base()
-    bent["opamp"].update(gm6_slope=-0.14, gm6_curve=-0.02, rz_slope=-0.24, rz_curve=0.05)
-    assert model.thd_dbc(bent, 1.0, 100e3) > model.thd_dbc(flat, 1.0, 100e3) + 20
+    bent["gate_drain"]["coefficients"] = [72e-15, -3e-15, 4e-15]
+    assert model.thd_dbc(bent, 1.0, 100e3) > model.thd_dbc(flat, 1.0, 100e3) + 10
 
 
 def test_hd3_rises_9_db_for_double_cubic():
-    low = model.thd_dbc(with_cubic(base(), 1e-6), 1.0, 20.0)
-    high = model.thd_dbc(with_cubic(base(), 2e-6), 1.0, 20.0)
+    low = model.thd_dbc(with_cubic(base(), 0.1e-6), 1.0, 20.0)
+    high = model.thd_dbc(with_cubic(base(), 0.2e-6), 1.0, 20.0)
     assert high - low == pytest.approx(20 * math.log10(2), abs=0.05)
 
 
@@ -136,8 +178,8 @@ def test_even_resistor_coefficient_cancels_between_equal_units():
     assert model.thd_dbc(one_unit) > model.thd_dbc(bent) + 20
 
 
-def test_no_fit_for_wider_swing():
-    with pytest.raises(model.ModelError, match="no output-stage fit"):
+def test_no_law_for_wider_swing():
+    with pytest.raises(model.ModelError, match="no output-stage law"):
         model.thd_dbc(base(), 1.5, 10e3)
 
 
@@ -146,20 +188,20 @@ def test_no_fit_for_wider_swing():
 def test_open_loop_dc_gain():
     params = base()
     o, n = params["opamp"], params["network"]
-    load = o["g2"] + 1 / (n["rf"] + n["rin"] + n["rs"])
-    expected = 20 * math.log10(o["gm1"] / o["go1"] * o["gm6"] / load)
+    load = 20e-6 + 1 / (n["rf"] + n["rin"] + n["rs"])
+    expected = 20 * math.log10(o["gm1"] / o["go1"] * 1.7e-3 / load)
     assert model.dc_gain_db(params) == pytest.approx(expected, abs=1e-3)
 
 
-def test_first_stage_fit_recovers_gm1_and_go1():
+def test_open_loop_pole_of_the_miller_stage():
+    # the two-node Miller stage's dominant pole, g1 g2 / (gm6 Cc + g1 (C2 + Cc) + g2 (C1 + Cc))
     params = base()
-    frequency = np.logspace(0, 5, 2001)
-    gain = np.abs(model.open_loop(params, frequency))
-    a0 = gain[0]
-    pole = float(np.interp(math.log(math.sqrt(2)), -np.log(gain / a0), frequency))
-    fitted = model.fit_first_stage(params, a0, pole)
-    assert fitted["opamp"]["gm1"] == pytest.approx(params["opamp"]["gm1"], rel=2e-3)
-    assert fitted["opamp"]["go1"] == pytest.approx(params["opamp"]["go1"], rel=2e-3)
+    o, n = params["opamp"], params["network"]
+    load = 20e-6 + 1 / (n["rf"] + n["rin"] + n["rs"])
+    c2 = o["c2"] + n["cload"] + n["c_out"]
+    pole = o["go1"] * load / (1.7e-3 * o["cc"] + o["go1"] * (c2 + o["cc"]) + load * (o["c1"] + o["cc"])) / (2 * math.pi)
+    gain = np.abs(model.open_loop(params, [1e-3, pole]))
+    assert gain[1] / gain[0] == pytest.approx(1 / math.sqrt(2), rel=0.01)
 
 
 def test_phase_margin_of_single_pole_loop():
@@ -170,6 +212,20 @@ def test_phase_margin_of_single_pole_loop():
     beta = (n["rin"] + n["rs"]) / (n["rin"] + n["rs"] + n["rf"])
     assert crossing == pytest.approx(params["opamp"]["gm1"] * beta / (2 * math.pi * params["opamp"]["cc"]),
                                      rel=0.01)
+
+
+def test_phase_margin_of_two_pole_loop():
+    # T = T0 / ((1 + s/p1)(1 + s/p2)) with p1 from Cc and p2 from the first stage's delay
+    params = single_pole()
+    o, n = params["opamp"], params["network"]
+    beta = (n["rin"] + n["rs"]) / (n["rin"] + n["rs"] + n["rf"])
+    crossing = o["gm1"] * beta / (2 * math.pi * o["cc"])
+    o["tau1"] = 1 / (2 * math.pi * crossing)
+    # at the unity-gain crossing of gm1 beta / (s Cc (1 + s tau1)), w tau1 = 0.786
+    wt = math.sqrt((math.sqrt(5) - 1) / 2)
+    margin, found = model.phase_margin(params)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(wt)), abs=0.3)
+    assert found == pytest.approx(crossing * wt, rel=0.01)
 
 
 def test_closed_loop_follows_the_network_when_the_amplifier_is_fast():
@@ -193,48 +249,75 @@ def test_bias_line_is_a_high_pass_of_the_output():
 
 
 def typical():
-    """Rounded parameters of the driver at tt, with the 1 Vpp fit left linear."""
+    """Rounded parameters of the driver at tt, with the 1 Vpp law left linear."""
     params = base()
-    params["opamp"].update(gm1=145e-6, go1=1.63e-6, tau1=8.1e-9, c1=1.32e-12, gm6=2.82e-3, g2=18.9e-6,
-                           c2=0.87e-12, cc=1.96e-12, rz=3.93e3, i5=22e-6, i7=116e-6,
-                           gbp=105e-6, cbp=4.0e-12, cbo=0.0, gm7=1.57e-3)
-    params["network"].update(cf=0.205e-12, c_inn=0.633e-12, c_out=4e-15)
+    params["opamp"].update(gm1=157e-6, go1=1.77e-6, tau1=8.2e-9, c1=1.07e-12, c2=0.44e-12, cc=2.05e-12,
+                           cdg=0.34e-12, gbp=105e-6, cbp=4.0e-12, cbo=0.0, gm7=1.57e-3)
+    params["first_stage"]["i5"] = 24.5e-6
+    params["nulling"]["coefficients"] = [[0.0, 0.01 / 3.75e3]]
+    params["gate_drain"]["coefficients"] = [72e-15]
+    for law in params["output_stage"]:
+        law.update(coefficients=output_law(law["window"], half_span=law["half_span"], gm6=2.82e-3,
+                                           g2=18.9e-6)["coefficients"], pull_up=[148e-6])
+    params["network"].update(cf=0.205e-12, c_inn=0.026e-12, c_inn_pair=0.607e-12, c_out=4e-15)
     return params
 
 
-def test_bias_line_kick_slows_both_edges():
-    quiet = model.settling(typical())
-    kicked = typical()
-    kicked["opamp"]["cbo"] = 52e-15
-    kicked = model.settling(kicked)
-    assert kicked["rise_ns"] > 1.1 * quiet["rise_ns"]
-    assert kicked["fall_ns"] > 1.1 * quiet["fall_ns"]
+def test_jacobian_is_the_derivative_of_the_currents():
+    driver = model.Driver(typical())
+    y = driver.quiescent(0.35) + np.array([1e-3, 2e-4, 3e-3, -2e-3, 0.05, 1e-3])
+    step = 1e-7
+    numeric = np.column_stack([(driver.node_currents(y + step * column, 0.35)
+                                - driver.node_currents(y - step * column, 0.35)) / (2 * step)
+                               for column in np.eye(6)])
+    assert np.allclose(driver.jacobian(y, 0.35), numeric, rtol=1e-6, atol=1e-12)
 
 
-def test_slew_fit_recovers_limits():
+def test_gate_drain_capacitance_couples_v1_to_vout():
     params = base()
-    params["opamp"].update(i5=15e-6, i7=60e-6)
-    rise, fall = model.slew_rates(params)
-    start = copy.deepcopy(params)
-    start["opamp"].update(i5=40e-6, i7=1.0)
-    fitted = model.fit_slew_limits(start, rise, fall)
-    assert fitted["opamp"]["i5"] == pytest.approx(15e-6, rel=0.01)
-    assert fitted["opamp"]["i7"] == pytest.approx(60e-6, rel=0.01)
+    params["gate_drain"]["coefficients"] = [72e-15, -3e-15]
+    driver = model.Driver(params)
+    capacitance = driver.capacitance(driver.quiescent(0.35))
+    assert capacitance[2, 4] == pytest.approx(-capacitance[2, 2] + params["opamp"]["c1"], rel=1e-9)
+    assert -capacitance[2, 4] == pytest.approx(72e-15, rel=0.05)
 
 
 # Noise
 
-def test_white_noise_integrates_to_analytic_figure():
+def noise_gain(params):
+    n = params["network"]
+    return (n["rs"] + n["rin"] + n["rf"]) / n["rf"]
+
+
+def test_opamp_white_noise_reaches_the_input_through_the_noise_gain():
     params = base()
-    params["noise"]["white"] = (40e-9) ** 2
-    expected = 40e-9 * math.sqrt(1e6 - 10) * 1e6
+    params["noise"]["white"] = (30e-9) ** 2
+    expected = noise_gain(params) * 30e-9 * math.sqrt(1e6 - 10) * 1e6
     assert model.input_noise_uvrms(params) == pytest.approx(expected, rel=1e-9)
 
 
-def test_flicker_noise_integrates_per_decade():
+def test_flicker_noise_of_free_slope_integrates_in_closed_form():
+    params = base()
+    params["noise"].update(flicker=1e-12, slope=0.84)
+    expected = noise_gain(params) * math.sqrt(1e-12 * (1e6 ** 0.16 - 10 ** 0.16) / 0.16) * 1e6
+    assert model.input_noise_uvrms(params) == pytest.approx(expected, rel=1e-9)
+
+
+def test_flicker_noise_of_slope_one_integrates_per_decade():
     params = base()
     params["noise"]["flicker"] = 1e-12
-    expected = math.sqrt(1e-12 * math.log(1e5)) * 1e6
+    expected = noise_gain(params) * math.sqrt(1e-12 * math.log(1e5)) * 1e6
+    assert model.input_noise_uvrms(params) == pytest.approx(expected, rel=1e-9)
+
+
+def test_resistors_add_their_thermal_noise():
+    params = base()
+    kt = 1.380649e-23 * 300.15
+    params["noise"]["kt"] = kt
+    n = params["network"]
+    source = n["rs"] + n["rin"]
+    density = 4 * kt * (source + source ** 2 / n["rf"] + noise_gain(params) ** 2 * n["r_vref"])
+    expected = math.sqrt(density * (1e6 - 10)) * 1e6
     assert model.input_noise_uvrms(params) == pytest.approx(expected, rel=1e-9)
 
 
@@ -260,14 +343,34 @@ def no_rf(params):
     del params["network"]["rf"]
 
 
-def text_gm6(params):
-    params["opamp"]["gm6"] = "1.7m"
+def text_gm1(params):
+    params["opamp"]["gm1"] = "157u"
+
+
+def capacitance_in_picofarads(params):
+    params["units"] = dict(params["units"], **{"opamp.cc": "pF"})
+
+
+def no_units(params):
+    del params["units"]
+
+
+def ragged_law(params):
+    params["output_stage"][0]["coefficients"][1] = [1e-5, 0.0]
+
+
+def negative_tail(params):
+    params["first_stage"]["i5"] = -20e-6
 
 
 @pytest.mark.parametrize("spoil, message", [
     (nan_cc, "opamp.cc is not finite"),
     (no_rf, "network.rf is missing"),
-    (text_gm6, "opamp.gm6 is not a number"),
+    (text_gm1, "opamp.gm1 is not a number"),
+    (capacitance_in_picofarads, "units differ.*opamp.cc"),
+    (no_units, "units differ"),
+    (ragged_law, "rows differ"),
+    (negative_tail, "first_stage.i5 must be positive"),
 ])
 def test_bad_parameter(tmp_path, spoil, message):
     params = base()
@@ -282,10 +385,3 @@ def test_round_trip(tmp_path):
     path = tmp_path / "parameters.json"
     model.save_parameters(base(), path)
     assert model.load_parameters(path) == base()
-
-
-def test_weak_pull_up_slows_the_rising_edge_only():
-    params = base()
-    params["opamp"].update(i5=20e-6, i7=40e-6)
-    settled = model.settling(params)
-    assert settled["rise_ns"] > 1.3 * settled["fall_ns"]

@@ -10,6 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import thd_sweeps
 from lipzero.spicedata import MeasureError
+from test_model import base
 from test_post import write_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -130,17 +131,7 @@ def test_model_run_without_parameters_fails(tmp_path):
 
 
 # made-up parameters that only have to be valid for the model's API
-PARAMETERS = {
-    "opamp": {"gm1": 160e-6, "go1": 3e-6, "c1": 0.7e-12, "gm6": 2.55e-3, "g2": 20e-6, "c2": 0.3e-12,
-              "cc": 1.94e-12, "rz": 3.3e3, "i5": 20e-6, "i7": 200e-6, "vout_q": 0.8, "tau1": 8e-9,
-              "gbp": 105e-6, "cbp": 4e-12, "cbo": 50e-15, "gm7": 1.5e-3,
-              "gm6_slope": -0.14, "gm6_curve": -0.02, "rz_slope": -0.24, "rz_curve": 0.05},
-    "network": {"rin": 24.8e3, "rf": 49.6e3, "cf": 0.1e-12, "c_inn": 1e-12, "c_out": 0.5e-12,
-                "res_vc1": 0.0, "res_vc2": 0.0, "units_rf": 2, "rs": 100, "cload": 10e-12, "vin_q": 0.35, "vref": 0.5},
-    "noise": {"white": 2.5e-15, "flicker": 1.5e-11},
-    "output_stage": [{"center": 0.8, "half_span": 0.65, "residual_v": 1e-6, "window": [0.15, 1.45],
-                      "coefficients": [0.0, 1e-4, 2e-6, 1e-6]}],
-}
+PARAMETERS = base()
 
 
 def model_run(spec):

@@ -31,6 +31,19 @@ def test_elements_recovered():
     np.testing.assert_allclose(elements["c2"], 10.3e-12, rtol=1e-6)
 
 
+def test_elements_recovered_beside_m6_couplings():
+    runs = solve(FREQUENCY, cgd=72e-15, cdg=342e-15)
+    elements = stage_elements(FREQUENCY, nets(runs["i"]), nets(runs["n"]), nets(runs["s"]), 1.94e-12,
+                              72e-15, 342e-15)
+    np.testing.assert_allclose(elements["gm6"], 2.55e-3, rtol=1e-6)
+    np.testing.assert_allclose(elements["rz"], 3.3e3, rtol=1e-6)
+    np.testing.assert_allclose(elements["c1"], 0.7e-12, rtol=1e-6)
+    np.testing.assert_allclose(elements["c2"], 10.3e-12, rtol=1e-6)
+    # left out, the couplings land in C1 and gm6
+    blind = stage_elements(FREQUENCY, nets(runs["i"]), nets(runs["n"]), nets(runs["s"]), 1.94e-12)
+    assert abs(blind["c1"][200] - 0.7e-12) > 5e-15
+
+
 def test_zero_on_pole_reads_near_zero():
     # Rz gm6 = 1 + (C1 + C2)/Cc + C1 C2/Cc^2 puts the zero exactly on p2
     c1, c2, cc, gm6 = 0.7e-12, 10.3e-12, 1.94e-12, 2.55e-3

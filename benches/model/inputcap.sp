@@ -1,4 +1,5 @@
-* inputcap: capacitance into the op-amp's inverting input, loop closed for DC only
+* inputcap: capacitance into the op-amp's inverting input, loop closed for DC only, and the
+* operating point at which the other block runs hold v1, inn and vout
 .include spice/ota.spice
 
 vdd vdd 0 {vdd}
@@ -21,6 +22,13 @@ cload vout 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
+op
+let v1_ref = v(xota.xcore.v1)
+let inn_ref = v(amp_inn)
+let vout_ref = v(vout)
+echo "v1_ref = $&v1_ref"
+echo "inn_ref = $&inn_ref"
+echo "vout_ref = $&vout_ref"
 save i(vdrive) v(amp_inn) i(lbreak)
 ac dec 10 100k 10meg
 wrdata inputcap.txt i(vdrive) v(amp_inn) i(lbreak)

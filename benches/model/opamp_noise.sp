@@ -1,0 +1,39 @@
+* opamp_noise: input-referred noise of the op-amp alone, and the simulator's 4kT
+.include spice/ota.spice
+
+vdd vdd 0 {vdd}
+ibias vdd ibias dc 10u
+vpd pd 0 dc 0
+
+* the input source has no resistor, so only the op-amp's own noise is referred to it
+vinp inp 0 dc 0.5 ac 1
+xota vdd 0 inp inn ibias pd vout ota
+
+* The loop is closed for DC only, by a noiseless copy of vout 0.3 V lower through 1 MH, so vout
+* sits at 0.8 V; 1 F holds inn for AC. The network's load is a noiseless conductance.
+vshift shift 0 dc 0.3
+efb fb 0 vout shift 1
+lfb fb inn 1e6
+cinn inn 0 1
+vfar far 0 dc 0.35
+gload vout far vout far 13.4u
+cload vout 0 10p
+
+* a plain 1 kOhm resistor: its density is 4kT times 1 kOhm
+rkt kt 0 1k
+ckt kt 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vout_op = v(vout)
+echo "opamp_vout_v = $&vout_op"
+noise v(vout) vinp dec 20 10 1e6
+setplot noise1
+wrdata opamp_noise.txt inoise_spectrum
+noise v(kt) vinp dec 2 10 100
+setplot noise3
+wrdata resistor_noise.txt onoise_spectrum
+.endc
+.end

@@ -1,0 +1,58 @@
+* stages: DC laws of the pair and of the second stage, each with v1 held
+.include spice/ota.spice
+
+vdd vdd 0 {vdd}
+ibias vdd ibias dc 10u
+vpd pd 0 dc 0
+vrefsrc refsrc 0 dc 0.5
+rref refsrc vref 1k
+
+* v1 and the inverting input sit where the driver's loop puts them (v1_ref, inn_ref)
+vcentre centre 0 dc {inn_ref}
+vid amp_inn centre dc 0
+xota vdd 0 vref amp_inn ibias pd vout ota
+vhold held 0 dc {v1_ref}
+vu xota.xcore.v1 held dc 0
+
+* the output loaded by Rin + Rf to the input's DC level, as in the driver
+vprobe vout load dc 0
+vfar far 0 dc 0.35
+rfar far res_vin 100
+xres res_vin res_inn load 0 gain_res
+* pins the output for the pull-up run only
+vpin pinned 0 dc 0.8
+rpin load pinned 1e12
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) i(vu) i(vprobe)
+
+* second stage: the first run has the far end at the input's DC level, the others move
+* it either side so that the law covers the closed loop's load and its 100 kHz current
+let run = 0
+foreach far 0.35 -0.25 -0.15 -0.05 0.05 0.15 0.25 0.45 0.55 0.65 0.75 0.85 0.95
+  alter vfar dc = $far
+  dc vu -15m 15m 0.1m
+  wrdata stages_out_{$&run}.txt v(vout) i(vprobe)
+  let run = run + 1
+end
+echo "output_runs = $&run"
+alter vfar dc = 0.35
+
+* first stage: current into the held v1 against the differential input, near and wide
+dc vid -10m 10m 0.1m
+wrdata stages_pair_near.txt i(vu)
+dc vid -0.4 0.4 2m
+wrdata stages_pair_wide.txt i(vu)
+* and against v1 with the input at its centre
+dc vu -15m 15m 0.25m
+wrdata stages_pair_v1.txt i(vu)
+
+* M7 alone: v1 on vss keeps M6 off while the output is pinned
+alter vhold dc = 0
+alter rpin = 1e-3
+dc vpin 0.1 1.5 0.01
+wrdata stages_pull_up.txt v(vout) i(vprobe)
+.endc
+.end

@@ -1,0 +1,27 @@
+* thd100k: coherent 100 kHz sine at 1 Vpp out
+.include spice/driver.spice
+
+vdd vdd 0 {vdd}
+ibias vdd ibias dc 10u
+vpd pd 0 dc 0
+
+vsig sig 0 dc 0.35 sin(0.35 0.25 100k)
+rsig sig vin 100
+vrefsrc refsrc 0 dc 0.5
+rref refsrc vref 1k
+
+xdut vdd 0 vin vref ibias pd vout driver
+cload vout 0 10p
+
+* The default tolerances leave errors near -54 dBc; these reach -110 dBc on a linear circuit.
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout)
+tran 1n 40u 0 1n
+linearize v(vout)
+wrdata thd100k.txt v(vout)
+.endc
+.end
