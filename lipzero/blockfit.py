@@ -17,6 +17,7 @@ PAIR_MAX_ORDER = 9
 # the wide sweep serves slewing only
 TAIL_TARGET = 0.01
 GATE_DRAIN_TARGET = 0.05e-15
+PULL_UP_TARGET = 1e-3
 # Mz carries the Miller current, 0.6 uA at 100 kHz
 NULLING_TARGET = 0.5e-9
 NULLING_SPANS = (12e-3, 10e-3)
@@ -318,28 +319,34 @@ def output_stage(runs, window, target=OUTPUT_TARGET, max_orders=OUTPUT_MAX_ORDER
                        f"within {wanted * 1e9:.2f} nA (best {min(residuals.values()) * 1e9:.2f} nA)")
 
 
-def pull_up(vout, current, window, target=OUTPUT_TARGET):
-    """M7's current against vout with M6 off, as a polynomial of x = (vout - center) / half_span."""
+def pull_up(vout, current, window, target=PULL_UP_TARGET):
+    """M7's current against vout with M6 off, as a polynomial of x = (vout - center) / half_span.
+
+    It only floors the second stage's current while M6 is cut off, so its rms
+    residual needs to reach `target` of the current, not the law's accuracy.
+    """
     vout, current = _finite(vout, current)
     low, high = window
     if vout.min() > low or vout.max() < high:
         raise MeasureError(f"pull-up: the sweep misses the window {low} to {high} V")
     inside = (vout >= low) & (vout <= high)
-    center, half_span = (low + high) / 2, (high - low) / 2
-    coefficients, residual, _ = lowest_order((vout[inside] - center) / half_span, current[inside],
-                                             target, 8, "pull-up")
     if not np.min(current[inside]) > 0:
         raise MeasureError("pull-up: M7 carries no current")
+    center, half_span = (low + high) / 2, (high - low) / 2
+    coefficients, residual, _ = lowest_order((vout[inside] - center) / half_span, current[inside],
+                                             target * np.mean(current[inside]), 8, "pull-up")
     return [float(c) for c in coefficients], residual
 
 
-def miller_capacitances(frequency, driven_vc, driven_v1, driven_vout, upper=1e6):
+def miller_capacitances(frequency, driven_vc, driven_v1, driven_vout, upper=300e3):
     """The Miller capacitor and M6's couplings between v1 and vout, measured in place.
 
     Each run drives one of vc, v1 and vout with the others held, and maps "v1",
     "vc" and "vout" to the current into that node's holder (ngspice's i(vsource),
     positive out of the node). cc comes from vc to vout, cdg from v1 to vout and
-    cgd from vout to v1; the capacitor must read alike both ways.
+    cgd from vout to v1; the capacitor must read alike both ways. They are read up
+    to 300 kHz, where the THD's harmonics are: above that the vbp line, kicked by
+    vout, starts to move the pair's currents as well.
     """
     frequency = np.asarray(frequency, dtype=float)
     band = frequency <= upper
