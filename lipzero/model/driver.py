@@ -25,10 +25,10 @@ class Driver:
     """The driver in the states (vinn, vm, v1, vc, vout, vbp).
 
     vinn and vout are node voltages. vm is the pair's input after the first
-    stage's delay, measured from where the driver's loop holds the inverting
-    input; v1, vc and vbp are measured from their quiescent levels. The node
-    equations are dq/dt = f, with q the node charges (linear in the states) and
-    f the sum of the branch currents into each node. M6 couples v1 and vout
+    stage's delay and v1 and vc are measured from where the driver's loop holds
+    the inverting input and v1 (inn_ref, v1_ref), vbp from its quiescent level.
+    The node equations are dq/dt = f, with q the node charges and f the sum of
+    the branch currents into each node. M6 couples v1 and vout
     unlike each way (its gate-drain capacitance into v1, which follows vout, and
     the constant cdg into vout), so C is not symmetric and not constant.
 

@@ -99,52 +99,76 @@ writes build/layout/core.gds and `make layout-png` redraws the picture.
 
 ## Error model
 
-`lipzero/model.py` is the driver written as its state equations. They cover the inverting input
-node with Rin, Rf, Cf and the pair's input capacitance, and the first stage's drive behind one delay
-(mostly the mirror pole). The Miller stage's nodes v1, vc and vout carry gm1, go1, C1, gm6, g2, C2,
-Cc and Rz, where gm6 and Rz follow the output level as they do in the transistors. The last node is
-the vbp line, which each output step kicks through M7. The first stage saturates at its tail current
-and M6 cuts off at M7's current, so slewing differs on the two edges. The output stage's distortion
-is a polynomial current at the output node, inside the Miller loop, fitted from the op-amp's DC
-transfer. THD comes from integrating these equations (scipy's Radau) over coherent periods and taking
-the FFT with the THD bench's own code. Noise is a white and a 1/f density fitted to the driver's
-input-referred .noise.
+The error model (`lipzero/model/`) writes the driver as the node equations of its blocks, and each
+block's law comes from a run of that block alone on the extracted core at the same corner. The whole
+driver's benches (THD, open loop, loop gain, settle, noise) never set a parameter: they are the other
+side of every agreement row. The states are the inverting input, the first stage's drive behind its
+delay (mostly the mirror pole), the Miller stage's v1, vc and vout, and the vbp line, which each
+output step kicks through M7. One function gives the named branch currents and another the node
+charges. The Jacobian, the capacitance matrix and every small-signal response (open loop, return
+ratio, closed loop) are taken from those two functions by complex step, so the equations are written
+once. `lipzero/model/parameters.py` holds the unit of every parameter, and a parameter file whose
+units table differs is refused.
 
-The command bench `model` (`python3 -m lipzero.modelbench`) takes every parameter from block runs at
-the same corner, through the extracted core: the loop bench's runs for the Miller stage's elements
-and the first stage's delay, the open-loop AC for A0 and the dominant pole, a 1 V closed-loop step
-for the slew rate of each edge, the loop bench's three output levels for the level dependence of gm6
-and Rz, a DC sweep of the closed loop for the op-amp's input against its
-output, AC runs of the gain resistors and of the inverting input, two AC runs of the vbp line, and the
-noise bench. It writes `parameters.json` to its run folder, then runs the THD, settle, loop,
-open-loop and noise decks itself, because benches share no results, and prints both sides.
+| Branch | Law | Block run (benches/model/) |
+|---|---|---|
+| i_rin, i_rf | R0 (1 + vc1 V + vc2 V²) a unit, vc1 = vc2 = 0 in sign-off | network.sp, the resistors alone |
+| i1, the pair into v1 | i5 tanh(gm1 w / i5) − go1 u + c2 u² + c3 u³, with w = v + k2 v² + k3 v³ + … | stages.sp: v1 held, the input swept ±10 mV and ±0.4 V, then v1 swept ±15 mV |
+| i6, M6 less M7 | a polynomial law of v1 and vout, never under M7's own current | stages.sp: v1 swept with vout loaded by Rin + Rf, the far end at the input's 0.35 V and 12 levels either side; M7 alone with M6 off |
+| i_z, Mz | a polynomial law of v1 and vc | miller.sp: v1 and vc held and swept |
+| i_bp, the vbp line | gbp vb, and gm7 vb into vout | biasline.sp |
 
-The DC transfer is fitted over 0.27 to 1.33 V, the 1 Vpp swing and 30 mV, in scaled variables, at
-the lowest order whose rms residual reaches 3 nV or twice the sweep's own scatter (order 8 to 10,
-residual 1.1 to 2.3 nV). A second fit over 0.17 to 1.43 V serves the sweep's widest amplitudes.
+gm1, go1, C1, C2 and the first stage's delay are the loop bench's block values, solved from its
+four AC runs with the Miller capacitor and M6's couplings as measured in place (miller.sp). The
+capacitor reads 2.05 pF there against 1.96 pF for the loop bench's copy, because its top plate wiring
+adds 94 fF, and M6 couples v1 into vout with 342 fF (its channel) but vout into v1 with only 72 fF.
+That 72 fF grows to 78 fF at vout = 0.3 V, and its charge is what carries the output's swing into v1,
+so the model holds it as a function of the gate-drain voltage. The pair's own DC run gives gm1 and
+go1 within 10⁻⁵ of the loop bench's, which shows that the two agree.
 
-| Agreement row (own) | Bound | Worst | Why this bound |
-|---|---|---|---|
-| THD at 1 Vpp, 10 kHz (`model_thd`, locked) | 3 dB | 0.34 dB | the specification's |
-| Open-loop DC gain | 0.1 dB | 0.00004 dB | A0 and the dominant pole are fitted to the same run, so a larger error means the fit failed |
-| Unity-gain bandwidth | 5 % | 2.4 % | the first stage's delay is one pole, and M6's gate-drain coupling and the mirror's zero are left out; they act above 10 MHz |
-| Phase margin at vout = 0.8 V | 2° | 0.38° | as for the UGB; 2° moves the settling by a few percent |
-| 0.05 % settling, worse edge | 20 % | 15.3 % | the slow approach to the final value after slewing, which the transistors show at the slow corners, is not modelled; the model is fast at every corner |
-| Integrated noise, 10 Hz to 1 MHz | 10 % | 6.7 % | the kit's flicker noise falls as f^-0.84, which a white + 1/f fit overstates by about 6 % |
+The second stage's law runs in vout and in v1's departure from the line that the loaded stage follows,
+so the band of the runs is a rectangle. The law covers 0.27 to 1.33 V, the 1 Vpp swing and 30 mV,
+inside the knees of M6 and M7, and outside its band each law continues as its tangent. The orders
+are the fewest terms whose rms residual reaches 0.5 nA (tt: 2 in v1 and 9 in vout, 0.46 nA), and
+modelbench.log prints the residual of every order tried. A second law over 0.17 to 1.43 V serves the
+THD sweeps beyond 1 Vpp and is left out, with a note in the log, where the runs cannot reach it.
+
+The noise density is the op-amp's own (opamp_noise.sp: the op-amp alone, its loop closed for DC by a
+noiseless copy of vout, fitted as white + flicker / f^slope with the slope free) together with 4kTR of
+the source's 100 Ω, Rin, each Rf unit and the 1 kΩ in series with vref, carried to the driver's
+input through the noise gain. kT is read from a plain 1 kΩ resistor in the same deck.
+
+| Agreement row (own) | Bound | tt | ff_hot | ss_hot | Why this bound |
+|---|---|---|---|---|---|
+| THD at 1 Vpp, 10 kHz (`model_thd`, locked) | 3 dB | 0.07 dB | 0.01 dB | 0.13 dB | the specification's |
+| THD at 1 Vpp, 100 kHz (tt and ff_hot) | 3 dB | 1.93 dB | 1.25 dB | 1.88 dB (printed) | as at 10 kHz; here the loop gain at the harmonics is about 20 and the dynamics set the THD |
+| Open-loop DC gain | 0.1 dB | 0.0006 dB | 0.0008 dB | 0.0006 dB | the static laws compose A0, so a larger error means a law is wrong |
+| Unity-gain bandwidth | 5 % | 0.89 % | 1.71 % | 1.38 % | the first stage's delay is one pole where the mirror gives a pole and a zero |
+| Phase margin at vout = 0.8 V | 2° | 0.29° | 0.43° | 0.13° | as for the UGB; 2° moves the settling by a few percent |
+| 0.05 % settling, worse edge | 20 % | 17.6 % | 14.7 % | 18.0 % | the transistors approach the final value more slowly after slewing, see below |
+| Integrated noise, 10 Hz to 1 MHz | 10 % | 0.29 % | 0.19 % | 0.37 % | the noise gain is taken as flat with frequency |
+
+Figures from `signoff sim signoff/driver.toml model --corner CORNER --samples 0` on commit 40cdb0e.
+The model rows in the Results table above come from the whole run on 64188bc, made with the earlier
+model whose output stage, first stage and noise were fitted to the driver's own benches, and the next
+whole run replaces them. The model settles faster than the transistors at every corner: after the
+edge has slewed, the transistors' error decays with about the vbp line's time constant (42 ns at
+ss_hot) while the model's falls away sooner, although the model follows the line itself. Its slew
+rates, from the tail current of the pair's own run, are 5 to 10 % above the transistors'.
 
 The model's own THD, settling on each edge and phase margin are also held to the specification's
 limits at every corner, so a circuit slip that the model follows through its block runs still fails a
 row. The planted fault `tail_one_finger` draws the tail source M5 as one finger in place of five, in
-the layout and the schematic alike, and the model's rising-edge settling then reads 722 to 1215 ns,
-over 1000 ns at three corners.
+the layout and the schematic alike; with the composed model the rising edge then settles in 1108 ns
+at ss_cold (`signoff sim` on the patched tree), over the 1000 ns row.
 
 `make sweeps` runs the model over amplitude (0.1 to 1.2 Vpp at 10 kHz) and frequency (1 to 100 kHz
 at 1 Vpp) at tt and at ff_hot, the worst THD corner, from the parameters of the last whole sign-off
 run, with transistor spot checks at 0.2, 1.0 and 1.2 Vpp and at 1, 10 and 100 kHz. It writes
 doc/thd_sweeps.csv and doc/thd_sweeps.png, and doc/resistor_coefficient.csv and .png for the gain
-resistors' voltage coefficient. From the run on commit 64188bc, every spot check fell within 3 dB
-of the model, the widest at 2.7 dB (tt, 100 kHz), and the transistors' THD at 1.2 Vpp and 10 kHz is
-−86.4 dBc at ff_hot. Each spot check took 10 to 17 s of CPU.
+resistors' voltage coefficient. The committed sweeps come from the run on commit 64188bc and the
+earlier model. With the composed model's ff_hot parameters the THD at 1.2 Vpp and 10 kHz reads
+−86.4 dBc, as the transistors' spot check did. A model point takes 5 to 60 s of CPU.
 
 ## Ports
 
@@ -191,7 +215,7 @@ Other targets, outside CI:
 | `make datasheet-plots` | the datasheet's loop gain, step response, noise density and wake-up plots from the last whole run |
 | `make datasheet-table` | the datasheet's table of rows from the last whole runs of both configurations |
 | `make crossings` | every bench at the crossings of the specification's ranges, into doc/crossings.md |
-| `make mutants` | breaks the measurement and model code one way at a time and checks that pytest fails each time (31 of 31 caught on commits 0257481 and 5440669) |
+| `make mutants` | breaks the measurement and model code one way at a time and checks that pytest fails each time (@MUTANTS@) |
 | `make thd-floor` | the THD bench's settings on a linear stand-in (−209.7 dBc) |
 | `make layout-png`, `make diagram` | the layout picture and the block diagram |
 
@@ -203,7 +227,8 @@ Other targets, outside CI:
 | layout/ | Magic Tcl scripts of the core: `core.tcl` and the `pair`, `stage2` and `comp` parts it sources |
 | spice/ | hand-written levels `core`, `ota`, `driver` |
 | benches/ | ngspice decks, one a bench; benches/model/ holds the model bench's block runs |
-| lipzero/ | measurements (THD, settling, wake-up, loop gain and phase margin, zero against p2), the error model, its block-run fits and its command bench |
+| lipzero/ | measurements (THD, settling, wake-up, loop gain and phase margin, zero against p2), the block-run fits (`blockfit.py`) and the model's command bench (`modelbench.py`) |
+| lipzero/model/ | the error model: parameters and their units, the blocks' laws, the driver's node equations and its figures |
 | signoff/ | the locked limits, the driver's and the core's configurations with our own rows and planted faults, and `pending` |
 | crossings/ | the configuration of the crossings run, kept out of signoff/ so that CI does not run it |
 | scripts/ | shadow-device writer for the benches, corner check, crossings table, datasheet table and plots, THD and resistor sweeps, block diagram, layout picture |

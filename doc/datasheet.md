@@ -202,10 +202,10 @@ therefore take the driver out of its THD limit, and the figures on transistors h
 
 ## Error model
 
-The error model (lipzero/model.py) reproduces the driver's THD, settling, loop gain and noise from
-parameters that the sign-off's `model` bench measures at each corner on the extracted core. Each run
-leaves its parameters in build/signoff/driver/spec/model/CORNER/parameters.json, and the model can
-then answer questions that are too long for transistors, for example:
+The error model (lipzero/model/) reproduces the driver's THD, settling, loop gain and noise from
+laws that the sign-off's `model` bench measures at each corner, block by block, on the extracted
+core. Each run leaves its parameters in build/signoff/driver/spec/model/CORNER/parameters.json, and
+the model can then answer questions that are too long for transistors, for example:
 
     from lipzero import model
     params = model.load_parameters("build/signoff/driver/spec/model/tt/parameters.json")
@@ -213,25 +213,24 @@ then answer questions that are too long for transistors, for example:
     model.settling(params)          # 0.05 % settling of the settle bench's steps, in ns
     model.phase_margin(params)      # degrees and crossover in Hz
 
-Its main parameters at tt, from the run above:
+Its main parameters at tt, from `signoff sim` of the model bench on commit 40cdb0e:
 
 | Parameter | Value | From |
 |---|---|---|
-| gm1, first stage | 145 µS | open-loop gain and dominant pole |
-| go1, first stage output | 1.63 µS | open-loop gain and dominant pole |
-| first stage's delay | 8.1 ns | phase of gm1 at the loop crossover |
-| C1 at v1 | 1.32 pF | loop bench's runs at crossover |
-| gm6 | 2.82 mS | loop bench's runs at crossover |
-| Rz (Mz in triode) | 3.93 kΩ | loop bench's runs at crossover |
-| Cc | 1.96 pF | loop bench's copy of the capacitor |
-| Slew limits, tail / pull-up | 22.0 µA / 111 µA | 1 V closed-loop step, each edge |
-| gm6 and Rz against vout, slope and curvature | −0.138 /V, −0.017 /V² and −0.238 /V, 0.053 /V² | loop bench's runs at 0.3, 0.8 and 1.3 V |
+| gm1, go1, first stage | 157 µS, 1.77 µS | loop bench's runs (the pair's own DC run agrees within 10⁻⁵) |
+| first stage's delay | 8.2 ns | phase of gm1 at the loop crossover |
+| tail current, limit of the pair's tanh | 24.5 µA | the pair alone, v1 held, input swept ±0.4 V |
+| C1 at v1, C2 at vout | 1.07 pF, 0.44 pF | loop bench's runs at crossover |
+| Cc in place (copy) | 2.05 pF (1.96 pF) | v1, vc and vout held, each driven in turn |
+| M6's coupling v1 into vout, vout into v1 | 342 fF, 72 fF (78 fF at 0.3 V) | as for Cc |
+| gm6 and g2 at the operating point | 2.82 mS, 18.9 µS | the second stage's law: v1 driven, vout loaded by Rin + Rf |
+| second stage's law | order 2 in v1 and 9 in vout, 0.46 nA rms | the same runs |
+| M7's current with M6 off | 149 µA | M7 alone, vout pinned |
+| Rz (Mz in triode) at the operating point | 3.73 kΩ | Mz alone, v1 and vc held |
 | vbp line: conductance, capacitance, coupling from vout, gm7 | 105 µS, 4.01 pF, 52 fF, 1.57 mS | two AC runs of the line |
-| Input capacitance at inn | 0.63 pF | AC runs of the pair's input and the resistors |
-| DC-transfer fit, 1 Vpp | order 8, 1.9 nV rms | closed-loop DC sweep |
+| Input capacitance at inn, the pair and the resistors | 0.63 pF | AC runs of the pair's input and the resistors |
+| op-amp's input noise: white, at 1 Hz, slope | 28.0 nV/√Hz, 2.19 µV/√Hz, f^−0.84 | the op-amp alone in .noise |
 
-The pull-up limit is never set under one and a half times what holds the output at 1.3 V at DC. The
-model agrees with the transistors at every corner within 0.34 dB on THD, 2.4 % on UGB, 0.38° on
-phase margin, 15.3 % on settling (the model is the faster) and 6.7 % on integrated noise (the model
-is the higher). The README gives the
-bounds of these rows and their reasons.
+The model agrees with the transistors at tt, ff_hot and ss_hot within 0.13 dB on THD at 10 kHz,
+1.9 dB at 100 kHz, 1.7 % on UGB, 0.43° on phase margin, 18.0 % on settling (the model is the
+faster) and 0.37 % on integrated noise. The README gives the bounds of these rows and their reasons.

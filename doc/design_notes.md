@@ -244,3 +244,73 @@ fails.
 The kit's flicker noise falls as about f^-0.84 rather than 1/f, so the white + 1/f fit of the
 input-referred density, weighted alike in every decade, lands the white level at 55.3 nV/rtHz at tt
 where the density at 1 MHz is 50.6 nV/rtHz. The model's integrated noise reads 6.2 to 6.7 % high.
+
+## Model composed from its blocks
+The first model fitted its output stage to the closed loop's DC transfer, its gm1 and go1 to the
+open-loop bench and its noise to the noise bench, so three of its agreement rows compared it with the
+runs that had set it. The composed model takes every law from a run of its block alone (see the
+README), and the first run of it, on the loop bench's own gm1 and go1 and the capacitor's copy, read
+at tt:
+
+| Figure | Model | Transistors | Error |
+|---|---|---|---|
+| THD at 10 kHz | −100.59 dBc | −100.22 dBc | 0.37 dB |
+| THD at 100 kHz | −89.18 dBc | −85.30 dBc | 3.88 dB |
+| UGB | 9.67 MHz | 10.90 MHz | 11.3 % |
+| Phase margin | 77.27° | 74.61° | 2.66° |
+
+So the static laws compose the transfer on their own (the 10 kHz THD, and the gain to 0.0006 dB),
+while the small-signal and 100 kHz rows missed. The notes below give each fix.
+
+## The Miller capacitor's copy reads low
+The loop bench measures a copy of the MIM array, 1.96 pF at tt. In place, with v1, vc and vout held
+and each driven in turn (benches/model/miller.sp), vc couples 2.05 pF to vout: the top plate's wiring
+adds 94 fF (Cw33 in the extraction). The old model's gm1, fitted to the open-loop bench, had taken
+up this and M6's coupling below, and sat 8 % under the loop bench's gm1. The model and the loop bench's element solve now
+use the capacitance in place.
+
+## M6 couples v1 and vout unlike each way
+The first try with the in-place couplings treated M6's gate to drain as one capacitor of 342 fF, the
+current into the vout holder per volt on v1. The loop bench's element solve then gave Y1 a real part
+of −43 to −59 µS above 1 MHz and the UGB read 11.3 % low. Driving vout with v1 held gives only 72 fF
+into v1: the 342 fF is mostly the channel's charge seen from the drain, which BSIM4 does not return
+to the gate. The solve and the model now carry the two directions apart (cgd into v1, cdg into vout),
+and at tt the UGB reads 0.9 % and the phase margin 0.29° from the transistors.
+
+## THD at 100 kHz, three attempts
+With the couplings fixed the 100 kHz THD was still 3.2 dB under the transistors' at tt (−88.5
+against −85.3 dBc), with HD2 and HD3 both about 3 dB low, while every harmonic at 10 kHz agreed
+within 0.5 dB and the open loop agreed within 0.3 % up to 3 MHz. The transistors' own v1 and vc held
+the same harmonics as the model's (118 µV of HD2 on v1 in both), so the missing distortion entered
+after v1. Three changes were tried:
+
+| Attempt | HD2 at 100 kHz | HD3 at 100 kHz | THD error, tt |
+|---|---|---|---|
+| none (transistors: −86.23, −93.23 dBc) | −89.56 dBc | −95.84 dBc | 3.2 dB |
+| 1. output stage's law to order 3 in v1 and 12 in vout (0.02 nA) | −89.57 dBc | −95.84 dBc | 3.2 dB |
+| 2. M6's gate-drain capacitance against vout (72 fF at 0.8 V, 78 fF at 0.3 V), as a charge | −88.79 dBc | −93.64 dBc | 2.1 dB |
+| 3. attempt 2 and Mz as a law of its own terminals (a DC run, v1 and vc held), in place of Rz following vout | −88.67 dBc | −93.56 dBc | 1.9 dB |
+
+Attempts 2 and 3 are kept, and the law's order stays where its residual puts it. The gate-drain
+charge matters because the 10 pF load makes the output swing 0.5 V while v1 moves millivolts, so a
+few femtofarads of change carry harmonic current straight into v1, where 19 kΩ of closed-loop
+transimpedance at 200 kHz turns 1 nA into 19 µV at vout. The row reads 1.9 dB at tt and 1.3 dB at
+ff_hot. What is left is HD2, about 2.5 dB low at tt.
+
+## Block runs that failed at ss_hot
+The first run at ss_hot stopped twice. M6's couplings, read up to 1 MHz, drifted by 2.2 % there,
+because vout kicks the vbp line, which moves the tail current and so the pair's current into the held
+v1. They are now read up to 300 kHz, where the THD's harmonics are. Then M7's current with M6 off
+could not be fitted to 0.5 nA at 1.33 V, where M7 nears its knee at 1.62 V, so it is fitted to 0.1 %
+of its current, which is all that its use as the floor of the second stage needs.
+
+## Settling after the fits went
+The old model's tail current was fitted to the slew bench and settled within 15.3 % of the
+transistors. The composed model takes the tail current from the pair's own plateau (24.5 µA at tt,
+against 22.0 µA fitted before), slews 5 to 10 % faster than the transistors and settles 17.6, 14.7
+and 18.0 % sooner at tt, ff_hot and ss_hot, inside the 20 % row. At ss_hot both sides agree to 1 mV
+until 130 ns after the edge; after that the transistors' error decays with about 45 ns, which is the
+vbp line's time constant there (42 ns), while the model's decays sooner although it has the line. We
+tried Mz's large-signal law, which a wide sweep shows to be far from the triode law beyond 20 mV
+(15 µA at most when v1 is its source, and rising as the square when vc is), blended onto the near
+law: the settling moved by 1 %, so it was not kept.
