@@ -33,6 +33,7 @@ LOOP_LEVEL = "0v8"
 NETWORK_FREQUENCY = 1e6
 COUPLING_FREQUENCY = 100e3
 THD_100K_PERIOD = 10e-6
+OPAMP_NOISE_LEVEL = 0.8
 
 
 def level_subcircuits():
@@ -253,7 +254,11 @@ def block_runs(simulator, folder, journal):
                    res_vc1=0.0, res_vc2=0.0, units_rf=UNITS_RF)
 
     # the op-amp's own noise, and 4kT from a plain resistor
-    simulator.run(BENCHES / "model" / "opamp_noise.sp", "opamp_noise")
+    figures = simulator.run(BENCHES / "model" / "opamp_noise.sp", "opamp_noise")
+    # a dead op-amp still has a noise spectrum
+    level = echoed(figures, "opamp_vout_v", "opamp_noise")
+    if abs(level - OPAMP_NOISE_LEVEL) > 0.05:
+        raise MeasureError(f"opamp_noise: vout sits at {level:.3f} V instead of {OPAMP_NOISE_LEVEL} V")
     table = read_table(folder / "opamp_noise.txt", ["inoise_spectrum"])
     fitted = blockfit.noise_fit(table["frequency"], table["inoise_spectrum"])
     table = read_table(folder / "resistor_noise.txt", ["onoise_spectrum"])

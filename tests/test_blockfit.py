@@ -198,7 +198,7 @@ def test_output_stage_refuses_garbled_data():
 def test_pull_up_of_m7():
     vout = np.linspace(0.1, 1.5, 141)
     coefficients, residual = blockfit.pull_up(vout, 148.6e-6 - 1.0e-6 * (vout - 0.8) / 0.53, (0.27, 1.33))
-    assert coefficients[:2] == pytest.approx([148.6e-6, -1.0e-6], rel=1e-6)
+    assert coefficients[:2] == pytest.approx([148.6e-6, -1.0e-6], rel=1e-6, abs=0)
     assert residual < 1e-12
 
 
@@ -211,7 +211,7 @@ def test_miller_capacitances():
     driven_v1 = {"v1": -s * 1.2e-12, "vc": s * 18e-15, "vout": -2.82e-3 + s * 342e-15}
     driven_vout = {"v1": s * 72e-15, "vc": s * 2.049e-12, "vout": -s * 3.17e-12}
     found = blockfit.miller_capacitances(frequency, driven_vc, driven_v1, driven_vout)
-    assert found == pytest.approx({"cc": 2.049e-12, "cdg": 342e-15, "cgd": 72e-15}, rel=1e-9)
+    assert found == pytest.approx({"cc": 2.049e-12, "cdg": 342e-15, "cgd": 72e-15}, rel=1e-9, abs=0)
     driven_vout["vc"] = s * 2.2e-12
     with pytest.raises(MeasureError, match="one way"):
         blockfit.miller_capacitances(frequency, driven_vc, driven_v1, driven_vout)
@@ -320,7 +320,7 @@ def test_noise_fit_refuses_a_dead_density():
 
 def test_thermal_energy_of_a_resistor():
     kt = 1.380649e-23 * 358.15
-    assert blockfit.thermal_energy(np.full(5, np.sqrt(4 * kt * 1e3)), 1e3) == pytest.approx(kt, rel=1e-12)
+    assert blockfit.thermal_energy(np.full(5, np.sqrt(4 * kt * 1e3)), 1e3) == pytest.approx(kt, rel=1e-12, abs=0)
     with pytest.raises(MeasureError, match="not flat"):
         blockfit.thermal_energy(np.sqrt(4 * kt * 1e3) * np.array([1.0, 1.1]), 1e3)
 

@@ -278,8 +278,8 @@ def test_gate_drain_capacitance_couples_v1_to_vout():
     params["gate_drain"]["coefficients"] = [72e-15, -3e-15]
     driver = model.Driver(params)
     capacitance = driver.capacitance(driver.quiescent(0.35))
-    assert capacitance[2, 4] == pytest.approx(-capacitance[2, 2] + params["opamp"]["c1"], rel=1e-9)
-    assert -capacitance[2, 4] == pytest.approx(72e-15, rel=0.05)
+    assert capacitance[2, 4] == pytest.approx(-capacitance[2, 2] + params["opamp"]["c1"], rel=1e-9, abs=0)
+    assert -capacitance[2, 4] == pytest.approx(72e-15, rel=0.05, abs=0)
 
 
 # Noise

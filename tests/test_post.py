@@ -95,6 +95,16 @@ def test_thd_figure(tmp_path, capsys):
     assert figures(capsys)["thd_dbc"][0] == pytest.approx(-80, abs=0.01)
 
 
+def test_thd_figure_skips_the_start_up(tmp_path):
+    # a start-up transient in the first two periods must not reach the figure
+    time = np.arange(0, 40e-6 + 0.5e-9, 1e-9)
+    phase = 2 * np.pi * 100e3 * time
+    start_up = 0.1 * np.exp(-time / 2e-6) * np.sin(3 * phase)
+    output = 0.8 + 0.5 * np.sin(phase) + 0.5e-4 * np.sin(2 * phase) + start_up
+    write_table(tmp_path / "thd100k.txt", "time", time, {"v(vout)": output})
+    assert post.thd_figure(tmp_path, "thd100k.txt", 10e-6) == pytest.approx(-80, abs=0.05)
+
+
 def test_startup_figure(tmp_path, capsys):
     time = np.arange(0, 35e-6, 2e-9)
     output = np.where(time < 5e-6, 0.35, 0.8 - 0.45 * np.exp(-(time - 5e-6) / 1e-6))
