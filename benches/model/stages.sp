@@ -1,6 +1,10 @@
 * stages: DC laws of the pair and of the second stage, each with v1 held
 .include spice/ota.spice
 
+* tight tolerances: at the defaults the pair's current into v1 steps by up to 1 pA between
+* points (abstol), above the 0.1 pA that its near fit is held to
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 10u
 vpd pd 0 dc 0
