@@ -190,3 +190,105 @@ LVS refuses it.
 The rows and the fault named for L2 to L4 were run in the ``make signoff`` run on commit 64188bc,
 where every one was met and ``tail_one_finger`` was caught, and the spot checks in ``make sweeps``
 from that run (see doc/thd_sweeps.csv). The rows also run in every CI run.
+
+Review of the drawn core and the error model
+--------------------------------------------
+
+The signed-off driver was read as built, and its drawn fingers were rerun with their stress. Its
+findings changed some fixes above: the replica sizes of R6 and R7 (M11 is now two fingers in M6's
+row, and Mz and M10 are 12 and 6 fingers of 1 µm), the fitted output stage of L3 (now a law from
+the second stage's own run) and the separate-diffusion dummies of L5 (now abutted on their row's
+source strip, which signoff still drops). The figures in the last column are from the
+``make signoff`` run on commit 497e4ad, where both configurations ended in SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The mirror's diffusion ends all belong to M3, which puts about 3 mV of systematic offset on
+       the driver once the kit's stress terms see the drawn SA and SB.
+     - serious
+     - The mirror is two swapped rows, D A A B B D over D B B A A D, with dummies abutted on the
+       vss end strips, every terminal of each on vss.
+     - stress bench, rows ``stress_offset`` (0.070 mV at most) and ``stress_transfer`` (4.40 mV at
+       most) at five corners
+   * - V2
+     - M11 and M12 are single fingers beside their 30-finger rows and M10 sits apart from Mz, so with
+       stress the zero tracking reads 6.6 to 8.8° at tt.
+     - serious
+     - M11's two fingers inside M6's row and M12's inside M7's, at the places where their stress is
+       the row's mean; Mz and M10 as equal two-finger units of 1 µm interleaved in one row; dummies
+       abutted at the row ends.
+     - stress bench, rows ``stress_zero_tracking`` (4.60° at most, ff_cold) and
+       ``stress_phase_margin`` (67.9° at least) at five corners and three output levels; fault
+       ``replica_single_fingers``, caught by ``stress_zero_tracking`` (up to 10.1°)
+   * - V3
+     - signoff's extraction writes no SA or SB, so no extracted run sees layout stress.
+     - serious
+     - The command bench ``stress`` reads each gate's SA and SB from the GDS with KLayout, writes
+       them onto the extracted fingers and runs the offset, function and loop decks at the corner.
+       It fails on a gate outside any diffusion and on a finger count that differs from the
+       extraction's.
+     - pending row ``stress_extraction`` (reason starting with ``tool:``); the stress rows above;
+       pytest ``test_stress_layout.py`` and ``test_stress_placement.py``; without SA and SB the
+       bench gave signoff's figures exactly (design notes, Stress bench against signoff's
+       extracted runs)
+   * - V4
+     - The model's THD agreement held by construction: its output stage was fitted to the closed
+       loop's DC transfer.
+     - serious
+     - The output-stage law comes from the second stage alone (v1 driven, vout loaded by the
+       network's resistance) and the first stage's limit and curvature from the pair alone; no law
+       comes from a whole-driver run.
+     - row ``model_thd`` (0.09 dB at most) at five corners; row ``model_thd_100k`` (1.82 dB at tt,
+       1.19 dB at ff_hot)
+   * - V5
+     - gm1 and go1 were fitted to the open-loop bench that the gain and UGB rows compare with.
+     - serious
+     - gm1, go1, C1 and the first stage's delay are the loop bench's block values, with the Miller
+       capacitor and M6's couplings measured in place.
+     - rows ``model_gain_agreement`` (0.0016 dB), ``model_ugb_agreement`` (1.94 %),
+       ``model_pm_agreement`` (0.55°), bounds unchanged
+   * - V6
+     - The noise row compared a fit with the run it was fitted to.
+     - serious
+     - The density is the op-amp's own .noise run (white and flicker with a free slope) and 4kTR of
+       each resistor unit and the source through the noise gain.
+     - row ``model_noise_agreement`` (0.37 % at most); pytest noise tests in ``test_model.py``
+   * - V7
+     - vout joined M6 and M7 only through the Miller capacitor's bottom plate.
+     - moderate
+     - A metal vout bus joins the M6 and M7 drains, and the capacitor is tapped off it.
+     - the core's DRC and LVS (``signoff/core.toml``)
+   * - V8
+     - The core's ports sat inside it and the pair's well had no substrate ring.
+     - moderate
+     - Ports on the outline, inn on the west edge nearer vout, a p+ ring round the pair's well.
+     - the core's DRC and LVS; the ports table in the README; inn's extracted 45.7 fF in the design
+       notes
+   * - V9
+     - Some tests took their answers from the code under test.
+     - moderate
+     - Known answers from closed forms: a two-pole loop's phase margin, first-stage and slew fits
+       that recover the parameters of synthetic curves, and THD records that start with a start-up
+       transient.
+     - pytest ``test_phase_margin_of_two_pole_loop``, ``test_first_stage_recovers_a_tanh_pair``,
+       ``test_slew_rates_of_each_edge``, ``test_thd_window_skips_the_start_up``,
+       ``test_thd_figure_skips_the_start_up``; ``make mutants`` (44 breaks)
+   * - V10
+     - The model's equations were written three times.
+     - moderate
+     - One function of named branch currents and one of node charges; the Jacobian and every
+       small-signal response are taken from them by complex step; every parameter has a unit.
+     - pytest ``test_jacobian_is_the_derivative_of_the_currents`` and the model's known-answer tests
+   * - V11
+     - Three leaf schematics were written by a script.
+     - moderate
+     - bias, pair and stage2 are drawn xschem sheets with wires; the writer is gone.
+     - the netlists' tests and the core's LVS

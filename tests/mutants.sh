@@ -7,6 +7,7 @@ python=${1:-python3}
 case $python in */*) python="$(cd "$(dirname "$python")" && pwd)/$(basename "$python")";; esac
 work=$(mktemp -d)
 missed=0
+total=0
 # the measurement and model tests only: the others need the built netlists
 cases="tests/test_thd.py tests/test_settling.py tests/test_post.py tests/test_loopgain.py tests/test_tracking.py tests/test_wakeup.py tests/test_blockfit.py tests/test_model.py"
 copy() { rm -rf "$work" && mkdir "$work" && cp -r lipzero tests "$work"/; }
@@ -16,6 +17,7 @@ copy
 (cd "$work" && $python -m pytest -q -x $cases >/dev/null 2>&1) || { echo "the unbroken copy fails its tests"; rm -rf "$work"; exit 2; }
 
 run() { desc=$1; file=$2; from=$3; to=$4
+  total=$((total + 1))
   copy
   # a break whose pattern is gone is a fault of this script, never a caught mutant
   python3 - "$file" "$from" "$to" "$work" <<'PY' || { echo "PATTERN NOT FOUND: $desc"; missed=$((missed + 1)); return; }
@@ -31,7 +33,7 @@ run "settle step check removed" lipzero/settling.py "if abs(moved - step) > abs(
 run "settle end-in-band removed" lipzero/settling.py "if outside[-1] or np.any(outside[t >= end - final_span]):" "if False:"
 run "edge size from its first large move" lipzero/settling.py "edges.append((time[start], stimulus[after] - before))" "edges.append((time[start], stimulus[after] - stimulus[first]))"
 run "settle band factor 2" lipzero/post.py "SETTLE_BAND = 0.0005 * SETTLE_STEP" "SETTLE_BAND = 0.001 * SETTLE_STEP"
-run "thd window on the start-up" lipzero/post.py "THD_START = 200e-6" "THD_START = 100e-6"
+run "thd window on the start-up" lipzero/post.py "THD_SKIP = 2" "THD_SKIP = 1"
 run "sampling dead-driver check removed" lipzero/post.py "if abs(vout[before] - output) > SAMPLE_LEVEL_ERROR" "if False and abs(vout[before] - output) > SAMPLE_LEVEL_ERROR"
 run "sampling band factor 2" lipzero/post.py "settled = settling_time(time, held, edge, end, output - reset, SETTLE_BAND)" "settled = settling_time(time, held, edge, end, output - reset, 2 * SETTLE_BAND)"
 run "wake never-slept check removed" lipzero/wakeup.py "if abs(asleep - final) < asleep_distance:" "if False:"
@@ -68,4 +70,5 @@ run "blockfit Mz conductance scaled wrong" lipzero/blockfit.py 'conductance = ta
 run "blockfit flicker slope fixed" lipzero/blockfit.py 'return np.log(np.exp(white) + np.exp(flicker) / f ** slope) - np.log(spectrum)' 'return np.log(np.exp(white) + np.exp(flicker) / f) - np.log(spectrum)'
 run "tracking M6 coupling sign" lipzero/tracking.py 'return ycc * (run["vout"] - run["vc"]) + 1j * omega * cdg * (run["vout"] - run["v1"])' 'return ycc * (run["vout"] - run["vc"]) - 1j * omega * cdg * (run["vout"] - run["v1"])'
 rm -rf "$work"
+echo "$((total - missed)) of $total mutants caught, $missed missed"
 exit $((missed > 0))

@@ -17,12 +17,10 @@ v1, so Rz = 1/(µCox (W/L)z VOV10) and Rz·gm6 depend on sizes and currents alon
 
 Every row runs on the drawn amplifier core, extracted from its layout by signoff (Magic, wiring
 capacitance), with the bias cell and the gain resistors as schematics. Figures are from the
-`make signoff` run on commit 64188bc, signoff 1.6c, at the five corners of the specification, and
-the worst corner is named. The clean-clone CI runs
-(`bash .ci/run`) on commits 0257481 and 73539fc gave the same figures, value for value, and the same
-verdicts.
+`make signoff` run on commit 497e4ad, signoff 1.6c, at the five corners of the specification, and
+the worst corner is named. Building and testing below gives the clean-clone CI run.
 `signoff/core.toml` and `signoff/driver.toml` both ended in **SIGNOFF PASS**: every binding row is
-met and both planted faults in the driver's configuration are caught. The 80 dB stretch row is
+met and the three planted faults in the driver's configuration are caught. The 80 dB stretch row is
 missed and printed. doc/datasheet.md gives every row with its least, typical and greatest value.
 
 | Row | Limit | Worst | Corner | Source | Status |
@@ -31,41 +29,51 @@ missed and printed. doc/datasheet.md gives every row with its least, typical and
 | Output error against −2 transfer, 1 Vpp, 10 kHz | ≤ 20 mV | 3.83 mV | ff_cold | extracted core | met |
 | Open-loop DC gain | ≥ 66 dB | 72.3 dB | ff_hot | extracted core | met |
 | Open-loop DC gain at typical (stretch) | ≥ 80 dB | 77.8 dB | tt | extracted core | missed, stretch |
-| Unity-gain bandwidth into 10 pF | ≥ 8 MHz | 9.42 MHz | ss_hot | extracted core | met |
-| Phase margin, gain of −2 loop, vout 0.3 / 0.8 / 1.3 V | ≥ 60° | 68.4° | ff_hot | extracted core | met |
-| Settling of a rising 0.5 V step to 0.05 % | ≤ 1000 ns | 343 ns | ss_hot | extracted core | met |
-| Settling of a falling 0.5 V step to 0.05 % | ≤ 1000 ns | 331 ns | ss_hot | extracted core | met |
+| Unity-gain bandwidth into 10 pF | ≥ 8 MHz | 9.53 MHz | ss_hot | extracted core | met |
+| Phase margin, gain of −2 loop, vout 0.3 / 0.8 / 1.3 V | ≥ 60° | 69.1° | ff_hot | extracted core | met |
+| Settling of a rising 0.5 V step to 0.05 % | ≤ 1000 ns | 347 ns | ss_hot | extracted core | met |
+| Settling of a falling 0.5 V step to 0.05 % | ≤ 1000 ns | 334 ns | ss_hot | extracted core | met |
 | THD at 1 Vpp, 10 kHz | ≤ −70 dBc | −91.1 dBc | ff_hot | whole driver, extracted core | met |
 | Input-referred noise, 10 Hz to 1 MHz (typical) | ≤ 80 µV | 54.3 µV | tt | extracted core | met |
-| Supply current at 1.8 V, 27 °C | ≤ 400 µA | 198 µA | tt | extracted core | met |
-| Offset sigma, 30 seeded samples (stretch) | ≤ 3 mV | 0.88 mV | tt | extracted core | met, stretch |
-| Wake-up from power-down to 1 mV | ≤ 10 µs | 0.63 µs | ss_hot | extracted core | met |
-| Model against transistors on THD, 1 Vpp, 10 kHz | ≤ 3 dB | 0.34 dB | ss_hot | model and extracted core | met |
-| Zero less p2 phase at loop crossover (own row) | ≤ 5° | 4.07° | ff_hot | extracted core | met |
-| Saturation margins of M5, M1, M2, M6, M7, M12 (own rows) | ≥ 50 mV | 133 mV (M12) | ss_cold | extracted core | met |
+| Supply current at 1.8 V, 27 °C | ≤ 400 µA | 203 µA | tt | extracted core | met |
+| Offset sigma, 30 seeded samples (stretch) | ≤ 3 mV | 0.77 mV | tt | extracted core | met, stretch |
+| Wake-up from power-down to 1 mV | ≤ 10 µs | 0.635 µs | ss_hot | extracted core | met |
+| Model against transistors on THD, 1 Vpp, 10 kHz | ≤ 3 dB | 0.09 dB | ss_cold | model and extracted core | met |
+| Zero less p2 phase at loop crossover (own row) | ≤ 5° | 3.80° | ss_cold | extracted core | met |
+| Saturation margins of M5, M1, M2, M6, M7, M12 (own rows) | ≥ 50 mV | 70.1 mV (M12) | ss_cold | extracted core | met |
 | vdd current with pd high (own row) | ≤ 1 µA | 0.052 µA | ff_hot | extracted core | met |
-| Zero less p2 phase, 30 mismatch samples (own row) | ≤ 5° | 2.87° | tt | extracted core | met |
-| Phase margin, 30 mismatch samples (own row) | ≥ 60° | 72.2° | tt | extracted core | met |
-| Output error against −2 transfer, 30 mismatch samples (own row) | ≤ 20 mV | 13.3 mV | tt | extracted core | met |
+| Zero less p2 phase, 30 mismatch samples (own row) | ≤ 5° | 3.00° | tt | extracted core | met |
+| Phase margin, 30 mismatch samples (own row) | ≥ 60° | 72.9° | tt | extracted core | met |
+| Output error against −2 transfer, 30 mismatch samples (own row) | ≤ 20 mV | 11.7 mV | tt | extracted core | met |
+| With layout stress: zero less p2 phase (own row) | ≤ 5° | 4.60° | ff_cold | stress bench, extracted core | met |
+| With layout stress: phase margin (own row) | ≥ 60° | 67.9° | ff_cold | stress bench, extracted core | met |
+| With layout stress: output error against −2 transfer (own row) | ≤ 20 mV | 4.40 mV | ff_hot | stress bench, extracted core | met |
+| With layout stress: systematic offset (own row) | −1 to 1 mV | 0.070 mV | ss_cold | stress bench, extracted core | met |
 | Model THD, 1 Vpp, 10 kHz (own row) | ≤ −70 dBc | −91.1 dBc | ff_hot | model | met |
-| Model settling, rising and falling 0.5 V steps (own rows) | ≤ 1000 ns | 311 ns | ss_hot | model | met |
-| Model phase margin at vout = 0.8 V (own row) | ≥ 60° | 69.8° | ff_hot | model | met |
-| Model against transistors: DC gain, UGB, phase margin, settling, noise (own rows) | see below | see below | | model and extracted core | met |
+| Model settling, rising and falling 0.5 V steps (own rows) | ≤ 1000 ns | 313 ns | ss_hot | model | met |
+| Model phase margin at vout = 0.8 V (own row) | ≥ 60° | 71.1° | ff_hot | model | met |
+| Model against transistors: DC gain, UGB, phase margin, settling, noise, THD at 100 kHz (own rows) | see below | see below | | model and extracted core | met |
 | Core alone, open-loop DC gain (`signoff/core.toml`) | ≥ 66 dB | 72.3 dB | ff_hot | extracted core | met |
 
 signoff's own table labels the driver's figures "on the schematic", because bias and gain_res are
 still schematics. Its note names those two as the cells simulated from SPICE netlists, and
 `make corners` confirms that every run of every bench holds the extracted core. The noise, supply
 current and systematic offset are also printed at every corner (rows of our own that gate nothing):
-noise 47.9 to 61.2 µV, supply 193 to 202 µA, offset 0.17 to 0.22 mV.
+noise 47.9 to 61.2 µV, supply 197 to 207 µA, offset 0.17 to 0.22 mV. So are three benches for the
+converter's side: supply rejection at 10 kHz (benches/psrr.sp) 91.2 to 101 dB against our own 60 dB;
+the 10 pF sampling capacitor, reset to the far end of the swing and switched onto vout
+(benches/sampling.sp), settled to 250 µV in 456 ns at most (ss_hot, rising) against our own 1000 ns;
+and the phase margin at vout = 0.8 V with 0.5 pF and with 20 pF on vout (benches/loadrange.sp), 78.4°
+and 63.3° at worst (ff_hot) against 60°. The same bench prints 50 pF too, gated by no row: the margin
+there is 48.2° at ff_cold and 48.4° at ff_hot, so the datasheet gives 0.5 to 20 pF as the load range.
 
 The same rows were run once at six crossings of the specification's ranges outside CI
-(`make crossings` on commit 64188bc, see doc/crossings.md): slow and cold at 1.98 V, fast and hot at
+(`make crossings` on commit 497e4ad, see doc/crossings.md): slow and cold at 1.98 V, fast and hot at
 1.62 V, and fast transistors with high passives or slow ones with low passives at both ends of the
-temperature range. Every binding row of the specification was met there, and the model matched the
-transistors' THD within 0.28 dB. One row of our own was missed: the model's settling agreement read
-20.1 % at ff_hot_rchigh against its 20 % bound. It stays in
-`signoff/pending` (see Error model below).
+temperature range. Every binding row of the specification and every stress row was met there, and the
+model matched the transistors' THD within 0.08 dB. One row of our own was missed: the model's settling
+agreement read 20.2 % at ff_cold_rchigh (19.8 % at ff_hot_rchigh) against its 20 % bound. It stays
+in `signoff/pending` (see Error model below).
 
 The kit's res_high_po model has its voltage coefficient commented out, so the simulated THD holds no
 distortion from the gain resistors. The error model carries the coefficients as parameters, zero in
@@ -97,10 +105,13 @@ diffusion-length stress terms of the kit's models act alike on both. The input p
 common-centroid quad (A B B A over B A A B) in its own n-well on tail, with end dummies whose
 terminals are all on tail and a p+ substrate ring round the well. The mirror is two swapped rows
 (D A A B B D over D B B A A D), so M3 and M4 each hold every position of the diffusion once, and the
-dummies are abutted on the vss end strips. M11's two fingers sit in the middle of M6's row and M12's
-in the middle of M7's, and each of these rows ends in an abutted dummy on its source net. Mz and M10
-are ten equal two-finger units on their own diffusions, interleaved in one row (Mz M10 Mz M10 Mz Mz
-M10 Mz M10 Mz), so every finger of both has the same distances to its diffusion ends. A metal bus
+dummies are abutted on the vss end strips. In M6's row (34 fingers with its end dummies) M11's two
+fingers follow the first four of M6, and M12's sit in the same places of M7's row, where their distances to the diffusion ends give
+them the row's mean stress (see doc/design_notes.md, Zero tracking under stress), and each of these
+rows ends in an abutted dummy on its source net. Mz (12 fingers) and M10 (6 fingers), both 1 µm wide
+and 1 µm long, are nine equal two-finger units on their own diffusions, interleaved in one row
+(Mz Mz M10 Mz M10 Mz M10 Mz Mz), so every finger of both has the same distances to its diffusion
+ends. A metal bus
 joins the M6 and M7 drains, and the Miller capacitor, a 2 × 2 array of 15.5 µm MIM units, is tapped
 off it. v1 runs on metal 1 only and no dummy touches it.
 
@@ -136,8 +147,15 @@ extraction disagree on any class's finger count.
 | stress_phase_margin | stress.stress_pm_deg, vout 0.3 / 0.8 / 1.3 V | ≥ 60° |
 | stress_zero_tracking | stress.stress_zero_error_deg, vout 0.3 / 0.8 / 1.3 V | ≤ 5° |
 
-On the current core the offset reads 2.86 mV and the zero tracking 6.6 to 9.1° at tt, which confirms
-the review's findings V1 and V2 (doc/design_notes.md). Both rows fail until the redrawn core lands.
+On the first drawing of the core the stress bench read 2.86 mV of offset and 6.6 to 9.1° of zero
+tracking at tt, which confirmed the review's findings V1 and V2 (doc/design_notes.md). On the redrawn
+core (the `make signoff` run on commit 497e4ad) every stress row is met at the five corners: offset
+0.012 to 0.070 mV, output error 3.51 to 4.40 mV, phase margin 67.9° at least (ff_cold, vout = 1.3 V)
+and zero tracking 4.60° at most (ff_cold, vout = 1.3 V). Without SA and SB the stress bench's netlist
+gave signoff's own figures exactly, which the design notes record. The planted fault
+`replica_single_fingers` puts M11 and M12 back as single fingers on their own diffusion beside their
+rows, and the stress bench's zero-tracking row catches it: 11 of its 15 values are over 5°, up to 10.1° at
+ff_cold, in the same run.
 
 ## Error model
 
@@ -180,29 +198,30 @@ noiseless copy of vout, fitted as white + flicker / f^slope with the slope free)
 the source's 100 Ω, Rin, each Rf unit and the 1 kΩ in series with vref, carried to the driver's
 input through the noise gain. kT is read from a plain 1 kΩ resistor in the same deck.
 
-| Agreement row (own) | Bound | tt | ff_hot | ss_hot | Why this bound |
-|---|---|---|---|---|---|
-| THD at 1 Vpp, 10 kHz (`model_thd`, locked) | 3 dB | 0.07 dB | 0.01 dB | 0.13 dB | the specification's |
-| THD at 1 Vpp, 100 kHz (tt and ff_hot) | 3 dB | 1.93 dB | 1.25 dB | 1.88 dB (printed) | as at 10 kHz; here the loop gain at the harmonics is about 20 and the dynamics set the THD |
-| Open-loop DC gain | 0.1 dB | 0.0006 dB | 0.0008 dB | 0.0006 dB | the static laws compose A0, so a larger error means a law is wrong |
-| Unity-gain bandwidth | 5 % | 0.89 % | 1.71 % | 1.38 % | the first stage's delay is one pole where the mirror gives a pole and a zero |
-| Phase margin at vout = 0.8 V | 2° | 0.29° | 0.43° | 0.13° | as for the UGB; 2° moves the settling by a few percent |
-| 0.05 % settling, worse edge | 20 % | 17.6 % | 14.7 % | 18.0 % | the transistors approach the final value more slowly after slewing, see below |
-| Integrated noise, 10 Hz to 1 MHz | 10 % | 0.29 % | 0.19 % | 0.37 % | the noise gain is taken as flat with frequency |
+| Agreement row (own) | Bound | tt | ss_cold | ss_hot | ff_cold | ff_hot | Why this bound |
+|---|---|---|---|---|---|---|---|
+| THD at 1 Vpp, 10 kHz (`model_thd`, locked) | 3 dB | 0.06 dB | 0.09 dB | 0.07 dB | 0.04 dB | 0.01 dB | the specification's |
+| THD at 1 Vpp, 100 kHz (`model_thd_100k`, tt and ff_hot) | 3 dB | 1.82 dB | 2.53 dB (printed) | 1.58 dB (printed) | 2.03 dB (printed) | 1.19 dB | as at 10 kHz; here the loop gain at the harmonics is about 20 and the dynamics set the THD |
+| Open-loop DC gain | 0.1 dB | 0.0006 dB | 0.0011 dB | 0.0006 dB | 0.0016 dB | 0.0008 dB | the static laws compose A0, so a larger error means a law is wrong |
+| Unity-gain bandwidth | 5 % | 1.03 % | 0.14 % | 0.89 % | 1.24 % | 1.94 % | the first stage's delay is one pole where the mirror gives a pole and a zero |
+| Phase margin at vout = 0.8 V | 2° | 0.34° | 0.20° | 0.17° | 0.55° | 0.49° | as for the UGB; 2° moves the settling by a few percent |
+| 0.05 % settling, worse edge | 20 % | 16.0 % | 14.5 % | 15.9 % | 13.2 % | 12.5 % | the transistors approach the final value more slowly after slewing, see below |
+| Integrated noise, 10 Hz to 1 MHz | 10 % | 0.29 % | 0.28 % | 0.37 % | 0.22 % | 0.19 % | the noise gain is taken as flat with frequency |
 
-Figures from `signoff sim signoff/driver.toml model --corner CORNER --samples 0` on commit 40cdb0e.
-The model rows in the Results table above come from the whole run on 64188bc, made with the earlier
-model whose output stage, first stage and noise were fitted to the driver's own benches, and the next
-whole run replaces them. The model settles faster than the transistors at every corner: after the
-edge has slewed, the transistors' error decays with about the vbp line's time constant (42 ns at
-ss_hot) while the model's falls away sooner, although the model follows the line itself. Its slew
-rates, from the tail current of the pair's own run, are 5 to 10 % above the transistors'.
+Figures from the model bench of the `make signoff` run on commit 497e4ad; the bench prints the
+100 kHz error at every corner and the row holds it at tt and ff_hot. The model settles faster than
+the transistors at every corner: after the edge has slewed, the transistors' error decays with about
+the vbp line's time constant (42 ns at ss_hot) while the model's falls away sooner, although the
+model follows the line itself. Its slew rates, from the tail current of the pair's own run, are 3 to
+11 % above the transistors' (the bench's slew run, 1 V steps into 10 pF).
 
 The model's own THD, settling on each edge and phase margin are also held to the specification's
 limits at every corner, so a circuit slip that the model follows through its block runs still fails a
 row. The planted fault `tail_one_finger` draws the tail source M5 as one finger in place of five, in
-the layout and the schematic alike; with the composed model the rising edge then settles in 1108 ns
-at ss_cold (`signoff sim` on the patched tree), over the 1000 ns row.
+the layout and the schematic alike; with the composed model the rising edge then settles in 790 to
+1251 ns, over the 1000 ns row at three of the five corners (worst ss_hot), in the `make signoff` run
+on commit 497e4ad. In the same run `shorted_mz` was caught by the zero-tracking row (15 of 15 values
+over 5°, up to 11.8° at ff_cold).
 
 `make sweeps` runs the model over amplitude (0.1 to 1.2 Vpp at 10 kHz) and frequency (1 to 100 kHz
 at 1 Vpp) at tt and at ff_hot, the worst THD corner, from the parameters of the last whole sign-off
@@ -215,14 +234,16 @@ earlier model. With the composed model's ff_hot parameters the THD at 1.2 Vpp an
 ## Ports
 
 The `driver` subcircuit (spice/driver.spice) takes its ports in this order. xschem/driver.sym places
-it in a schematic, and xschem/driver_tb.sch is a testbench of it that opens and simulates from the
-project root. The leaf cells have symbols beside their schematics.
+it in a schematic, and xschem/driver_tb.sch is a testbench of it (the schematic cells, not the
+extracted core). After `make netlists`, open it from the project root with
+`xschem --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc xschem/driver_tb.sch` and simulate from
+xschem's menu; its note gives the batch command. The leaf cells have symbols beside their schematics.
 
 | Port | Direction | Level | Notes |
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | |
 | vss | ground | 0 V | substrate too |
-| vin | input | 0.10 to 0.60 V | loads its source with Rin, 25 kΩ |
+| vin | input | 0.10 to 0.60 V | loads its source with Rin, 24.8 kΩ |
 | vref | input | 0.5 V | gate only |
 | ibias | input | 10 µA into the pin | into a diode-connected nfet |
 | pd | input | CMOS, static | high powers down; vout then follows vin |
@@ -257,9 +278,9 @@ Other targets, outside CI:
 | `make datasheet-plots` | the datasheet's loop gain, step response, noise density and wake-up plots from the last whole run |
 | `make datasheet-table` | the datasheet's table of rows from the last whole runs of both configurations |
 | `make crossings` | every bench at the crossings of the specification's ranges, into doc/crossings.md |
-| `make mutants` | breaks the measurement and model code one way at a time and checks that pytest fails each time (@MUTANTS@) |
+| `make mutants` | breaks the measurement and model code one way at a time and checks that pytest fails each time (44 breaks; it prints how many were caught) |
 | `make thd-floor` | the THD bench's settings on a linear stand-in (−209.7 dBc) |
-| `make layout-png`, `make diagram` | the layout picture and the block diagram |
+| `make layout-png`, `make diagram` | the layout picture (needs `$PYTHON_EXE` with KLayout's Python module) and the block diagram |
 
 ## Contents
 
@@ -281,17 +302,17 @@ Other targets, outside CI:
 
 Every row, cell and fault of the specification is built. `signoff/pending`, which CI prints with every
 run, holds three rows. The first is a row of our own: outside CI, at one crossing of the specification's ranges
-(ff_hot_rchigh), the model's settling is 20.1 % faster than the transistors' against the 20 % bound
-that the row sets. Three recorded attempts are in doc/design_notes.md.
+(ff_cold_rchigh), the model's settling is 20.2 % faster than the transistors' against the 20 % bound
+that the row sets. The attempts are in doc/design_notes.md.
 The second is the open-loop gain at typical, 77.8 dB against the 80 dB stretch row after three recorded attempts
 (see doc/design_notes.md); it is a stretch row, so it is printed as missed and gates nothing. It is
 listed in `signoff/pending` under a key of our own, because signoff refuses a pending row under the
 row's key when nothing fails there.
 The third says that signoff's extraction writes no SA or SB (its reason starts with 'tool:'), and
-names the stress bench that stands in. The stress bench's offset and zero-tracking rows fail on the
-current core, and are not pending: the redrawn core is meant to meet them.
+names the stress bench that stands in. Every row of the stress bench is met on the redrawn core.
 
 `signoff run signoff/driver.toml --release`, which holds the release bars and lets nothing stay open,
-was run once on commit 0257481 and ended in **SIGNOFF PASS** (32 of 32 rows, both planted faults
-caught). The crossings' listed row belongs to crossings/driver.toml, which the release run does not
-include.
+was run once on commit 0257481, before the core was redrawn and the model composed, and ended in
+**SIGNOFF PASS** (32 of 32 rows, both planted faults then in the configuration caught). It has not
+been run since. The crossings' listed row belongs to crossings/driver.toml, which the release run does
+not include.

@@ -132,7 +132,7 @@ The core is now drawn so that every matched finger sits inside its diffusion wit
 context (see the README's layout section). The mirror is two swapped rows, D A A B B D over
 D B B A A D, with dummies abutted on the vss end strips. M11's two fingers sit in M6's row and M12's
 in M7's, each pair between two source strips, and a dummy is abutted at each row end. They were
-first drawn in the middle of their rows and later moved to the fifth and sixth places (see Zero
+first drawn in the middle of their rows and later moved to the fifth and sixth active places (see Zero
 tracking under stress). Mz and M10 share no net, so they cannot share a diffusion. They are equal
 two-finger units instead (vc|v1|vc for Mz, vz|vr|vz for M10), interleaved in one row. Putting v1
 and vr on the middle strips keeps v1's junction area small.
@@ -148,14 +148,17 @@ not the stress. On the extracted core of commit 1f4b574 (`signoff sim signoff/dr
 | function | tt | 3.46 mV |
 | offset | tt | 0.17 mV |
 
-The wire loads stayed close to those of the first drawing. Summed from build/extracted/core.spice:
+The wire loads stayed close to those of the first drawing. Summed from the extracted core of the
+`make signoff` run on commit 497e4ad (build/signoff/core/netlists/core.spice; the layout is that of
+afe1d8a, with the replica pairs moved and Mz and M10 on 1 µm fingers):
 
 | Net | Extracted | Largest parts |
 |---|---|---|
-| v1 | 72.5 fF | 25.7 fF to vss, 13.4 fF to vout (M6's own drain fringe), 10.1 fF to inp |
-| vout | 221 fF | 93.3 fF to vc, in parallel with Cc, 59.3 fF to vss, 27.3 fF to vbp |
+| v1 | 71.1 fF | 26.0 fF to vss, 13.4 fF to vout (M6's own drain fringe), 10.1 fF to inp, 8.1 fF to tail |
+| vout | 221 fF | 93.3 fF to vc, in parallel with Cc, 59.3 fF to vss, 27.3 fF to vbp, 24.3 fF to vdd |
 | tail | 196 fF | 128 fF to vss (the pair's n-well junction), 20.9 fF to inn, 19.9 fF to inp |
-| inn | 45.6 fF | 20.9 fF to tail, 10.8 fF to mirror, 8.0 fF to inp |
+| inn | 45.7 fF | 20.9 fF to tail, 10.8 fF to mirror, 8.0 fF to inp, 4.1 fF to vss |
+| vc | 108 fF | 93.3 fF to vout, 6.2 fF to vss |
 
 The planted fault replica_single_fingers draws M11 and M12 as single fingers again, east of their
 rows. To leave room for it without moving anything else, MS sits over the east end of the M6 row and
@@ -261,9 +264,10 @@ worst case, each recorded above:
 | First stage's delay (tau1) | 26.8 % (tt) | not run |
 | vbp line kicked through M7 | 15.7 % (ss_hot) | 21.3 % (ff_hot_rchigh) |
 | gm6 and Mz following the output level | 15.3 % (ss_hot) | 20.1 % (ff_hot_rchigh) |
+| the composed model (see Settling after the fits went), `make signoff` and `make crossings` on commit 497e4ad | 16.0 % (tt) | 20.2 % (ff_cold_rchigh), 19.8 % (ff_hot_rchigh) |
 
-What is left is the slow approach to the final value after slewing at the slow and high-resistance
-corners, which the model does not have, so the crossing stays listed in `signoff/pending`.
+What is left is the slow approach to the final value after slewing, which the model does not have,
+so the crossing stays listed in `signoff/pending`.
 
 ## DC-transfer fit at the default tolerance
 The first DC sweep of the closed loop, at ngspice's default reltol, scattered v(inn) by 21 to 28 nV
