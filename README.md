@@ -225,11 +225,12 @@ over 5°, up to 11.8° at ff_cold).
 
 `make sweeps` runs the model over amplitude (0.1 to 1.2 Vpp at 10 kHz) and frequency (1 to 100 kHz
 at 1 Vpp) at tt and at ff_hot, the worst THD corner, from the parameters of the last whole sign-off
-run, with transistor spot checks at 0.2, 1.0 and 1.2 Vpp and at 1, 10 and 100 kHz. It writes
-doc/thd_sweeps.csv and doc/thd_sweeps.png, and doc/resistor_coefficient.csv and .png for the gain
-resistors' voltage coefficient. The committed sweeps come from the run on commit 64188bc and the
-earlier model. With the composed model's ff_hot parameters the THD at 1.2 Vpp and 10 kHz reads
-−86.4 dBc, as the transistors' spot check did. A model point takes 5 to 60 s of CPU.
+run, with transistor spot checks at 0.2, 1.0 and 1.2 Vpp and at 1, 10 and 100 kHz. It prints a line
+for each spot check and each miss, and writes doc/thd_sweeps.csv and doc/thd_sweeps.png, and
+doc/resistor_coefficient.csv and .png for the gain resistors' voltage coefficient. The committed
+sweeps come from the run on commit 497e4ad: every spot check is within 1.82 dB of the model (100 kHz
+at tt), and the THD sweeps took 26 minutes on one core (a model point takes 5 to 60 s of CPU, a spot
+check 15 to 19 s). @RES@
 
 ## Ports
 

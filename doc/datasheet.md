@@ -166,14 +166,15 @@ The error model's THD at tt and ff_hot, with the transistor spot checks as marke
 
 | Spot check | tt, transistors | tt, model | ff_hot, transistors | ff_hot, model |
 |---|---|---|---|---|
-| 0.2 Vpp, 10 kHz | −120.5 dBc | −120.8 dBc | −109.0 dBc | −109.1 dBc |
-| 1.0 Vpp, 10 kHz | −100.2 dBc | −100.5 dBc | −91.1 dBc | −91.1 dBc |
-| 1.2 Vpp, 10 kHz | −94.7 dBc | −95.2 dBc | −86.4 dBc | −86.6 dBc |
-| 1.0 Vpp, 1 kHz | −101.0 dBc | −101.0 dBc | −91.3 dBc | −91.3 dBc |
-| 1.0 Vpp, 100 kHz | −85.3 dBc | −88.0 dBc | −82.0 dBc | −83.5 dBc |
+| 0.2 Vpp, 10 kHz | −120.6 dBc | −120.8 dBc | −109.0 dBc | −109.1 dBc |
+| 1.0 Vpp, 10 kHz | −100.3 dBc | −100.3 dBc | −91.1 dBc | −91.1 dBc |
+| 1.2 Vpp, 10 kHz | −94.7 dBc | −94.7 dBc | −86.5 dBc | −86.4 dBc |
+| 1.0 Vpp, 1 kHz | −101.0 dBc | −100.9 dBc | −91.3 dBc | −91.2 dBc |
+| 1.0 Vpp, 100 kHz | −86.0 dBc | −87.9 dBc | −82.5 dBc | −83.7 dBc |
 
-Every spot check is within 3 dB of the model, the closest call being 2.7 dB at 100 kHz and tt, where
-the model reads low. The model and spot-check values are in doc/thd_sweeps.csv.
+Every spot check is within 3 dB of the model, the closest call being 1.8 dB at 100 kHz and tt, where
+the model reads low. The sweeps come from `make sweeps` on the parameters of the `make signoff` run on
+commit 497e4ad, and the model and spot-check values are in doc/thd_sweeps.csv.
 
 ### Input noise density
 
