@@ -18,7 +18,8 @@ v1, so Rz = 1/(µCox (W/L)z VOV10) and Rz·gm6 depend on sizes and currents alon
 Every row runs on the drawn amplifier core, extracted from its layout by signoff (Magic, wiring
 capacitance), with the bias cell and the gain resistors as schematics. Figures are from the
 `make signoff` run on commit 497e4ad, signoff 1.6c, at the five corners of the specification, and
-the worst corner is named. Building and testing below gives the clean-clone CI run.
+the worst corner is named. The clean-clone CI run on commit 7db061b gave the same figures, value for value (see Building and
+testing).
 `signoff/core.toml` and `signoff/driver.toml` both ended in **SIGNOFF PASS**: every binding row is
 met and the three planted faults in the driver's configuration are caught. The 80 dB stretch row is
 missed and printed. doc/datasheet.md gives every row with its least, typical and greatest value.
@@ -229,8 +230,9 @@ run, with transistor spot checks at 0.2, 1.0 and 1.2 Vpp and at 1, 10 and 100 kH
 for each spot check and each miss, and writes doc/thd_sweeps.csv and doc/thd_sweeps.png, and
 doc/resistor_coefficient.csv and .png for the gain resistors' voltage coefficient. The committed
 sweeps come from the run on commit 497e4ad: every spot check is within 1.82 dB of the model (100 kHz
-at tt), and the THD sweeps took 26 minutes on one core (a model point takes 5 to 60 s of CPU, a spot
-check 15 to 19 s). @RES@
+at tt), and the resistor sweep still puts −70 dBc at a first-order coefficient of 1.24 × 10⁻³ /V (tt)
+and 1.17 × 10⁻³ /V (ff_hot). `make sweeps` took 79 minutes on one core for both, while other jobs
+shared the machine (a model point takes 5 to 60 s of CPU, a spot check 15 to 19 s).
 
 ## Ports
 
@@ -266,10 +268,12 @@ installed into `build/venv` from requirements.txt. Only **SIGNOFF PASS**, the la
     make test     # netlists, pytest, the whole sign-off, a check that every bench ran at every corner
                   # on the extracted core, the tables and the pending list
 
-`.ci/run` calls `make test`. The clean-clone CI run on commit 73539fc took 399 s on this machine
-with 8 cores. pytest took 167 s, and in the driver's sign-off the rows took 106 s and the planted
-faults 100 s. The last CI run, on commit 5440669 after the review's changes, was green too, with the
-same figures, in 580 s while a mutant run shared the machine.
+`.ci/run` calls `make test`. The clean-clone CI run (`bash .ci/run` with an empty HOME) on commit
+7db061b took 858 s on this machine with 8 cores, while other jobs shared it: pytest took 289 s, and in
+the driver's sign-off the rows took 236 s and the three planted faults 304 s. Both configurations
+ended in SIGNOFF PASS, and every figure of both was the same, value for value, as in the
+`make signoff` run on commit 497e4ad that the tables here quote (the commits between them changed
+only documents, the wording of the pending list and the mutant script, which CI does not run).
 
 Other targets, outside CI:
 
