@@ -36,7 +36,7 @@ namespace eval core {
         device dummy_bottom_$tag $x [expr {$ybottom - 0.18}] pfet_01v8_lvt {*}$pair_rows nf 1 topc 0 botc 1
     }
 
-    # Pair well on tail with its tap ring and the tap strip between the rows,
+    # Pair well on vdd with its tap ring and the tap strip between the rows,
     # then the substrate ring outside the well
     rect nwell [expr {$cx - 18.2}] [expr {$ybottom - 8.75}] [expr {$cx + 18.2}] [expr {$ytop + 8.75}]
     ring nsd nsc [expr {$cx - 17.995}] [expr {$ybottom - 8.56}] [expr {$cx + 17.995}] [expr {$ytop + 8.56}]
@@ -112,13 +112,8 @@ namespace eval core {
         via1 $x [expr {$ytop + $dy}]
     }
 
-    # Tail trunk over the west side of the ring, tied to it at both rows
-    set x [expr {$cx - 17.79}]
+    # Tail trunk over the west side of the ring, joining the rows' tail rails
     rect m2 $tail_trunk_x1 [expr {$ybottom - 4.5}] $tail_trunk_x2 [expr {$ytop + 4.5}]
-    foreach y [list [expr {$ybottom - 4.0}] [expr {$ytop + 4.0}]] {
-        mcon [expr {$x - 0.085}] [expr {$y - 0.3}] [expr {$x + 0.085}] [expr {$y + 0.3}]
-        via1 $x $y
-    }
 
     # v1 channel rail from the westmost v1 drain out to the trunk between the columns
     set x [tcl::mathfunc::min {*}$v1_strips]
@@ -219,6 +214,12 @@ namespace eval core {
             via1 $x $vdd_y 1.2
         }
     }
+
+    # Pair well ring onto M5's vdd strap, across the gap east of the ring
+    set x [expr {$cx + 17.79}]
+    mcon [expr {$x - 0.085}] [expr {$vdd_y - 0.3}] [expr {$x + 0.085}] [expr {$vdd_y + 0.3}]
+    via1 $x $vdd_y
+    rect m2 [expr {$x - 0.3}] [expr {$vdd_y - 0.75}] [expr {$xm5 + 2.1}] [expr {$vdd_y + 0.75}]
 
     # M5 well tap and the vdd riser through the M7 row
     tap_strip nsd nsc [expr {$xm5 + 12.2}] [expr {$ym5 + 0.15}] [expr {$xm5 + 12.61}] [expr {$ym5 + 9.85}]

@@ -34,7 +34,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {LVT, body on tail for the 0.5 V common mode,
+T {LVT, body on vdd: the body effect lifts the tail,
+so M1 and M2 keep their VDS at vref = 0.40 V;
 L = 3 for gain} -120 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 0 0 1 {name=M2
 W=120
@@ -90,8 +91,8 @@ C {opin.sym} 640 100 0 0 {name=p6 lab=v1}
 C {iopin.sym} 640 -100 0 0 {name=p7 lab=tail}
 C {iopin.sym} 0 100 0 1 {name=p8 lab=mirror}
 C {lab_pin.sym} 320 -200 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} 120 0 0 1 {name=l2 lab=tail}
-C {lab_pin.sym} 520 0 0 0 {name=l3 lab=tail}
+C {lab_pin.sym} 120 0 0 1 {name=l2 lab=vdd}
+C {lab_pin.sym} 520 0 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 120 200 0 0 {name=l4 lab=vss}
 C {lab_pin.sym} 520 200 0 1 {name=l5 lab=vss}
 N 320 -300 320 -230 {lab=vdd}
