@@ -453,3 +453,24 @@ vbp line's time constant there (42 ns), while the model's decays sooner although
 tried Mz's large-signal law, which a wide sweep shows to be far from the triode law beyond 20 mV
 (15 µA at most when v1 is its source, and rising as the square when vc is), blended onto the near
 law: the settling moved by 1 %, so it was not kept.
+
+## First stage at the 0.40 V common mode of gain −8
+At gain −8 the reference sits at 0.40 V, and the pair's drains come 100 mV closer to its source than
+at gain −2. With the pair's body on its source, the open-loop bench on the extracted core of commit
+497e4ad, with vref moved and ideal resistors in the 1 : 8 ratio, read at ff_hot:
+
+| Pair's body | vref 0.575 V | vref 0.5 V | vref 0.44 V | vref 0.40 V |
+|---|---|---|---|---|
+| on tail (source) | not run | 72.7 dB | 68.2 dB | 63.6 dB |
+| on vdd | 78.2 dB | 77.9 dB | not run | 76.9 dB |
+
+With the n-well on vdd, the body effect raises the pair's threshold, so the tail sits about 90 mV
+higher (1.209 V against 1.118 V at ss_cold and vref = 0.40 V) and M1 and M2 keep their drain-source
+voltage. The well moved to vdd in the schematic and in the layout (its ring now joins M5's vdd
+strap), and the core still passes DRC and LVS, with the pair's end dummies still dropped. The tail
+loses the same 90 mV at the top: M5's margin at ss_cold reads 185 mV at gain −2 (260 mV before),
+and about 110 mV is left at gain −1, where vref is 0.575 V. The reverse-biased body also lowers the
+pair's slope factor, so gm1 rose by about 8 % and the UGB with it (12.4 MHz at tt against 11.0). At
+gain −2 the phase margin at ff_hot fell from 69.1 to 66.8 deg and the stressed zero tracking at
+ff_cold rose from 4.60 to 4.88 deg against its 5 deg row (`signoff sim` of loop, headroom, openloop
+and stress at single corners on the pair change).
