@@ -1,6 +1,6 @@
 # lipzerodriver build
 
-CELLS := bias pair stage2 comp gain_res
+CELLS := bias pair stage2 comp gain_net
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 VENV := build/venv
 PYTHON := $(VENV)/bin/python

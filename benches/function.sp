@@ -12,7 +12,8 @@ rsig sig vin 100
 vrefsrc refsrc 0 dc 0.5
 rref refsrc vref 1k
 
-xdut vdd 0 vin vref ibias pd vout driver
+* code 01, gain -2: g1 on vss, g0 on vdd
+xdut vdd 0 vin vref ibias pd 0 vdd vout driver
 cload vout 0 10p
 
 .control

@@ -14,7 +14,8 @@ rref refsrc vref 1k
 xota vdd 0 vref inn ibias pd vx ota
 vinj vy vx dc 0 ac 0
 iinj 0 vx dc 0 ac 0
-xres vin inn vy 0 gain_res
+* code 01, gain -2: g1 on vss, g0 on vdd
+xnet vin inn vy 0 vdd vdd 0 gain_net
 cload vy 0 10p
 
 .control

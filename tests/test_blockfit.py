@@ -332,12 +332,12 @@ def test_bench_deck_keeps_the_extracted_core(tmp_path, monkeypatch):
     (tmp_path / "spice" / "ota.spice").write_text(
         "* ota\n.include core.spice\n.subckt ota vdd vss inp inn ibias pd vout\n.ends ota\n")
     (tmp_path / "spice" / "driver.spice").write_text(
-        "* driver\n.include ota.spice\n.subckt driver vdd vss vin vref ibias pd vout\n.ends driver\n")
+        "* driver\n.include ota.spice\n.subckt driver vdd vss vin vref ibias pd g1 g0 vout\n.ends driver\n")
     monkeypatch.setattr(modelbench, "ROOT", tmp_path)
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     template = tmp_path / "bench.sp"
     template.write_text("* bench: title\n.include spice/driver.spice\n.include build/spice/shadows.spice\n"
-                        "xdut vdd 0 vin vref ibias pd vout driver\n.control\nop\n.endc\n.end\n")
+                        "xdut vdd 0 vin vref ibias pd 0 vdd vout driver\n.control\nop\n.endc\n.end\n")
 
     deck = Simulator(tmp_path, header, netlist, print).deck(template, "bench", ["echo done"], {"v1_ref": 0.62})
     lines = deck.read_text().splitlines()
@@ -346,7 +346,7 @@ def test_bench_deck_keeps_the_extracted_core(tmp_path, monkeypatch):
     assert lines[2:4] == [f".include {header.resolve()}", f".include {netlist.resolve()}"]
     assert not any("core.spice" in line or "ota.spice" in line or "driver.spice" in line for line in lines)
     assert ".subckt ota vdd vss inp inn ibias pd vout" in lines
-    assert ".subckt driver vdd vss vin vref ibias pd vout" in lines
+    assert ".subckt driver vdd vss vin vref ibias pd g1 g0 vout" in lines
     assert f".include {tmp_path / 'build' / 'spice' / 'shadows.spice'}" in lines
     assert lines[lines.index(".endc") - 1] == "echo done"
     assert (tmp_path / ".spiceinit").read_text().startswith("set num_threads=1")

@@ -10,7 +10,7 @@ PORTS = {
     "pair": "vdd vss inp inn vbp v1 tail mirror",
     "stage2": "vdd vss v1 vbp pd vout",
     "comp": "vdd vss v1 vout vbp vc vz vr",
-    "gain_res": "vin inn vout vss",
+    "gain_net": "vin inn vout g1 g0 vdd vss",
 }
 WIRE_LOAD_LIMIT = 100e-15
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9}

@@ -8,10 +8,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = {cell: ROOT / "build" / "xschem" / f"{cell}.spice"
-           for cell in ("bias", "pair", "stage2", "comp", "gain_res")}
+           for cell in ("bias", "pair", "stage2", "comp", "gain_net")}
 SOURCES["driver"] = ROOT / "spice" / "driver.spice"
 INCLUDES = ["build/xschem/bias.spice", "build/xschem/pair.spice", "build/xschem/stage2.spice",
-            "build/xschem/comp.spice", "build/xschem/gain_res.spice", "spice/driver.spice"]
+            "build/xschem/comp.spice", "build/xschem/gain_net.spice", "spice/driver.spice"]
 
 
 def subckt_ports(path, cell):

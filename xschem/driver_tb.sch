@@ -4,19 +4,21 @@ K {}
 V {}
 S {}
 E {}
-T {driver_tb: gain of -2 into the 10 pF sampling capacitor, typical corner at 1.8 V} -200 -460 0 0 0.4 0.4 {}
+T {driver_tb: gain of -2 (code 01) into the 10 pF sampling capacitor, typical corner at 1.8 V} -200 -460 0 0 0.4 0.4 {}
 T {Run make netlists first. Open, netlist and simulate from the project root, where xschem finds xschem/driver.sym:
 xschem --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc xschem/driver_tb.sch
 xschem -n -s -q -x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc -o build/tb xschem/driver_tb.sch
 ngspice build/tb/driver_tb.spice
 The includes become absolute paths found from the folder of this schematic, so the netlist also runs from elsewhere.} -200 -400 0 0 0.25 0.25 {}
 C {xschem/driver.sym} 600 0 0 0 {name=xdut}
-C {lab_pin.sym} 600 -80 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} 600 80 0 1 {name=l2 lab=0}
-C {lab_pin.sym} 480 -30 0 0 {name=l3 lab=vin}
-C {lab_pin.sym} 480 -10 0 0 {name=l4 lab=vref}
-C {lab_pin.sym} 480 10 0 0 {name=l5 lab=ibias}
-C {lab_pin.sym} 480 30 0 0 {name=l6 lab=pd}
+C {lab_pin.sym} 600 -100 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 600 100 0 1 {name=l2 lab=0}
+C {lab_pin.sym} 480 -50 0 0 {name=l3 lab=vin}
+C {lab_pin.sym} 480 -30 0 0 {name=l4 lab=vref}
+C {lab_pin.sym} 480 -10 0 0 {name=l5 lab=ibias}
+C {lab_pin.sym} 480 10 0 0 {name=l6 lab=pd}
+C {lab_pin.sym} 480 30 0 0 {name=l24 lab=g1}
+C {lab_pin.sym} 480 50 0 0 {name=l25 lab=g0}
 C {lab_pin.sym} 720 0 0 1 {name=l7 lab=vout}
 C {vsource.sym} -200 0 0 0 {name=VDD value=1.8}
 C {lab_pin.sym} -200 -30 0 0 {name=l8 lab=vdd}
@@ -29,6 +31,13 @@ C {vsource.sym} 0 0 0 0 {name=VPD value=0}
 C {lab_pin.sym} 0 -30 0 0 {name=l12 lab=pd}
 C {lab_pin.sym} 0 30 0 0 {name=l13 lab=0}
 T {powered up} -30 60 0 0 0.2 0.2 {}
+C {vsource.sym} 100 0 0 0 {name=VG1 value=0}
+C {lab_pin.sym} 100 -30 0 0 {name=l26 lab=g1}
+C {lab_pin.sym} 100 30 0 0 {name=l27 lab=0}
+C {vsource.sym} 200 0 0 0 {name=VG0 value=0}
+C {lab_pin.sym} 200 -30 0 0 {name=l28 lab=g0}
+C {lab_pin.sym} 200 30 0 0 {name=l29 lab=vdd}
+T {code 01, gain -2: g1 on vss, g0 on vdd} 60 60 0 0 0.2 0.2 {}
 C {vsource.sym} 100 200 0 0 {name=VSIG value="dc 0.35 sin(0.35 0.25 10k)"}
 C {lab_pin.sym} 100 170 0 0 {name=l14 lab=sig}
 C {lab_pin.sym} 100 230 0 0 {name=l15 lab=0}
@@ -55,7 +64,7 @@ value="
 .include [file dirname [xschem get current_dirname]]/build/xschem/pair.spice
 .include [file dirname [xschem get current_dirname]]/build/xschem/stage2.spice
 .include [file dirname [xschem get current_dirname]]/build/xschem/comp.spice
-.include [file dirname [xschem get current_dirname]]/build/xschem/gain_res.spice
+.include [file dirname [xschem get current_dirname]]/build/xschem/gain_net.spice
 .include [file dirname [xschem get current_dirname]]/spice/driver.spice
 "}
 C {code_shown.sym} 500 350 0 0 {name=NGSPICE

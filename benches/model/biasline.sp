@@ -11,7 +11,8 @@ vrefsrc refsrc 0 dc 0.5
 rref refsrc vref 1k
 
 xota vdd 0 vref inn ibias pd vout ota
-xres vin inn vout 0 gain_res
+* code 01, gain -2: g1 on vss, g0 on vdd
+xnet vin inn vout 0 vdd vdd 0 gain_net
 cload vout 0 10p
 
 * 1 F holds vout and v1 for AC and leaves their DC levels to the loop

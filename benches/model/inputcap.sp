@@ -13,7 +13,8 @@ rref refsrc vref 1k
 
 * the open-loop bench's break: 1 MH closes the loop for DC, the input is driven for AC
 xota vdd 0 vref amp_inn ibias pd vout ota
-xres vin res_inn vout 0 gain_res
+* code 01, gain -2: g1 on vss, g0 on vdd
+xnet vin res_inn vout 0 vdd vdd 0 gain_net
 lbreak res_inn amp_inn 1e6
 cinject amp_inn drive 1
 vdrive drive 0 dc 0 ac 1

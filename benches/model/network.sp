@@ -5,7 +5,10 @@
 vvin vin 0 dc 0.5 ac 0
 vvinn inn 0 dc 0.5 ac 0
 vvout vout 0 dc 0.5 ac 0
-xres vin inn vout 0 gain_res
+
+* the decoder's supply; code 01, gain -2: g1 on vss, g0 on vdd
+vdd vdd 0 {vdd}
+xnet vin inn vout 0 vdd vdd 0 gain_net
 
 .control
 set wr_singlescale

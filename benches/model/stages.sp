@@ -22,7 +22,8 @@ vu xota.xcore.v1 held dc 0
 vprobe vout load dc 0
 vfar far 0 dc 0.35
 rfar far res_vin 100
-xres res_vin res_inn load 0 gain_res
+* code 01, gain -2: g1 on vss, g0 on vdd
+xnet res_vin res_inn load 0 vdd vdd 0 gain_net
 * pins the output for the pull-up run only
 vpin pinned 0 dc 0.8
 rpin load pinned 1e12
