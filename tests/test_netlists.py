@@ -1,7 +1,8 @@
-"""Leaf cells hold kit devices and wire loads only; these tests need `make netlists`."""
+"""Leaf cells hold kit devices and wire loads only, and the gain network its taps; these tests need `make netlists`."""
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -55,3 +56,36 @@ def test_levels_instantiate_without_m(level):
         if line.lower().startswith("x"):
             assert not re.search(r"\bm\s*=", line, re.IGNORECASE), line
 
+
+
+def test_gain_net_taps_and_switches():
+    netlist = ROOT / "build" / "xschem" / "gain_net.spice"
+    assert netlist.is_file(), f"{netlist} missing: run make netlists"
+    devices = [line.split() for line in statements(netlist)[1:] if not line.startswith(".")]
+    units = [fields for fields in devices if "sky130_fd_pr__res_high_po_2p85" in fields]
+    assert {fields[5] for fields in units} == {"L=13.24"}
+
+    # every unit a unit conductance, vin at 0 V and vout at 1 V
+    nodes = sorted({node for fields in units for node in fields[1:3]})
+    index = {node: number for number, node in enumerate(nodes)}
+    laplacian = np.zeros((len(nodes), len(nodes)))
+    for fields in units:
+        a, b = index[fields[1]], index[fields[2]]
+        laplacian[a, a] += 1
+        laplacian[b, b] += 1
+        laplacian[a, b] -= 1
+        laplacian[b, a] -= 1
+    fixed = {index["vin"]: 0.0, index["vout"]: 1.0}
+    free = [number for number in range(len(nodes)) if number not in fixed]
+    voltage = np.zeros(len(nodes))
+    for number, value in fixed.items():
+        voltage[number] = value
+    rhs = -laplacian[np.ix_(free, list(fixed))] @ np.array(list(fixed.values()))
+    voltage[free] = np.linalg.solve(laplacian[np.ix_(free, free)], rhs)
+    total = 1 / (laplacian[index["vout"]] @ voltage)
+    assert total == pytest.approx(45, rel=1e-9)
+    for tap, position in {"t11": 5, "t10": 9, "t01": 15, "t00": 22.5}.items():
+        assert voltage[index[tap]] * total == pytest.approx(position, rel=1e-9), tap
+
+    switches = {fields[0].upper(): fields[1:5] for fields in devices if fields[0].upper().startswith("XMS")}
+    assert switches == {f"XMS{code}": [f"t{code}", f"s{code}", "inn", "vss"] for code in ("11", "10", "01", "00")}

@@ -197,7 +197,7 @@ N 500 -330 500 -210 {lab=inn}
 N 500 -210 500 -90 {lab=inn}
 N 500 -90 640 -90 {lab=inn}
 N 640 -90 720 -90 {lab=inn}
-T {4/0.15 um: on, 0.3 to 0.6 kOhm, small next to
+T {4/0.15 um: on, 0.2 to 0.8 kOhm, small next to
 the 7 to 19 kOhm of string at a tap;
 a few fF of drain each on inn} 520 -530 0 0 0.15 0.15 {}
 C {capa.sym} 640 -60 0 0 {name=C1 m=1 value=20f footprint=1206 device="wire load estimate"}
