@@ -78,7 +78,7 @@ C {lab_pin.sym} 0 30 0 0 {name=l17 lab=t00}
 C {lab_pin.sym} -80 0 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 40 0 0 0 {name=l19 lab=vss}
 T {two units in parallel, the half unit;
-m would share one mismatch draw} 100 -15 0 0 0.15 0.15 {}
+ngspice ignored m on this kit cell} 100 -15 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 0 120 0 0 {name=RS5[21:0]
 L=13.24
 model=res_high_po_2p85
