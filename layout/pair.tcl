@@ -201,13 +201,13 @@ namespace eval core {
     }
 
     # M5 under the M7 row, in the same well: strips 0 2 4 on tail, 1 3 5 on vdd
-    row m5 pfet_01v8 $xm5 $ym5 top w 10 l 2 nf 5
+    row m5 pfet_01v8 $xm5 $ym5 top w 10 l 2.2 nf 5
     set tail_y [expr {$ytop + 4.0}]
     set vdd_y [expr {$ym5 + 1.4}]
-    rect m2 [expr {$cx + 17.25}] [expr {$tail_y - 0.5}] [expr {$xm5 + 9.6}] [expr {$tail_y + 0.5}]
-    rect m2 [expr {$xm5 + 2.1}] [expr {$vdd_y - 0.75}] [expr {$xm5 + 13.45}] [expr {$vdd_y + 0.75}]
+    rect m2 [expr {$cx + 17.25}] [expr {$tail_y - 0.5}] [expr {$xm5 + 10.6}] [expr {$tail_y + 0.5}]
+    rect m2 [expr {$xm5 + 2.1}] [expr {$vdd_y - 0.75}] [expr {$xm5 + 14.45}] [expr {$vdd_y + 0.75}]
     foreach k {0 1 2 3 4 5} {
-        set x [expr {$xm5 + 0.145 + $k * 2.29}]
+        set x [expr {$xm5 + 0.145 + $k * 2.49}]
         if {$k % 2 == 0} {
             via1 $x $tail_y 0.8
         } else {
@@ -222,11 +222,11 @@ namespace eval core {
     rect m2 [expr {$x - 0.3}] [expr {$vdd_y - 0.75}] [expr {$xm5 + 2.1}] [expr {$vdd_y + 0.75}]
 
     # M5 well tap and the vdd riser through the M7 row
-    tap_strip nsd nsc [expr {$xm5 + 12.2}] [expr {$ym5 + 0.15}] [expr {$xm5 + 12.61}] [expr {$ym5 + 9.85}]
-    mcon [expr {$xm5 + 12.32}] [expr {$vdd_y - 0.3}] [expr {$xm5 + 12.49}] [expr {$vdd_y + 0.3}]
-    via1 [expr {$xm5 + 12.405}] $vdd_y 0.6
-    rect nwell [expr {$xm5 - 0.4}] [expr {$ym5 - 0.45}] [expr {$xm5 + 13.0}] 73.7
-    via2 [expr {$xm5 + 13.15}] $vdd_y 1.0 0.3
-    rect m3 [expr {$xm5 + 12.95}] $vdd_y [expr {$xm5 + 13.35}] 85.3
-    via2 [expr {$xm5 + 13.15}] 84.9 0.8 0.3
+    tap_strip nsd nsc [expr {$xm5 + 13.2}] [expr {$ym5 + 0.15}] [expr {$xm5 + 13.61}] [expr {$ym5 + 9.85}]
+    mcon [expr {$xm5 + 13.32}] [expr {$vdd_y - 0.3}] [expr {$xm5 + 13.49}] [expr {$vdd_y + 0.3}]
+    via1 [expr {$xm5 + 13.405}] $vdd_y 0.6
+    rect nwell [expr {$xm5 - 0.4}] [expr {$ym5 - 0.45}] [expr {$xm5 + 14.0}] 73.7
+    via2 [expr {$xm5 + 14.15}] $vdd_y 1.0 0.3
+    rect m3 [expr {$xm5 + 13.95}] $vdd_y [expr {$xm5 + 14.35}] 85.3
+    via2 [expr {$xm5 + 14.15}] 84.9 0.8 0.3
 }

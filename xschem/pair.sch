@@ -7,7 +7,7 @@ E {}
 T {first stage: PMOS LVT input pair, NMOS mirror load} -120 -400 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M5
 W=50
-L=2
+L=2.2
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -19,7 +19,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {five bias unit fingers, 25 uA tail} 360 -240 0 0 0.2 0.2 {}
+T {five fingers, L = 2.2 against the bias unit's 2:
+the 9 % lower tail current takes back most of
+the gm1 that the pair's body on vdd adds} 360 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=M1
 W=120
 L=3
