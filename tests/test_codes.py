@@ -1,0 +1,190 @@
+import numpy as np
+import pytest
+
+from lipzero import codes
+from lipzero.spicedata import MeasureError
+from test_loopgain import exact_margin, two_pole
+from test_post import figures, write_table
+
+SETTINGS = __import__("pathlib").Path(__file__).resolve().parents[1] / "benches" / "codes"
+
+
+def settings(code):
+    return codes.code_settings(SETTINGS / f"code_{code}.spice")
+
+
+def test_settings_of_every_code():
+    for code, gain in [("00", 1), ("01", 2), ("10", 4), ("11", 8)]:
+        values = settings(code)
+        assert values["gain"] == gain
+        assert values["g1_on"] * 2 + values["g0_on"] == values["code"] == int(code, 2)
+        # the input centred at 0.35 V and the output at 0.8 V
+        assert values["vref_code"] - gain * (0.35 - values["vref_code"]) == pytest.approx(0.8)
+
+
+def test_settings_without_a_value_fail(tmp_path):
+    path = tmp_path / "code_xx.spice"
+    path.write_text(".param code=0 gain=1 g1_on=0 g0_on=0\n.param vref_code=0.575\n")
+    with pytest.raises(MeasureError, match="missing vout_low, vout_high, vout_step"):
+        codes.code_settings(path)
+
+
+def test_settings_with_an_expression_fail(tmp_path):
+    path = tmp_path / "code_xx.spice"
+    path.write_text(".param code=0 gain={2*1} g1_on=0 g0_on=0 vref_code=0.5\n"
+                    ".param vout_low=0.3 vout_high=1.3 vout_step=0.5\n")
+    with pytest.raises(MeasureError, match="gain"):
+        codes.code_settings(path)
+
+
+def test_loop_margins_at_each_level(tmp_path, capsys):
+    # amplifier -a(s) behind ro into rl, as in the load-range case, with p2 moving by level
+    frequency = np.logspace(1, 9, 321)
+    ro, rl, gain, p1 = 1e3, 3e3, 6000.0, 1.5e3
+    wanted = []
+    for number, level in enumerate(codes.LOOP_LEVELS):
+        p2 = 30e6 / (number + 1)
+        amplifier = two_pole(gain, p1, p2, frequency)
+        vy = (1 / ro) / ((1 + amplifier) / ro + 1 / rl)
+        node = 1 / ((1 + amplifier) / ro + 1 / rl)
+        write_table(tmp_path / f"loop_{level}_v.txt", "frequency", frequency,
+                    {"v(vx)": vy - 1, "v(vy)": vy + 0j})
+        write_table(tmp_path / f"loop_{level}_i.txt", "frequency", frequency, {"i(vinj)": -node / rl + 0j})
+        wanted.append(exact_margin(gain * rl / (ro + rl), p1, p2))
+    codes.loop(tmp_path)
+    printed = figures(capsys)
+    assert printed["pm_deg"] == pytest.approx([margin for margin, _ in wanted], abs=0.2)
+    assert printed["crossover_mhz"] == pytest.approx([fc / 1e6 for _, fc in wanted], rel=0.01)
+
+
+def test_loop_level_that_was_not_run_fails(tmp_path):
+    # the deck writes no tables at a level the driver misses
+    with pytest.raises(MeasureError, match="loop_low_v.txt: no such table"):
+        codes.loop_margins(tmp_path)
+
+
+def code_settle_record(path, values, taus, pin_gain=1.0):
+    """The settle deck's steps at one code: 0.8 V, up one step, back, down, back, 4 us each.
+
+    The output that the pins ask for moves by pin_gain times the code's step.
+    """
+    time = np.arange(0, 20e-6, 1e-9)
+    gain, step = values["gain"], values["vout_step"]
+    stimulus = np.full(time.size, 0.35)
+    ideal = np.full(time.size, 0.8)
+    output = np.full(time.size, 0.8)
+    asked, level = 0.8, 0.8
+    for number, (size, tau) in enumerate(zip([step, -step, -step, step], taus)):
+        edge = 4e-6 * (number + 1)
+        after = time >= edge
+        asked += size
+        target = 0.8 + (asked - 0.8) * pin_gain
+        stimulus[after] = 0.35 - (asked - 0.8) / gain
+        ideal[after] = target
+        output[after] = level + (target - level) * (1 - np.exp(-(time[after] - edge) / tau))
+        level = target
+    write_table(path / "settle.txt", "time", time, {"v(vout)": output, "v(sig)": stimulus, "ideal": ideal})
+
+
+@pytest.mark.parametrize("code", ["00", "11"])
+def test_settle_at_the_code_step(tmp_path, capsys, code):
+    values = settings(code)
+    code_settle_record(tmp_path, values, [60e-9, 90e-9, 80e-9, 120e-9])
+    codes.settle(tmp_path, values)
+    printed = figures(capsys)
+    # a step into a band of 0.05 % of itself takes tau ln(2000), whatever the step
+    assert printed["rise_ns"][0] == pytest.approx(120 * np.log(2000), rel=0.01)
+    assert printed["fall_ns"][0] == pytest.approx(90 * np.log(2000), rel=0.01)
+
+
+def test_settle_refuses_another_code_step(tmp_path):
+    # a record of code 01's 0.5 V steps judged as code 00's 0.25 V
+    code_settle_record(tmp_path, settings("01"), [60e-9] * 4)
+    with pytest.raises(MeasureError, match="not 0.25 V"):
+        codes.settle_times(tmp_path, settings("00"))
+
+
+def test_settle_takes_the_step_at_the_pins(tmp_path, capsys):
+    # the source's divider makes the pin step 1.2 % short; the band stays 0.05 % of the code's step
+    values = settings("11")
+    code_settle_record(tmp_path, values, [100e-9] * 4, pin_gain=0.988)
+    codes.settle(tmp_path, values)
+    assert figures(capsys)["rise_ns"][0] == pytest.approx(100 * np.log(0.988 * 2000), rel=0.01)
+
+
+def swing_record(path, values, offset=0.0, harmonic=0.0):
+    time = np.arange(0, 400e-6 + 5e-9, 10e-9)
+    phase = 2 * np.pi * 10e3 * time
+    amplitude = (values["vout_high"] - values["vout_low"]) / 2
+    vref = np.full(time.size, values["vref_code"])
+    vin = 0.35 - amplitude / values["gain"] * np.sin(phase)
+    vout = 0.8 + amplitude * np.sin(phase) + harmonic * np.sin(3 * phase) + offset
+    write_table(path / "swing.txt", "time", time, {"v(vout)": vout, "v(vin)": vin, "v(vref)": vref})
+
+
+def test_swing_figures(tmp_path, capsys):
+    values = settings("10")
+    swing_record(tmp_path, values, offset=4e-3, harmonic=0.5e-3)
+    codes.swing(tmp_path, values)
+    printed = figures(capsys)
+    assert printed["error_mv"][0] == pytest.approx(4.5, abs=0.01)
+    assert printed["swing_v"][0] == pytest.approx(1.0, abs=2e-3)
+    assert printed["thd_dbc"][0] == pytest.approx(-60, abs=0.01)
+
+
+def test_swing_error_uses_the_code_gain(tmp_path):
+    # code 00's record judged with a gain of 2: 3 vref - 2 vin = 1.025 + 0.5 sin against 0.8 + 0.25 sin
+    swing_record(tmp_path, settings("00"))
+    error, _, _ = codes.swing_figures(tmp_path, settings("01"))
+    assert error == pytest.approx(0.475, rel=1e-3)
+
+
+def change_record(path, taus=(300e-9, 150e-9), stuck=False):
+    """The gain-change deck: code 00 until 5 us, 11 until 10 us, 00 to 15 us."""
+    time = np.arange(0, 15e-6, 1e-9)
+    pins = np.where((time >= 5e-6) & (time < 10e-6), 1.8, 0.0)
+    high, low = codes.CHANGE_LEVELS["00"], codes.CHANGE_LEVELS["11"]
+    output = np.full(time.size, high)
+    if not stuck:
+        down = (time >= 5e-6) & (time < 10e-6)
+        output[down] = low + (high - low) * np.exp(-(time[down] - 5e-6) / taus[0])
+        up = time >= 10e-6
+        output[up] = high + (low - high) * np.exp(-(time[up] - 10e-6) / taus[1])
+    write_table(path / "gain_change.txt", "time", time, {"v(vout)": output, "v(g0)": pins})
+
+
+def test_gain_change_settling(tmp_path, capsys):
+    change_record(tmp_path)
+    codes.gain_change(tmp_path)
+    printed = figures(capsys)
+    step = codes.CHANGE_LEVELS["00"] - codes.CHANGE_LEVELS["11"]
+    assert printed["to_11_ns"][0] == pytest.approx(300 * np.log(step / (0.0005 * 0.30)), rel=0.01)
+    assert printed["to_00_ns"][0] == pytest.approx(150 * np.log(step / (0.0005 * 0.7375)), rel=0.01)
+
+
+def test_gain_change_refuses_a_stuck_code(tmp_path):
+    # the pins toggle but vout stays at code 00's level
+    change_record(tmp_path, stuck=True)
+    with pytest.raises(MeasureError, match="output moved 0 V where -0.4375 V was expected"):
+        codes.change_times(tmp_path)
+
+
+def test_gain_change_refuses_an_unsettled_output(tmp_path):
+    # a 2 us time constant leaves vout outside the band when the code steps back
+    change_record(tmp_path, taus=(2e-6, 150e-9))
+    with pytest.raises(MeasureError):
+        codes.change_times(tmp_path)
+
+
+def test_gain_change_needs_both_changes(tmp_path):
+    time = np.arange(0, 15e-6, 1e-9)
+    write_table(tmp_path / "gain_change.txt", "time", time,
+                {"v(vout)": np.full(time.size, 0.7375), "v(g0)": np.where(time >= 5e-6, 1.8, 0.0)})
+    with pytest.raises(MeasureError, match="1 changes to 11 and 0 back"):
+        codes.change_times(tmp_path)
+
+
+def test_command_needs_the_code_file(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert codes.main(["settle"]) == 2
+    assert codes.main(["settle", str(tmp_path / "code_99.spice")]) == 1
