@@ -17,7 +17,10 @@ LAYOUT_SOURCES := layout/core.tcl layout/pair.tcl layout/stage2.tcl layout/comp.
 
 # A wrong PDK_ROOT otherwise shows up only as xschem's "Error 1" or Magic's unknown sky130:: commands.
 KIT_PROBLEM := $(if $(PDK_ROOT),$(if $(wildcard $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc),,PDK_ROOT=$(PDK_ROOT) holds no sky130A kit (no sky130A/libs.tech/xschem/xschemrc there)),PDK_ROOT is not set; point it at the folder that holds sky130A)
-SIGNOFF_RUNS := build/signoff/core/spec/table.md build/signoff/driver/spec/table.md
+# the per-code configuration runs once for each gain code, as codes-00 to codes-11
+CODES := 00 01 10 11
+SIGNOFF_RUNS := build/signoff/core/spec/table.md build/signoff/driver/spec/table.md \
+	$(CODES:%=build/signoff/codes-%/spec/table.md) build/signoff/gain_change/spec/table.md
 
 kit:
 	$(if $(KIT_PROBLEM),$(error $(KIT_PROBLEM)))
@@ -61,22 +64,31 @@ signoff: $(PYTHON) netlists layout
 	@status=0; \
 	$(WITH_VENV) signoff run signoff/core.toml || status=1; \
 	$(WITH_VENV) signoff run signoff/driver.toml || status=1; \
+	for code in $(CODES); do \
+		$(WITH_VENV) signoff run signoff/codes.toml -D code=$$code || status=1; \
+	done; \
+	$(WITH_VENV) signoff run signoff/gain_change.toml || status=1; \
 	exit $$status
 
 table:
 	@for file in $(SIGNOFF_RUNS); do \
 		[ -f $$file ] || { echo "$$file is missing: run make signoff (or make) first"; exit 1; }; \
 	done
-	@cat build/signoff/core/spec/table.md
-	@echo
-	@cat build/signoff/driver/spec/table.md
+	@for file in $(SIGNOFF_RUNS); do echo "$$file:"; cat $$file; echo; done
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# codes.toml and gain_change.toml hold their own corners
 corners:
-	python3 scripts/check_corners.py signoff/driver.toml signoff/driver.limits.toml build/signoff/driver/spec
+	@status=0; \
+	python3 scripts/check_corners.py signoff/driver.toml signoff/driver.limits.toml build/signoff/driver/spec || status=1; \
+	for code in $(CODES); do \
+		python3 scripts/check_corners.py signoff/codes.toml signoff/codes.toml build/signoff/codes-$$code/spec || status=1; \
+	done; \
+	python3 scripts/check_corners.py signoff/gain_change.toml signoff/gain_change.toml build/signoff/gain_change/spec || status=1; \
+	exit $$status
 
 pytest: $(PYTHON) netlists
 	$(PYTHON) -m pytest -q tests
