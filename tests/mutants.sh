@@ -9,8 +9,9 @@ work=$(mktemp -d)
 missed=0
 total=0
 # the measurement and model tests only: the others need the built netlists
-cases="tests/test_thd.py tests/test_settling.py tests/test_post.py tests/test_loopgain.py tests/test_tracking.py tests/test_wakeup.py tests/test_blockfit.py tests/test_model.py"
-copy() { rm -rf "$work" && mkdir "$work" && cp -r lipzero tests "$work"/; }
+cases="tests/test_thd.py tests/test_settling.py tests/test_post.py tests/test_loopgain.py tests/test_tracking.py tests/test_wakeup.py tests/test_blockfit.py tests/test_model.py tests/test_codes.py"
+# the code tests read each code's settings from benches/codes
+copy() { rm -rf "$work" && mkdir -p "$work/benches" && cp -r lipzero tests "$work"/ && cp -r benches/codes "$work/benches/"; }
 
 # a copy that fails unbroken would make every mutant look caught
 copy
@@ -58,6 +59,13 @@ run "model settle edges swapped" lipzero/model/figures.py '(rises if change > 0 
 run "model finite check removed" lipzero/model/parameters.py 'if not math.isfinite(value):' 'if False:'
 run "model unit check removed" lipzero/model/parameters.py 'if params.get("units") != UNITS:' 'if False:'
 run "model pull-up clamp removed" lipzero/model/laws.py 'return law + i7 / CUTOFF_SHARPNESS * softplus_excess(CUTOFF_SHARPNESS * (law + i7) / i7)' 'return law'
+run "codes settle band factor 2" lipzero/codes.py "settling_time(time, output, edge, end, step, SETTLE_FRACTION * nominal)" "settling_time(time, output, edge, end, step, 2 * SETTLE_FRACTION * nominal)"
+run "codes settle step check removed" lipzero/codes.py "if abs(abs(step) - nominal) > 0.02 * nominal:" "if False:"
+run "codes settle rise/fall swapped" lipzero/codes.py "(rises if step > 0 else falls).append(settled)" "(falls if step > 0 else rises).append(settled)"
+run "codes transfer at a fixed gain" lipzero/codes.py "ideal = (1 + gain) * np.asarray(vref) - gain * np.asarray(vin)" "ideal = 3 * np.asarray(vref) - 2 * np.asarray(vin)"
+run "codes loop worst level dropped" lipzero/codes.py 'LOOP_LEVELS = ["low", "mid", "high"]' 'LOOP_LEVELS = ["low", "mid"]'
+run "codes gain change guard removed" lipzero/codes.py "falls[0] - CHANGE_GUARD" "falls[0]"
+run "codes gain change band on the old level" lipzero/codes.py "low - high, SETTLE_FRACTION * low)" "low - high, SETTLE_FRACTION * high)"
 run "model Mz mean level sign" lipzero/model/laws.py 'return self.law((u + uc) / 2 / self.s_span, (u - uc) / self.d_span)' 'return self.law((u - uc) / 2 / self.s_span, (u - uc) / self.d_span)'
 run "model gate-drain charge sign" lipzero/model/laws.py 'return -self.charge((vout - u - self.center) / self.half_span)' 'return self.charge((vout - u - self.center) / self.half_span)'
 run "model feedback capacitor sign" lipzero/model/driver.py '(n["c_inn"] + gate) * vinn + n["cf"] * (vinn - vout),' '(n["c_inn"] + gate) * vinn + n["cf"] * (vinn + vout),'

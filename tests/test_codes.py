@@ -42,7 +42,7 @@ def test_loop_margins_at_each_level(tmp_path, capsys):
     frequency = np.logspace(1, 9, 321)
     ro, rl, gain, p1 = 1e3, 3e3, 6000.0, 1.5e3
     wanted = []
-    for number, level in enumerate(codes.LOOP_LEVELS):
+    for number, level in enumerate(["low", "mid", "high"]):
         p2 = 30e6 / (number + 1)
         amplifier = two_pole(gain, p1, p2, frequency)
         vy = (1 / ro) / ((1 + amplifier) / ro + 1 / rl)
@@ -140,9 +140,13 @@ def test_swing_error_uses_the_code_gain(tmp_path):
 
 
 def change_record(path, taus=(300e-9, 150e-9), stuck=False):
-    """The gain-change deck: code 00 until 5 us, 11 until 10 us, 00 to 15 us."""
+    """The gain-change deck: code 00 until 5 us, 11 until 10 us, 00 to 15 us.
+
+    The pins ramp over 5 ns, and vout starts to move at the start of each ramp, as it does
+    on vref, before the pins cross half their swing.
+    """
     time = np.arange(0, 15e-6, 1e-9)
-    pins = np.where((time >= 5e-6) & (time < 10e-6), 1.8, 0.0)
+    pins = 1.8 * (np.clip((time - 5e-6) / 5e-9, 0, 1) - np.clip((time - 10e-6) / 5e-9, 0, 1))
     high, low = codes.CHANGE_LEVELS["00"], codes.CHANGE_LEVELS["11"]
     output = np.full(time.size, high)
     if not stuck:
