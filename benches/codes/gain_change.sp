@@ -19,7 +19,8 @@ xdut vdd 0 vin vref ibias pd g1 g0 vout driver
 cload vout 0 10p
 
 * The band needs tolerances well under the default reltol. Gear integration, because the
-* trapezoidal rule lost its timestep on the corner of code 11's falling step.
+* trapezoidal rule once lost its timestep on a step's corner at code 11 (with a simpler
+* decoder); on gain_net the two agree within 0.3 ns.
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13 method=gear
 
 .control
