@@ -80,12 +80,12 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# codes.toml and gain_change.toml hold their own corners
+# codes.toml and gain_change.toml hold their own corners, and each code runs on its own settings
 corners:
 	@status=0; \
 	python3 scripts/check_corners.py signoff/driver.toml signoff/driver.limits.toml build/signoff/driver/spec || status=1; \
 	for code in $(CODES); do \
-		python3 scripts/check_corners.py signoff/codes.toml signoff/codes.toml build/signoff/codes-$$code/spec || status=1; \
+		python3 scripts/check_corners.py signoff/codes.toml signoff/codes.toml build/signoff/codes-$$code/spec benches/codes/code_$$code.spice || status=1; \
 	done; \
 	python3 scripts/check_corners.py signoff/gain_change.toml signoff/gain_change.toml build/signoff/gain_change/spec || status=1; \
 	exit $$status

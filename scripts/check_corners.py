@@ -16,7 +16,7 @@ def drawn_cells(config):
     return [cell["name"] for cell in settings.get("cell", []) if cell.get("layout")]
 
 
-def main(config, limits, runs):
+def main(config, limits, runs, include=None):
     corners = {corner["name"]: corner for corner in tomllib.loads(Path(limits).read_text())["corner"]}
     drawn = drawn_cells(config)
     runs = Path(runs)
@@ -71,6 +71,8 @@ def main(config, limits, runs):
             passives = f"res_{corner.get('res', 'typical')}__cap_{corner.get('cap', 'typical')}.spice"
             wanted = [f"/corners/{corner['process']}.spice", f"/rescap/{passives}",
                       f"\n.temp {corner['temp']}\n", f"\n.param vdd={corner['vdd']}\n"]
+            if include:
+                wanted.append(f'\n.include "{Path(include).resolve()}"\n')
             problems += [f"{bench.name}/{folder.name}: deck lacks {item.strip()}" for item in wanted
                          if item not in text]
 
@@ -87,6 +89,7 @@ def main(config, limits, runs):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        raise SystemExit("usage: check_corners.py CONFIG_TOML LIMITS_TOML RUN_FOLDER")
+    # a variant's runs must also include its own settings file (codes.toml's code_NN.spice)
+    if len(sys.argv) not in (4, 5):
+        raise SystemExit("usage: check_corners.py CONFIG_TOML LIMITS_TOML RUN_FOLDER [INCLUDED_FILE]")
     sys.exit(main(*sys.argv[1:]))
