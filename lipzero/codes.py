@@ -22,6 +22,7 @@ SETTLE_FRACTION = 0.0005
 CHANGE_LEVELS = {"00": 0.7375, "11": 0.30}
 # vref starts to move half a pin edge before the pins cross half their swing
 CHANGE_GUARD = 20e-9
+LEVEL_SPAN = 100e-9
 
 
 def code_settings(path):
@@ -152,14 +153,42 @@ def gain_change(folder, settings=None):
     print(f"to_00_ns = {down * 1e9:.2f}")
 
 
-COMMANDS = {"loop": loop, "settle": settle, "swing": swing, "gain_change": gain_change}
+def change_levels(folder):
+    """Distance of vout from each code's level over the last 100 ns before the next change.
+
+    Unlike the settling figures these are read however far vout moved, so a code that
+    sets the wrong gain shows as a level error rather than as a refused step.
+    """
+    table = read_table(folder / "gain_change.txt", ["v(vout)", "v(g0)"])
+    time, output = table["time"], table["v(vout)"]
+    rises, falls = switch_edges(time, table["v(g0)"])
+    if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:
+        raise MeasureError(f"gain change: {len(rises)} changes to 11 and {len(falls)} back, where one each "
+                           "was expected in that order")
+    errors = {}
+    for code, end in (("11", falls[0] - CHANGE_GUARD), ("00", time[-1])):
+        span = (time >= end - LEVEL_SPAN) & (time <= end)
+        if np.count_nonzero(span) < 10:
+            raise MeasureError(f"gain change: too few points before {end * 1e6:.3f} us to read the level")
+        errors[code] = abs(float(np.mean(output[span])) - CHANGE_LEVELS[code])
+    return errors["11"], errors["00"]
+
+
+def gain_levels(folder, settings=None):
+    at_11, at_00 = change_levels(folder)
+    print(f"level_11_error_mv = {at_11 * 1e3:.3f}")
+    print(f"level_00_error_mv = {at_00 * 1e3:.3f}")
+
+
+COMMANDS = {"loop": loop, "settle": settle, "swing": swing, "gain_change": gain_change,
+            "gain_levels": gain_levels}
 NEEDS_SETTINGS = {"settle", "swing"}
 
 
 def main(argv):
     if not argv or argv[0] not in COMMANDS or len(argv) != (2 if argv[0] in NEEDS_SETTINGS else 1):
         print(f"usage: python3 -m lipzero.codes {'|'.join(sorted(NEEDS_SETTINGS))} CODE_FILE, "
-              "or python3 -m lipzero.codes gain_change", file=sys.stderr)
+              "or python3 -m lipzero.codes gain_change|gain_levels", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

@@ -192,3 +192,25 @@ def test_command_needs_the_code_file(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert codes.main(["settle"]) == 2
     assert codes.main(["settle", str(tmp_path / "code_99.spice")]) == 1
+
+
+def test_gain_change_levels(tmp_path, capsys):
+    change_record(tmp_path)
+    codes.gain_levels(tmp_path)
+    printed = figures(capsys)
+    # 300 ns and 150 ns time constants have long died away 100 ns before each change
+    assert printed["level_11_error_mv"][0] == pytest.approx(0, abs=1e-6)
+    assert printed["level_00_error_mv"][0] == pytest.approx(0, abs=1e-6)
+
+
+def test_gain_change_levels_read_a_wrong_gain(tmp_path):
+    # code 11 set to gain -4: vout stops at 0.35 V, 50 mV from the 0.30 V asked
+    change_record(tmp_path)
+    table = np.loadtxt(tmp_path / "gain_change.txt", skiprows=1)
+    time = table[:, 0]
+    held = (time >= 5e-6) & (time < 10e-6)
+    table[held, 1] += 0.05 * (1 - np.exp(-(time[held] - 5e-6) / 300e-9))
+    write_table(tmp_path / "gain_change.txt", "time", time, {"v(vout)": table[:, 1], "v(g0)": table[:, 2]})
+    at_11, at_00 = codes.change_levels(tmp_path)
+    assert at_11 == pytest.approx(0.05, rel=1e-3)
+    assert at_00 == pytest.approx(0, abs=1e-6)
