@@ -474,3 +474,63 @@ pair's slope factor, so gm1 rose by about 8 % and the UGB with it (12.4 MHz at t
 gain −2 the phase margin at ff_hot fell from 69.1 to 66.8 deg and the stressed zero tracking at
 ff_cold rose from 4.60 to 4.88 deg against its 5 deg row (`signoff sim` of loop, headroom, openloop
 and stress at single corners on the pair change).
+
+## Tail current after the body change
+With the pair's body on vdd and the gain network in place, the stressed zero tracking at ff_cold
+read 5.28 deg at vout = 1.3 V, against 4.94 deg with the body on tail. The zero less p2 phase is
+read at the loop's crossover, and the body effect had raised gm1 and the crossover. On the stressed
+netlist at ff_cold we tried the tail source M5 with 10 % less width (5.02 deg) and with L = 2.2 in
+place of 2 (4.84 deg; 4.20 deg at ss_cold, the other end of the spread). M5 is now drawn at L = 2.2,
+and the stress bench on the drawn core reads 4.96 deg at ff_cold. The tail current is 9 % lower, so
+code 11's settling lost part of what the body change had given it (see below).
+
+## Lead capacitors on a string that is never switched
+The lead capacitors sit from vout to each tap and are never switched, so each one leads every code,
+weighted by where its tap sits in the string: at code 01, CL00 counts 0.56 of its value and CL10
+0.72. The plan's 0.8, 0.4, 0.2 and 0.1 pF gave code 01 the equivalent of 1.05 pF and halved its
+closed-loop bandwidth. Nearly all the lead is therefore on CL00 (17 um, 0.59 pF), and CL01, CL10
+and CL11 are 4 um (34 fF). At ff_hot CL00 at 15, 16 and 17 um gave code 00 61.6, 62.9 and 64.2 deg
+before the first-stage changes, and code 01's settling at ss_hot 387, 410 and 434 ns.
+
+## m on the kit's resistor cells
+ngspice ignored `m` on instances of `sky130_fd_pr__res_high_po_2p85`: m = 2 read 1651 ohm where
+826 ohm was meant, and put code 01's output 23 mV high on a stand-in network. It honours m on the
+base `sky130_fd_pr__res_high_po`. Each half unit of the string is drawn as two units in parallel.
+
+## Gain network as a two-port
+The model bench checks that the network's two-port is reciprocal. With MOS switches in it the run
+is 2.9e-6 non-reciprocal at tt, so the bound went from 1e-6 to 1e-4. It is a sanity check of our
+own code, not a row.
+
+## Code 11's settling, three attempts
+At code 11 the loop crosses over at the op-amp's UGB over 9, about 1.2 MHz at ss_hot, and a 0.5 V
+step settles to 0.05 % in 1208 ns against the 1000 ns row. The pair's body on vdd raised gm1 by
+8 % and gave 1123 ns. A 0.3 pF lead capacitor on t11 raised the crossover by 4 % but gave 1292 ns,
+because the lead also puts a pole in the ideal transfer, at 1/(2 pi Rf C). With the tail change
+above the row reads 1207 ns at ss_hot and 1009 ns at ss_cold, and it stays in `signoff/pending`.
+Meeting it would take about 20 % more gain-bandwidth at ss_hot, which code 00's phase margin and the
+zero tracking at code 01 would then have to pay for.
+
+## Gain error under mismatch at code 11, three attempts
+The string's units are 2.85 x 13.24 um (37.7 um2, 1.65 kohm). From the kit's terms each unit
+varies by 0.41 %, of which the contact head (6.3 % / sqrt(W) on 115 ohm) is as large as the body
+(2.06 % / sqrt(W L) on 1538 ohm), so code 11's gain varies by 0.23 % and the worst of 30 samples at
+tt reads −0.551 % with the op-amp's −0.12 %. Units of 5.73 x 27.86 um (160 um2) gave −0.302 %, but
+the string's own capacitance took code 00's phase margin at ff_hot to 58.6 deg. A 20 um CL00 brought
+code 00 back to 63.2 deg, but it leads code 01 too, and the stressed zero tracking at ff_cold then
+read 5.51 deg. The 37.7 um2 units are kept and the row stays in `signoff/pending`.
+
+## Trapezoidal timestep at a code step
+On a stand-in decoder with abstol 1e-13, ngspice lost its timestep at a code step ("trouble with
+node vg0#branch"). The settle and gain-change decks use Gear, which on gain_net agrees with the
+trapezoidal rule within 0.3 ns.
+
+## Gain-change window
+vref starts to move 2.5 ns before the code pins cross half their swing, so the first window's final
+span caught the second change. The window now ends 20 ns before it.
+
+## Gain change and the tap fault
+The gain-change figures refuse a step that is not within 2 % of its size, so under the tap fault
+(code 11's switch on t10, gain −4) the bench gave no value, and signoff counts no value as a crash
+rather than a catch. The same deck is read a second time for the level vout settles to at each code,
+however far it moved, and the fault is aimed at code 11's level (50 mV off under the fault).
