@@ -292,3 +292,51 @@ source strip, which signoff still drops). The figures in the last column are fro
      - moderate
      - bias, pair and stage2 are drawn xschem sheets with wires; the writer is gone.
      - the netlists' tests and the core's LVS
+
+Review of the programmable-gain and low-power plan
+--------------------------------------------------
+
+The gain codes are built (−1, −2, −4, −8 by g1 g0); the low-power mode is not built yet. The rows
+named below are those of ``signoff/codes.toml`` (one run a code, ``-D code=NN``) and
+``signoff/gain_change.toml``, from the ``make signoff`` run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At code 11 the 0.40 V common mode costs the first stage its gain: A0 63.6 dB at ff_hot.
+     - serious
+     - The pair's n-well moved from tail to vdd, so the body effect lifts the tail by about 90 mV;
+       M5 at L = 2.2 takes back the gm1 that this added. vref follows the code at every code.
+     - rows ``dc_gain``, ``thd``, ``gain_error`` and ``margin_m1``, ``margin_m2`` at every code and
+       corner
+   * - P2
+     - The bench's 100 Ω source enters the gain at high codes.
+     - serious
+     - The per-code transfer and gain-error rows measure from the vin pin; the datasheet lists the
+       input resistance of each code.
+     - rows ``transfer`` and ``gain_error`` (from the vin and vref pins) at every code
+   * - P3
+     - One small lead capacitor leaves code 00 short of phase margin.
+     - serious
+     - The lead capacitors are never switched and each leads every code, so nearly all the lead sits
+       on t00 (0.59 pF) and the other taps carry 34 fF.
+     - row ``phase_margin`` at three levels of each code's swing
+   * - P4
+     - The low-power supply row could not pass as planned.
+     - serious
+     - Not built yet: the low-power mode comes after the gain codes.
+     - none yet
+   * - P5
+     - A gain change at the input's centre cannot fail.
+     - serious
+     - vin at 0.4125 V, the code stepping between 00 and 11 with vref; each settling figure is
+       refused unless the step is within 2 % of its size and vout ends in the band.
+     - rows ``change_to_11``, ``change_to_00``, ``level_11``, ``level_00``; pytest
+       ``test_gain_change_refuses_a_stuck_code``; fault ``tap_neighbour`` caught by ``level_11``
