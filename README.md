@@ -246,10 +246,11 @@ xschem's menu; its note gives the batch command. The leaf cells have symbols bes
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | |
 | vss | ground | 0 V | substrate too |
-| vin | input | 0.10 to 0.60 V | loads its source with Rin, 24.8 kΩ |
-| vref | input | 0.5 V | gate only |
+| vin | input | 0.10 to 0.60 V | loads its source with the string below the selected tap (below) |
+| vref | input | 0.5 V at code 01, see below | gate only |
 | ibias | input | 10 µA into the pin | into a diode-connected nfet |
 | pd | input | CMOS, static | high powers down; vout then follows vin |
+| g1, g0 | input | CMOS, static | gain code, −2^(2 g1 + g0) |
 | vout | output | 0.3 to 1.3 V | drives 10 pF and Rf |
 
 In power-down (pd high) the driver draws 0.05 µA at most from vdd (ff_hot). The ibias pin is then
