@@ -1,12 +1,13 @@
 # lipzerodriver datasheet
 
 lipzerodriver drives the 10 pF sampling capacitor of a SAR ADC on a wearable biosignal chip. It is an
-inverting gain of −2 (res_high_po input and feedback resistors) around a two-stage Miller op-amp on
-SKY130, and it holds −70 dBc THD or better at 1 Vpp output. The Miller capacitor's nulling resistor
+inverting gain of −1, −2, −4 or −8, set by a tapped res_high_po string and two code pins, around a
+two-stage Miller op-amp on SKY130, and it holds −70 dBc THD or better at 1 Vpp output. Gain −2
+(code 01) is the specification's driver, and the main figures below are at that code. The Miller capacitor's nulling resistor
 is an nfet in triode whose gate comes from a replica of the second stage, so the compensation zero
 sits on the output pole p2 at every corner and output level. The amplifier core is drawn in Magic
 and every figure of the driver below comes from ngspice runs with the extracted core, the bias cell
-and the resistors as schematics, unless its source says "model".
+and the gain network as schematics, unless its source says "model".
 
 ## Operating conditions
 
@@ -15,10 +16,10 @@ and the resistors as schematics, unless its source says "model".
 | Supply vdd | 1.62 to 1.98 V |
 | Temperature | −20 to 85 °C |
 | Bias current into ibias | 10 µA |
-| Reference vref | 0.5 V (the op-amp's non-inverting input) |
+| Reference vref | (0.8 + 0.35 G)/(1 + G) at gain −G, 0.5 V at code 01 (the op-amp's non-inverting input) |
 | Input vin | 0.35 V centre, 0.10 to 0.60 V |
-| Output vout | 0.8 V centre, 0.3 to 1.3 V (1 Vpp) |
-| Gain | −2, set by Rin = 24.8 kΩ and Rf = 2 × 24.8 kΩ |
+| Output vout | 0.8 V centre, 0.3 to 1.3 V (1 Vpp); 0.55 to 1.05 V at gain −1 |
+| Gain | −2^code, code = 2 g1 + g0, from a 45-unit string of 74.3 kΩ tapped at 1/(1 + G) |
 | Load | 10 pF |
 
 Sign-off runs five corners: tt at 1.8 V and 27 °C, ss with high resistors and capacitors at 1.62 V,
@@ -36,11 +37,12 @@ The `driver` subcircuit is in spice/driver.spice, and xschem/driver.sym places i
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | |
 | vss | ground | 0 V | also the substrate |
-| vin | input | 0.10 to 0.60 V | loads its source with Rin, 24.8 kΩ |
-| vref | input | 0.5 V | gate only |
+| vin | input | 0.10 to 0.60 V | loads its source with the string below the tap, see Gain codes |
+| vref | input | see Gain codes | gate only |
 | ibias | input | 10 µA into the pin | diode-connected nfet |
 | pd | input | CMOS, static | high powers the driver down |
-| vout | output | 0.3 to 1.3 V | drives the load and Rf |
+| g1, g0 | input | CMOS, static | gain code: 00, 01, 10, 11 for −1, −2, −4, −8 |
+| vout | output | 0.3 to 1.3 V | drives the load and the string |
 
 ## Main figures
 
