@@ -1,6 +1,6 @@
 """Fits that turn the model bench's block runs into parameters of the error model."""
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, lsq_linear
 
 from .settling import input_edges
 from .spicedata import MeasureError
@@ -381,24 +381,94 @@ def slope_resistance(voltage, current):
     return float(1 / slope)
 
 
-def network_capacitances(frequency, driven_out, driven_inn):
-    """cf, c_out and c_inn of a pi network from its port currents at one frequency.
+# taps along the string from vin, and the ports of the gain network
+STRING_TAPS = ["t11", "t10", "t01", "t00"]
+NETWORK_PORTS = ["vin", "inn", "vout"]
+# The string's own capacitance is spread along its units and the model holds it at the taps,
+# which leaves near 1 % of the capacitive currents at 1 MHz unexplained (0.76 % at tt, code 01).
+NETWORK_MISFIT = 0.02
 
-    Each run maps "inn" and "vout" to the current into the network at that port,
-    per volt on the driven port with the other port held at zero.
+
+def string_resistances(runs, tap):
+    """Segment resistances and the selected switch's on-resistance from DC sweeps.
+
+    runs holds records that map each port to its voltage and to the current into
+    the network there ("i_vin", ...), and each tap to its voltage. The segments up
+    to the code's tap (tap, counted from vin) carry vin's current and those beyond
+    it carry that less the switch's, which is the current into inn. A segment's
+    resistance is the slope of its current against its voltage over every point.
+    """
+    voltages = {name: [] for name in ["vin", *STRING_TAPS, "vout", "inn"]}
+    into = {name: [] for name in NETWORK_PORTS}
+    for run in runs:
+        for name in voltages:
+            voltages[name].append(np.asarray(run[name], dtype=float))
+        for name in NETWORK_PORTS:
+            into[name].append(np.asarray(run[f"i_{name}"], dtype=float))
+    voltages = {name: np.concatenate(values) for name, values in voltages.items()}
+    into = {name: np.concatenate(values) for name, values in into.items()}
+    leak = np.max(np.abs(into["vin"] + into["inn"] + into["vout"]))
+    if leak > 1e-6 * np.max(np.abs(into["vin"])):
+        raise MeasureError(f"network: {leak:.3g} A of the port currents leaves by another path")
+    ends = [voltages[name] for name in ["vin", *STRING_TAPS, "vout"]]
+    segments = []
+    for number in range(len(ends) - 1):
+        current = into["vin"] if number <= tap else into["vin"] + into["inn"]
+        segments.append(slope_resistance(ends[number] - ends[number + 1], current))
+    ron = slope_resistance(voltages["inn"] - voltages[STRING_TAPS[tap]], into["inn"])
+    return segments, ron
+
+
+def gain_network(frequency, runs, segments, ron, tap, misfit=NETWORK_MISFIT):
+    """The gain network's capacitances from its AC runs at one frequency.
+
+    Each run drives one port with the others held and maps the ports and taps to
+    their complex voltages and the ports to the currents into the network
+    ("i_vin", ...). With the segments and the switch known, every port and tap
+    balances its currents, and the capacitances are those that balance them best,
+    none negative: each tap's lead capacitor to vout and its own to ground, and
+    inn's, vout's and vin's to ground. The rms of what is left must stay under
+    `misfit` of the rms of the capacitive currents.
     """
     omega = 2 * np.pi * float(frequency)
-    transfer = complex(driven_out["inn"])
-    result = {
-        "cf": -transfer.imag / omega,
-        "c_out": (complex(driven_out["vout"]) + transfer).imag / omega,
-        "c_inn": (complex(driven_inn["inn"]) + complex(driven_inn["vout"])).imag / omega,
-    }
-    if abs(complex(driven_inn["vout"]) - transfer) > 1e-6 * abs(transfer):
-        raise MeasureError("the network's transfer admittances differ each way: not a passive two-port")
-    for name, value in result.items():
-        if not value > 0:
-            raise MeasureError(f"network: {name} is {value:.4g} F, not positive")
+    names = ([f"lead_{name}" for name in STRING_TAPS] + [f"c_{name}" for name in STRING_TAPS]
+             + ["c_inn", "c_out", "c_vin"])
+    column = {name: number for number, name in enumerate(names)}
+    rows, targets = [], []
+    for run in runs:
+        v = {name: complex(run[name]) for name in ["vin", *STRING_TAPS, "vout", "inn"]}
+        string = ["vin", *STRING_TAPS, "vout"]
+        along = [(v[string[k]] - v[string[k + 1]]) / segments[k] for k in range(len(segments))]
+        switch = (v[STRING_TAPS[tap]] - v["inn"]) / ron
+
+        # capacitive current that each node must carry, and its terms in the unknowns
+        def balance(known, terms):
+            row = np.zeros(len(names), complex)
+            for name, voltage in terms:
+                row[column[name]] += 1j * omega * voltage
+            rows.append(row)
+            targets.append(known)
+
+        balance(complex(run["i_vin"]) - along[0], [("c_vin", v["vin"])])
+        balance(complex(run["i_inn"]) + switch, [("c_inn", v["inn"])])
+        balance(complex(run["i_vout"]) + along[-1],
+                [("c_out", v["vout"])] + [(f"lead_{name}", v["vout"] - v[name]) for name in STRING_TAPS])
+        for number, name in enumerate(STRING_TAPS):
+            known = along[number] - along[number + 1] - (switch if number == tap else 0.0)
+            balance(known, [(f"c_{name}", v[name]), (f"lead_{name}", v[name] - v["vout"])])
+    matrix = np.array(rows)
+    target = np.array(targets)
+    stacked = np.vstack([matrix.real, matrix.imag])
+    wanted = np.concatenate([target.real, target.imag])
+    scale = 1e-15
+    solution = lsq_linear(stacked * scale, wanted, bounds=(0, np.inf), method="bvls")
+    values = solution.x * scale
+    left = float(np.sqrt(np.mean(np.abs(matrix @ values - target) ** 2)))
+    size = float(np.sqrt(np.mean(np.abs(target) ** 2)))
+    if not size > 0 or left > misfit * size:
+        raise MeasureError(f"network: the capacitances leave {left:.3g} A of {size:.3g} A unexplained")
+    result = {name: float(values[column[name]]) for name in names}
+    result["misfit"] = left / size
     return result
 
 

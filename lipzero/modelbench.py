@@ -1,4 +1,4 @@
-"""Model bench: block runs and fits at one corner, then the error model against the transistors."""
+"""Model bench: block runs and fits at one corner and gain code, then the error model against the transistors."""
 import json
 import os
 import re
@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blockfit, model, post
+from .codes import code_settings
 from .spicedata import MeasureError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,14 +24,23 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|tim
 FIGURE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*) = ([-+0-9.eE]+)\s*$")
 
 # bench conditions, as in every driver bench
-BENCH = {"rs": 100.0, "r_vref": 1000.0, "cload": 10e-12, "vin_q": 0.35, "vref": 0.5}
-UNITS_RF = 2
+BENCH = {"rs": 100.0, "r_vref": 1000.0, "cload": 10e-12, "vin_q": 0.35}
+# units of each segment of the string, from vin
+STRING_UNITS = [5, 4, 6, 7.5, 22.5]
+# the comparisons with the whole driver's benches, whose decks are at code 01
+FULL_CODE = 1
+# the model's own figures alone hold the THD against the transistors at the code with the least loop gain
+AGREEMENT_CODE = 3
+INCLUDE_LINE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)", re.IGNORECASE)
 
 SWING = (0.3, 1.3)
 WIDE_SWING = (0.2, 1.4)
 WINDOW_MARGIN = 0.03
 LOOP_LEVEL = "0v8"
 NETWORK_FREQUENCY = 1e6
+# the network run's ports and the sources that hold them
+NETWORK_SOURCES = {"vin": "vvin", "inn": "vvinn", "vout": "vvout"}
+NETWORK_SWEEPS = tuple(NETWORK_SOURCES)
 COUPLING_FREQUENCY = 100e3
 THD_100K_PERIOD = 10e-6
 OPAMP_NOISE_LEVEL = 0.8
@@ -121,16 +131,52 @@ def row_at(table, frequency):
     return {name: values[found[0]] for name, values in table.items()}
 
 
-def port_currents(path):
-    """Currents into the resistor network at each port, from its holding sources."""
-    table = row_at(read_table(path, ["i(vvin)", "i(vvinn)", "i(vvout)"], complex_values=True),
-                   NETWORK_FREQUENCY)
-    return {"inn": -table["i(vvinn)"], "vout": -table["i(vvout)"]}
+def header_settings(header):
+    """The gain code's settings in the file that signoff's header includes.
+
+    A header that includes no settings, or two, is refused: the decks take the
+    code from it, so a bench without one would not run at a known code.
+    """
+    found = []
+    for line in Path(header).read_text().splitlines():
+        match = INCLUDE_LINE.match(line)
+        if match:
+            path = Path(match.group(1))
+            if path.is_file() and re.search(r"^\.param\s.*\bcode\s*=", path.read_text(), re.MULTILINE):
+                found.append(path)
+    if len(found) != 1:
+        raise MeasureError(f"{header}: the header names {len(found)} gain-code files, not one "
+                           "(the configuration's spice.include)")
+    settings = code_settings(found[0])
+    code = int(settings["code"])
+    if settings["code"] != code or not 0 <= code <= 3:
+        raise MeasureError(f"{found[0]}: code {settings['code']} is not a gain code")
+    expected = {"gain": 2 ** code, "g1_on": code >> 1, "g0_on": code & 1,
+                "vref_code": (0.8 + 0.35 * 2 ** code) / (1 + 2 ** code)}
+    for name, value in expected.items():
+        if abs(settings[name] - value) > 1e-9:
+            raise MeasureError(f"{found[0]}: {name} is {settings[name]:g}, not {value:g} for code {code:02b}")
+    return settings
 
 
-def swept_resistance(path, source):
-    table = read_table(path, [f"i({source})"])
-    return blockfit.slope_resistance(table["v-sweep"], -table[f"i({source})"])
+NETWORK_LEVELS = {"vin": 0.35, "vout": 0.8}
+
+
+def network_run(path, swept, settings, complex_values=False):
+    """A network table as records of every port's and tap's voltage and the currents into the ports."""
+    names = ["i(vvin)", "i(vvinn)", "i(vvout)"] + [f"v(xnet.{tap})" for tap in model.TAPS]
+    table = read_table(path, names, complex_values=complex_values)
+    if complex_values:
+        table = row_at(table, NETWORK_FREQUENCY)
+        levels = {name: 1.0 if name == swept else 0.0 for name in NETWORK_SWEEPS}
+    else:
+        held = dict(NETWORK_LEVELS, inn=settings["vref_code"])
+        levels = {name: table["v-sweep"] if name == swept else np.full(table["v-sweep"].size, held[name])
+                  for name in NETWORK_SWEEPS}
+    record = dict(levels)
+    record.update({f"i_{port}": -table[f"i({source})"] for port, source in NETWORK_SOURCES.items()})
+    record.update({tap: table[f"v(xnet.{tap})"] for tap in model.TAPS})
+    return record
 
 
 def miller_elements(folder, level, cc, cgd, cdg):
@@ -141,9 +187,33 @@ def miller_elements(folder, level, cc, cgd, cdg):
                                  cc, run["crossover"], cgd, cdg), run
 
 
-def block_runs(simulator, folder, journal):
-    """Every block run at this corner: the parameters and the transistor figures."""
+def block_runs(simulator, folder, journal, settings, full):
+    """Every block run at this corner and code: the parameters and the transistor figures.
+
+    Without `full` only what the model's own figures need is run.
+    """
     opamp, first, network, noise, measured, transistors = {}, {}, dict(BENCH), {}, {}, {}
+    code = int(settings["code"])
+    tap = model.selected_tap({"code": code})
+    network.update(code=code, gain=settings["gain"], vref=settings["vref_code"], units=STRING_UNITS,
+                   **{name: settings[name] for name in ("vout_low", "vout_high", "vout_step")})
+
+    # the gain network alone: the string's segments, the code's switch and the capacitors
+    simulator.run(BENCHES / "model" / "network.sp", "network")
+    swept = [network_run(folder / f"network_dc_{port}.txt", port, settings) for port in NETWORK_SWEEPS]
+    segments, ron = blockfit.string_resistances(swept, tap)
+    driven = [network_run(folder / f"network_ac_{port}.txt", port, settings, complex_values=True)
+              for port in NETWORK_SWEEPS]
+    capacitances = blockfit.gain_network(NETWORK_FREQUENCY, driven, segments, ron, tap)
+    network.update(segments=segments, ron=ron, lead=[capacitances[f"lead_{name}"] for name in model.TAPS],
+                   c_tap=[capacitances[f"c_{name}"] for name in model.TAPS], c_inn=capacitances["c_inn"],
+                   c_out=capacitances["c_out"], res_vc1=0.0, res_vc2=0.0)
+    measured.update(network_misfit=capacitances["misfit"], c_vin=capacitances["c_vin"])
+    journal(f"network: segments (kOhm) {' '.join(f'{value / 1e3:.4g}' for value in segments)}, switch "
+            f"{ron:.4g} Ohm, leads (fF) {' '.join(f'{value * 1e15:.4g}' for value in network['lead'])}, "
+            f"taps (fF) {' '.join(f'{value * 1e15:.4g}' for value in network['c_tap'])}, inn "
+            f"{network['c_inn'] * 1e15:.4g} fF, vout {network['c_out'] * 1e15:.4g} fF, misfit "
+            f"{capacitances['misfit']:.2g}")
 
     # operating point of the driver's loop, and the pair's input capacitance
     operating = simulator.run(BENCHES / "model" / "inputcap.sp", "inputcap")
@@ -180,8 +250,8 @@ def block_runs(simulator, folder, journal):
     journal(f"nulling resistor: order {nulling['order']}, residual {nulling['residual_a'] * 1e9:.3g} nA")
     measured.update(cgd_at_ref=coupling["cgd"], rz_dc=nulling["rz"], nulling_residual_a=nulling["residual_a"])
 
-    # Miller stage at 0.8 V from the loop bench's runs
-    levels = simulator.run(BENCHES / "loop.sp", "loop")
+    # Miller stage at 0.8 V from the loop bench's runs at the code
+    levels = simulator.run(BENCHES / "model" / "loop.sp", "loop")
     stage, loop = miller_elements(folder, LOOP_LEVEL, opamp["cc"], coupling["cgd"], opamp["cdg"])
     opamp.update({name: stage[name] for name in ("gm1", "go1", "tau1", "c1", "c2")})
     tracking = loop["tracking"]
@@ -243,18 +313,9 @@ def block_runs(simulator, folder, journal):
         laws.append({key: law[key] for key in ("window", "center", "half_span", "line", "delta_range",
                                                "delta_scale", "coefficients", "order", "residual_a", "pull_up")})
 
-    # gain resistors alone
-    simulator.run(BENCHES / "model" / "network.sp", "network")
-    network["rin"] = swept_resistance(folder / "network_rin.txt", "vvin")
-    network["rf"] = swept_resistance(folder / "network_rf.txt", "vvout")
-    capacitances = blockfit.network_capacitances(
-        NETWORK_FREQUENCY, port_currents(folder / "network_out.txt"),
-        port_currents(folder / "network_inn.txt"))
-    network.update(cf=capacitances["cf"], c_out=capacitances["c_out"], c_inn=capacitances["c_inn"],
-                   res_vc1=0.0, res_vc2=0.0, units_rf=UNITS_RF)
-
     # the op-amp's own noise, and 4kT from a plain resistor
-    figures = simulator.run(BENCHES / "model" / "opamp_noise.sp", "opamp_noise")
+    figures = simulator.run(BENCHES / "model" / "opamp_noise.sp", "opamp_noise",
+                            parameters={"string_g": 1 / (BENCH["rs"] + sum(segments))})
     # a dead op-amp still has a noise spectrum
     level = echoed(figures, "opamp_vout_v", "opamp_noise")
     if abs(level - OPAMP_NOISE_LEVEL) > 0.05:
@@ -265,6 +326,15 @@ def block_runs(simulator, folder, journal):
     noise.update(white=fitted["white"], flicker=fitted["flicker"], slope=fitted["slope"],
                  kt=blockfit.thermal_energy(table["onoise_spectrum"], 1e3))
     measured["noise_fit_rms_db"] = fitted["misfit_db"]
+
+    params = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "units": model.UNITS, "opamp": opamp,
+              "first_stage": first, "gate_drain": {key: gate_drain[key] for key in
+                                                   ("window", "center", "half_span", "coefficients")},
+              "nulling": {key: nulling[key] for key in ("s_span", "d_span", "coefficients")},
+              "output_stage": laws, "network": network, "noise": noise, "measured": measured}
+    model.validate(params)
+    if not full:
+        return params, transistors
 
     # the transistors' own figures
     figures = simulator.run(BENCHES / "openloop.sp", "openloop")
@@ -283,13 +353,6 @@ def block_runs(simulator, folder, journal):
     simulator.run(BENCHES / "settle.sp", "settle")
     rise_time, fall_time = post.settle_times(folder)
     transistors.update(rise_ns=rise_time * 1e9, fall_ns=fall_time * 1e9)
-
-    params = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "units": model.UNITS, "opamp": opamp,
-              "first_stage": first, "gate_drain": {key: gate_drain[key] for key in
-                                                   ("window", "center", "half_span", "coefficients")},
-              "nulling": {key: nulling[key] for key in ("s_span", "d_span", "coefficients")},
-              "output_stage": laws, "network": network, "noise": noise, "measured": measured}
-    model.validate(params)
     return params, transistors
 
 
@@ -344,6 +407,25 @@ def compare(params, transistors):
     }
 
 
+def own_figures(params, simulator, folder):
+    """The model's own figures at the code, and its THD against the transistors' at code 11."""
+    n = params["network"]
+    source, _ = model.string_resistances(params)
+    # The source asks for the code's full swing at the pin, so it makes up the drop in its rs.
+    swing = (n["vout_high"] - n["vout_low"]) * source / (source - n["rs"])
+    margin, crossing = model.phase_margin(params)
+    settled = model.settling(params)
+    thd = model.thd_dbc(params, swing, 10e3)
+    figures = {"code": n["code"], "model_thd_dbc": thd, "model_rise_ns": settled["rise_ns"],
+               "model_fall_ns": settled["fall_ns"], "model_pm_deg": margin, "model_crossover_mhz": crossing / 1e6,
+               "network_misfit": params["measured"]["network_misfit"]}
+    if n["code"] == AGREEMENT_CODE:
+        simulator.run(BENCHES / "model" / "thd.sp", "thd", parameters={"amplitude": swing / (2 * n["gain"])})
+        transistors = post.thd_figure(folder)
+        figures.update(tran_thd_dbc=transistors, thd_error_db=abs(thd - transistors))
+    return figures
+
+
 def relative_error(value, reference):
     return abs(value - reference) / abs(reference) * 100
 
@@ -354,7 +436,12 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def main():
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments not in ([], ["own"]):
+        print("usage: python3 -m lipzero.modelbench [own]", file=sys.stderr)
+        return 2
+    full = not arguments
     try:
         folder, header, netlist = (Path(os.environ[name]) for name in
                                    ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
@@ -374,12 +461,20 @@ def main():
     warnings.showwarning = note_warning
 
     try:
+        settings = header_settings(header)
+        if full and settings["code"] != FULL_CODE:
+            raise MeasureError(f"the comparisons run at code {FULL_CODE:02b} only, where their benches are; "
+                               f"the header names code {int(settings['code']):02b}")
+        journal(f"code {int(settings['code']):02b}, gain -{settings['gain']:g}")
         simulator = Simulator(folder, header, netlist, journal)
-        params, transistors = block_runs(simulator, folder, journal)
-        (folder / "transistors.json").write_text(json.dumps(transistors, indent=2) + "\n")
+        params, transistors = block_runs(simulator, folder, journal, settings, full)
         model.save_parameters(params, folder / "parameters.json")
         journal("parameters written")
-        figures = compare(params, transistors)
+        if full:
+            (folder / "transistors.json").write_text(json.dumps(transistors, indent=2) + "\n")
+            figures = compare(params, transistors)
+        else:
+            figures = own_figures(params, simulator, folder)
         journal("model run")
     except (MeasureError, model.ModelError) as error:
         journal(f"failed: {error}")

@@ -252,7 +252,7 @@ def test_nulling_refuses_too_few_runs():
         blockfit.nulling([(np.zeros(vc.size), vc, mz(0.0, vc))])
 
 
-# Gain resistors and input capacitance
+# Gain network and input capacitance
 
 def test_slope_resistance():
     voltage = np.array([0.49, 0.5, 0.51])
@@ -261,26 +261,96 @@ def test_slope_resistance():
         blockfit.slope_resistance(voltage, -(voltage - 0.5) / 24.8e3)
 
 
-def pi_network(frequency, gf=1 / 49.6e3, cf=205e-15, c_inn=26e-15, c_out=4e-15, g_inn=1 / 24.8e3):
+SEGMENTS = [8.26e3, 6.61e3, 9.91e3, 12.39e3, 37.15e3]
+ELEMENTS = {"lead_t11": 34e-15, "lead_t10": 35e-15, "lead_t01": 33e-15, "lead_t00": 570e-15,
+            "c_t11": 24e-15, "c_t10": 27e-15, "c_t01": 35e-15, "c_t00": 79e-15,
+            "c_inn": 35e-15, "c_out": 59e-15, "c_vin": 10e-15}
+TAPS = ["t11", "t10", "t01", "t00"]
+
+
+def string_network(ports, tap, s, segments=SEGMENTS, ron=360.0, elements=ELEMENTS):
+    """Tap voltages and the currents into the ports of a lumped gain network, its ports held at `ports`.
+
+    s is the complex frequency (0 for DC); the selected tap is counted from vin.
+    """
+    matrix = np.zeros((4, 4), complex)
+    drive = np.zeros(4, complex)
+    ends = ["vin", *TAPS, "vout"]
+    for number, resistance in enumerate(segments):
+        for a, b in ((number - 1, number), (number, number - 1)):
+            if 0 <= a < 4:
+                matrix[a, a] += 1 / resistance
+                if 0 <= b < 4:
+                    matrix[a, b] -= 1 / resistance
+                else:
+                    drive[a] += ports[ends[b + 1]] / resistance
+    for number, name in enumerate(TAPS):
+        matrix[number, number] += s * (elements[f"c_{name}"] + elements[f"lead_{name}"])
+        drive[number] += s * elements[f"lead_{name}"] * ports["vout"]
+    matrix[tap, tap] += 1 / ron
+    drive[tap] += ports["inn"] / ron
+    taps = dict(zip(TAPS, np.linalg.solve(matrix, drive)))
+    record = dict(ports, **taps)
+    record["i_vin"] = (ports["vin"] - taps["t11"]) / segments[0] + s * elements["c_vin"] * ports["vin"]
+    record["i_inn"] = (ports["inn"] - taps[TAPS[tap]]) / ron + s * elements["c_inn"] * ports["inn"]
+    record["i_vout"] = ((ports["vout"] - taps["t00"]) / segments[-1] + s * elements["c_out"] * ports["vout"]
+                        + sum(s * elements[f"lead_{name}"] * (ports["vout"] - taps[name]) for name in TAPS))
+    return record
+
+
+def dc_sweeps(tap, **network):
+    runs = []
+    for swept, centre in (("vin", 0.35), ("inn", 0.5), ("vout", 0.8)):
+        points = [string_network(dict({"vin": 0.35, "inn": 0.5, "vout": 0.8}, **{swept: level}), tap, 0.0, **network)
+                  for level in centre + np.array([-0.01, 0.0, 0.01])]
+        runs.append({name: np.array([point[name] for point in points]).real for name in points[0]})
+    return runs
+
+
+def ac_runs(tap, frequency=1e6, **network):
     s = 2j * np.pi * frequency
-    yf = gf + s * cf
-    driven_out = {"vout": yf + s * c_out, "inn": -yf}
-    driven_inn = {"inn": yf + g_inn + s * c_inn, "vout": -yf}
-    return driven_out, driven_inn
+    return [string_network({port: 1.0 if port == driven else 0.0 for port in ("vin", "inn", "vout")}, tap, s,
+                           **network) for driven in ("vin", "inn", "vout")]
 
 
-def test_network_capacitances():
-    found = blockfit.network_capacitances(1e6, *pi_network(1e6))
-    assert found["cf"] == pytest.approx(205e-15, rel=1e-9, abs=0)
-    assert found["c_inn"] == pytest.approx(26e-15, rel=1e-9, abs=0)
-    assert found["c_out"] == pytest.approx(4e-15, rel=1e-9, abs=0)
+@pytest.mark.parametrize("tap", range(4))
+def test_string_resistances_recovered(tap):
+    segments, ron = blockfit.string_resistances(dc_sweeps(tap), tap)
+    assert segments == pytest.approx(SEGMENTS, rel=1e-9)
+    assert ron == pytest.approx(360.0, rel=1e-9)
 
 
-def test_network_capacitances_with_swapped_signs_fail():
-    driven_out, driven_inn = pi_network(1e6)
-    flipped = {name: -value for name, value in driven_out.items()}
-    with pytest.raises(MeasureError):
-        blockfit.network_capacitances(1e6, flipped, driven_inn)
+def test_string_resistances_refuse_a_leak():
+    runs = dc_sweeps(2)
+    runs[0]["i_vout"] = runs[0]["i_vout"] + 1e-9
+    with pytest.raises(MeasureError, match="another path"):
+        blockfit.string_resistances(runs, 2)
+
+
+@pytest.mark.parametrize("tap", range(4))
+def test_gain_network_capacitances_recovered(tap):
+    found = blockfit.gain_network(1e6, ac_runs(tap), SEGMENTS, 360.0, tap)
+    for name, value in ELEMENTS.items():
+        assert found[name] == pytest.approx(value, rel=1e-6, abs=0), name
+    assert found["misfit"] < 1e-6
+
+
+def test_gain_network_with_the_switch_on_the_wrong_tap_fails():
+    with pytest.raises(MeasureError, match="unexplained"):
+        blockfit.gain_network(1e6, ac_runs(2), SEGMENTS, 360.0, 1)
+
+
+def test_gain_network_with_a_capacitor_it_does_not_hold_fails():
+    # a coupling from vout straight to inn, which the model does not have
+    runs = ac_runs(2)
+    s = 2j * np.pi * 1e6
+    coupling = 100e-15
+    for run in runs:
+        current = s * coupling * (run["vout"] - run["inn"])
+        run["i_vout"] = run["i_vout"] + current
+        run["i_inn"] = run["i_inn"] - current
+    with pytest.raises(MeasureError, match="unexplained"):
+        blockfit.gain_network(1e6, runs, SEGMENTS, 360.0, 2)
 
 
 def test_input_capacitance():

@@ -16,6 +16,33 @@ def output_law(window, center=0.8, half_span=0.53, gm6=1.7e-3, g2=20e-6, load=6.
             "order": [1, 3], "residual_a": 1e-10, "pull_up": [i7]}
 
 
+UNITS = [5, 4, 6, 7.5, 22.5]
+UNIT = 24.8e3 / 15
+VREF = {0: 0.575, 1: 0.5, 2: 0.44, 3: 0.4}
+
+
+def network(code=1, lead=(0.1e-12, 0.2e-12, 0.4e-12, 0.8e-12), c_tap=(10e-15,) * 4):
+    """The gain network of the code: leads and tap capacitances listed t11 to t00, nearest vin first."""
+    low, high = (0.55, 1.05) if code == 0 else (0.3, 1.3)
+    return {"code": code, "gain": 2 ** code, "segments": [UNIT * units for units in UNITS], "units": UNITS,
+            "lead": list(lead), "c_tap": list(c_tap), "ron": 1.5e3, "c_inn": 0.03e-12, "c_inn_pair": 0.27e-12,
+            "c_out": 0.05e-12, "res_vc1": 0.0, "res_vc2": 0.0, "rs": 100.0, "r_vref": 1000.0,
+            "cload": 10e-12, "vin_q": 0.35, "vref": VREF[code], "vout_low": low, "vout_high": high,
+            "vout_step": (high - low) / 2}
+
+
+def at_code(params, code, **settings):
+    params["network"] = network(code, **settings)
+    params["opamp"]["inn_ref"] = VREF[code]
+    return params
+
+
+def resistances(params):
+    """Rs + Rin and Rf of the code, from the string's units."""
+    tap = 3 - params["network"]["code"]
+    return params["network"]["rs"] + UNIT * sum(UNITS[:tap + 1]), UNIT * sum(UNITS[tap + 1:])
+
+
 def base():
     return {
         "corner": "test",
@@ -28,9 +55,7 @@ def base():
         "gate_drain": {"window": [0.2, 1.4], "center": 0.8, "half_span": 0.6, "coefficients": [0.0]},
         "nulling": {"s_span": 0.012, "d_span": 0.01, "coefficients": [[0.0, 0.01 / 5.9e3]]},
         "output_stage": [output_law([0.27, 1.33]), output_law([0.17, 1.43], half_span=0.63)],
-        "network": {"rin": 24.8e3, "rf": 49.6e3, "cf": 0.2e-12, "c_inn": 0.03e-12, "c_inn_pair": 0.27e-12,
-                    "c_out": 0.05e-12, "res_vc1": 0.0, "res_vc2": 0.0, "units_rf": 2, "rs": 100.0,
-                    "r_vref": 1000.0, "cload": 10e-12, "vin_q": 0.35, "vref": 0.5},
+        "network": network(),
         "noise": {"white": 0.0, "flicker": 0.0, "slope": 1.0, "kt": 0.0},
         "measured": {},
     }
@@ -50,22 +75,26 @@ def single_pole():
     for law in params["output_stage"]:
         law.update(coefficients=output_law(law["window"], half_span=law["half_span"], gm6=1.0, g2=1e-6)["coefficients"],
                    pull_up=[1.0])
-    params["network"].update(cf=0.0, c_inn=0.5e-15, c_inn_pair=0.5e-15, c_out=0.0)
+    params["network"].update(lead=[0.0] * 4, c_tap=[0.1e-15] * 4, c_inn=0.5e-15, c_inn_pair=0.5e-15, c_out=0.0)
     return params
 
 
 # Settling
 
-def test_single_pole_settles_in_the_analytic_time():
+@pytest.mark.parametrize("code", [1, 0, 3])
+def test_single_pole_settles_in_the_analytic_time(code):
     params = single_pole()
+    at_code(params, code, lead=[0.0] * 4, c_tap=[0.1e-15] * 4)
+    params["network"].update(c_inn=0.5e-15, c_inn_pair=0.5e-15, c_out=0.0)
     n = params["network"]
-    beta = (n["rin"] + n["rs"]) / (n["rin"] + n["rs"] + n["rf"])
+    source, feedback = resistances(params)
+    beta = source / (source + feedback)
     tau = params["opamp"]["cc"] / (params["opamp"]["gm1"] * beta)
     ramp = model.EDGE
-    step = 0.25 * n["rf"] / (n["rin"] + n["rs"])
+    step = n["vout_step"] / n["gain"] * feedback / source
     # error left after a linear ramp into one pole, then its decay into the band
     left = step * tau / ramp * (1 - math.exp(-ramp / tau))
-    expected = ramp + tau * math.log(left / model.SETTLE_BAND)
+    expected = ramp + tau * math.log(left / (0.0005 * n["vout_step"]))
 
     settled = model.settling(params)
     assert settled["rise_ns"] == pytest.approx(expected * 1e9, rel=0.01)
@@ -115,11 +144,11 @@ def analytic_hd3(params, a3, amplitude):
     with the loop open and (1 + T0) times lower with it closed; sin^3 holds a
     quarter of its amplitude at the third harmonic.
     """
-    o, n = params["opamp"], params["network"]
+    o = params["opamp"]
     law = params["output_stage"][0]
     gm6 = law["coefficients"][1][0] / law["delta_scale"]
     g2 = law["coefficients"][0][1] / law["half_span"]
-    rin, rf = n["rin"] + n["rs"], n["rf"]
+    rin, rf = resistances(params)
     load = g2 + 1 / (rin + rf)
     loop = o["gm1"] * gm6 / (o["go1"] * load) * rin / (rin + rf)
     gain = rf / rin * loop / (1 + loop)
@@ -128,10 +157,14 @@ def analytic_hd3(params, a3, amplitude):
     return 20 * math.log10(current / (load * (1 + loop)) / fundamental)
 
 
-def test_cubic_inside_known_loop_gives_analytic_hd3():
+@pytest.mark.parametrize("code", [1, 0, 3])
+def test_cubic_inside_known_loop_gives_analytic_hd3(code):
+    # the code's full swing by default, so the input's amplitude is the swing over 2 G
     a3 = 0.2e-6
-    params = with_cubic(base(), a3)
-    assert model.thd_dbc(params, 1.0, 20.0) == pytest.approx(analytic_hd3(params, a3, 0.25), abs=0.05)
+    params = with_cubic(at_code(base(), code), a3)
+    n = params["network"]
+    amplitude = (n["vout_high"] - n["vout_low"]) / (2 * n["gain"])
+    assert model.thd_dbc(params, None, 20.0) == pytest.approx(analytic_hd3(params, a3, amplitude), abs=0.05)
 
 
 def test_nulling_and_gate_drain_leave_the_static_curve():
@@ -170,11 +203,11 @@ def test_first_order_resistor_coefficient_gives_hd2():
 
 
 def test_even_resistor_coefficient_cancels_between_equal_units():
-    """Rin and each Rf unit carry the same voltage, so their ratio does not bend."""
+    """Every unit of the string carries the same voltage, so the tap's ratio does not bend."""
     bent = base()
     bent["network"]["res_vc2"] = 1e-2
     one_unit = copy.deepcopy(bent)
-    one_unit["network"]["units_rf"] = 1
+    one_unit["network"]["units"] = [1.0] * 5
     assert model.thd_dbc(one_unit) > model.thd_dbc(bent) + 20
 
 
@@ -187,8 +220,8 @@ def test_no_law_for_wider_swing():
 
 def test_open_loop_dc_gain():
     params = base()
-    o, n = params["opamp"], params["network"]
-    load = 20e-6 + 1 / (n["rf"] + n["rin"] + n["rs"])
+    o = params["opamp"]
+    load = 20e-6 + 1 / sum(resistances(params))
     expected = 20 * math.log10(o["gm1"] / o["go1"] * 1.7e-3 / load)
     assert model.dc_gain_db(params) == pytest.approx(expected, abs=1e-3)
 
@@ -197,8 +230,8 @@ def test_open_loop_pole_of_the_miller_stage():
     # the two-node Miller stage's dominant pole, g1 g2 / (gm6 Cc + g1 (C2 + Cc) + g2 (C1 + Cc))
     params = base()
     o, n = params["opamp"], params["network"]
-    load = 20e-6 + 1 / (n["rf"] + n["rin"] + n["rs"])
-    c2 = o["c2"] + n["cload"] + n["c_out"]
+    load = 20e-6 + 1 / sum(resistances(params))
+    c2 = o["c2"] + n["cload"] + n["c_out"] + sum(n["lead"])
     pole = o["go1"] * load / (1.7e-3 * o["cc"] + o["go1"] * (c2 + o["cc"]) + load * (o["c1"] + o["cc"])) / (2 * math.pi)
     gain = np.abs(model.open_loop(params, [1e-3, pole]))
     assert gain[1] / gain[0] == pytest.approx(1 / math.sqrt(2), rel=0.01)
@@ -208,8 +241,8 @@ def test_phase_margin_of_single_pole_loop():
     margin, crossing = model.phase_margin(single_pole())
     assert margin > 85
     params = single_pole()
-    n = params["network"]
-    beta = (n["rin"] + n["rs"]) / (n["rin"] + n["rs"] + n["rf"])
+    source, feedback = resistances(params)
+    beta = source / (source + feedback)
     assert crossing == pytest.approx(params["opamp"]["gm1"] * beta / (2 * math.pi * params["opamp"]["cc"]),
                                      rel=0.01)
 
@@ -217,8 +250,9 @@ def test_phase_margin_of_single_pole_loop():
 def test_phase_margin_of_two_pole_loop():
     # T = T0 / ((1 + s/p1)(1 + s/p2)) with p1 from Cc and p2 from the first stage's delay
     params = single_pole()
-    o, n = params["opamp"], params["network"]
-    beta = (n["rin"] + n["rs"]) / (n["rin"] + n["rs"] + n["rf"])
+    o = params["opamp"]
+    source, feedback = resistances(params)
+    beta = source / (source + feedback)
     crossing = o["gm1"] * beta / (2 * math.pi * o["cc"])
     o["tau1"] = 1 / (2 * math.pi * crossing)
     # at the unity-gain crossing of gm1 beta / (s Cc (1 + s tau1)), w tau1 = 0.786
@@ -228,14 +262,112 @@ def test_phase_margin_of_two_pole_loop():
     assert found == pytest.approx(crossing * wt, rel=0.01)
 
 
-def test_closed_loop_follows_the_network_when_the_amplifier_is_fast():
+def fast(code, lead=0.0):
+    """A fast amplifier around the code's network, with a lead capacitor on the code's tap alone."""
     params = single_pole()
     params["opamp"]["gm1"] = 10.0
-    params["network"]["cf"] = 0.2e-12
-    n = params["network"]
-    frequency = np.array([1e3, 1 / (2 * math.pi * n["rf"] * n["cf"]), 30e6])
-    ideal = -(1 / (n["rin"] + n["rs"])) / (1 / n["rf"] + 2j * math.pi * frequency * n["cf"])
-    assert np.allclose(model.closed_loop(params, frequency), ideal, rtol=1e-3)
+    leads = [0.0] * 4
+    leads[3 - code] = lead
+    return at_code(params, code, lead=leads, c_tap=[1e-19] * 4)
+
+
+@pytest.mark.parametrize("code", range(4))
+def test_ideal_amplifier_gives_minus_g(code):
+    params = fast(code)
+    params["network"]["rs"] = 0.0
+    driver = model.Driver(params)
+    outputs = [driver.quiescent(vin)[model.driver.VOUT] for vin in (0.34, 0.35, 0.36)]
+    assert outputs[1] == pytest.approx(0.8, abs=1e-6)
+    assert (outputs[2] - outputs[0]) / 0.02 == pytest.approx(-2 ** code, rel=1e-6)
+    assert model.closed_loop(params, [1e3])[0] == pytest.approx(-2 ** code, rel=1e-6)
+
+
+@pytest.mark.parametrize("code", range(4))
+def test_feedback_factor_is_one_over_one_plus_g(code):
+    # the return ratio over the open loop is what the network feeds back
+    params = at_code(base(), code)
+    params["network"]["rs"] = 0.0
+    beta = model.loop_gain(params, [1e-4])[0] / model.open_loop(params, [1e-4])[0]
+    assert abs(beta - 1 / (1 + 2 ** code)) < 1e-9
+
+
+@pytest.mark.parametrize("code", range(4))
+def test_lead_capacitor_zero_where_rf_and_its_capacitance_put_it(code):
+    lead = [0.8e-12, 0.4e-12, 0.2e-12, 0.1e-12][code]
+    params = fast(code, lead)
+    params["opamp"]["gm1"] = 100e-6
+    params["network"].update(rs=0.0, c_inn=1e-19, c_inn_pair=0.0)
+    source, feedback = resistances(params)
+    zero = 1 / (2 * math.pi * feedback * lead)
+    frequency = np.array([zero / 10, zero, 10 * zero])
+    s = 2j * math.pi * frequency
+    expected = source * (1 + s * feedback * lead) / (source * (1 + s * feedback * lead) + feedback)
+    beta = model.loop_gain(params, frequency) / model.open_loop(params, frequency)
+    assert np.allclose(beta, expected, rtol=1e-4)
+    # and the closed loop's pole where the amplifier is fast
+    fast_loop = fast(code, lead)
+    fast_loop["network"]["rs"] = 0.0
+    closed = model.closed_loop(fast_loop, frequency[:2])
+    assert np.allclose(closed, -(feedback / source) / (1 + s[:2] * feedback * lead), rtol=1e-3)
+
+
+@pytest.mark.parametrize("code", range(4))
+def test_switch_and_inn_capacitance_make_a_pole(code):
+    params = fast(code)
+    params["opamp"]["gm1"] = 100e-6
+    params["network"].update(rs=0.0, c_inn=1e-12, c_inn_pair=0.0, ron=5e3)
+    source, feedback = resistances(params)
+    thevenin = source * feedback / (source + feedback)
+    pole = 1 / (2 * math.pi * (thevenin + 5e3) * 1e-12)
+    frequency = np.array([pole / 10, pole, 10 * pole])
+    expected = source / (source + feedback) / (1 + 1j * frequency / pole)
+    beta = model.loop_gain(params, frequency) / model.open_loop(params, frequency)
+    assert np.allclose(beta, expected, rtol=1e-4)
+
+
+def nodal_feedback(network, frequency):
+    """v(inn) / v(vout) of the passive network by nodal analysis, vin's source grounded.
+
+    Nodes: the taps t11 to t00, then inn.
+    """
+    tap = 3 - network["code"]
+    resistors = [network["rs"] + network["segments"][0], *network["segments"][1:]]
+    result = []
+    for f in frequency:
+        s = 2j * math.pi * f
+        matrix = np.zeros((5, 5), complex)
+        drive = np.zeros(5, complex)
+        for number in range(5):
+            # segment from node number - 1 (vin below 0) to node number (vout at 4)
+            g = 1 / resistors[number]
+            low, high = number - 1, number
+            for a, b in ((low, high), (high, low)):
+                if 0 <= a < 4:
+                    matrix[a, a] += g
+                    if 0 <= b < 4:
+                        matrix[a, b] -= g
+                    elif b == 4:
+                        drive[a] += g
+        for number in range(4):
+            matrix[number, number] += s * (network["c_tap"][number] + network["lead"][number])
+            drive[number] += s * network["lead"][number]
+        g = 1 / network["ron"]
+        matrix[tap, tap] += g
+        matrix[tap, 4] -= g
+        matrix[4, 4] += g + s * (network["c_inn"] + network["c_inn_pair"])
+        matrix[4, tap] -= g
+        result.append(np.linalg.solve(matrix, drive)[4])
+    return np.array(result)
+
+
+@pytest.mark.parametrize("code", range(4))
+def test_feedback_network_against_nodal_analysis(code):
+    # the pair's gate stays off vinn, where the open-loop bench and the return ratio differ
+    params = at_code(base(), code, c_tap=(15e-15, 25e-15, 35e-15, 45e-15))
+    params["network"].update(ron=3e3, c_inn=0.2e-12, c_inn_pair=0.0)
+    frequency = np.logspace(4, 8.5, 7)
+    beta = model.loop_gain(params, frequency) / model.open_loop(params, frequency)
+    assert np.allclose(beta, nodal_feedback(params["network"], frequency), rtol=1e-6)
 
 
 def test_bias_line_is_a_high_pass_of_the_output():
@@ -259,17 +391,17 @@ def typical():
     for law in params["output_stage"]:
         law.update(coefficients=output_law(law["window"], half_span=law["half_span"], gm6=2.82e-3,
                                            g2=18.9e-6)["coefficients"], pull_up=[148e-6])
-    params["network"].update(cf=0.205e-12, c_inn=0.026e-12, c_inn_pair=0.607e-12, c_out=4e-15)
+    params["network"].update(c_inn=0.026e-12, c_inn_pair=0.607e-12, c_out=4e-15)
     return params
 
 
 def test_jacobian_is_the_derivative_of_the_currents():
     driver = model.Driver(typical())
-    y = driver.quiescent(0.35) + np.array([1e-3, 2e-4, 3e-3, -2e-3, 0.05, 1e-3])
+    y = driver.quiescent(0.35) + np.array([1e-3, 2e-4, 3e-3, -2e-3, 0.05, 1e-3, 2e-3, -1e-3, 4e-3, 3e-3])
     step = 1e-7
     numeric = np.column_stack([(driver.node_currents(y + step * column, 0.35)
                                 - driver.node_currents(y - step * column, 0.35)) / (2 * step)
-                               for column in np.eye(6)])
+                               for column in np.eye(10)])
     assert np.allclose(driver.jacobian(y, 0.35), numeric, rtol=1e-6, atol=1e-12)
 
 
@@ -285,8 +417,15 @@ def test_gate_drain_capacitance_couples_v1_to_vout():
 # Noise
 
 def noise_gain(params):
-    n = params["network"]
-    return (n["rs"] + n["rin"] + n["rf"]) / n["rf"]
+    source, feedback = resistances(params)
+    return (source + feedback) / feedback
+
+
+@pytest.mark.parametrize("code", range(4))
+def test_noise_gain_is_one_plus_one_over_g(code):
+    params = at_code(base(), code)
+    params["network"]["rs"] = 0.0
+    assert model.noise_gain(params) == pytest.approx(1 + 2.0 ** -code, rel=1e-12)
 
 
 def test_opamp_white_noise_reaches_the_input_through_the_noise_gain():
@@ -315,8 +454,8 @@ def test_resistors_add_their_thermal_noise():
     kt = 1.380649e-23 * 300.15
     params["noise"]["kt"] = kt
     n = params["network"]
-    source = n["rs"] + n["rin"]
-    density = 4 * kt * (source + source ** 2 / n["rf"] + noise_gain(params) ** 2 * n["r_vref"])
+    source, feedback = resistances(params)
+    density = 4 * kt * (source + source ** 2 / feedback + noise_gain(params) ** 2 * (n["r_vref"] + n["ron"]))
     expected = math.sqrt(density * (1e6 - 10)) * 1e6
     assert model.input_noise_uvrms(params) == pytest.approx(expected, rel=1e-9)
 
@@ -339,8 +478,25 @@ def nan_cc(params):
     params["opamp"]["cc"] = float("nan")
 
 
-def no_rf(params):
-    del params["network"]["rf"]
+def no_ron(params):
+    del params["network"]["ron"]
+
+
+def code_four(params):
+    params["network"].update(code=4, gain=16)
+
+
+def gain_not_of_the_code(params):
+    params["network"]["gain"] = 4
+
+
+def three_leads(params):
+    params["network"]["lead"] = params["network"]["lead"][:3]
+
+
+def bare_tap(params):
+    params["network"]["lead"][0] = 0.0
+    params["network"]["c_tap"][0] = 0.0
 
 
 def text_gm1(params):
@@ -365,7 +521,11 @@ def negative_tail(params):
 
 @pytest.mark.parametrize("spoil, message", [
     (nan_cc, "opamp.cc is not finite"),
-    (no_rf, "network.rf is missing"),
+    (no_ron, "network.ron is missing"),
+    (code_four, "network.code must be a gain code"),
+    (gain_not_of_the_code, "network.gain is 4"),
+    (three_leads, "network.lead must list 4"),
+    (bare_tap, "tap t11 carries no capacitance"),
     (text_gm1, "opamp.gm1 is not a number"),
     (capacitance_in_picofarads, "units differ.*opamp.cc"),
     (no_units, "units differ"),

@@ -4,15 +4,16 @@
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 10u
 vpd pd 0 dc 0
+vg1 g1 0 dc {g1_on*vdd}
+vg0 g0 0 dc {g0_on*vdd}
 
 vsig sig 0 dc 0.35 ac 0
 rsig sig vin 100
-vrefsrc refsrc 0 dc 0.5
+vrefsrc refsrc 0 dc {vref_code}
 rref refsrc vref 1k
 
 xota vdd 0 vref inn ibias pd vout ota
-* code 01, gain -2: g1 on vss, g0 on vdd
-xnet vin inn vout 0 vdd vdd 0 gain_net
+xnet vin inn vout g1 g0 vdd 0 gain_net
 cload vout 0 10p
 
 * 1 F holds vout and v1 for AC and leaves their DC levels to the loop

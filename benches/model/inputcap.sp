@@ -5,16 +5,17 @@
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 10u
 vpd pd 0 dc 0
+vg1 g1 0 dc {g1_on*vdd}
+vg0 g0 0 dc {g0_on*vdd}
 
 vsig sig 0 dc 0.35
 rsig sig vin 100
-vrefsrc refsrc 0 dc 0.5
+vrefsrc refsrc 0 dc {vref_code}
 rref refsrc vref 1k
 
 * the open-loop bench's break: 1 MH closes the loop for DC, the input is driven for AC
 xota vdd 0 vref amp_inn ibias pd vout ota
-* code 01, gain -2: g1 on vss, g0 on vdd
-xnet vin res_inn vout 0 vdd vdd 0 gain_net
+xnet vin res_inn vout g1 g0 vdd 0 gain_net
 lbreak res_inn amp_inn 1e6
 cinject amp_inn drive 1
 vdrive drive 0 dc 0 ac 1

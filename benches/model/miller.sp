@@ -4,7 +4,7 @@
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 10u
 vpd pd 0 dc 0
-vrefsrc refsrc 0 dc 0.5
+vrefsrc refsrc 0 dc {vref_code}
 rref refsrc vref 1k
 
 * every node at the level that the driver's loop gives it (v1_ref, inn_ref, vout_ref)

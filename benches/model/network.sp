@@ -1,33 +1,42 @@
-* network: resistance and capacitance of the gain resistors, the cell alone
+* network: the gain network alone at the code, its string, switch and capacitors
 .include spice/driver.spice
 
-* every terminal held by a source at the input common mode
-vvin vin 0 dc 0.5 ac 0
-vvinn inn 0 dc 0.5 ac 0
-vvout vout 0 dc 0.5 ac 0
-
-* the decoder's supply; code 01, gain -2: g1 on vss, g0 on vdd
+* every terminal held by a source at the code's quiescent level
+vvin vin 0 dc 0.35 ac 0
+vvinn inn 0 dc {vref_code} ac 0
+vvout vout 0 dc 0.8 ac 0
 vdd vdd 0 {vdd}
-xnet vin inn vout 0 vdd vdd 0 gain_net
+vg1 g1 0 dc {g1_on*vdd}
+vg0 g0 0 dc {g0_on*vdd}
+xnet vin inn vout g1 g0 vdd 0 gain_net
+
+.csparam inn_low={vref_code - 0.01}
+.csparam inn_high={vref_code + 0.01}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vvin) i(vvinn) i(vvout)
+save i(vvin) i(vvinn) i(vvout) v(xnet.t11) v(xnet.t10) v(xnet.t01) v(xnet.t00)
 
-* Rin and Rf from the slope of the current, 10 mV either side
-dc vvin 0.49 0.51 0.01
-wrdata network_rin.txt i(vvin) i(vvinn) i(vvout)
-dc vvout 0.49 0.51 0.01
-wrdata network_rf.txt i(vvin) i(vvinn) i(vvout)
+* the segments and the switch from the slopes of their currents, each port 10 mV either side
+dc vvin 0.34 0.36 0.01
+wrdata network_dc_vin.txt i(vvin) i(vvinn) i(vvout) v(xnet.t11) v(xnet.t10) v(xnet.t01) v(xnet.t00)
+dc vvinn $&inn_low $&inn_high 0.01
+wrdata network_dc_inn.txt i(vvin) i(vvinn) i(vvout) v(xnet.t11) v(xnet.t10) v(xnet.t01) v(xnet.t00)
+dc vvout 0.79 0.81 0.01
+wrdata network_dc_vout.txt i(vvin) i(vvinn) i(vvout) v(xnet.t11) v(xnet.t10) v(xnet.t01) v(xnet.t00)
 
-* two-port admittances, driving vout and then inn; the fits read them at 1 MHz
-alter vvout acmag = 1
+* each port driven in turn, the others held; the fit reads the capacitances at 1 MHz
+alter vvin acmag = 1
 ac dec 10 100k 10meg
-wrdata network_out.txt i(vvin) i(vvinn) i(vvout)
-alter vvout acmag = 0
+wrdata network_ac_vin.txt i(vvin) i(vvinn) i(vvout) v(xnet.t11) v(xnet.t10) v(xnet.t01) v(xnet.t00)
+alter vvin acmag = 0
 alter vvinn acmag = 1
 ac dec 10 100k 10meg
-wrdata network_inn.txt i(vvin) i(vvinn) i(vvout)
+wrdata network_ac_inn.txt i(vvin) i(vvinn) i(vvout) v(xnet.t11) v(xnet.t10) v(xnet.t01) v(xnet.t00)
+alter vvinn acmag = 0
+alter vvout acmag = 1
+ac dec 10 100k 10meg
+wrdata network_ac_vout.txt i(vvin) i(vvinn) i(vvout) v(xnet.t11) v(xnet.t10) v(xnet.t01) v(xnet.t00)
 .endc
 .end

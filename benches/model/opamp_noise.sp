@@ -1,4 +1,4 @@
-* opamp_noise: input-referred noise of the op-amp alone, and the simulator's 4kT
+* opamp_noise: input-referred noise of the op-amp alone at the code, and the simulator's 4kT
 .include spice/ota.spice
 
 vdd vdd 0 {vdd}
@@ -6,17 +6,18 @@ ibias vdd ibias dc 10u
 vpd pd 0 dc 0
 
 * the input source has no resistor, so only the op-amp's own noise is referred to it
-vinp inp 0 dc 0.5 ac 1
+vinp inp 0 dc {vref_code} ac 1
 xota vdd 0 inp inn ibias pd vout ota
 
-* The loop is closed for DC only, by a noiseless copy of vout 0.3 V lower through 1 MH, so vout
-* sits at 0.8 V; 1 F holds inn for AC. The network's load is a noiseless conductance.
-vshift shift 0 dc 0.3
+* The loop is closed for DC only, by a noiseless copy of vout shifted to inp through 1 MH, so vout
+* sits at 0.8 V; 1 F holds inn for AC. The string's load is a noiseless conductance (string_g,
+* from the network run).
+vshift shift 0 dc {0.8 - vref_code}
 efb fb 0 vout shift 1
 lfb fb inn 1e6
 cinn inn 0 1
 vfar far 0 dc 0.35
-gload vout far vout far 13.4u
+gload vout far vout far {string_g}
 cload vout 0 10p
 
 * a plain 1 kOhm resistor: its density is 4kT times 1 kOhm

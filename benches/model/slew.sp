@@ -1,18 +1,21 @@
-* slew: full-swing output steps of the driver into 10 pF
+* slew: full-swing output steps of the driver into 10 pF at the code
 .include spice/driver.spice
 
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 10u
 vpd pd 0 dc 0
+vg1 g1 0 dc {g1_on*vdd}
+vg0 g0 0 dc {g0_on*vdd}
 
-* vout 0.3 -> 1.3 -> 0.3 V, 2 us a level, 5 ns edges
-vsig sig 0 pwl(0 0.6 2u 0.6 2.005u 0.1 4u 0.1 4.005u 0.6 6u 0.6)
+* vout low -> high -> low, 2 us a level, 5 ns edges
+.param vin_low={vref_code - (vout_low - vref_code)/gain}
+.param vin_high={vref_code - (vout_high - vref_code)/gain}
+vsig sig 0 pwl(0 {vin_low} 2u {vin_low} 2.005u {vin_high} 4u {vin_high} 4.005u {vin_low} 6u {vin_low})
 rsig sig vin 100
-vrefsrc refsrc 0 dc 0.5
+vrefsrc refsrc 0 dc {vref_code}
 rref refsrc vref 1k
 
-* code 01, gain -2: g1 on vss, g0 on vdd
-xdut vdd 0 vin vref ibias pd 0 vdd vout driver
+xdut vdd 0 vin vref ibias pd g1 g0 vout driver
 cload vout 0 10p
 
 .control

@@ -8,7 +8,9 @@
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 10u
 vpd pd 0 dc 0
-vrefsrc refsrc 0 dc 0.5
+vg1 g1 0 dc {g1_on*vdd}
+vg0 g0 0 dc {g0_on*vdd}
+vrefsrc refsrc 0 dc {vref_code}
 rref refsrc vref 1k
 
 * v1 and the inverting input sit where the driver's loop puts them (v1_ref, inn_ref)
@@ -18,12 +20,11 @@ xota vdd 0 vref amp_inn ibias pd vout ota
 vhold held 0 dc {v1_ref}
 vu xota.xcore.v1 held dc 0
 
-* the output loaded by Rin + Rf to the input's DC level, as in the driver
+* the output loaded by the string to the input's DC level, as in the driver at the code
 vprobe vout load dc 0
 vfar far 0 dc 0.35
 rfar far res_vin 100
-* code 01, gain -2: g1 on vss, g0 on vdd
-xnet res_vin res_inn load 0 vdd vdd 0 gain_net
+xnet res_vin res_inn load g1 g0 vdd 0 gain_net
 * pins the output for the pull-up run only
 vpin pinned 0 dc 0.8
 rpin load pinned 1e12

@@ -3,10 +3,11 @@ import numpy as np
 from scipy.integrate import solve_ivp
 
 from .laws import FirstStage, GateDrain, Nulling, OutputStage
-from .parameters import ModelError, validate
+from .parameters import TAPS, ModelError, selected_tap, validate
 
-STATES = ["vinn", "vm", "v1", "vc", "vout", "vbp"]
+STATES = ["vinn", "vm", "v1", "vc", "vout", "vbp", *TAPS]
 INN, DELAY, V1, VC, VOUT, VBP = range(6)
+TAP = 6
 
 # complex step for the derivatives; the states are volts
 STEP = 1e-20
@@ -22,15 +23,19 @@ def output_law(params, low, high):
 
 
 class Driver:
-    """The driver in the states (vinn, vm, v1, vc, vout, vbp).
+    """The driver in the states (vinn, vm, v1, vc, vout, vbp, t11, t10, t01, t00).
 
-    vinn and vout are node voltages. vm is the pair's input after the first
-    stage's delay and v1 and vc are measured from where the driver's loop holds
-    the inverting input and v1 (inn_ref, v1_ref), vbp from its quiescent level.
-    The node equations are dq/dt = f, with q the node charges and f the sum of
-    the branch currents into each node. M6 couples v1 and vout
-    unlike each way (its gate-drain capacitance into v1, which follows vout, and
-    the constant cdg into vout), so C is not symmetric and not constant.
+    vinn, vout and the taps are node voltages. vm is the pair's input after the
+    first stage's delay and v1 and vc are measured from where the driver's loop
+    holds the inverting input and v1 (inn_ref, v1_ref), vbp from its quiescent
+    level. The node equations are dq/dt = f, with q the node charges and f the
+    sum of the branch currents into each node. M6 couples v1 and vout unlike
+    each way (its gate-drain capacitance into v1, which follows vout, and the
+    constant cdg into vout), so C is not symmetric and not constant.
+
+    The gain network is the string from vin to vout with its four taps, each
+    tap's lead capacitor to vout, and the code's switch from its tap to vinn.
+    The other taps stay nodes of the string.
 
     The first stage sees the inverting input unless `drive` is given, which
     breaks the loop there: the open-loop bench drives the pair's gate and its
@@ -41,26 +46,39 @@ class Driver:
         validate(params)
         self.params = params
         self.o, self.n = params["opamp"], params["network"]
+        self.tap = selected_tap(self.n)
         self.first = FirstStage(params)
-        self.second = OutputStage(law or output_law(params, 0.3, 1.3))
+        self.second = OutputStage(law or output_law(params, self.n["vout_low"], self.n["vout_high"]))
         self.nulling = Nulling(params)
         self.gate_drain = GateDrain(params)
 
     # Branch currents
 
+    def string_currents(self, vin, taps, vout):
+        """Current along each segment, from vin towards vout.
+
+        R = R0 (1 + vc1 V + vc2 V^2) a unit, with V a unit's share of the segment's
+        voltage taken from its signal end (vin or vout) towards the tap; the
+        source's rs is in series with the first segment.
+        """
+        n = self.n
+        ends = [vin, *taps, vout]
+        currents = []
+        for number, (resistance, units) in enumerate(zip(n["segments"], n["units"])):
+            across = ends[number] - ends[number + 1]
+            series = n["rs"] if number == 0 else 0.0
+            towards_tap = 1.0 if number <= self.tap else -1.0
+            per_unit = towards_tap * across * resistance / (resistance + series) / units
+            currents.append(across / (series + resistance * (1 + n["res_vc1"] * per_unit + n["res_vc2"] * per_unit ** 2)))
+        return currents
+
     def branches(self, y, vin):
-        vinn, vm, u, uc, vout, vb = y
-        o, n = self.o, self.n
-
-        # gain resistors, R = R0 (1 + vc1 V + vc2 V^2) a unit, V from its signal end to inn
-        across_rin = (vin - vinn) * n["rin"] / (n["rin"] + n["rs"])
-        per_unit = (vout - vinn) / n["units_rf"]
-        i_rin = (vin - vinn) / (n["rs"] + n["rin"] * (1 + n["res_vc1"] * across_rin + n["res_vc2"] * across_rin ** 2))
-        i_rf = (vout - vinn) / (n["rf"] * (1 + n["res_vc1"] * per_unit + n["res_vc2"] * per_unit ** 2))
-
+        vinn, vm, u, uc, vout, vb = y[:TAP]
+        taps = y[TAP:]
+        o = self.o
         return {
-            "i_rin": i_rin,
-            "i_rf": i_rf,
+            "i_string": self.string_currents(vin, taps, vout),
+            "i_switch": (taps[self.tap] - vinn) / self.n["ron"],
             "i1": self.first.current(vm, u),
             "i6": self.second.current(u, vout) + o["gm7"] * vb,
             "i_z": self.nulling.current(u, uc),
@@ -70,28 +88,34 @@ class Driver:
     def node_currents(self, y, vin, drive=None):
         b = self.branches(y, vin)
         pair_input = (y[INN] if drive is None else drive) - self.o["inn_ref"]
+        along = b["i_string"]
+        into_taps = [along[number] - along[number + 1] - (b["i_switch"] if number == self.tap else 0.0)
+                     for number in range(len(TAPS))]
         return np.array([
-            b["i_rin"] + b["i_rf"],
+            b["i_switch"],
             pair_input - y[DELAY],
             b["i1"] - b["i_z"],
             b["i_z"],
-            -b["i6"] - b["i_rf"],
+            -b["i6"] + along[-1],
             -b["i_bp"],
+            *into_taps,
         ])
 
     def charges(self, y, gate_on_drive=False):
-        vinn, vm, u, uc, vout, vb = y
+        vinn, vm, u, uc, vout, vb = y[:TAP]
+        taps = y[TAP:]
         o, n = self.o, self.n
         gate = 0.0 if gate_on_drive else n["c_inn_pair"]
         c_out = o["c2"] + n["cload"] + n["c_out"]
+        leads = sum(lead * (vout - tap) for lead, tap in zip(n["lead"], taps))
         return np.array([
-            (n["c_inn"] + gate) * vinn + n["cf"] * (vinn - vout),
+            (n["c_inn"] + gate) * vinn,
             o["tau1"] * vm,
             o["c1"] * u + self.gate_drain.capacitance_charge(vout, u),
             o["cc"] * (uc - vout),
-            c_out * vout + n["cf"] * (vout - vinn) + o["cc"] * (vout - uc) + o["cdg"] * (vout - u)
-            + o["cbo"] * (vout - vb),
+            c_out * vout + leads + o["cc"] * (vout - uc) + o["cdg"] * (vout - u) + o["cbo"] * (vout - vb),
             o["cbp"] * vb + o["cbo"] * (vb - vout),
+            *[own * tap + lead * (tap - vout) for own, lead, tap in zip(n["c_tap"], n["lead"], taps)],
         ])
 
     # Derivatives by complex step
@@ -113,7 +137,11 @@ class Driver:
     # Operating point and runs
 
     def start(self):
-        return np.array([self.o["inn_ref"], 0.0, 0.0, 0.0, self.second.center, 0.0])
+        """The ideal string's levels between the centred input and the output's centre."""
+        n = self.n
+        fractions = np.cumsum(n["segments"][:-1]) / np.sum(n["segments"])
+        taps = n["vin_q"] + (self.second.center - n["vin_q"]) * fractions
+        return np.array([self.o["inn_ref"], 0.0, 0.0, 0.0, self.second.center, 0.0, *taps])
 
     def quiescent(self, vin):
         """DC solution for a constant input, by Newton's method."""

@@ -8,13 +8,14 @@ from ..settling import settling_time
 from ..spicedata import MeasureError
 from ..thd import thd_dbc as spectrum_thd_dbc
 from .driver import INN, VBP, VOUT, Driver, output_law
-from .parameters import ModelError
+from .parameters import ModelError, selected_tap
 
-# settle bench: vout 0.8 -> 1.3 -> 0.8 -> 0.3 -> 0.8 V, 4 us a level, 5 ns edges
-SETTLE_LEVELS = [0.8, 1.3, 0.8, 0.3, 0.8]
+# settle bench: vout steps up from its centre, back, down and back, 4 us a level, 5 ns edges
+SETTLE_CENTRE = 0.8
 SETTLE_DWELL = 4e-6
 EDGE = 5e-9
-SETTLE_BAND = 250e-6
+# the band is 0.05 % of the step
+SETTLE_SHARE = 0.0005
 
 # thd bench: two periods to settle, two measured, 10000 points a period
 THD_SKIP = 2
@@ -35,8 +36,8 @@ def _solve(conductance, capacitance, frequency, excitation):
 def open_loop(params, frequency):
     """vout / (-vid) of the op-amp loaded as in the open-loop bench.
 
-    The pair's gate is driven; vout sees 10 pF and Rf with Cf, in series with
-    Rin and the source resistance to ground.
+    The pair's gate is driven; vout sees 10 pF and the gain network, whose far
+    end is the source resistance to ground and whose inn is left to its switch.
     """
     conductance, capacitance, excitation = Driver(params).small_signal("open")
     return -_solve(conductance, capacitance, frequency, excitation)[:, VOUT]
@@ -59,7 +60,7 @@ def ugb_hz(params):
 
 
 def loop_gain(params, frequency):
-    """Return ratio of the first stage's transconductance with the -2 network closed."""
+    """Return ratio of the first stage's transconductance with the gain network closed."""
     conductance, capacitance, excitation = Driver(params).small_signal("loop")
     return -_solve(conductance, capacitance, frequency, excitation)[:, INN]
 
@@ -95,9 +96,15 @@ def _pwl(points):
 
 
 def _input_for(params, vout):
-    """Input level at which the ideal -2 transfer gives this output, as the benches set it."""
-    vref = params["network"]["vref"]
-    return vref - (vout - vref) / 2
+    """Input level at which the ideal -G transfer gives this output, as the benches set it."""
+    n = params["network"]
+    return n["vref"] - (vout - n["vref"]) / n["gain"]
+
+
+def settle_levels(params):
+    """The settle bench's output levels at the code's step."""
+    step = params["network"]["vout_step"]
+    return [SETTLE_CENTRE, SETTLE_CENTRE + step, SETTLE_CENTRE, SETTLE_CENTRE - step, SETTLE_CENTRE]
 
 
 def step_response(params, levels, dwell, step=1e-9, rtol=1e-9):
@@ -119,13 +126,16 @@ def step_response(params, levels, dwell, step=1e-9, rtol=1e-9):
     return time, y[VOUT], stimulus
 
 
-def settling(params, band=SETTLE_BAND):
-    """0.05 % settling of the settle bench's 0.5 V steps, worst of each edge, in ns."""
-    time, vout, _ = step_response(params, SETTLE_LEVELS, SETTLE_DWELL)
+def settling(params, band=None):
+    """0.05 % settling of the settle bench's steps, worst of each edge, in ns."""
+    levels = settle_levels(params)
+    if band is None:
+        band = SETTLE_SHARE * params["network"]["vout_step"]
+    time, vout, _ = step_response(params, levels, SETTLE_DWELL)
     rises, falls = [], []
-    for number in range(1, len(SETTLE_LEVELS)):
+    for number in range(1, len(levels)):
         edge = number * SETTLE_DWELL
-        change = SETTLE_LEVELS[number] - SETTLE_LEVELS[number - 1]
+        change = levels[number] - levels[number - 1]
         try:
             settled = settling_time(time, vout, edge, edge + SETTLE_DWELL, change, band)
         except MeasureError as error:
@@ -134,8 +144,11 @@ def settling(params, band=SETTLE_BAND):
     return {"rise_ns": max(rises) * 1e9, "fall_ns": max(falls) * 1e9}
 
 
-def slew_rates(params, low=0.3, high=1.3, dwell=1e-6):
-    """Peak dv/dt of vout on the rising and the falling edge, V/s."""
+def slew_rates(params, low=None, high=None, dwell=1e-6):
+    """Peak dv/dt of vout on the rising and the falling edge, V/s, across the code's swing by default."""
+    n = params["network"]
+    low = n["vout_low"] if low is None else low
+    high = n["vout_high"] if high is None else high
     time, vout, _ = step_response(params, [low, high, low], dwell, step=0.5e-9)
     slope = np.diff(vout) / np.diff(time)
     middle = time[:-1]
@@ -149,13 +162,18 @@ def quiescent_output(params):
     return float(Driver(params).quiescent(params["network"]["vin_q"])[VOUT])
 
 
-def thd_dbc(params, amplitude_vpp=1.0, frequency_hz=10e3):
-    """THD of vout for a coherent input sine that asks for amplitude_vpp at the output."""
+def thd_dbc(params, amplitude_vpp=None, frequency_hz=10e3):
+    """THD of vout for a coherent input sine that asks for amplitude_vpp at the output.
+
+    The code's full swing unless an amplitude is given.
+    """
     n = params["network"]
+    if amplitude_vpp is None:
+        amplitude_vpp = n["vout_high"] - n["vout_low"]
     swing = amplitude_vpp / 2
     centre = quiescent_output(params)
     driver = Driver(params, output_law(params, centre - swing, centre + swing))
-    amplitude = amplitude_vpp / 4
+    amplitude = amplitude_vpp / (2 * n["gain"])
     period = 1 / frequency_hz
     omega = 2 * np.pi * frequency_hz
 
@@ -174,18 +192,26 @@ def thd_dbc(params, amplitude_vpp=1.0, frequency_hz=10e3):
 
 # Noise
 
+def string_resistances(params):
+    """The string's resistance either side of the code's tap: (Rs + Rin, Rf)."""
+    n = params["network"]
+    tap = selected_tap(n)
+    return n["rs"] + sum(n["segments"][:tap + 1]), sum(n["segments"][tap + 1:])
+
+
 def noise_gain(params):
     """Input-referred gain of a voltage at the pair's input: (Rs + Rin + Rf) / Rf."""
-    n = params["network"]
-    return (n["rs"] + n["rin"] + n["rf"]) / n["rf"]
+    source, feedback = string_resistances(params)
+    return (source + feedback) / feedback
 
 
 def noise_density(params, frequency):
     """Input-referred noise density of the driver in V^2/Hz.
 
-    The op-amp's own density and the vref resistor's 4kTR sit at the pair's input
-    and reach the driver's input through the noise gain; Rs and Rin add their
-    4kTR there directly, and Rf its 4kTR scaled by ((Rs + Rin) / Rf)^2.
+    The op-amp's own density, the vref resistor's 4kTR and the switch's 4kT Ron
+    sit at the pair's input and reach the driver's input through the noise gain;
+    Rs and the string up to the tap add their 4kTR there directly, and the
+    string beyond the tap its 4kTR scaled by ((Rs + Rin) / Rf)^2.
     """
     frequency = np.asarray(frequency, dtype=float)
     return _white(params) + _flicker(params) / frequency ** params["noise"]["slope"]
@@ -193,9 +219,10 @@ def noise_density(params, frequency):
 
 def _white(params):
     n, noise = params["network"], params["noise"]
-    source = n["rs"] + n["rin"]
-    thermal = 4 * noise["kt"] * (source + source ** 2 / n["rf"])
-    return noise_gain(params) ** 2 * (noise["white"] + 4 * noise["kt"] * n["r_vref"]) + thermal
+    source, feedback = string_resistances(params)
+    thermal = 4 * noise["kt"] * (source + source ** 2 / feedback)
+    at_pair = noise["white"] + 4 * noise["kt"] * (n["r_vref"] + n["ron"])
+    return noise_gain(params) ** 2 * at_pair + thermal
 
 
 def _flicker(params):

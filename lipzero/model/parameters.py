@@ -17,19 +17,28 @@ SCALARS = {
     "gate_drain": {"center": "V", "half_span": "V"},
     "nulling": {"s_span": "V", "d_span": "V"},
     "network": {
-        "rin": "ohm", "rf": "ohm", "cf": "F", "c_inn": "F", "c_inn_pair": "F", "c_out": "F",
-        "res_vc1": "1/V", "res_vc2": "1/V^2", "units_rf": "1", "rs": "ohm", "r_vref": "ohm",
-        "cload": "F", "vin_q": "V", "vref": "V",
+        "code": "1", "gain": "1", "ron": "ohm", "c_inn": "F", "c_inn_pair": "F", "c_out": "F",
+        "res_vc1": "1/V", "res_vc2": "1/V^2", "rs": "ohm", "r_vref": "ohm",
+        "cload": "F", "vin_q": "V", "vref": "V", "vout_low": "V", "vout_high": "V", "vout_step": "V",
     },
     "noise": {"white": "V^2/Hz", "flicker": "V^2/Hz at 1 Hz", "slope": "1", "kt": "J"},
 }
 
-# Lists: the pair's shape w = v + k2 v^2 + k3 v^3 + ..., its current against v1 from the
+# The gain network's string runs from vin to vout through the taps, nearest vin first.
+TAPS = ["t11", "t10", "t01", "t00"]
+SEGMENTS = len(TAPS) + 1
+
+# Lists: the string's segments from vin (the first without the source's rs) and their units,
+# the lead capacitors from vout to each tap and each tap's own capacitance, the pair's shape w = v + k2 v^2 + k3 v^3 + ..., its current against v1 from the
 # second power up, M6's gate-drain capacitance in x = (vout - v1 + v1_ref - center) / half_span,
 # Mz's current in s = (v1 + vc - 2 v1_ref) / (2 s_span) and d = (v1 - vc) / d_span, and each
 # output-stage law, whose polynomials run in x = (vout - center) / half_span and
 # d = (v1 - v1_ref - line(x)) / delta_scale.
 LISTS = {
+    "network.segments": "ohm",
+    "network.units": "1",
+    "network.lead": "F",
+    "network.c_tap": "F",
     "first_stage.shape": "1/V^(k+1), k from 1",
     "first_stage.input_range": "V",
     "first_stage.v1_terms": "A/V^k, k from 2",
@@ -50,9 +59,9 @@ UNITS.update(LISTS)
 UNITS.update({f"output_stage.{name}": unit for name, unit in LAW_SCALARS.items()})
 
 POSITIVE = {"opamp.gm1", "opamp.go1", "opamp.tau1", "opamp.c1", "opamp.cc", "opamp.c2",
-            "gate_drain.half_span", "nulling.s_span", "nulling.d_span", "opamp.gbp", "opamp.cbp", "opamp.gm7", "first_stage.i5", "network.rin", "network.rf",
-            "network.c_inn", "network.cload", "network.units_rf", "noise.slope"}
-NOT_NEGATIVE = {"opamp.cdg", "opamp.cbo", "network.cf", "network.c_inn_pair", "network.c_out",
+            "gate_drain.half_span", "nulling.s_span", "nulling.d_span", "opamp.gbp", "opamp.cbp", "opamp.gm7", "first_stage.i5", "network.ron",
+            "network.c_inn", "network.cload", "network.gain", "network.vout_step", "noise.slope"}
+NOT_NEGATIVE = {"opamp.cdg", "opamp.cbo", "network.c_inn_pair", "network.c_out",
                 "network.rs", "network.r_vref", "noise.white", "noise.flicker", "noise.kt"}
 
 
@@ -97,6 +106,8 @@ def validate(params):
                 raise ModelError(f"parameter {section}.{name} is missing")
             _number(values[name], f"{section}.{name}")
 
+    _network(params["network"])
+
     first = params["first_stage"]
     _numbers(first.get("shape"), "first_stage.shape")
     _range(first.get("input_range"), "first_stage.input_range")
@@ -125,6 +136,33 @@ def validate(params):
         _numbers(law.get("line"), f"{where}.line", 1)
         _numbers(law.get("pull_up"), f"{where}.pull_up", 1)
         _table(law.get("coefficients"), f"{where}.coefficients")
+
+
+def _network(network):
+    code = network["code"]
+    if code not in range(len(TAPS)):
+        raise ModelError(f"parameter network.code must be a gain code from 0 to {len(TAPS) - 1}: {code!r}")
+    if network["gain"] != 2 ** code:
+        raise ModelError(f"parameter network.gain is {network['gain']!r}, not 2^code for code {code}")
+    if not network["vout_low"] < network["vout_high"]:
+        raise ModelError("parameters network.vout_low and vout_high must be low, high")
+    for name, length in (("segments", SEGMENTS), ("units", SEGMENTS), ("lead", len(TAPS)), ("c_tap", len(TAPS))):
+        values = _numbers(network.get(name), f"network.{name}", length)
+        if len(values) != length:
+            raise ModelError(f"parameter network.{name} must list {length} numbers")
+        if name in ("segments", "units") and min(values) <= 0:
+            raise ModelError(f"parameter network.{name} must be positive")
+        if min(values) < 0:
+            raise ModelError(f"parameter network.{name} must not be negative")
+    # a tap with no capacitance would leave the node equations without a charge there
+    for tap, lead, own in zip(TAPS, network["lead"], network["c_tap"]):
+        if lead + own <= 0:
+            raise ModelError(f"tap {tap} carries no capacitance")
+
+
+def selected_tap(network):
+    """Position of the code's tap along the string, counted from vin."""
+    return len(TAPS) - 1 - int(network["code"])
 
 
 def _table(rows, where):
