@@ -385,8 +385,10 @@ def slope_resistance(voltage, current):
 STRING_TAPS = ["t11", "t10", "t01", "t00"]
 NETWORK_PORTS = ["vin", "inn", "vout"]
 # The string's own capacitance is spread along its units and the model holds it at the taps,
-# which leaves near 1 % of the capacitive currents at 1 MHz unexplained (0.76 % at tt, code 01).
+# which leaves 0.2 to 0.7 % of the capacitive currents at 1 MHz unexplained (tt).
 NETWORK_MISFIT = 0.02
+# the resistive currents at 1 MHz must follow the DC resistances this closely
+NETWORK_RESISTIVE_MISFIT = 1e-3
 
 
 def string_resistances(runs, tap):
@@ -419,27 +421,30 @@ def string_resistances(runs, tap):
     return segments, ron
 
 
-def gain_network(frequency, runs, segments, ron, tap, misfit=NETWORK_MISFIT):
+def gain_network(frequency, runs, segments, ron, tap, misfit=NETWORK_MISFIT,
+                 resistive_misfit=NETWORK_RESISTIVE_MISFIT):
     """The gain network's capacitances from its AC runs at one frequency.
 
     Each run drives one port with the others held and maps the ports and taps to
     their complex voltages and the ports to the currents into the network
     ("i_vin", ...). With the segments and the switch known, every port and tap
-    balances its currents, and the capacitances are those that balance them best,
-    none negative: each tap's lead capacitor to vout and its own to ground, and
-    inn's, vout's and vin's to ground. The rms of what is left must stay under
-    `misfit` of the rms of the capacitive currents.
+    balances its currents, and the capacitances are those that balance the
+    imaginary parts best, none negative: each tap's lead capacitor to vout and its
+    own to ground, and inn's, vout's and vin's to ground. What is left of the
+    imaginary parts must stay under `misfit` of the capacitive currents, and of
+    the real parts under `resistive_misfit` of the port currents.
     """
     omega = 2 * np.pi * float(frequency)
     names = ([f"lead_{name}" for name in STRING_TAPS] + [f"c_{name}" for name in STRING_TAPS]
              + ["c_inn", "c_out", "c_vin"])
     column = {name: number for number, name in enumerate(names)}
-    rows, targets = [], []
+    rows, targets, ports = [], [], []
     for run in runs:
         v = {name: complex(run[name]) for name in ["vin", *STRING_TAPS, "vout", "inn"]}
         string = ["vin", *STRING_TAPS, "vout"]
         along = [(v[string[k]] - v[string[k + 1]]) / segments[k] for k in range(len(segments))]
         switch = (v[STRING_TAPS[tap]] - v["inn"]) / ron
+        ports += [complex(run[f"i_{name}"]) for name in NETWORK_PORTS]
 
         # capacitive current that each node must carry, and its terms in the unknowns
         def balance(known, terms):
@@ -458,17 +463,23 @@ def gain_network(frequency, runs, segments, ron, tap, misfit=NETWORK_MISFIT):
             balance(known, [(f"c_{name}", v[name]), (f"lead_{name}", v[name] - v["vout"])])
     matrix = np.array(rows)
     target = np.array(targets)
-    stacked = np.vstack([matrix.real, matrix.imag])
-    wanted = np.concatenate([target.real, target.imag])
     scale = 1e-15
-    solution = lsq_linear(stacked * scale, wanted, bounds=(0, np.inf), method="bvls")
+    solution = lsq_linear(matrix.imag * scale, target.imag, bounds=(0, np.inf), method="bvls")
     values = solution.x * scale
-    left = float(np.sqrt(np.mean(np.abs(matrix @ values - target) ** 2)))
-    size = float(np.sqrt(np.mean(np.abs(target) ** 2)))
-    if not size > 0 or left > misfit * size:
-        raise MeasureError(f"network: the capacitances leave {left:.3g} A of {size:.3g} A unexplained")
+    left = matrix @ values - target
+
+    def rms(values):
+        return float(np.sqrt(np.mean(np.abs(values) ** 2)))
+
+    capacitive, resistive = rms(target.imag), rms(np.array(ports))
+    if not capacitive > 0 or rms(left.imag) > misfit * capacitive:
+        raise MeasureError(f"network: the capacitances leave {rms(left.imag):.3g} A of {capacitive:.3g} A "
+                           "unexplained")
+    if rms(left.real) > resistive_misfit * resistive:
+        raise MeasureError(f"network: the resistances leave {rms(left.real):.3g} A of {resistive:.3g} A "
+                           "unexplained at AC")
     result = {name: float(values[column[name]]) for name in names}
-    result["misfit"] = left / size
+    result["misfit"] = rms(left.imag) / capacitive
     return result
 
 

@@ -456,3 +456,44 @@ def test_bias_line_of_the_wrong_sign_fails():
         blockfit.bias_line(frequency, vbp_held, -out_held, vbp_loop, vout_loop)
     with pytest.raises(MeasureError, match="1/k"):
         blockfit.bias_line(frequency, vbp_held, out_held, -vbp_loop, vout_loop)
+
+
+# The gain code from signoff's header
+
+def code_file(tmp_path, code, vref=None):
+    gain = 2 ** code
+    vref = (0.8 + 0.35 * gain) / (1 + gain) if vref is None else vref
+    low, high = (0.55, 1.05) if code == 0 else (0.3, 1.3)
+    path = tmp_path / f"code_{code:02b}.spice"
+    path.write_text(f"* gain code {code:02b}\n.param code={code} gain={gain} g1_on={code >> 1} g0_on={code & 1}\n"
+                    f".param vref_code={vref:.6g}\n.param vout_low={low} vout_high={high} vout_step={(high - low) / 2}\n")
+    return path
+
+
+def header_with(tmp_path, *includes):
+    header = tmp_path / "header.spice"
+    lines = ["* tt", ".include /opt/kit/models.spice", ".temp 27", ".param vdd=1.8"]
+    header.write_text("\n".join(lines + [f'.include "{path}"' for path in includes]) + "\n")
+    return header
+
+
+@pytest.mark.parametrize("code", range(4))
+def test_header_names_the_code(tmp_path, code):
+    settings = modelbench.header_settings(header_with(tmp_path, code_file(tmp_path, code)))
+    assert settings["code"] == code
+    assert settings["gain"] == 2 ** code
+
+
+def test_header_without_a_code_is_refused(tmp_path):
+    with pytest.raises(MeasureError, match="0 gain-code files"):
+        modelbench.header_settings(header_with(tmp_path))
+
+
+def test_header_with_two_codes_is_refused(tmp_path):
+    with pytest.raises(MeasureError, match="2 gain-code files"):
+        modelbench.header_settings(header_with(tmp_path, code_file(tmp_path, 0), code_file(tmp_path, 3)))
+
+
+def test_code_file_with_a_stray_reference_is_refused(tmp_path):
+    with pytest.raises(MeasureError, match="vref_code is 0.5"):
+        modelbench.header_settings(header_with(tmp_path, code_file(tmp_path, 2, vref=0.5)))
