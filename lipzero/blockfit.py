@@ -409,8 +409,9 @@ def string_resistances(runs, tap):
             into[name].append(np.asarray(run[f"i_{name}"], dtype=float))
     voltages = {name: np.concatenate(values) for name, values in voltages.items()}
     into = {name: np.concatenate(values) for name, values in into.items()}
+    # the switches' junctions leak some 20 pA at 85 C
     leak = np.max(np.abs(into["vin"] + into["inn"] + into["vout"]))
-    if leak > 1e-6 * np.max(np.abs(into["vin"])):
+    if leak > 1e-4 * np.max(np.abs(into["vin"])):
         raise MeasureError(f"network: {leak:.3g} A of the port currents leaves by another path")
     ends = [voltages[name] for name in ["vin", *STRING_TAPS, "vout"]]
     segments = []
@@ -472,12 +473,12 @@ def gain_network(frequency, runs, segments, ron, tap, misfit=NETWORK_MISFIT,
         return float(np.sqrt(np.mean(np.abs(values) ** 2)))
 
     capacitive, resistive = rms(target.imag), rms(np.array(ports))
-    if not capacitive > 0 or rms(left.imag) > misfit * capacitive:
-        raise MeasureError(f"network: the capacitances leave {rms(left.imag):.3g} A of {capacitive:.3g} A "
-                           "unexplained")
     if rms(left.real) > resistive_misfit * resistive:
         raise MeasureError(f"network: the resistances leave {rms(left.real):.3g} A of {resistive:.3g} A "
                            "unexplained at AC")
+    if not capacitive > 0 or rms(left.imag) > misfit * capacitive:
+        raise MeasureError(f"network: the capacitances leave {rms(left.imag):.3g} A of {capacitive:.3g} A "
+                           "unexplained")
     result = {name: float(values[column[name]]) for name in names}
     result["misfit"] = rms(left.imag) / capacitive
     return result

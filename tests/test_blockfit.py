@@ -322,7 +322,7 @@ def test_string_resistances_recovered(tap):
 
 def test_string_resistances_refuse_a_leak():
     runs = dc_sweeps(2)
-    runs[0]["i_vout"] = runs[0]["i_vout"] + 1e-9
+    runs[0]["i_vout"] = runs[0]["i_vout"] + 1e-8
     with pytest.raises(MeasureError, match="another path"):
         blockfit.string_resistances(runs, 2)
 
@@ -338,6 +338,11 @@ def test_gain_network_capacitances_recovered(tap):
 def test_gain_network_with_the_switch_on_the_wrong_tap_fails():
     with pytest.raises(MeasureError, match="unexplained"):
         blockfit.gain_network(1e6, ac_runs(2), SEGMENTS, 360.0, 1)
+
+
+def test_gain_network_with_a_stray_switch_resistance_fails():
+    with pytest.raises(MeasureError, match="resistances leave"):
+        blockfit.gain_network(1e6, ac_runs(2), SEGMENTS, 400.0, 2)
 
 
 def test_gain_network_with_a_capacitor_it_does_not_hold_fails():
