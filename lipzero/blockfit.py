@@ -426,9 +426,8 @@ def gain_network(frequency, runs, segments, ron, tap, misfit=NETWORK_MISFIT,
                  resistive_misfit=NETWORK_RESISTIVE_MISFIT):
     """The gain network's capacitances from its AC runs at one frequency.
 
-    Each run drives one port with the others held and maps the ports and taps to
-    their complex voltages and the ports to the currents into the network
-    ("i_vin", ...). With the segments and the switch known, every port and tap
+    Each run drives one port and maps the ports and taps to their complex
+    voltages and the ports to the currents into the network ("i_vin", ...). With the segments and the switch known, every port and tap
     balances its currents, and the capacitances are those that balance the
     imaginary parts best, none negative: each tap's lead capacitor to vout and its
     own to ground, and inn's, vout's and vin's to ground. What is left of the

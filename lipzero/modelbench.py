@@ -40,7 +40,6 @@ LOOP_LEVEL = "0v8"
 NETWORK_FREQUENCY = 1e6
 # the network run's ports and the sources that hold them
 NETWORK_SOURCES = {"vin": "vvin", "inn": "vvinn", "vout": "vvout"}
-NETWORK_SWEEPS = tuple(NETWORK_SOURCES)
 COUPLING_FREQUENCY = 100e3
 THD_100K_PERIOD = 10e-6
 OPAMP_NOISE_LEVEL = 0.8
@@ -159,32 +158,17 @@ def header_settings(header):
     return settings
 
 
-NETWORK_LEVELS = {"vin": 0.35, "vout": 0.8}
-
-
-def network_run(path, swept, settings, complex_values=False):
+def network_run(path, complex_values=False):
     """A network table as records of every port's and tap's voltage and the currents into the ports."""
-    names = ["i(vvin)", "i(vvinn)", "i(vvout)"] + [f"v(xnet.{tap})" for tap in model.TAPS]
+    names = ([f"v({port})" for port in NETWORK_SOURCES] + [f"i({source})" for source in NETWORK_SOURCES.values()]
+             + [f"v(xnet.{tap})" for tap in model.TAPS])
     table = read_table(path, names, complex_values=complex_values)
     if complex_values:
         table = row_at(table, NETWORK_FREQUENCY)
-        levels = {name: 1.0 if name == swept else 0.0 for name in NETWORK_SWEEPS}
-    else:
-        held = dict(NETWORK_LEVELS, inn=settings["vref_code"])
-        levels = {name: table["v-sweep"] if name == swept else np.full(table["v-sweep"].size, held[name])
-                  for name in NETWORK_SWEEPS}
-    record = dict(levels)
+    record = {port: table[f"v({port})"] for port in NETWORK_SOURCES}
     record.update({f"i_{port}": -table[f"i({source})"] for port, source in NETWORK_SOURCES.items()})
     record.update({tap: table[f"v(xnet.{tap})"] for tap in model.TAPS})
     return record
-
-
-def miller_elements(folder, level, cc, cgd, cdg):
-    """The loop bench's Miller-stage elements at one output level, with the capacitances in place."""
-    run = post.loop_level(folder, level)
-    nets = run["nets"]
-    return blockfit.miller_stage(run["frequency"], nets["out"], nets["v1"], nets["sig"], run["load"],
-                                 cc, run["crossover"], cgd, cdg), run
 
 
 def block_runs(simulator, folder, journal, settings, full):
@@ -200,10 +184,9 @@ def block_runs(simulator, folder, journal, settings, full):
 
     # the gain network alone: the string's segments, the code's switch and the capacitors
     simulator.run(BENCHES / "model" / "network.sp", "network")
-    swept = [network_run(folder / f"network_dc_{port}.txt", port, settings) for port in NETWORK_SWEEPS]
+    swept = [network_run(folder / f"network_dc_{port}.txt") for port in NETWORK_SOURCES]
     segments, ron = blockfit.string_resistances(swept, tap)
-    driven = [network_run(folder / f"network_ac_{port}.txt", port, settings, complex_values=True)
-              for port in NETWORK_SWEEPS]
+    driven = [network_run(folder / f"network_ac_{port}.txt", complex_values=True) for port in NETWORK_SOURCES]
     capacitances = blockfit.gain_network(NETWORK_FREQUENCY, driven, segments, ron, tap)
     network.update(segments=segments, ron=ron, lead=[capacitances[f"lead_{name}"] for name in model.TAPS],
                    c_tap=[capacitances[f"c_{name}"] for name in model.TAPS], c_inn=capacitances["c_inn"],

@@ -1,7 +1,7 @@
 * network: the gain network alone at the code, its string, switch and capacitors
 .include spice/driver.spice
 
-* every terminal held by a source at the code's quiescent level
+* every port held at the code's quiescent level, where the switch carries no DC current
 vvin vin 0 dc 0.35 ac 0
 vvinn inn 0 dc {vref_code} ac 0
 vvout vout 0 dc 0.8 ac 0
@@ -10,33 +10,34 @@ vg1 g1 0 dc {g1_on*vdd}
 vg0 g0 0 dc {g0_on*vdd}
 xnet vin inn vout g1 g0 vdd 0 gain_net
 
-.csparam inn_low={vref_code - 0.01}
-.csparam inn_high={vref_code + 0.01}
+.csparam inn_low={vref_code - 0.001}
+.csparam inn_high={vref_code + 0.001}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vvin) i(vvinn) i(vvout) v(xnet.t11) v(xnet.t10) v(xnet.t01) v(xnet.t00)
+save v(vin) v(inn) v(vout) i(vvin) i(vvinn) i(vvout) v(xnet.t11) v(xnet.t10) v(xnet.t01) v(xnet.t00)
 
-* the segments and the switch from the slopes of their currents, each port 10 mV either side
-dc vvin 0.34 0.36 0.01
-wrdata network_dc_vin.txt i(vvin) i(vvinn) i(vvout) v(xnet.t11) v(xnet.t10) v(xnet.t01) v(xnet.t00)
-dc vvinn $&inn_low $&inn_high 0.01
-wrdata network_dc_inn.txt i(vvin) i(vvinn) i(vvout) v(xnet.t11) v(xnet.t10) v(xnet.t01) v(xnet.t00)
-dc vvout 0.79 0.81 0.01
-wrdata network_dc_vout.txt i(vvin) i(vvinn) i(vvout) v(xnet.t11) v(xnet.t10) v(xnet.t01) v(xnet.t00)
+* The segments and the switch from the slopes of their currents, each port 1 mV either side. The
+* switch's resistance moves by some 6 % in 10 mV at ss_cold, so a wider chord misses its slope.
+dc vvin 0.349 0.351 0.001
+wrdata network_dc_vin.txt v(vin) v(inn) v(vout) i(vvin) i(vvinn) i(vvout) v(xnet.t11) v(xnet.t10) v(xnet.t01) v(xnet.t00)
+dc vvinn $&inn_low $&inn_high 0.001
+wrdata network_dc_inn.txt v(vin) v(inn) v(vout) i(vvin) i(vvinn) i(vvout) v(xnet.t11) v(xnet.t10) v(xnet.t01) v(xnet.t00)
+dc vvout 0.799 0.801 0.001
+wrdata network_dc_vout.txt v(vin) v(inn) v(vout) i(vvin) i(vvinn) i(vvout) v(xnet.t11) v(xnet.t10) v(xnet.t01) v(xnet.t00)
 
 * each port driven in turn, the others held; the fit reads the capacitances at 1 MHz
 alter vvin acmag = 1
 ac dec 10 100k 10meg
-wrdata network_ac_vin.txt i(vvin) i(vvinn) i(vvout) v(xnet.t11) v(xnet.t10) v(xnet.t01) v(xnet.t00)
+wrdata network_ac_vin.txt v(vin) v(inn) v(vout) i(vvin) i(vvinn) i(vvout) v(xnet.t11) v(xnet.t10) v(xnet.t01) v(xnet.t00)
 alter vvin acmag = 0
 alter vvinn acmag = 1
 ac dec 10 100k 10meg
-wrdata network_ac_inn.txt i(vvin) i(vvinn) i(vvout) v(xnet.t11) v(xnet.t10) v(xnet.t01) v(xnet.t00)
+wrdata network_ac_inn.txt v(vin) v(inn) v(vout) i(vvin) i(vvinn) i(vvout) v(xnet.t11) v(xnet.t10) v(xnet.t01) v(xnet.t00)
 alter vvinn acmag = 0
 alter vvout acmag = 1
 ac dec 10 100k 10meg
-wrdata network_ac_vout.txt i(vvin) i(vvinn) i(vvout) v(xnet.t11) v(xnet.t10) v(xnet.t01) v(xnet.t00)
+wrdata network_ac_vout.txt v(vin) v(inn) v(vout) i(vvin) i(vvinn) i(vvout) v(xnet.t11) v(xnet.t10) v(xnet.t01) v(xnet.t00)
 .endc
 .end
