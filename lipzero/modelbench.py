@@ -171,6 +171,14 @@ def network_run(path, complex_values=False):
     return record
 
 
+def miller_elements(folder, level, cc, cgd, cdg):
+    """The loop bench's Miller-stage elements at one output level, with the capacitances in place."""
+    run = post.loop_level(folder, level)
+    nets = run["nets"]
+    return blockfit.miller_stage(run["frequency"], nets["out"], nets["v1"], nets["sig"], run["load"],
+                                 cc, run["crossover"], cgd, cdg), run
+
+
 def block_runs(simulator, folder, journal, settings, full):
     """Every block run at this corner and code: the parameters and the transistor figures.
 
