@@ -402,10 +402,12 @@ def own_figures(params, simulator, folder):
     """The model's own figures at the code, and its THD against the transistors' at code 11."""
     n = params["network"]
     source, _ = model.string_resistances(params)
-    # The source asks for the code's full swing at the pin, so it makes up the drop in its rs.
-    swing = (n["vout_high"] - n["vout_low"]) * source / (source - n["rs"])
+    # The source asks for the code's swing and steps at the pin, so it makes up the drop in its
+    # rs (1.2 % at code 11, where a step would otherwise fall short of the settling measure's 2 %).
+    scale = source / (source - n["rs"])
+    swing = (n["vout_high"] - n["vout_low"]) * scale
     margin, crossing = model.phase_margin(params)
-    settled = model.settling(params)
+    settled = model.settling(params, scale=scale)
     thd = model.thd_dbc(params, swing, 10e3)
     figures = {"code": n["code"], "model_thd_dbc": thd, "model_rise_ns": settled["rise_ns"],
                "model_fall_ns": settled["fall_ns"], "model_pm_deg": margin, "model_crossover_mhz": crossing / 1e6,

@@ -81,22 +81,24 @@ def single_pole():
 
 # Settling
 
-@pytest.mark.parametrize("code", [1, 0, 3])
-def test_single_pole_settles_in_the_analytic_time(code):
+@pytest.mark.parametrize("code, at_pin", [(1, False), (0, False), (3, False), (3, True)])
+def test_single_pole_settles_in_the_analytic_time(code, at_pin):
     params = single_pole()
     at_code(params, code, lead=[0.0] * 4, c_tap=[0.1e-15] * 4)
     params["network"].update(c_inn=0.5e-15, c_inn_pair=0.5e-15, c_out=0.0)
     n = params["network"]
     source, feedback = resistances(params)
+    # at the pin the source makes up the drop in its own resistance
+    scale = source / (source - n["rs"]) if at_pin else 1.0
     beta = source / (source + feedback)
     tau = params["opamp"]["cc"] / (params["opamp"]["gm1"] * beta)
     ramp = model.EDGE
-    step = n["vout_step"] / n["gain"] * feedback / source
+    step = n["vout_step"] / n["gain"] * scale * feedback / source
     # error left after a linear ramp into one pole, then its decay into the band
     left = step * tau / ramp * (1 - math.exp(-ramp / tau))
     expected = ramp + tau * math.log(left / (0.0005 * n["vout_step"]))
 
-    settled = model.settling(params)
+    settled = model.settling(params, scale=scale)
     assert settled["rise_ns"] == pytest.approx(expected * 1e9, rel=0.01)
     assert settled["fall_ns"] == pytest.approx(expected * 1e9, rel=0.01)
 

@@ -49,7 +49,9 @@ alter vfar dc = 0.35
 * first stage: current into the held v1 against the differential input, near and wide
 dc vid -10m 10m 0.1m
 wrdata stages_pair_near.txt i(vu)
-dc vid -0.4 0.4 2m
+* The wide sweep reaches 0.8 V under the centre: at the 0.40 V common mode of code 11, M2 runs
+* out of drain headroom as inn falls, and its side levels off only slowly (ff_hot).
+dc vid -0.8 0.4 2m
 wrdata stages_pair_wide.txt i(vu)
 * and against v1 with the input at its centre
 dc vu -15m 15m 0.25m

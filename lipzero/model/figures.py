@@ -95,10 +95,15 @@ def _pwl(points):
     return lambda t: float(np.interp(t, times, values)), list(times)
 
 
-def _input_for(params, vout):
-    """Input level at which the ideal -G transfer gives this output, as the benches set it."""
+def _input_for(params, vout, scale=1.0):
+    """Input level at which the ideal -G transfer gives this output, as the benches set it.
+
+    scale stretches the input's departure from its centre, so that a source can make up
+    the drop in its own resistance.
+    """
     n = params["network"]
-    return n["vref"] - (vout - n["vref"]) / n["gain"]
+    ideal = n["vref"] - (vout - n["vref"]) / n["gain"]
+    return n["vin_q"] + (ideal - n["vin_q"]) * scale
 
 
 def settle_levels(params):
@@ -107,13 +112,13 @@ def settle_levels(params):
     return [SETTLE_CENTRE, SETTLE_CENTRE + step, SETTLE_CENTRE, SETTLE_CENTRE - step, SETTLE_CENTRE]
 
 
-def step_response(params, levels, dwell, step=1e-9, rtol=1e-9):
+def step_response(params, levels, dwell, step=1e-9, rtol=1e-9, scale=1.0):
     """vout for input steps between the inputs of the given output levels.
 
     The input moves in 5 ns ramps every `dwell`, starting at the first level's DC point.
     """
     driver = Driver(params)
-    inputs = [_input_for(params, level) for level in levels]
+    inputs = [_input_for(params, level, scale) for level in levels]
     points = [(0.0, inputs[0])]
     for number, value in enumerate(inputs[1:], start=1):
         points += [(number * dwell, inputs[number - 1]), (number * dwell + EDGE, value)]
@@ -126,12 +131,15 @@ def step_response(params, levels, dwell, step=1e-9, rtol=1e-9):
     return time, y[VOUT], stimulus
 
 
-def settling(params, band=None):
-    """0.05 % settling of the settle bench's steps, worst of each edge, in ns."""
+def settling(params, band=None, scale=1.0):
+    """0.05 % settling of the settle bench's steps, worst of each edge, in ns.
+
+    scale stretches the input steps, as in step_response.
+    """
     levels = settle_levels(params)
     if band is None:
         band = SETTLE_SHARE * params["network"]["vout_step"]
-    time, vout, _ = step_response(params, levels, SETTLE_DWELL)
+    time, vout, _ = step_response(params, levels, SETTLE_DWELL, scale=scale)
     rises, falls = [], []
     for number in range(1, len(levels)):
         edge = number * SETTLE_DWELL
