@@ -60,7 +60,7 @@ run "model tap of the mirrored code" lipzero/model/parameters.py 'return len(TAP
 run "model source resistance on every segment" lipzero/model/driver.py 'series = n["rs"] if number == 0 else 0.0' 'series = n["rs"]'
 run "model voltage coefficient along the string" lipzero/model/driver.py 'towards_tap = 1.0 if number <= self.tap else -1.0' 'towards_tap = 1.0'
 run "model switch current left on its tap" lipzero/model/driver.py '- (b["i_switch"] if number == self.tap else 0.0)' '- 0.0'
-run "model input for a gain of 2" lipzero/model/figures.py 'return n["vref"] - (vout - n["vref"]) / n["gain"]' 'return n["vref"] - (vout - n["vref"]) / 2'
+run "model input for a gain of 2" lipzero/model/figures.py 'ideal = n["vref"] - (vout - n["vref"]) / n["gain"]' 'ideal = n["vref"] - (vout - n["vref"]) / 2'
 run "model THD amplitude for a gain of 2" lipzero/model/figures.py 'amplitude = amplitude_vpp / (2 * n["gain"])' 'amplitude = amplitude_vpp / 4'
 run "model settle steps short at the pin" lipzero/model/figures.py 'inputs = [_input_for(params, level, scale) for level in levels]' 'inputs = [_input_for(params, level) for level in levels]'
 run "model settle band of a 0.5 V step" lipzero/model/figures.py 'band = SETTLE_SHARE * params["network"]["vout_step"]' 'band = 250e-6'
