@@ -103,6 +103,15 @@ def test_single_pole_settles_in_the_analytic_time(code, at_pin):
     assert settled["fall_ns"] == pytest.approx(expected * 1e9, rel=0.01)
 
 
+def test_steps_at_the_pin_make_up_the_source_drop():
+    # the string's ratio is exactly the gain, so the pin's step moves vout by the code's step
+    params = at_code(single_pole(), 3, lead=[0.0] * 4, c_tap=[0.1e-15] * 4)
+    n = params["network"]
+    source, _ = resistances(params)
+    time, vout, _ = model.step_response(params, [0.8, 1.3], 4e-6, scale=source / (source - n["rs"]))
+    assert vout[-1] - vout[0] == pytest.approx(0.5, abs=1e-5)
+
+
 def test_slower_first_stage_settles_later():
     fast = single_pole()
     slow = single_pole()
