@@ -1,6 +1,6 @@
 """Fits that turn the model bench's block runs into parameters of the error model."""
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, lsq_linear
 
 from .settling import input_edges
 from .spicedata import MeasureError
@@ -381,25 +381,105 @@ def slope_resistance(voltage, current):
     return float(1 / slope)
 
 
-def network_capacitances(frequency, driven_out, driven_inn):
-    """cf, c_out and c_inn of a pi network from its port currents at one frequency.
+# taps along the string from vin, and the ports of the gain network
+STRING_TAPS = ["t11", "t10", "t01", "t00"]
+NETWORK_PORTS = ["vin", "inn", "vout"]
+# The string's own capacitance is spread along its units and the model holds it at the taps,
+# which leaves 0.2 to 0.7 % of the capacitive currents at 1 MHz unexplained (tt).
+NETWORK_MISFIT = 0.02
+# the resistive currents at 1 MHz must follow the DC resistances this closely
+NETWORK_RESISTIVE_MISFIT = 1e-3
 
-    Each run maps "inn" and "vout" to the current into the network at that port,
-    per volt on the driven port with the other port held at zero.
+
+def string_resistances(runs, tap):
+    """Segment resistances and the selected switch's on-resistance from DC sweeps.
+
+    runs holds records that map each port to its voltage and to the current into
+    the network there ("i_vin", ...), and each tap to its voltage. The segments up
+    to the code's tap (tap, counted from vin) carry vin's current and those beyond
+    it carry that less the switch's, which is the current into inn. A segment's
+    resistance is the slope of its current against its voltage over every point.
+    """
+    voltages = {name: [] for name in ["vin", *STRING_TAPS, "vout", "inn"]}
+    into = {name: [] for name in NETWORK_PORTS}
+    for run in runs:
+        for name in voltages:
+            voltages[name].append(np.asarray(run[name], dtype=float))
+        for name in NETWORK_PORTS:
+            into[name].append(np.asarray(run[f"i_{name}"], dtype=float))
+    voltages = {name: np.concatenate(values) for name, values in voltages.items()}
+    into = {name: np.concatenate(values) for name, values in into.items()}
+    # the switches' junctions leak some 20 pA at 85 C
+    leak = np.max(np.abs(into["vin"] + into["inn"] + into["vout"]))
+    if leak > 1e-4 * np.max(np.abs(into["vin"])):
+        raise MeasureError(f"network: {leak:.3g} A of the port currents leaves by another path")
+    ends = [voltages[name] for name in ["vin", *STRING_TAPS, "vout"]]
+    segments = []
+    for number in range(len(ends) - 1):
+        current = into["vin"] if number <= tap else into["vin"] + into["inn"]
+        segments.append(slope_resistance(ends[number] - ends[number + 1], current))
+    ron = slope_resistance(voltages["inn"] - voltages[STRING_TAPS[tap]], into["inn"])
+    return segments, ron
+
+
+def gain_network(frequency, runs, segments, ron, tap, misfit=NETWORK_MISFIT,
+                 resistive_misfit=NETWORK_RESISTIVE_MISFIT):
+    """The gain network's capacitances from its AC runs at one frequency.
+
+    Each run drives one port and maps the ports and taps to their complex
+    voltages and the ports to the currents into the network ("i_vin", ...). With the segments and the switch known, every port and tap
+    balances its currents, and the capacitances are those that balance the
+    imaginary parts best, none negative: each tap's lead capacitor to vout and its
+    own to ground, and inn's, vout's and vin's to ground. What is left of the
+    imaginary parts must stay under `misfit` of the capacitive currents, and of
+    the real parts under `resistive_misfit` of the port currents.
     """
     omega = 2 * np.pi * float(frequency)
-    transfer = complex(driven_out["inn"])
-    result = {
-        "cf": -transfer.imag / omega,
-        "c_out": (complex(driven_out["vout"]) + transfer).imag / omega,
-        "c_inn": (complex(driven_inn["inn"]) + complex(driven_inn["vout"])).imag / omega,
-    }
-    # The tap switch's charge model is not quite reciprocal: 3e-6 at tt, so the bound is 1e-4.
-    if abs(complex(driven_inn["vout"]) - transfer) > 1e-4 * abs(transfer):
-        raise MeasureError("the network's transfer admittances differ each way: not a passive two-port")
-    for name, value in result.items():
-        if not value > 0:
-            raise MeasureError(f"network: {name} is {value:.4g} F, not positive")
+    names = ([f"lead_{name}" for name in STRING_TAPS] + [f"c_{name}" for name in STRING_TAPS]
+             + ["c_inn", "c_out", "c_vin"])
+    column = {name: number for number, name in enumerate(names)}
+    rows, targets, ports = [], [], []
+    for run in runs:
+        v = {name: complex(run[name]) for name in ["vin", *STRING_TAPS, "vout", "inn"]}
+        string = ["vin", *STRING_TAPS, "vout"]
+        along = [(v[string[k]] - v[string[k + 1]]) / segments[k] for k in range(len(segments))]
+        switch = (v[STRING_TAPS[tap]] - v["inn"]) / ron
+        ports += [complex(run[f"i_{name}"]) for name in NETWORK_PORTS]
+
+        # capacitive current that each node must carry, and its terms in the unknowns
+        def balance(known, terms):
+            row = np.zeros(len(names), complex)
+            for name, voltage in terms:
+                row[column[name]] += 1j * omega * voltage
+            rows.append(row)
+            targets.append(known)
+
+        balance(complex(run["i_vin"]) - along[0], [("c_vin", v["vin"])])
+        balance(complex(run["i_inn"]) + switch, [("c_inn", v["inn"])])
+        balance(complex(run["i_vout"]) + along[-1],
+                [("c_out", v["vout"])] + [(f"lead_{name}", v["vout"] - v[name]) for name in STRING_TAPS])
+        for number, name in enumerate(STRING_TAPS):
+            known = along[number] - along[number + 1] - (switch if number == tap else 0.0)
+            balance(known, [(f"c_{name}", v[name]), (f"lead_{name}", v[name] - v["vout"])])
+    matrix = np.array(rows)
+    target = np.array(targets)
+    scale = 1e-15
+    solution = lsq_linear(matrix.imag * scale, target.imag, bounds=(0, np.inf), method="bvls")
+    values = solution.x * scale
+    left = matrix @ values - target
+
+    def rms(values):
+        return float(np.sqrt(np.mean(np.abs(values) ** 2)))
+
+    capacitive, resistive = rms(target.imag), rms(np.array(ports))
+    if rms(left.real) > resistive_misfit * resistive:
+        raise MeasureError(f"network: the resistances leave {rms(left.real):.3g} A of {resistive:.3g} A "
+                           "unexplained at AC")
+    if not capacitive > 0 or rms(left.imag) > misfit * capacitive:
+        raise MeasureError(f"network: the capacitances leave {rms(left.imag):.3g} A of {capacitive:.3g} A "
+                           "unexplained")
+    result = {name: float(values[column[name]]) for name in names}
+    result["misfit"] = rms(left.imag) / capacitive
     return result
 
 

@@ -8,7 +8,9 @@
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 10u
 vpd pd 0 dc 0
-vrefsrc refsrc 0 dc 0.5
+vg1 g1 0 dc {g1_on*vdd}
+vg0 g0 0 dc {g0_on*vdd}
+vrefsrc refsrc 0 dc {vref_code}
 rref refsrc vref 1k
 
 * v1 and the inverting input sit where the driver's loop puts them (v1_ref, inn_ref)
@@ -18,12 +20,11 @@ xota vdd 0 vref amp_inn ibias pd vout ota
 vhold held 0 dc {v1_ref}
 vu xota.xcore.v1 held dc 0
 
-* the output loaded by Rin + Rf to the input's DC level, as in the driver
+* the output loaded by the string to the input's DC level, as in the driver at the code
 vprobe vout load dc 0
 vfar far 0 dc 0.35
 rfar far res_vin 100
-* code 01, gain -2: g1 on vss, g0 on vdd
-xnet res_vin res_inn load 0 vdd vdd 0 gain_net
+xnet res_vin res_inn load g1 g0 vdd 0 gain_net
 * pins the output for the pull-up run only
 vpin pinned 0 dc 0.8
 rpin load pinned 1e12
@@ -48,7 +49,9 @@ alter vfar dc = 0.35
 * first stage: current into the held v1 against the differential input, near and wide
 dc vid -10m 10m 0.1m
 wrdata stages_pair_near.txt i(vu)
-dc vid -0.4 0.4 2m
+* The wide sweep reaches 0.8 V under the centre: at the 0.40 V common mode of code 11, M2 runs
+* out of drain headroom as inn falls, and its side levels off only slowly (ff_hot).
+dc vid -0.8 0.4 2m
 wrdata stages_pair_wide.txt i(vu)
 * and against v1 with the input at its centre
 dc vu -15m 15m 0.25m
