@@ -59,15 +59,24 @@ layout-png: build/layout/core.gds
 		{ echo "layout-png needs PYTHON_EXE, a Python with KLayout's klayout.lay module (it is '$(PYTHON_EXE)')"; exit 1; }
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds core doc/core_layout.png
 
-# every configuration in signoff/ runs whole, and a failure of the first still lets the second run
+# Every configuration in signoff/ runs whole, and a failure of one still lets the others run.
+# The per-code runs and the gain change go side by side after the driver; each keeps its output
+# in build/signoff/NAME.log, printed in order when all have ended.
 signoff: $(PYTHON) netlists layout
 	@status=0; \
 	$(WITH_VENV) signoff run signoff/core.toml || status=1; \
 	$(WITH_VENV) signoff run signoff/driver.toml || status=1; \
 	for code in $(CODES); do \
-		$(WITH_VENV) signoff run signoff/codes.toml -D code=$$code || status=1; \
+		( $(WITH_VENV) signoff run signoff/codes.toml -D code=$$code > build/signoff/codes-$$code.log 2>&1; \
+		  echo $$? > build/signoff/codes-$$code.status ) & \
 	done; \
-	$(WITH_VENV) signoff run signoff/gain_change.toml || status=1; \
+	( $(WITH_VENV) signoff run signoff/gain_change.toml > build/signoff/gain_change.log 2>&1; \
+	  echo $$? > build/signoff/gain_change.status ) & \
+	wait; \
+	for run in $(addprefix codes-,$(CODES)) gain_change; do \
+		cat build/signoff/$$run.log; \
+		[ "$$(cat build/signoff/$$run.status 2> /dev/null)" = 0 ] || status=1; \
+	done; \
 	exit $$status
 
 table:

@@ -280,7 +280,7 @@ source strip, which signoff still drops). The figures in the last column are fro
        transient.
      - pytest ``test_phase_margin_of_two_pole_loop``, ``test_first_stage_recovers_a_tanh_pair``,
        ``test_slew_rates_of_each_edge``, ``test_thd_window_skips_the_start_up``,
-       ``test_thd_figure_skips_the_start_up``; ``make mutants`` (44 breaks)
+       ``test_thd_figure_skips_the_start_up``; ``make mutants``
    * - V10
      - The model's equations were written three times.
      - moderate

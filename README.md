@@ -163,9 +163,11 @@ ff_cold, in the same run.
 The error model (`lipzero/model/`) writes the driver as the node equations of its blocks, and each
 block's law comes from a run of that block alone on the extracted core at the same corner. The whole
 driver's benches (THD, open loop, loop gain, settle, noise) never set a parameter: they are the other
-side of every agreement row. The states are the inverting input, the first stage's drive behind its
-delay (mostly the mirror pole), the Miller stage's v1, vc and vout, and the vbp line, which each
-output step kicks through M7. One function gives the named branch currents and another the node
+side of every agreement row. The states are the inverting input, the four taps of the gain string,
+the first stage's drive behind its delay (mostly the mirror pole), the Miller stage's v1, vc and
+vout, and the vbp line, which each output step kicks through M7. The model runs at any gain code:
+the code's tap joins inn through its switch's on-resistance, and the other taps stay nodes of the
+string, each with its lead capacitor from vout and its own capacitance. One function gives the named branch currents and another the node
 charges. The Jacobian, the capacitance matrix and every small-signal response (open loop, return
 ratio, closed loop) are taken from those two functions by complex step, so the equations are written
 once. `lipzero/model/parameters.py` holds the unit of every parameter, and a parameter file whose
@@ -173,9 +175,10 @@ units table differs is refused.
 
 | Branch | Law | Block run (benches/model/) |
 |---|---|---|
-| i_rin, i_rf | R0 (1 + vc1 V + vc2 V²) a unit, vc1 = vc2 = 0 in sign-off | network.sp, the resistors alone |
+| i_string, the string's five segments | R0 (1 + vc1 V + vc2 V²) a unit, vc1 = vc2 = 0 in sign-off | network.sp: gain_net alone at the code, ±1 mV DC sweeps of each port, then AC with each port driven for the lead and tap capacitances |
+| i_switch, the code's tap into inn | its on-resistance | network.sp, as above |
 | i1, the pair into v1 | i5 tanh(gm1 w / i5) − go1 u + c2 u² + c3 u³, with w = v + k2 v² + k3 v³ + … | stages.sp: v1 held, the input swept ±10 mV and ±0.4 V, then v1 swept ±15 mV |
-| i6, M6 less M7 | a polynomial law of v1 and vout, never under M7's own current | stages.sp: v1 swept with vout loaded by Rin + Rf, the far end at the input's 0.35 V and 12 levels either side; M7 alone with M6 off |
+| i6, M6 less M7 | a polynomial law of v1 and vout, never under M7's own current | stages.sp: v1 swept with vout loaded by the string at the code, the far end at the input's 0.35 V and 12 levels either side; M7 alone with M6 off |
 | i_z, Mz | a polynomial law of v1 and vc | miller.sp: v1 and vc held and swept |
 | i_bp, the vbp line | gbp vb, and gm7 vb into vout | biasline.sp |
 
@@ -196,8 +199,8 @@ THD sweeps beyond 1 Vpp and is left out, with a note in the log, where the runs 
 
 The noise density is the op-amp's own (opamp_noise.sp: the op-amp alone, its loop closed for DC by a
 noiseless copy of vout, fitted as white + flicker / f^slope with the slope free) together with 4kTR of
-the source's 100 Ω, Rin, each Rf unit and the 1 kΩ in series with vref, carried to the driver's
-input through the noise gain. kT is read from a plain 1 kΩ resistor in the same deck.
+the source's 100 Ω, each segment of the string, the switch and the 1 kΩ in series with vref,
+carried to the driver's input through the noise gain. kT is read from a plain 1 kΩ resistor in the same deck.
 
 | Agreement row (own) | Bound | tt | ss_cold | ss_hot | ff_cold | ff_hot | Why this bound |
 |---|---|---|---|---|---|---|---|
@@ -284,7 +287,7 @@ Other targets, outside CI:
 | `make datasheet-plots` | the datasheet's loop gain, step response, noise density and wake-up plots from the last whole run |
 | `make datasheet-table` | the datasheet's table of rows from the last whole runs of both configurations |
 | `make crossings` | every bench at the crossings of the specification's ranges, into doc/crossings.md |
-| `make mutants` | breaks the measurement and model code one way at a time and checks that pytest fails each time (44 breaks; it prints how many were caught) |
+| `make mutants` | breaks the measurement and model code one way at a time and checks that pytest fails each time (71 breaks; it prints how many were caught) |
 | `make thd-floor` | the THD bench's settings on a linear stand-in (−209.7 dBc) |
 | `make layout-png`, `make diagram` | the layout picture (needs `$PYTHON_EXE` with KLayout's Python module) and the block diagram |
 
@@ -292,13 +295,14 @@ Other targets, outside CI:
 
 | Folder | What it holds |
 |---|---|
-| xschem/ | leaf cells `bias`, `pair`, `stage2`, `comp`, `gain_res`, their symbols, the driver's symbol and a testbench schematic |
+| xschem/ | leaf cells `bias`, `pair`, `stage2`, `comp`, `gain_net`, their symbols, the driver's symbol and a testbench schematic |
 | layout/ | Magic Tcl scripts of the core: `core.tcl` and the `pair`, `stage2` and `comp` parts it sources |
 | spice/ | hand-written levels `core`, `ota`, `driver` |
-| benches/ | ngspice decks, one a bench; benches/model/ holds the model bench's block runs |
+| benches/ | ngspice decks, one a bench; benches/codes/ holds each gain code's settings and the per-code and gain-change decks, benches/model/ the model bench's block runs |
 | lipzero/ | measurements (THD, settling, wake-up, loop gain and phase margin, zero against p2), the block-run fits (`blockfit.py`), the model's command bench (`modelbench.py`), and the stress bench (`stress.py`) with its GDS reader (`layoutstress.py`) |
+| lipzero/codes.py | the per-code and gain-change measurements |
 | lipzero/model/ | the error model: parameters and their units, the blocks' laws, the driver's node equations and its figures |
-| signoff/ | the locked limits, the driver's and the core's configurations with our own rows and planted faults, and `pending` |
+| signoff/ | the locked limits, the driver's and the core's configurations, the per-code configuration (`codes.toml`, with `codes_NN.toml` for rows of one code) and the gain change's, with our own rows and planted faults, and `pending` |
 | crossings/ | the configuration of the crossings run, kept out of signoff/ so that CI does not run it |
 | scripts/ | shadow-device writer for the benches, corner check, crossings table, datasheet table and plots, THD and resistor sweeps, block diagram, layout picture |
 | tests/ | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
