@@ -1,14 +1,14 @@
 # lipzerodriver
 
 lipzerodriver is a SAR ADC driver for a wearable biosignal chip, designed at transistor level on SKY130.
-An inverting gain of −2 around a two-stage Miller op-amp drives the converter's 10 pF sampling capacitor
-at 1 Vpp, from 1.62 to 1.98 V and −20 to 85 °C. The op-amp's Miller capacitor is nulled by an nfet in
+An inverting gain of −2 (or −1, −4, −8, set by two code pins) around a two-stage Miller op-amp
+drives the converter's 10 pF sampling capacitor at 1 Vpp, from 1.62 to 1.98 V and −20 to 85 °C. The op-amp's Miller capacitor is nulled by an nfet in
 triode whose gate comes from a replica of the second stage, so the compensation zero follows the output
 pole p2 across process, supply, temperature and output level.
 
 ![Block diagram](doc/block_diagram.png)
 
-The signal enters at 0.35 V ± 0.25 V through Rin, and the op-amp's non-inverting input sits at the
+At gain −2 the signal enters at 0.35 V ± 0.25 V through the string below the tap (Rin), and the op-amp's non-inverting input sits at the
 0.5 V reference, so vout = vref − 2 (vin − vref) swings 0.3 to 1.3 V around 0.8 V while the low-VT
 input pair stays at a fixed common mode. The replica (M12, M10, M11) puts Mz's gate one VGS of M10 above
 v1, so Rz = 1/(µCox (W/L)z VOV10) and Rz·gm6 depend on sizes and currents alone.
@@ -16,57 +16,62 @@ v1, so Rz = 1/(µCox (W/L)z VOV10) and Rz·gm6 depend on sizes and currents alon
 ## Results
 
 Every row runs on the drawn amplifier core, extracted from its layout by signoff (Magic, wiring
-capacitance), with the bias cell and the gain resistors as schematics. Figures are from the
-`make signoff` run on commit 497e4ad, signoff 1.6c, at the five corners of the specification, and
-the worst corner is named. The clean-clone CI run on commit 7db061b gave the same figures, value for value (see Building and
-testing).
-`signoff/core.toml` and `signoff/driver.toml` both ended in **SIGNOFF PASS**: every binding row is
-met and the three planted faults in the driver's configuration are caught. The 80 dB stretch row is
-missed and printed. doc/datasheet.md gives every row with its least, typical and greatest value.
+capacitance), with the bias cell and the gain network as schematics. The driver's rows run at gain
+code 01. Figures are from the clean-clone CI run on commit 42c265e, signoff 1.6c, at the five
+corners of the specification, and the worst corner is named. `signoff/core.toml`,
+`signoff/driver.toml` and the gain change ended in **SIGNOFF PASS**: every binding row is met and
+the four planted faults are caught. Codes 00, 01 and 10 ended in SIGNOFF PASS, code 11 in SIGNOFF
+OPEN with its misses listed (see Gain codes). The 80 dB stretch row is missed and printed.
+doc/datasheet.md gives every row with its least, typical and greatest value.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Output error against −2 transfer, 1 Vpp, 10 kHz (typical) | ≤ 20 mV | 3.46 mV | tt | extracted core | met |
-| Output error against −2 transfer, 1 Vpp, 10 kHz | ≤ 20 mV | 3.83 mV | ff_cold | extracted core | met |
-| Open-loop DC gain | ≥ 66 dB | 72.3 dB | ff_hot | extracted core | met |
-| Open-loop DC gain at typical (stretch) | ≥ 80 dB | 77.8 dB | tt | extracted core | missed, stretch |
-| Unity-gain bandwidth into 10 pF | ≥ 8 MHz | 9.53 MHz | ss_hot | extracted core | met |
-| Phase margin, gain of −2 loop, vout 0.3 / 0.8 / 1.3 V | ≥ 60° | 69.1° | ff_hot | extracted core | met |
-| Settling of a rising 0.5 V step to 0.05 % | ≤ 1000 ns | 347 ns | ss_hot | extracted core | met |
-| Settling of a falling 0.5 V step to 0.05 % | ≤ 1000 ns | 334 ns | ss_hot | extracted core | met |
-| THD at 1 Vpp, 10 kHz | ≤ −70 dBc | −91.1 dBc | ff_hot | whole driver, extracted core | met |
-| Input-referred noise, 10 Hz to 1 MHz (typical) | ≤ 80 µV | 54.3 µV | tt | extracted core | met |
-| Supply current at 1.8 V, 27 °C | ≤ 400 µA | 203 µA | tt | extracted core | met |
-| Offset sigma, 30 seeded samples (stretch) | ≤ 3 mV | 0.77 mV | tt | extracted core | met, stretch |
-| Wake-up from power-down to 1 mV | ≤ 10 µs | 0.635 µs | ss_hot | extracted core | met |
-| Model against transistors on THD, 1 Vpp, 10 kHz | ≤ 3 dB | 0.09 dB | ss_cold | model and extracted core | met |
-| Zero less p2 phase at loop crossover (own row) | ≤ 5° | 3.80° | ss_cold | extracted core | met |
+| Output error against −2 transfer, 1 Vpp, 10 kHz (typical) | ≤ 20 mV | 3.49 mV | tt | extracted core | met |
+| Output error against −2 transfer, 1 Vpp, 10 kHz | ≤ 20 mV | 3.83 mV | ff_hot | extracted core | met |
+| Open-loop DC gain | ≥ 66 dB | 77.3 dB | ff_hot | extracted core | met |
+| Open-loop DC gain at typical (stretch) | ≥ 80 dB | 78.9 dB | tt | extracted core | missed, stretch |
+| Unity-gain bandwidth into 10 pF | ≥ 8 MHz | 9.42 MHz | ss_hot | extracted core | met |
+| Phase margin, gain of −2 loop, vout 0.3 / 0.8 / 1.3 V | ≥ 60° | 70.8° | ff_hot | extracted core | met |
+| Settling of a rising 0.5 V step to 0.05 % | ≤ 1000 ns | 400 ns | ss_hot | extracted core | met |
+| Settling of a falling 0.5 V step to 0.05 % | ≤ 1000 ns | 398 ns | ss_hot | extracted core | met |
+| THD at 1 Vpp, 10 kHz | ≤ −70 dBc | −99.5 dBc | ff_hot | whole driver, extracted core | met |
+| Input-referred noise, 10 Hz to 1 MHz (typical) | ≤ 80 µV | 51.7 µV | tt | extracted core | met |
+| Supply current at 1.8 V, 27 °C | ≤ 400 µA | 200 µA | tt | extracted core | met |
+| Offset sigma, 30 seeded samples (stretch) | ≤ 3 mV | 0.82 mV | tt | extracted core | met, stretch |
+| Wake-up from power-down to 1 mV | ≤ 10 µs | 0.596 µs | ss_hot | extracted core | met |
+| Model against transistors on THD, 1 Vpp, 10 kHz | ≤ 3 dB | 0.07 dB | ss_cold | model and extracted core | met |
+| Zero less p2 phase at loop crossover (own row) | ≤ 5° | 3.70° | ss_cold | extracted core | met |
 | Saturation margins of M5, M1, M2, M6, M7, M12 (own rows) | ≥ 50 mV | 70.1 mV (M12) | ss_cold | extracted core | met |
 | vdd current with pd high (own row) | ≤ 1 µA | 0.052 µA | ff_hot | extracted core | met |
-| Zero less p2 phase, 30 mismatch samples (own row) | ≤ 5° | 3.00° | tt | extracted core | met |
-| Phase margin, 30 mismatch samples (own row) | ≥ 60° | 72.9° | tt | extracted core | met |
-| Output error against −2 transfer, 30 mismatch samples (own row) | ≤ 20 mV | 11.7 mV | tt | extracted core | met |
-| With layout stress: zero less p2 phase (own row) | ≤ 5° | 4.60° | ff_cold | stress bench, extracted core | met |
-| With layout stress: phase margin (own row) | ≥ 60° | 67.9° | ff_cold | stress bench, extracted core | met |
-| With layout stress: output error against −2 transfer (own row) | ≤ 20 mV | 4.40 mV | ff_hot | stress bench, extracted core | met |
-| With layout stress: systematic offset (own row) | −1 to 1 mV | 0.070 mV | ss_cold | stress bench, extracted core | met |
-| Model THD, 1 Vpp, 10 kHz (own row) | ≤ −70 dBc | −91.1 dBc | ff_hot | model | met |
-| Model settling, rising and falling 0.5 V steps (own rows) | ≤ 1000 ns | 313 ns | ss_hot | model | met |
-| Model phase margin at vout = 0.8 V (own row) | ≥ 60° | 71.1° | ff_hot | model | met |
+| Zero less p2 phase, 30 mismatch samples (own row) | ≤ 5° | 3.08° | tt | extracted core | met |
+| Phase margin, 30 mismatch samples (own row) | ≥ 60° | 74.3° | tt | extracted core | met |
+| Output error against −2 transfer, 30 mismatch samples (own row) | ≤ 20 mV | 8.74 mV | tt | extracted core | met |
+| With layout stress: zero less p2 phase (own row) | ≤ 5° | 4.96° | ff_cold | stress bench, extracted core | met |
+| With layout stress: phase margin (own row) | ≥ 60° | 69.5° | ff_cold | stress bench, extracted core | met |
+| With layout stress: output error against −2 transfer (own row) | ≤ 20 mV | 4.17 mV | ff_hot | stress bench, extracted core | met |
+| With layout stress: systematic offset (own row) | −1 to 1 mV | 0.126 mV | ss_cold | stress bench, extracted core | met |
+| Model THD, 1 Vpp, 10 kHz (own row) | ≤ −70 dBc | −99.5 dBc | ff_hot | model | met |
+| Model settling, rising and falling 0.5 V steps (own rows) | ≤ 1000 ns | 390 ns | ss_hot | model | met |
+| Model phase margin at vout = 0.8 V (own row) | ≥ 60° | 72.4° | ff_hot | model | met |
 | Model against transistors: DC gain, UGB, phase margin, settling, noise, THD at 100 kHz (own rows) | see below | see below | | model and extracted core | met |
-| Core alone, open-loop DC gain (`signoff/core.toml`) | ≥ 66 dB | 72.3 dB | ff_hot | extracted core | met |
+| Core alone, open-loop DC gain (`signoff/core.toml`) | ≥ 66 dB | 77.4 dB | ff_hot | extracted core | met |
 
-signoff's own table labels the driver's figures "on the schematic", because bias and gain_res are
+signoff's own table labels the driver's figures "on the schematic", because bias and gain_net are
 still schematics. Its note names those two as the cells simulated from SPICE netlists, and
 `make corners` confirms that every run of every bench holds the extracted core. The noise, supply
 current and systematic offset are also printed at every corner (rows of our own that gate nothing):
-noise 47.9 to 61.2 µV, supply 197 to 207 µA, offset 0.17 to 0.22 mV. So are three benches for the
-converter's side: supply rejection at 10 kHz (benches/psrr.sp) 91.2 to 101 dB against our own 60 dB;
+noise 44.7 to 59.3 µV, supply 195 to 204 µA, offset 0.20 to 0.23 mV. So are three benches for the
+converter's side: supply rejection at 10 kHz (benches/psrr.sp) 60.5 to 64.3 dB against our own 60 dB;
 the 10 pF sampling capacitor, reset to the far end of the swing and switched onto vout
-(benches/sampling.sp), settled to 250 µV in 456 ns at most (ss_hot, rising) against our own 1000 ns;
-and the phase margin at vout = 0.8 V with 0.5 pF and with 20 pF on vout (benches/loadrange.sp), 78.4°
-and 63.3° at worst (ff_hot) against 60°. The same bench prints 50 pF too, gated by no row: the margin
-there is 48.2° at ff_cold and 48.4° at ff_hot, so the datasheet gives 0.5 to 20 pF as the load range.
+(benches/sampling.sp), settled to 250 µV in 445 ns at most (ss_hot, rising) against our own 1000 ns;
+and the phase margin at vout = 0.8 V with 0.5 pF and with 20 pF on vout (benches/loadrange.sp), 80.7°
+and 64.6° at worst (ff_hot) against 60°. The same bench prints 50 pF too, gated by no row: the margin
+there is 48.9° at ff_cold and 49.0° at ff_hot, so the datasheet gives 0.5 to 20 pF as the load range.
+
+The supply rejection was 91 to 101 dB before the pair's n-well moved to vdd. At tt the psrr deck of
+the CI run reads 62.4 dB, and 89.7 dB with only the pair's bodies put back on tail in its netlist,
+so vdd now reaches the input through the pair's bodies. It is the price of the headroom at gain −8
+(doc/design_notes.md).
 
 The same rows were run once at six crossings of the specification's ranges outside CI
 (`make crossings` on commit 497e4ad, see doc/crossings.md): slow and cold at 1.98 V, fast and hot at
@@ -103,8 +108,9 @@ measures 84.4 × 85.5 µm (7216 µm²).
 
 Every matched finger sits inside its diffusion with the same context as its partner, so that the
 diffusion-length stress terms of the kit's models act alike on both. The input pair is a
-common-centroid quad (A B B A over B A A B) in its own n-well on tail, with end dummies whose
-terminals are all on tail and a p+ substrate ring round the well. The mirror is two swapped rows
+common-centroid quad (A B B A over B A A B) in its own n-well, which is on vdd (its ring joins
+M5's vdd strap), with end dummies whose terminals are all on tail and a p+ substrate ring round the
+well. The mirror is two swapped rows
 (D A A B B D over D B B A A D), so M3 and M4 each hold every position of the diffusion once, and the
 dummies are abutted on the vss end strips. In M6's row (34 fingers with its end dummies) M11's two
 fingers follow the first four of M6, and M12's sit in the same places of M7's row, where their distances to the diffusion ends give
@@ -157,6 +163,69 @@ gave signoff's own figures exactly, which the design notes record. The planted f
 `replica_single_fingers` puts M11 and M12 back as single fingers on their own diffusion beside their
 rows, and the stress bench's zero-tracking row catches it: 11 of its 15 values are over 5°, up to 10.1° at
 ff_cold, in the same run.
+
+## Gain codes
+
+Two static pins g1 g0 set the gain to −2^code: codes 00, 01, 10 and 11 give −1, −2, −4 and −8, and
+code 01 is the specification's driver. The gain network (`gain_net`) is one string of 45 equal
+res_high_po units (2.85 × 13.24 µm, 1.65 kΩ, 74.3 kΩ in all) from vin to vout, tapped at 1/(1 + G) of
+the string from vin, that is at 5, 9, 15 and 22.5 units for codes 11, 10, 01 and 00. An nfet switch
+joins the selected tap to the op-amp's inverting input, so it carries only the gate's current and
+its resistance stays out of the gain (a Kelvin tap). The decoder is four NOR2 gates and two inverters
+in the cell. A MIM lead capacitor runs from vout to each tap and is never switched, so each one leads
+every code: nearly all the lead sits on t00 (0.59 pF), where code 00 needs it, and the other taps
+carry 34 fF. Power-down leaves the string and the selected switch in place, so vout follows vin.
+
+The reference follows the code, vref = (0.8 + 0.35 G)/(1 + G), so the input stays centred at 0.35 V
+and the output at 0.8 V at every code. At gain −8 the op-amp's common mode falls to 0.40 V; the
+pair's n-well moved from its source to vdd, so the body effect lifts the tail and M1 and M2 keep
+their drain-source voltage, and the tail source M5 went to L = 2.2 to take back the gm1 that this
+added (doc/design_notes.md).
+
+| Code | Gain | vref | vin for the full swing | Input resistance (tt) | vout |
+|---|---|---|---|---|---|
+| 00 | −1 | 0.575 V | 0.10 to 0.60 V | 37.2 kΩ | 0.55 to 1.05 V |
+| 01 | −2 | 0.500 V | 0.10 to 0.60 V | 24.8 kΩ | 0.3 to 1.3 V |
+| 10 | −4 | 0.440 V | 0.225 to 0.475 V | 14.9 kΩ | 0.3 to 1.3 V |
+| 11 | −8 | 0.400 V | 0.2875 to 0.4125 V | 8.26 kΩ | 0.3 to 1.3 V |
+
+`signoff/codes.toml` holds our own rows at one code and runs once a code (`signoff run
+signoff/codes.toml -D code=11`); `benches/codes/code_NN.spice` gives each code's settings to its
+decks. The transfer and gain-error rows measure the gain from the vin and vref pins, because the
+input resistance falls to 8.26 kΩ at code 11 and the benches' 100 Ω source would otherwise enter
+the gain. The worst figure of each row over the five corners, from the
+@RUN@:
+
+| Row (own, at every code and corner) | Limit | Code 00 | Code 01 | Code 10 | Code 11 |
+|---|---|---|---|---|---|
+| Open-loop DC gain at the code's common mode | ≥ 66 dB | 77.7 dB | 77.3 dB | 76.9 dB | 76.4 dB |
+| Transfer error from the pins, full swing at 10 kHz | ≤ 20 mV | 1.50 mV | 3.10 mV | 4.54 mV | 7.61 mV |
+| Phase margin at three levels of the swing | ≥ 60° | 63.4° | 70.8° | 81.5° | 87.4° |
+| Settling of a 0.5 V step (0.25 V at code 00), worse edge | ≤ 1000 ns | 295 ns | 399 ns | 686 ns | **1214 ns, missed** |
+| THD at the full swing and 10 kHz | ≤ −70 dBc | −121.0 dBc | −99.4 dBc | −93.2 dBc | −87.0 dBc |
+| Gain error from a two-point DC run | ±0.5 % | −0.04 % | −0.05 % | −0.08 % | −0.15 % |
+| Gain error, worst of 30 mismatch samples at tt | ±0.5 % | −0.32 % | 0.26 % | −0.36 % | **−0.55 %, missed** |
+| Least saturation margin (M5, M1, M2, M6, M7, M12) | ≥ 50 mV | 70.1 mV | 70.1 mV | 70.1 mV | 70.1 mV |
+| Input-referred noise, 10 Hz to 1 MHz (printed) | 80 µV | 80.9 µV | 59.3 µV | 47.4 µV | 41.0 µV |
+| Model's own THD | ≤ −70 dBc | −121.4 dBc | −99.4 dBc | −93.3 dBc | −87.1 dBc |
+| Model's own settling, worse edge | ≤ 1000 ns | 318 ns | 390 ns | 685 ns | **1214 ns, missed** |
+| Model's own phase margin at vout = 0.8 V | ≥ 60° | 65.0° | 72.4° | 82.2° | 87.6° |
+| Model against transistors on THD (code 11 only) | ≤ 3 dB | | | | 0.10 dB |
+
+The phase margin binds at code 00 and ff_hot, the settling at code 11 and ss_hot, where the loop
+crosses over at the op-amp's UGB over 9 (1.2 MHz). The least margin is M12's at ss_cold at every
+code, as at code 01. Code 11's settling and its gain error under mismatch stay in
+`signoff/pending` after three recorded attempts each (doc/design_notes.md), and the model's own
+settling at code 11 misses with the transistors'. The noise row is printed against the
+specification's 80 µV, which holds at code 01 and typical; code 00's noise gain is 2 where its
+signal gain is 1.
+
+`signoff/gain_change.toml` steps the code from 00 to 11 and back with vin at 0.4125 V, where vout
+moves from 0.7375 V to 0.30 V, and vref steps with the code. A settling figure is refused unless the
+step is within 2 % of its size and vout ends inside the band, so a stuck code cannot pass. The same
+deck is read a second time for the level vout reaches at each code, and the planted fault
+`tap_neighbour`, which wires code 11's switch to code 10's tap, is caught there. In the same run vout settled within 1241 ns after the change to 11 (ss_hot) and
+250 ns after the change back, against our own 2 µs, and stood within 4.1 mV of 0.30 V at code 11.
 
 ## Error model
 
@@ -311,15 +380,26 @@ Other targets, outside CI:
 ## Open items
 
 Every row, cell and fault of the specification is built. `signoff/pending`, which CI prints with every
-run, holds three rows. The first is a row of our own: outside CI, at one crossing of the specification's ranges
-(ff_cold_rchigh), the model's settling is 20.2 % faster than the transistors' against the 20 % bound
-that the row sets. The attempts are in doc/design_notes.md.
-The second is the open-loop gain at typical, 77.8 dB against the 80 dB stretch row after three recorded attempts
-(see doc/design_notes.md); it is a stretch row, so it is printed as missed and gates nothing. It is
-listed in `signoff/pending` under a key of our own, because signoff refuses a pending row under the
-row's key when nothing fails there.
-The third says that signoff's extraction writes no SA or SB (its reason starts with 'tool:'), and
-names the stress bench that stands in. Every row of the stress bench is met on the redrawn core.
+run, holds nine rows.
+
+- At gain −8 (code 11) the settling of a 0.5 V step, on each edge, misses our own 1000 ns at ss_hot
+  and ss_cold (1214 ns at worst), and so does the model's own settling, which follows the
+  transistors. The loop crosses over at the op-amp's UGB over 9. Three recorded attempts are in
+  doc/design_notes.md.
+- At gain −8 the gain error in the worst of 30 mismatch samples is −0.55 % against our own 0.5 %.
+  Larger string units met it but cost code 00's phase margin or code 01's stressed zero tracking
+  (three recorded attempts in doc/design_notes.md).
+- The per-code noise row, printed against the specification's 80 µV, reads 80.9 µV at gain −1 and
+  ss_hot; it gates nothing and is listed under a key of our own.
+- Outside CI, at one crossing of the specification's ranges (ff_cold_rchigh), the model's settling
+  was 20.2 % faster than the transistors' against the 20 % bound that the row sets (the crossings
+  run on commit 497e4ad, before the gain codes; it has not been run since).
+- The open-loop gain at typical, 77.8 dB on commit 497e4ad against the 80 dB stretch row after
+  three recorded attempts; it is a stretch row, so it is printed as missed and gates nothing, and it
+  is listed under a key of our own because signoff refuses a pending row under the row's key when
+  nothing fails there. @DCGAIN@
+- signoff's extraction writes no SA or SB (the reason starts with 'tool:'), and the stress bench
+  stands in. Every row of the stress bench is met.
 
 `signoff run signoff/driver.toml --release`, which holds the release bars and lets nothing stay open,
 was run once on commit 0257481, before the core was redrawn and the model composed, and ended in

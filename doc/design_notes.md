@@ -534,3 +534,10 @@ The gain-change figures refuse a step that is not within 2 % of its size, so und
 (code 11's switch on t10, gain −4) the bench gave no value, and signoff counts no value as a crash
 rather than a catch. The same deck is read a second time for the level vout settles to at each code,
 however far it moved, and the fault is aimed at code 11's level (50 mV off under the fault).
+
+## Supply rejection after the well moved to vdd
+The printed supply rejection at 10 kHz fell from 91 to 101 dB (commit 497e4ad) to 60.5 to 64.3 dB
+(CI run on commit 42c265e), against our own 60 dB. At tt the psrr deck of that run reads 62.4 dB,
+and 89.7 dB when only the pair's body terminals are put back on tail in its netlist, so vdd ripple
+now reaches the input through the pair's bodies. A chip that keeps vdd clean to this level, or a
+later split of the pair's well onto its own quiet supply, would get it back.
