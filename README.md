@@ -156,12 +156,13 @@ extraction disagree on any class's finger count.
 
 On the first drawing of the core the stress bench read 2.86 mV of offset and 6.6 to 9.1° of zero
 tracking at tt, which confirmed the review's findings V1 and V2 (doc/design_notes.md). On the redrawn
-core (the `make signoff` run on commit 497e4ad) every stress row is met at the five corners: offset
-0.012 to 0.070 mV, output error 3.51 to 4.40 mV, phase margin 67.9° at least (ff_cold, vout = 1.3 V)
-and zero tracking 4.60° at most (ff_cold, vout = 1.3 V). Without SA and SB the stress bench's netlist
+core (the CI run on commit 42c265e) every stress row is met at the five corners: offset 0.084 to
+0.126 mV, output error 3.59 to 4.17 mV, phase margin 69.5° at least (ff_cold) and zero tracking
+4.96° at most (ff_cold, vout = 1.3 V), against 4.60° before the pair's n-well moved to vdd and M5
+to L = 2.2 (doc/design_notes.md). Without SA and SB the stress bench's netlist
 gave signoff's own figures exactly, which the design notes record. The planted fault
 `replica_single_fingers` puts M11 and M12 back as single fingers on their own diffusion beside their
-rows, and the stress bench's zero-tracking row catches it: 11 of its 15 values are over 5°, up to 10.1° at
+rows, and the stress bench's zero-tracking row catches it: 11 of its 15 values are over 5°, up to 10.8° at
 ff_cold, in the same run.
 
 ## Gain codes
@@ -194,7 +195,8 @@ signoff/codes.toml -D code=11`); `benches/codes/code_NN.spice` gives each code's
 decks. The transfer and gain-error rows measure the gain from the vin and vref pins, because the
 input resistance falls to 8.26 kΩ at code 11 and the benches' 100 Ω source would otherwise enter
 the gain. The worst figure of each row over the five corners, from the
-@RUN@:
+clean-clone CI run on commit 42c265e (the `make signoff` run on commit baa01ba gave the same
+figures, value for value):
 
 | Row (own, at every code and corner) | Limit | Code 00 | Code 01 | Code 10 | Code 11 |
 |---|---|---|---|---|---|
@@ -273,35 +275,36 @@ carried to the driver's input through the noise gain. kT is read from a plain 1 
 
 | Agreement row (own) | Bound | tt | ss_cold | ss_hot | ff_cold | ff_hot | Why this bound |
 |---|---|---|---|---|---|---|---|
-| THD at 1 Vpp, 10 kHz (`model_thd`, locked) | 3 dB | 0.06 dB | 0.09 dB | 0.07 dB | 0.04 dB | 0.01 dB | the specification's |
-| THD at 1 Vpp, 100 kHz (`model_thd_100k`, tt and ff_hot) | 3 dB | 1.82 dB | 2.53 dB (printed) | 1.58 dB (printed) | 2.03 dB (printed) | 1.19 dB | as at 10 kHz; here the loop gain at the harmonics is about 20 and the dynamics set the THD |
-| Open-loop DC gain | 0.1 dB | 0.0006 dB | 0.0011 dB | 0.0006 dB | 0.0016 dB | 0.0008 dB | the static laws compose A0, so a larger error means a law is wrong |
-| Unity-gain bandwidth | 5 % | 1.03 % | 0.14 % | 0.89 % | 1.24 % | 1.94 % | the first stage's delay is one pole where the mirror gives a pole and a zero |
-| Phase margin at vout = 0.8 V | 2° | 0.34° | 0.20° | 0.17° | 0.55° | 0.49° | as for the UGB; 2° moves the settling by a few percent |
-| 0.05 % settling, worse edge | 20 % | 16.0 % | 14.5 % | 15.9 % | 13.2 % | 12.5 % | the transistors approach the final value more slowly after slewing, see below |
-| Integrated noise, 10 Hz to 1 MHz | 10 % | 0.29 % | 0.28 % | 0.37 % | 0.22 % | 0.19 % | the noise gain is taken as flat with frequency |
+| THD at 1 Vpp, 10 kHz (`model_thd`, locked) | 3 dB | 0.05 dB | 0.07 dB | 0.07 dB | 0.04 dB | 0.03 dB | the specification's |
+| THD at 1 Vpp, 100 kHz (`model_thd_100k`, tt and ff_hot) | 3 dB | 1.92 dB | 2.73 dB (printed) | 1.69 dB (printed) | 2.22 dB (printed) | 1.35 dB | as at 10 kHz; here the loop gain at the harmonics is about 20 and the dynamics set the THD |
+| Open-loop DC gain | 0.1 dB | 0.0006 dB | 0.0011 dB | 0.0007 dB | 0.0016 dB | 0.0007 dB | the static laws compose A0, so a larger error means a law is wrong |
+| Unity-gain bandwidth | 5 % | 0.87 % | 0.69 % | 1.51 % | 0.10 % | 1.11 % | the first stage's delay is one pole where the mirror gives a pole and a zero |
+| Phase margin at vout = 0.8 V | 2° | 0.01° | 0.07° | 0.05° | 0.02° | 0.06° | as for the UGB; 2° moves the settling by a few percent |
+| 0.05 % settling, worse edge | 20 % | 10.2 % | 4.4 % | 5.7 % | 6.3 % | 6.3 % | the transistors approach the final value more slowly after slewing, see below |
+| Integrated noise, 10 Hz to 1 MHz | 10 % | 0.23 % | 0.29 % | 0.39 % | 0.12 % | 0.17 % | the noise gain is taken as flat with frequency |
 
-Figures from the model bench of the `make signoff` run on commit 497e4ad; the bench prints the
-100 kHz error at every corner and the row holds it at tt and ff_hot. The model settles faster than
-the transistors at every corner: after the edge has slewed, the transistors' error decays with about
-the vbp line's time constant (42 ns at ss_hot) while the model's falls away sooner, although the
-model follows the line itself. Its slew rates, from the tail current of the pair's own run, are 3 to
+Figures from the model bench of the clean-clone CI run on commit 42c265e, at gain −2; the bench
+prints the 100 kHz error at every corner and the row holds it at tt and ff_hot. The model settles
+faster than the transistors at every corner: after the edge has slewed, the transistors' error
+decays with about the vbp line's time constant while the model's falls away sooner, although the
+model follows the line itself. Its slew rates, from the tail current of the pair's own run, are 5 to
 11 % above the transistors' (the bench's slew run, 1 V steps into 10 pF).
 
 The model's own THD, settling on each edge and phase margin are also held to the specification's
 limits at every corner, so a circuit slip that the model follows through its block runs still fails a
 row. The planted fault `tail_one_finger` draws the tail source M5 as one finger in place of five, in
-the layout and the schematic alike; with the composed model the rising edge then settles in 790 to
-1251 ns, over the 1000 ns row at three of the five corners (worst ss_hot), in the `make signoff` run
-on commit 497e4ad. In the same run `shorted_mz` was caught by the zero-tracking row (15 of 15 values
-over 5°, up to 11.8° at ff_cold).
+the layout and the schematic alike; with the composed model the rising edge then settles in 843 to
+1360 ns, over the 1000 ns row at three of the five corners (worst ss_hot), in the CI run on commit
+42c265e. In the same run `shorted_mz` was caught by the zero-tracking row (15 of 15 values over 5°,
+up to 12.6° at ff_cold), `replica_single_fingers` by the stress bench's zero-tracking row (up to
+10.8°), and `tap_neighbour` by the gain change's level at code 11 (51.8 mV off).
 
 `make sweeps` runs the model over amplitude (0.1 to 1.2 Vpp at 10 kHz) and frequency (1 to 100 kHz
 at 1 Vpp) at tt and at ff_hot, the worst THD corner, from the parameters of the last whole sign-off
 run, with transistor spot checks at 0.2, 1.0 and 1.2 Vpp and at 1, 10 and 100 kHz. It prints a line
 for each spot check and each miss, and writes doc/thd_sweeps.csv and doc/thd_sweeps.png, and
 doc/resistor_coefficient.csv and .png for the gain resistors' voltage coefficient. The committed
-sweeps come from the run on commit 497e4ad: every spot check is within 1.82 dB of the model (100 kHz
+sweeps come from the run on commit 497e4ad, before the gain codes, and have not been run since: every spot check is within 1.82 dB of the model (100 kHz
 at tt), and the resistor sweep still puts −70 dBc at a first-order coefficient of 1.24 × 10⁻³ /V (tt)
 and 1.17 × 10⁻³ /V (ff_hot). `make sweeps` took 79 minutes on one core for both, while other jobs
 shared the machine (a model point takes 5 to 60 s of CPU, a spot check 15 to 19 s).
@@ -323,7 +326,7 @@ xschem's menu; its note gives the batch command. The leaf cells have symbols bes
 | ibias | input | 10 µA into the pin | into a diode-connected nfet |
 | pd | input | CMOS, static | high powers down; vout then follows vin |
 | g1, g0 | input | CMOS, static | gain code, −2^(2 g1 + g0) |
-| vout | output | 0.3 to 1.3 V | drives 10 pF and Rf |
+| vout | output | 0.3 to 1.3 V | drives 10 pF and the string |
 
 In power-down (pd high) the driver draws 0.05 µA at most from vdd (ff_hot). The ibias pin is then
 shunted to vss by a switch in the bias cell, so a bias source that stays on keeps its 10 µA flowing
@@ -342,11 +345,10 @@ installed into `build/venv` from requirements.txt. Only **SIGNOFF PASS**, the la
                   # on the extracted core, the tables and the pending list
 
 `.ci/run` calls `make test`. The clean-clone CI run (`bash .ci/run` with an empty HOME) on commit
-7db061b took 858 s on this machine with 8 cores, while other jobs shared it: pytest took 289 s, and in
-the driver's sign-off the rows took 236 s and the three planted faults 304 s. Both configurations
-ended in SIGNOFF PASS, and every figure of both was the same, value for value, as in the
-`make signoff` run on commit 497e4ad that the tables here quote (the commits between them changed
-only documents, the wording of the pending list and the mutant script, which CI does not run).
+42c265e took 1222 s on this machine with 8 cores, while a mutant run at low priority shared it:
+pytest took 199 s, the driver's rows 209 s and its three planted faults 433 s, and the four code
+runs and the gain change, side by side, about 6 minutes. The tables here quote that run, and the
+`make signoff` run on commit baa01ba gave the same per-code figures, value for value.
 
 Other targets, outside CI:
 
@@ -394,10 +396,10 @@ run, holds nine rows.
 - Outside CI, at one crossing of the specification's ranges (ff_cold_rchigh), the model's settling
   was 20.2 % faster than the transistors' against the 20 % bound that the row sets (the crossings
   run on commit 497e4ad, before the gain codes; it has not been run since).
-- The open-loop gain at typical, 77.8 dB on commit 497e4ad against the 80 dB stretch row after
-  three recorded attempts; it is a stretch row, so it is printed as missed and gates nothing, and it
-  is listed under a key of our own because signoff refuses a pending row under the row's key when
-  nothing fails there. @DCGAIN@
+- The open-loop gain at typical, 78.9 dB in the CI run on commit 42c265e (77.8 dB before the pair's
+  n-well moved to vdd) against the 80 dB stretch row, after three recorded attempts; it is a stretch
+  row, so it is printed as missed and gates nothing, and it is listed under a key of our own because
+  signoff refuses a pending row under the row's key when nothing fails there.
 - signoff's extraction writes no SA or SB (the reason starts with 'tool:'), and the stress bench
   stands in. Every row of the stress bench is met.
 

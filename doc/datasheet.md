@@ -46,33 +46,34 @@ The `driver` subcircuit is in spice/driver.spice, and xschem/driver.sym places i
 
 ## Main figures
 
-Typical is tt (1.8 V, 27 °C) and the worst is taken over the five corners. The figures come from the
-same run as the full table below, the `make signoff` run on commit 497e4ad. Where a row is read at
-three output levels, typical is the worst of the three at tt.
+Typical is tt (1.8 V, 27 °C) and the worst is taken over the five corners, at gain −2 (code 01).
+The figures come from the same run as the full table below, the clean-clone CI run on commit
+42c265e. Where a row is read at three output levels, typical is the worst of the three at tt.
 
 | Quantity | Typical | Worst | Corner of worst | Limit |
 |---|---|---|---|---|
-| THD, 1 Vpp out at 10 kHz | −100.3 dBc | −91.1 dBc | ff_hot | ≤ −70 dBc |
-| Settling of a 0.5 V step to 0.05 %, rising / falling | 273 / 258 ns | 347 / 334 ns | ss_hot | ≤ 1000 ns |
-| Open-loop DC gain | 77.8 dB | 72.3 dB | ff_hot | ≥ 66 dB |
-| Unity-gain bandwidth into 10 pF | 11.0 MHz | 9.53 MHz | ss_hot | ≥ 8 MHz |
-| Phase margin of the −2 loop, vout 0.3 to 1.3 V | 73.7° | 69.1° | ff_hot | ≥ 60° |
-| Input-referred noise, 10 Hz to 1 MHz | 54.3 µV | 61.2 µV | ff_hot | ≤ 80 µV at tt |
-| Supply current, replica and bias input included | 203 µA | 207 µA | ff_hot | ≤ 400 µA at tt |
-| Output error against the ideal −2 transfer, 1 Vpp | 3.46 mV | 3.83 mV | ff_cold | ≤ 20 mV |
-| Offset, one sigma over 30 mismatch samples | 0.77 mV | | | ≤ 3 mV (stretch) |
-| Wake-up from power-down to 1 mV | 0.57 µs | 0.635 µs | ss_hot | ≤ 10 µs |
-| Supply current with pd high | 0.0004 µA | 0.052 µA | ff_hot | ≤ 1 µA |
-| Peak slew rate of a 1 V output step into 10 pF, rising / falling | 9.7 / 10.5 V/µs | 8.8 / 8.9 V/µs | ss_hot | |
-| Supply rejection at 10 kHz, referred to the input | 98.2 dB | 91.2 dB | ss_cold | ≥ 60 dB (own, printed) |
-| Sampling capacitor switched onto vout, settling to 250 µV, rising / falling | 306 / 195 ns | 456 / 261 ns | ss_hot | ≤ 1000 ns (own, printed) |
-| Phase margin at vout = 0.8 V with 0.5 pF / 20 pF on vout | 82.0° / 68.3° | 78.4° / 63.3° | ff_hot | ≥ 60° (own, printed) |
+| THD, 1 Vpp out at 10 kHz | −101.9 dBc | −99.5 dBc | ff_hot | ≤ −70 dBc |
+| Settling of a 0.5 V step to 0.05 %, rising / falling | 297 / 296 ns | 400 / 398 ns | ss_hot | ≤ 1000 ns |
+| Open-loop DC gain | 78.9 dB | 77.3 dB | ff_hot | ≥ 66 dB |
+| Unity-gain bandwidth into 10 pF | 11.2 MHz | 9.42 MHz | ss_hot | ≥ 8 MHz |
+| Phase margin of the −2 loop, vout 0.3 to 1.3 V | 74.7° | 70.8° | ff_hot | ≥ 60° |
+| Input-referred noise, 10 Hz to 1 MHz | 51.7 µV | 59.3 µV | ss_hot | ≤ 80 µV at tt |
+| Supply current, replica and bias input included | 200 µA | 204 µA | ff_hot | ≤ 400 µA at tt |
+| Output error against the ideal −2 transfer, 1 Vpp | 3.49 mV | 3.83 mV | ff_hot | ≤ 20 mV |
+| Offset, one sigma over 30 mismatch samples | 0.82 mV | | | ≤ 3 mV (stretch) |
+| Wake-up from power-down to 1 mV | 0.53 µs | 0.60 µs | ss_hot | ≤ 10 µs |
+| Supply current with pd high | 0.0005 µA | 0.052 µA | ff_hot | ≤ 1 µA |
+| Peak slew rate of a 1 V output step into 10 pF, rising / falling | 8.7 / 8.9 V/µs | 7.7 / 7.6 V/µs | ss_hot | |
+| Supply rejection at 10 kHz, referred to the input | 62.4 dB | 60.5 dB | ss_cold | ≥ 60 dB (own, printed) |
+| Sampling capacitor switched onto vout, settling to 250 µV, rising / falling | 315 / 215 ns | 445 / 284 ns | ss_hot | ≤ 1000 ns (own, printed) |
+| Phase margin at vout = 0.8 V with 0.5 pF / 20 pF on vout | 83.3° / 69.3° | 80.7° / 64.6° | ff_hot | ≥ 60° (own, printed) |
 | Core area (drawn) | 7216.2 µm² | | | |
 
 The slew rates are not a row: they come from the same run's model bench, whose transistor run steps
 the whole driver between 0.3 and 1.3 V (benches/model/slew.sp) and reads the steepest point of each
 edge. The load-range rows show that the loop keeps 60° from 0.5 to 20 pF; the same bench's 50 pF run,
-gated by no row, reads 48.2° at ff_cold and 53.5° at tt.
+gated by no row, reads 48.9° at ff_cold and 54.2° at tt. The supply rejection was above 90 dB before
+the pair's n-well moved to vdd for gain −8; vdd now reaches the input through the pair's bodies.
 
 ## Gain codes
 
@@ -90,7 +91,7 @@ moves with the resistor corners (about +14 % at ss, −15 % at ff).
 | 11 | −8 | 0.400 V | 0.2875 to 0.4125 V | 8.26 kΩ | 0.3 to 1.3 V |
 
 Worst figure of each row over the five corners and, for the mismatch row, over 30 samples at tt,
-from the @RUN@. Rows marked missed are listed in the README's open items.
+from the clean-clone CI run on commit 42c265e. Rows marked missed are listed in the README's open items.
 
 | Row | Limit | Code 00 | Code 01 | Code 10 | Code 11 | Worst corner |
 |---|---|---|---|---|---|---|
@@ -116,7 +117,7 @@ time constant of about 0.74 µs), and vin's source carries no DC current.
 Each row below is a row of the sign-off configurations (signoff/driver.toml, which includes the
 locked limits, and signoff/core.toml). Least, typical and greatest are taken over the five corners,
 or over the 30 mismatch samples at typical where the row says so. "Extracted core" rows simulate the
-drawn core's extraction with bias and gain_res as schematics. "Model" rows are the error model's own
+drawn core's extraction with bias and gain_net as schematics. "Model" rows are the error model's own
 predictions from its parameters at that corner, and "model and extracted core" rows compare the two.
 Printed rows gate nothing.
 
@@ -153,7 +154,7 @@ Figures from the clean-clone CI run (signoff run of signoff/driver.toml) on comm
 | vdd current of the driver with pd high, bias input fed apart | ≤ 1 | uA | 0.0001076 | 0.0004507 | 0.05248 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted core | binding |
 | Zero less p2 phase at loop crossover under mismatch (M10 against Mz, M11 against M6), every sample | ≤ 5 | deg | 0.002 | 1.218 | 3.078 | tt | extracted core | 30 mismatch samples |
 | Phase margin of the gain of -2 loop under mismatch, every sample | ≥ 60 | deg | 74.3 | 76.18 | 78.87 | tt | extracted core | 30 mismatch samples |
-| Peak output error against the ideal -2 transfer under mismatch (Rin and Rf units), every sample | ≤ 20 | mV | 3.135 | 4.822 | 8.736 | tt | extracted core | 30 mismatch samples |
+| Peak output error against the ideal -2 transfer under mismatch (string units and the op-amp), every sample | ≤ 20 | mV | 3.135 | 4.822 | 8.736 | tt | extracted core | 30 mismatch samples |
 | Input-referred noise from 10 Hz to 1 MHz at every corner (printed) | ≤ 80 | uV | 44.7 | 51.74 | 59.33 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted core | printed |
 | Supply current at every corner (printed) | ≤ 400 | uA | 194.7 | 200.4 | 204.4 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted core | printed |
 | Systematic input offset without mismatch at every corner (printed) | ≥ -3, ≤ 3 | mV | 0.1971 | 0.2103 | 0.2286 | ff_cold, ff_hot, ss_cold, ss_hot, tt | extracted core | printed |
@@ -213,7 +214,9 @@ The error model's THD at tt and ff_hot, with the transistor spot checks as marke
 
 Every spot check is within 3 dB of the model, the closest call being 1.8 dB at 100 kHz and tt, where
 the model reads low. The sweeps come from `make sweeps` on the parameters of the `make signoff` run on
-commit 497e4ad, and the model and spot-check values are in doc/thd_sweeps.csv.
+commit 497e4ad, before the gain codes and the first-stage changes, and have not been run since (the
+THD rows of the CI run on 42c265e read −101.9 dBc at tt and −99.5 dBc at ff_hot at 1 Vpp and
+10 kHz). The model and spot-check values are in doc/thd_sweeps.csv.
 
 ### Input noise density
 
@@ -238,18 +241,20 @@ on commit 838b298, the last commit that changed the layout scripts.
 
 With pd high the bias cell pulls vbp to vdd, so the pfet current sources stop, and shunts the
 ibias pin to vss, while MS in the second stage holds v1 at vss so M6 is off. vout then follows vin
-through the resistors, and the driver draws 0.052 µA at most (ff_hot) from vdd. A bias source that
+through the string, and the driver draws 0.052 µA at most (ff_hot) from vdd. A bias source that
 stays on keeps its 10 µA flowing into the pin, so the chip's bias generator should be gated with pd
 too. When pd falls, vout is back within
-1 mV of its final value after 0.635 µs at most (ss_hot).
+1 mV of its final value after 0.60 µs at most (ss_hot).
 
 ## Gain resistors' voltage coefficient
 
 The kit's res_high_po model has its voltage coefficient commented out, so every transistor-level THD
 figure here holds no distortion from the resistors. The error model carries the coefficients as
-parameters, zero in sign-off, with R = R0 (1 + res_vc1 V + res_vc2 V²) for each 24.8 kΩ unit and V
-the voltage from the unit's signal end to inn. scripts/resistor_sweep.py sweeps each coefficient at
-1 Vpp and 10 kHz at tt and ff_hot, from the parameters of the run named on the plot.
+parameters, zero in sign-off. scripts/resistor_sweep.py sweeps each coefficient at 1 Vpp and
+10 kHz at tt and ff_hot, from the parameters of the run named on the plot. The committed sweep was
+made on commit 497e4ad, before the gain codes, when the network was one 24.8 kΩ input unit and two
+feedback units, with R = R0 (1 + res_vc1 V + res_vc2 V²) for each unit and V the voltage from the
+unit's signal end to inn; it has not been run on the string.
 
 ![Model THD against the resistors' voltage coefficients](resistor_coefficient.png)
 
@@ -273,25 +278,31 @@ the model can then answer questions that are too long for transistors, for examp
     model.settling(params)          # 0.05 % settling of the settle bench's steps, in ns
     model.phase_margin(params)      # degrees and crossover in Hz
 
-Its main parameters at tt, from the model bench of the `make signoff` run on commit 497e4ad:
+Its main parameters at tt and gain −2, from the model bench of the clean-clone CI run on commit
+42c265e:
 
 | Parameter | Value | From |
 |---|---|---|
-| gm1, go1, first stage | 157 µS, 1.77 µS | loop bench's runs (the pair's own DC run agrees within 10⁻⁵) |
-| first stage's delay | 8.2 ns | phase of gm1 at the loop crossover |
-| tail current, limit of the pair's tanh | 24.5 µA | the pair alone, v1 held, input swept ±0.4 V |
-| C1 at v1, C2 at vout | 1.03 pF, 0.42 pF | loop bench's runs at crossover |
+| gm1, go1, first stage | 159 µS, 1.57 µS | loop bench's runs (the pair's own DC run agrees) |
+| first stage's delay | 7.8 ns | phase of gm1 at the loop crossover |
+| tail current, limit of the pair's tanh | 22.1 µA | the pair alone, v1 held, input swept |
+| C1 at v1, C2 at vout | 1.02 pF, 0.40 pF | loop bench's runs at crossover |
 | Cc in place (copy) | 2.05 pF (1.96 pF) | v1, vc and vout held, each driven in turn |
-| M6's coupling v1 into vout, vout into v1 | 342 fF, 72 fF (78 fF at vout = 0.3 V) | as for Cc |
-| gm6 and g2 at the operating point | 2.82 mS, 18.9 µS | the second stage's law: v1 driven, vout loaded by Rin + Rf |
+| M6's coupling v1 into vout, vout into v1 | 342 fF, 72 fF | as for Cc |
+| gm6 and g2 at the operating point | 2.82 mS, 18.9 µS | the second stage's law: v1 driven, vout loaded by the string |
 | second stage's law | order 2 in v1 and 9 in vout, 0.46 nA rms | the same runs |
 | M7's current with M6 off | 149 µA | M7 alone, vout pinned |
 | Rz (Mz in triode) at the operating point | 3.89 kΩ | Mz alone, v1 and vc held |
-| vbp line: conductance, capacitance, coupling from vout, gm7 | 105 µS, 4.11 pF, 50 fF, 1.57 mS | two AC runs of the line |
-| Input capacitance at inn, the pair and the resistors | 0.63 pF | AC runs of the pair's input and the resistors |
-| op-amp's input noise: white, at 1 Hz, slope | 28.0 nV/√Hz, 2.19 µV/√Hz, f^−0.84 | the op-amp alone in .noise |
+| vbp line: conductance, capacitance, coupling from vout, gm7 | 105 µS, 4.13 pF, 50 fF, 1.57 mS | two AC runs of the line |
+| String segments from vin (5, 4, 6, 7.5, 22.5 units) | 8.26, 6.61, 9.91, 12.38, 37.15 kΩ | gain_net alone, DC sweeps of each port |
+| Selected switch's on-resistance | 357 Ω | the same sweeps |
+| Lead capacitors on t11, t10, t01, t00 | 34, 34, 33, 573 fF | gain_net alone, AC with each port driven |
+| Input capacitance at inn, the pair and the network | 0.76 pF, 35 fF | AC runs of the pair's input and of gain_net |
+| op-amp's input noise: white, at 1 Hz, slope | 26.4 nV/√Hz, 2.00 µV/√Hz, f^−0.84 | the op-amp alone in .noise |
 
-In the same run the model agrees with the transistors at the five corners within 0.09 dB on THD at
-10 kHz, 1.8 dB at 100 kHz (tt and ff_hot), 0.002 dB on DC gain, 1.9 % on UGB, 0.55° on phase margin,
-16.0 % on settling (the model is the faster) and 0.37 % on integrated noise. The README gives the
+In the same run the model agrees with the transistors at the five corners within 0.07 dB on THD at
+10 kHz, 1.9 dB at 100 kHz (tt and ff_hot), 0.002 dB on DC gain, 1.5 % on UGB, 0.07° on phase margin,
+10.2 % on settling (the model is the faster) and 0.39 % on integrated noise. At every gain code the
+per-code model bench holds the model's own THD, settling and phase margin, and at gain −8 its THD
+agrees with the transistors within 0.10 dB (see Gain codes). The README gives the
 bounds of these rows and their reasons.
