@@ -541,3 +541,25 @@ The printed supply rejection at 10 kHz fell from 91 to 101 dB (commit 497e4ad) t
 and 89.7 dB when only the pair's body terminals are put back on tail in its netlist, so vdd ripple
 now reaches the input through the pair's bodies. A chip that keeps vdd clean to this level, or a
 later split of the pair's well onto its own quiet supply, would get it back.
+
+## Gain network block run
+The model's network is fitted from a run of gain_net alone at each code. Four slips were met:
+- At ss_cold and code 00 the tap switch's resistance moves about 12 % over ±10 mV, so a ±10 mV chord
+  read 800.9 ohm against 797.7 ohm at AC and the fit refused it. The DC sweeps are now ±1 mV.
+- Fitting the real and imaginary current balances together let the switch's small DC/AC difference
+  leak into the capacitances (7 % at 100 kHz). The capacitances now come from the imaginary
+  balances only, and the resistances are checked on the real ones.
+- The DC leak check at 1e-6 of the port current refused ss_hot, where the switch junctions leak
+  about 20 pA. It is now 1e-4.
+- The string's capacitance is spread along its units and the model lumps it at the taps, which
+  leaves 0.2 to 0.7 % of the capacitive currents at 1 MHz unexplained; the fit allows 2 %. With
+  gain_net replaced by the fitted lumped network, the settle deck's step moved by 13 uV at most.
+
+## Model block runs at code 11
+At the 0.40 V common mode, before the pair's well moved to vdd, M2 ran out of drain headroom as inn
+fell, and the pair's wide sweep reached only −22.0 of 25.1 uA at −0.4 V, still sloping, so the first
+stage's fit refused codes 10 and 11 at ff_hot. The sweep now runs from −0.8 to +0.4 V. The 100 ohm
+source drops 1.2 % at code 11, so the model's own 0.5 V step moved 0.4895 V and failed the settling
+measure's step check; the model's own figures now make up the drop at the pin, as the swing bench
+does. Tighter options (reltol 1e-9, vntol 1e-12) in the network deck stopped the ss_hot operating
+point and were taken out.
