@@ -74,12 +74,13 @@ so vdd now reaches the input through the pair's bodies. It is the price of the h
 (doc/design_notes.md).
 
 The same rows were run once at six crossings of the specification's ranges outside CI
-(`make crossings` on commit 497e4ad, see doc/crossings.md): slow and cold at 1.98 V, fast and hot at
-1.62 V, and fast transistors with high passives or slow ones with low passives at both ends of the
-temperature range. Every binding row of the specification and every stress row was met there, and the
-model matched the transistors' THD within 0.08 dB. One row of our own was missed: the model's settling
-agreement read 20.2 % at ff_cold_rchigh (19.8 % at ff_hot_rchigh) against its 20 % bound. It stays
-in `signoff/pending` (see Error model below).
+(`make crossings` on commit 54b594b, at gain −2, see doc/crossings.md): slow and cold at 1.98 V,
+fast and hot at 1.62 V, and fast transistors with high passives or slow ones with low passives at
+both ends of the temperature range. Every binding row of the specification and every stress row was
+met there (stressed zero tracking 4.95° at most, at ff_hot_lv), and the model matched the
+transistors' THD within 0.07 dB. One row of our own was missed: the model's settling agreement read
+25.4 % at ss_hot_rclow and 22.0 % at ff_hot_lv against its 20 % bound. It stays in
+`signoff/pending` (see Error model below).
 
 The kit's res_high_po model has its voltage coefficient commented out, so the simulated THD holds no
 distortion from the gain resistors. The error model carries the coefficients as parameters, zero in
@@ -393,9 +394,9 @@ run, holds nine rows.
   (three recorded attempts in doc/design_notes.md).
 - The per-code noise row, printed against the specification's 80 µV, reads 80.9 µV at gain −1 and
   ss_hot; it gates nothing and is listed under a key of our own.
-- Outside CI, at one crossing of the specification's ranges (ff_cold_rchigh), the model's settling
-  was 20.2 % faster than the transistors' against the 20 % bound that the row sets (the crossings
-  run on commit 497e4ad, before the gain codes; it has not been run since).
+- Outside CI, at two crossings of the specification's ranges (ss_hot_rclow and ff_hot_lv), the
+  model's settling was 25.4 % and 22.0 % faster than the transistors' against the 20 % bound that
+  the row sets (the crossings run on commit 54b594b).
 - The open-loop gain at typical, 78.9 dB in the CI run on commit 42c265e (77.8 dB before the pair's
   n-well moved to vdd) against the 80 dB stretch row, after three recorded attempts; it is a stretch
   row, so it is printed as missed and gates nothing, and it is listed under a key of our own because

@@ -265,6 +265,7 @@ worst case, each recorded above:
 | vbp line kicked through M7 | 15.7 % (ss_hot) | 21.3 % (ff_hot_rchigh) |
 | gm6 and Mz following the output level | 15.3 % (ss_hot) | 20.1 % (ff_hot_rchigh) |
 | the composed model (see Settling after the fits went), `make signoff` and `make crossings` on commit 497e4ad | 16.0 % (tt) | 20.2 % (ff_cold_rchigh), 19.8 % (ff_hot_rchigh) |
+| the gain network and the first-stage changes, CI run on 42c265e and `make crossings` on 54b594b | 10.2 % (tt) | 25.4 % (ss_hot_rclow), 22.0 % (ff_hot_lv) |
 
 What is left is the slow approach to the final value after slewing, which the model does not have,
 so the crossing stays listed in `signoff/pending`.
