@@ -128,6 +128,17 @@ def swing(folder, settings):
     print(f"thd_dbc = {distortion:.2f}")
 
 
+def change_record(folder):
+    """vout of the gain-change record, and the one change to 11 and the one back, in that order."""
+    table = read_table(folder / "gain_change.txt", ["v(vout)", "v(g0)"])
+    time, output = table["time"], table["v(vout)"]
+    rises, falls = switch_edges(time, table["v(g0)"])
+    if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:
+        raise MeasureError(f"gain change: {len(rises)} changes to 11 and {len(falls)} back, where one each "
+                           "was expected in that order")
+    return time, output, rises, falls
+
+
 def change_times(folder):
     """Settling of vout after the code steps from 00 to 11 and after it steps back, in seconds.
 
@@ -135,12 +146,7 @@ def change_times(folder):
     refused unless vout moves within 2 % of the step between the two codes' levels and
     ends inside 0.05 % of its new level.
     """
-    table = read_table(folder / "gain_change.txt", ["v(vout)", "v(g0)"])
-    time, output = table["time"], table["v(vout)"]
-    rises, falls = switch_edges(time, table["v(g0)"])
-    if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:
-        raise MeasureError(f"gain change: {len(rises)} changes to 11 and {len(falls)} back, where one each "
-                           "was expected in that order")
+    time, output, rises, falls = change_record(folder)
     low, high = CHANGE_LEVELS["11"], CHANGE_LEVELS["00"]
     up = settling_time(time, output, rises[0], falls[0] - CHANGE_GUARD, low - high, SETTLE_FRACTION * low)
     down = settling_time(time, output, falls[0], time[-1], high - low, SETTLE_FRACTION * high)
@@ -159,12 +165,7 @@ def change_levels(folder):
     Unlike the settling figures these are read however far vout moved, so a code that
     sets the wrong gain shows as a level error rather than as a refused step.
     """
-    table = read_table(folder / "gain_change.txt", ["v(vout)", "v(g0)"])
-    time, output = table["time"], table["v(vout)"]
-    rises, falls = switch_edges(time, table["v(g0)"])
-    if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:
-        raise MeasureError(f"gain change: {len(rises)} changes to 11 and {len(falls)} back, where one each "
-                           "was expected in that order")
+    time, output, rises, falls = change_record(folder)
     errors = {}
     for code, end in (("11", falls[0] - CHANGE_GUARD), ("00", time[-1])):
         span = (time >= end - LEVEL_SPAN) & (time <= end)
