@@ -348,8 +348,10 @@ installed into `build/venv` from requirements.txt. Only **SIGNOFF PASS**, the la
 `.ci/run` calls `make test`. The clean-clone CI run (`bash .ci/run` with an empty HOME) on commit
 42c265e took 1222 s on this machine with 8 cores, while a mutant run at low priority shared it:
 pytest took 199 s, the driver's rows 209 s and its three planted faults 433 s, and the four code
-runs and the gain change, side by side, about 6 minutes. The tables here quote that run, and the
-`make signoff` run on commit baa01ba gave the same per-code figures, value for value.
+runs and the gain change, side by side, about 6 minutes. The tables here quote that run. The
+`make signoff` run on commit baa01ba gave the same per-code figures, and the clean-clone CI run on
+commit a465131 (the last change to code, a shared reader in lipzero/codes.py) gave every figure of
+every configuration the same, value for value, in 1190 s.
 
 Other targets, outside CI:
 
