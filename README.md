@@ -361,7 +361,7 @@ Other targets, outside CI:
 | `make datasheet-plots` | the datasheet's loop gain, step response, noise density and wake-up plots from the last whole run |
 | `make datasheet-table` | the datasheet's table of rows from the last whole runs of both configurations |
 | `make crossings` | every bench at the crossings of the specification's ranges, into doc/crossings.md |
-| `make mutants` | breaks the measurement and model code one way at a time and checks that pytest fails each time (71 breaks; it prints how many were caught) |
+| `make mutants` | breaks the measurement and model code one way at a time and checks that pytest fails each time (71 breaks; it prints how many were caught: 71 of 71 in the run started on commit 42c265e, whose later breaks ran on the tree of a465131) |
 | `make thd-floor` | the THD bench's settings on a linear stand-in (−209.7 dBc) |
 | `make layout-png`, `make diagram` | the layout picture (needs `$PYTHON_EXE` with KLayout's Python module) and the block diagram |
 
