@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .loopgain import crossover, middlebrook, phase_margin
-from .post import THD_CYCLES, THD_PERIOD, THD_SKIP, switch_edges, thd_figure
+from .loopgain import crossover, phase_margin
+from .post import THD_CYCLES, THD_PERIOD, THD_SKIP, injected_loop_gain, switch_edges, thd_figure
 from .settling import input_edges, settling_time
 from .spicedata import MeasureError, read_table
 
@@ -53,13 +53,8 @@ def loop_margins(folder):
     """Phase margin and crossover at each output level of the loop bench."""
     results = []
     for level in LOOP_LEVELS:
-        voltage = read_table(folder / f"loop_{level}_v.txt", ["v(vx)", "v(vy)"], complex_values=True)
-        current = read_table(folder / f"loop_{level}_i.txt", ["i(vinj)"], complex_values=True)
-        if not np.array_equal(voltage["frequency"], current["frequency"]):
-            raise MeasureError(f"loop {level}: the runs were swept differently")
-        into_load = -current["i(vinj)"]
-        gain = middlebrook(-voltage["v(vx)"] / voltage["v(vy)"], -(into_load - 1) / into_load)
-        results.append((level, phase_margin(voltage["frequency"], gain), crossover(voltage["frequency"], gain)))
+        frequency, gain = injected_loop_gain(folder, f"loop_{level}")
+        results.append((level, phase_margin(frequency, gain), crossover(frequency, gain)))
     return results
 
 

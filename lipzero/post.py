@@ -125,18 +125,23 @@ def startup(folder):
     print(f"wake_us = {wake_time(time, output, release, WAKE_OUTPUT) * 1e6:.3f}")
 
 
+def injected_loop_gain(folder, stem):
+    """Frequency and loop gain from a pair of injection runs, STEM_v.txt and STEM_i.txt."""
+    voltage = read_table(folder / f"{stem}_v.txt", ["v(vx)", "v(vy)"], complex_values=True)
+    current = read_table(folder / f"{stem}_i.txt", ["i(vinj)"], complex_values=True)
+    if not np.array_equal(voltage["frequency"], current["frequency"]):
+        raise MeasureError(f"{stem}: the runs were swept differently")
+    into_load = -current["i(vinj)"]
+    gain = middlebrook(-voltage["v(vx)"] / voltage["v(vy)"], -(into_load - 1) / into_load)
+    return voltage["frequency"], gain
+
+
 def load_margins(folder):
     """Phase margin of the loop at each capacitance of the load-range bench, in pF order."""
     margins = []
     for load in LOAD_RANGE:
-        voltage = read_table(folder / f"loadrange_{load}_v.txt", ["v(vx)", "v(vy)"], complex_values=True)
-        current = read_table(folder / f"loadrange_{load}_i.txt", ["i(vinj)", "v(vx)"], complex_values=True)
-        if not np.array_equal(voltage["frequency"], current["frequency"]):
-            raise MeasureError(f"loadrange {load}: the runs were swept differently")
-        tv = -voltage["v(vx)"] / voltage["v(vy)"]
-        into_load = -current["i(vinj)"]
-        gain = middlebrook(tv, -(into_load - 1) / into_load)
-        margins.append((load, phase_margin(voltage["frequency"], gain)))
+        frequency, gain = injected_loop_gain(folder, f"loadrange_{load}")
+        margins.append((load, phase_margin(frequency, gain)))
     return margins
 
 
