@@ -564,3 +564,18 @@ source drops 1.2 % at code 11, so the model's own 0.5 V step moved 0.4895 V and 
 measure's step check; the model's own figures now make up the drop at the pin, as the swing bench
 does. Tighter options (reltol 1e-9, vntol 1e-12) in the network deck stopped the ss_hot operating
 point and were taken out.
+
+## Slips in the sign-off wiring
+- The pair's near fit in the model bench is held to 0.1 pA, and on the redrawn core it failed at
+  0.126 pA: at ngspice's default abstol the current into the held v1 steps by up to 1 pA between
+  sweep points. The stage runs now use reltol 1e-6, abstol 1e-15 and vntol 1e-9, and the residual
+  is 0.03 pA.
+- The mutant "thd window on the start-up" looked for `THD_START`, which the composed model's branch
+  had replaced by `THD_SKIP`, and the run counted it as missed. The break now moves `THD_SKIP`, and
+  it is caught.
+- The per-code configurations were first of kind analog, where every row fails while bias and
+  gain_net have no layout. They are of kind models, as the driver's is.
+- An `include` key written after the `[models]` table was read as `models.include` and refused;
+  it now stands before the table.
+- The tail fault's patch no longer applied once M5 went to L = 2.2, and signoff reported it as an
+  error rather than a catch. The patch was made again against the new pair sheet and layout.
