@@ -385,7 +385,7 @@ Other targets, outside CI:
 ## Open items
 
 Every row, cell and fault of the specification is built. `signoff/pending`, which CI prints with every
-run, holds nine rows.
+run, holds eleven rows.
 
 - At gain −8 (code 11) the settling of a 0.5 V step, on each edge, misses our own 1000 ns at ss_hot
   and ss_cold (1214 ns at worst), and so does the model's own settling, which follows the
@@ -405,6 +405,8 @@ run, holds nine rows.
   signoff refuses a pending row under the row's key when nothing fails there.
 - signoff's extraction writes no SA or SB (the reason starts with 'tool:'), and the stress bench
   stands in. Every row of the stress bench is met.
+- Two parts of the plan are not built yet: the low-power mode (design review P4) and the whole
+  driver drawn as one macro (the bias cell and the gain network are still schematics).
 
 `signoff run signoff/driver.toml --release`, which holds the release bars and lets nothing stay open,
 was run once on commit 0257481, before the core was redrawn and the model composed, and ended in
