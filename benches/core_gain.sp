@@ -14,7 +14,8 @@ vrefsrc refsrc 0 dc 0.5
 rref refsrc vref 1k
 
 * The loop is closed for DC through 1 MH and opened for AC at the inverting input.
-xcore vdd 0 vref amp_inn vbp pd vout core
+* code 01's tail: units A on vbp, units B parked at vdd
+xcore vdd 0 vref amp_inn vbp vbp vdd pd vout core
 xrin res_inn vin 0 sky130_fd_pr__res_high_po_0p69 l=51.6
 xrf1 mid vout 0 sky130_fd_pr__res_high_po_0p69 l=51.6
 xrf2 res_inn mid 0 sky130_fd_pr__res_high_po_0p69 l=51.6

@@ -17,7 +17,7 @@ xdut vdd 0 vin vref ibias pd 0 vdd vout driver
 cload vout 0 10p
 
 * Labelled nets of the devices. Only these names need to follow the netlist.
-evbp  n_vbp  0 xdut.xota.vbp 0 1
+evbp  n_vbp  0 xdut.vbp 0 1
 etail n_tail 0 xdut.xota.xcore.tail 0 1
 emir  n_mir  0 xdut.xota.xcore.mirror 0 1
 einn  n_inn  0 xdut.inn 0 1
@@ -30,8 +30,8 @@ evref n_vref 0 vref 0 1
 * Shadow copies of each device, biased from those nets, give VDSAT without
 * reading a device inside the amplifier.
 xs5  n_tail n_vbp  n_vdd  n_vdd  shadow_m5
-xs1  n_mir  n_inn  n_tail n_vdd  shadow_m1
-xs2  n_v1   n_vref n_tail n_vdd  shadow_m2
+xs1  n_mir  n_inn  n_tail n_tail shadow_m1
+xs2  n_v1   n_vref n_tail n_tail shadow_m2
 xs6  n_vout n_v1   0      0      shadow_m6
 xs7  n_vout n_vbp  n_vdd  n_vdd  shadow_m7
 xs12 n_vz   n_vbp  n_vdd  n_vdd  shadow_m12

@@ -11,11 +11,11 @@ vrefsrc refsrc 0 dc 0.5
 rref refsrc vref 1k
 
 * vx is the op-amp side and vy the load side of the break
-xota vdd 0 vref inn ibias pd vx ota
+xota vdd 0 vref inn ibias pd vx vbp vbpa vbpb ota
 vinj vy vx dc 0 ac 0
 iinj 0 vx dc 0 ac 0
 * code 01, gain -2: g1 on vss, g0 on vdd
-xnet vin inn vy 0 vdd vdd 0 gain_net
+xnet vin inn vy 0 vdd vdd 0 vbp vbpa vbpb gain_net
 cload vy 0 10p
 
 .control

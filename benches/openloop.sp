@@ -11,9 +11,9 @@ vrefsrc refsrc 0 dc 0.5
 rref refsrc vref 1k
 
 * The loop is closed for DC through 1 MH and opened for AC at the inverting input.
-xota vdd 0 vref amp_inn ibias pd vout ota
+xota vdd 0 vref amp_inn ibias pd vout vbp vbpa vbpb ota
 * code 01, gain -2: g1 on vss, g0 on vdd
-xnet vin res_inn vout 0 vdd vdd 0 gain_net
+xnet vin res_inn vout 0 vdd vdd 0 vbp vbpa vbpb gain_net
 lbreak res_inn amp_inn 1e6
 cinject amp_inn drive 1
 vdrive drive 0 dc 0 ac 1

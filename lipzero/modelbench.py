@@ -253,12 +253,12 @@ def block_runs(simulator, folder, journal, settings, full):
 
     # the vbp line, which the output's steps kick through M7
     simulator.run(BENCHES / "model" / "biasline.sp", "biasline")
-    held = read_table(folder / "biasline_held.txt", ["v(xota.vbp)", "i(vhold)"], complex_values=True)
-    closed = read_table(folder / "biasline_loop.txt", ["v(xota.vbp)", "v(vout)"], complex_values=True)
+    held = read_table(folder / "biasline_held.txt", ["v(vbp)", "i(vhold)"], complex_values=True)
+    closed = read_table(folder / "biasline_loop.txt", ["v(vbp)", "v(vout)"], complex_values=True)
     if not np.array_equal(held["frequency"], closed["frequency"]):
         raise MeasureError("biasline: the two runs were swept differently")
-    opamp.update(blockfit.bias_line(held["frequency"], held["v(xota.vbp)"], held["i(vhold)"],
-                                    closed["v(xota.vbp)"], closed["v(vout)"]))
+    opamp.update(blockfit.bias_line(held["frequency"], held["v(vbp)"], held["i(vhold)"],
+                                    closed["v(vbp)"], closed["v(vout)"]))
 
     # DC laws of the pair and of the second stage, v1 held
     figures = simulator.run(BENCHES / "model" / "stages.sp", "stages", parameters=reference)

@@ -8,10 +8,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 PORTS = {
     "bias": "vdd vss ibias pd vbp",
-    "pair": "vdd vss inp inn vbp v1 tail mirror",
+    "pair": "vdd vss inp inn vbp vbpa vbpb v1 tail mirror",
     "stage2": "vdd vss v1 vbp pd vout",
     "comp": "vdd vss v1 vout vbp vc vz vr",
-    "gain_net": "vin inn vout g1 g0 vdd vss",
+    "gain_net": "vin inn vout g1 g0 vdd vss vbp vbpa vbpb",
 }
 WIRE_LOAD_LIMIT = 100e-15
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9}

@@ -647,3 +647,218 @@ C {lab_pin.sym} 3440 -340 0 0 {name=l94 lab=g1b}
 C {lab_pin.sym} 3440 -440 0 0 {name=l95 lab=g0b}
 C {lab_pin.sym} 3640 -340 0 0 {name=l96 lab=g0b}
 C {lab_pin.sym} 3780 -390 0 1 {name=l97 lab=s11}
+T {tail unit gates} 3960 -760 0 0 0.3 0.3 {}
+T {Each set of tail units takes vbp through a transmission gate when its code
+selects it and sits at vdd otherwise, so no switch is in series with the tail.
+The gates carry only the units' gate charge.} 3960 -730 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -520 0 0 {name=MTAIP
+W=0.84
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -400 0 0 {name=MTAIN
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 4020 -490 4020 -460 {lab=s00b}
+N 4020 -460 4020 -430 {lab=s00b}
+N 4020 -460 4100 -460 {lab=s00b}
+N 3980 -520 3940 -520 {lab=s00}
+N 3940 -520 3940 -460 {lab=s00}
+N 3940 -460 3940 -400 {lab=s00}
+N 3940 -400 3980 -400 {lab=s00}
+N 3900 -460 3940 -460 {lab=s00}
+C {lab_pin.sym} 3900 -460 0 0 {name=l201 lab=s00}
+C {lab_pin.sym} 4020 -550 0 1 {name=l202 lab=vdd}
+C {lab_pin.sym} 4020 -520 0 1 {name=l203 lab=vdd}
+C {lab_pin.sym} 4020 -400 0 1 {name=l204 lab=vss}
+C {lab_pin.sym} 4020 -370 0 1 {name=l205 lab=vss}
+C {lab_pin.sym} 4100 -460 0 1 {name=l206 lab=s00b}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 -480 0 0 {name=MTAN
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 -480 0 0 {name=MTAP
+W=1.68
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 4700 -480 0 0 {name=MTAU
+W=0.84
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 4320 -510 4320 -540 {lab=vbp}
+N 4320 -540 4520 -540 {lab=vbp}
+N 4520 -540 4520 -510 {lab=vbp}
+N 4320 -450 4320 -420 {lab=vbpa}
+N 4320 -420 4520 -420 {lab=vbpa}
+N 4520 -450 4520 -420 {lab=vbpa}
+N 4520 -420 4720 -420 {lab=vbpa}
+N 4720 -450 4720 -420 {lab=vbpa}
+N 4720 -420 4800 -420 {lab=vbpa}
+C {lab_pin.sym} 4320 -540 0 0 {name=l207 lab=vbp}
+C {lab_pin.sym} 4280 -480 0 0 {name=l208 lab=s00b}
+C {lab_pin.sym} 4320 -480 0 1 {name=l209 lab=vss}
+C {lab_pin.sym} 4480 -480 0 0 {name=l210 lab=s00}
+C {lab_pin.sym} 4520 -480 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 4680 -480 0 0 {name=l212 lab=s00b}
+C {lab_pin.sym} 4720 -510 0 1 {name=l213 lab=vdd}
+C {lab_pin.sym} 4720 -480 0 1 {name=l214 lab=vdd}
+T {units A (M5A): on from code 01 up} 4300 -400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -200 0 0 {name=MTBIP
+W=0.84
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -80 0 0 {name=MTBIN
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 4020 -170 4020 -140 {lab=s11b}
+N 4020 -140 4020 -110 {lab=s11b}
+N 4020 -140 4100 -140 {lab=s11b}
+N 3980 -200 3940 -200 {lab=s11}
+N 3940 -200 3940 -140 {lab=s11}
+N 3940 -140 3940 -80 {lab=s11}
+N 3940 -80 3980 -80 {lab=s11}
+N 3900 -140 3940 -140 {lab=s11}
+C {lab_pin.sym} 3900 -140 0 0 {name=l215 lab=s11}
+C {lab_pin.sym} 4020 -230 0 1 {name=l216 lab=vdd}
+C {lab_pin.sym} 4020 -200 0 1 {name=l217 lab=vdd}
+C {lab_pin.sym} 4020 -80 0 1 {name=l218 lab=vss}
+C {lab_pin.sym} 4020 -50 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 4100 -140 0 1 {name=l220 lab=s11b}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 -160 0 0 {name=MTBN
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 -160 0 0 {name=MTBP
+W=1.68
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 4700 -160 0 0 {name=MTBU
+W=0.84
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 4320 -190 4320 -220 {lab=vbp}
+N 4320 -220 4520 -220 {lab=vbp}
+N 4520 -220 4520 -190 {lab=vbp}
+N 4320 -130 4320 -100 {lab=vbpb}
+N 4320 -100 4520 -100 {lab=vbpb}
+N 4520 -130 4520 -100 {lab=vbpb}
+N 4520 -100 4720 -100 {lab=vbpb}
+N 4720 -130 4720 -100 {lab=vbpb}
+N 4720 -100 4800 -100 {lab=vbpb}
+C {lab_pin.sym} 4320 -220 0 0 {name=l221 lab=vbp}
+C {lab_pin.sym} 4280 -160 0 0 {name=l222 lab=s11}
+C {lab_pin.sym} 4320 -160 0 1 {name=l223 lab=vss}
+C {lab_pin.sym} 4480 -160 0 0 {name=l224 lab=s11b}
+C {lab_pin.sym} 4520 -160 0 1 {name=l225 lab=vdd}
+C {lab_pin.sym} 4680 -160 0 0 {name=l226 lab=s11}
+C {lab_pin.sym} 4720 -190 0 1 {name=l227 lab=vdd}
+C {lab_pin.sym} 4720 -160 0 1 {name=l228 lab=vdd}
+T {units B (M5B): on at code 11} 4300 -80 0 0 0.15 0.15 {}
+C {ipin.sym} 4320 -760 0 0 {name=p8 lab=vbp}
+C {opin.sym} 4800 -420 0 0 {name=p9 lab=vbpa}
+C {opin.sym} 4800 -100 0 0 {name=p10 lab=vbpb}
+N 4320 -760 4360 -760 {lab=vbp}
+C {lab_pin.sym} 4360 -760 0 1 {name=l299 lab=vbp}
+T {1.68/0.15 and 0.84/0.15: a few tens of kOhm into about 1 pF of gates,
+settled well inside a gain change; the pull-ups are off while the gate passes} 4300 60 0 0 0.15 0.15 {}

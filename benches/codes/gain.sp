@@ -13,8 +13,8 @@ vrefsrc refsrc 0 dc {vref_code}
 rref refsrc vref 1k
 
 * The loop is closed for DC through 1 MH and opened for AC at the inverting input.
-xota vdd 0 vref amp_inn ibias pd vout ota
-xnet vin net_inn vout g1 g0 vdd 0 gain_net
+xota vdd 0 vref amp_inn ibias pd vout vbp vbpa vbpb ota
+xnet vin net_inn vout g1 g0 vdd 0 vbp vbpa vbpb gain_net
 lbreak net_inn amp_inn 1e6
 cinject amp_inn drive 1
 vdrive drive 0 dc 0 ac 1

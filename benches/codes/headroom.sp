@@ -17,7 +17,7 @@ xdut vdd 0 vin vref ibias pd g1 g0 vout driver
 cload vout 0 10p
 
 * Labelled nets of the devices. Only these names need to follow the netlist.
-evbp  n_vbp  0 xdut.xota.vbp 0 1
+evbp  n_vbp  0 xdut.vbp 0 1
 etail n_tail 0 xdut.xota.xcore.tail 0 1
 emir  n_mir  0 xdut.xota.xcore.mirror 0 1
 einn  n_inn  0 xdut.inn 0 1

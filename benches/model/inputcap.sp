@@ -14,8 +14,8 @@ vrefsrc refsrc 0 dc {vref_code}
 rref refsrc vref 1k
 
 * the open-loop bench's break: 1 MH closes the loop for DC, the input is driven for AC
-xota vdd 0 vref amp_inn ibias pd vout ota
-xnet vin res_inn vout g1 g0 vdd 0 gain_net
+xota vdd 0 vref amp_inn ibias pd vout vbp vbpa vbpb ota
+xnet vin res_inn vout g1 g0 vdd 0 vbp vbpa vbpb gain_net
 lbreak res_inn amp_inn 1e6
 cinject amp_inn drive 1
 vdrive drive 0 dc 0 ac 1

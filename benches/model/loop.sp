@@ -15,10 +15,10 @@ vrefsrc refsrc 0 dc {vref_code}
 rref refsrc vref 1k
 
 * vx is the op-amp side and vy the load side of the break
-xota vdd 0 vref inn ibias pd vx ota
+xota vdd 0 vref inn ibias pd vx vbp vbpa vbpb ota
 vinj vy vx dc 0 ac 0
 iinj 0 vx dc 0 ac 0
-xnet vin inn vy g1 g0 vdd 0 gain_net
+xnet vin inn vy g1 g0 vdd 0 vbp vbpa vbpb gain_net
 cload vy 0 10p
 
 * Labelled nets of the Miller stage. Only these names need to follow the netlist.

@@ -9,7 +9,13 @@ rref refsrc vref 1k
 
 * every node at the level that the driver's loop gives it (v1_ref, inn_ref, vout_ref)
 vinn amp_inn 0 dc {inn_ref}
-xota vdd 0 vref amp_inn ibias pd vout ota
+xota vdd 0 vref amp_inn ibias pd vout vbp vbpa vbpb ota
+
+* the code's tail units, gated as gain_net's decoder gates them: set A from code 01 up, set B at code 11
+rtaila vbpa vbp {code == 0 ? 1e12 : 1}
+rtailapark vbpa vdd {code == 0 ? 1 : 1e12}
+rtailb vbpb vbp {code == 3 ? 1 : 1e12}
+rtailbpark vbpb vdd {code == 3 ? 1e12 : 1}
 vv1 xota.xcore.v1 held1 dc 0 ac 0
 vheld1 held1 0 dc {v1_ref}
 vvc xota.xcore.vc heldc dc 0 ac 0

@@ -8,7 +8,9 @@ vvout vout 0 dc 0.8 ac 0
 vdd vdd 0 {vdd}
 vg1 g1 0 dc {g1_on*vdd}
 vg0 g0 0 dc {g0_on*vdd}
-xnet vin inn vout g1 g0 vdd 0 gain_net
+xnet vin inn vout g1 g0 vdd 0 vbp vbpa vbpb gain_net
+* the tail gates only load vbp, which the network's currents never see
+vvbp vbp 0 dc {vdd - 0.8}
 
 .csparam inn_low={vref_code - 0.001}
 .csparam inn_high={vref_code + 0.001}

@@ -7,7 +7,13 @@ vpd pd 0 dc 0
 
 * the input source has no resistor, so only the op-amp's own noise is referred to it
 vinp inp 0 dc {vref_code} ac 1
-xota vdd 0 inp inn ibias pd vout ota
+xota vdd 0 inp inn ibias pd vout vbp vbpa vbpb ota
+
+* the code's tail units, gated as gain_net's decoder gates them: set A from code 01 up, set B at code 11
+rtaila vbpa vbp {code == 0 ? 1e12 : 1}
+rtailapark vbpa vdd {code == 0 ? 1 : 1e12}
+rtailb vbpb vbp {code == 3 ? 1 : 1e12}
+rtailbpark vbpb vdd {code == 3 ? 1e12 : 1}
 
 * The loop is closed for DC only, by a noiseless copy of vout shifted to inp through 1 MH, so vout
 * sits at 0.8 V; 1 F holds inn for AC. The string's load is a noiseless conductance (string_g,

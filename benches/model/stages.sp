@@ -16,7 +16,7 @@ rref refsrc vref 1k
 * v1 and the inverting input sit where the driver's loop puts them (v1_ref, inn_ref)
 vcentre centre 0 dc {inn_ref}
 vid amp_inn centre dc 0
-xota vdd 0 vref amp_inn ibias pd vout ota
+xota vdd 0 vref amp_inn ibias pd vout vbp vbpa vbpb ota
 vhold held 0 dc {v1_ref}
 vu xota.xcore.v1 held dc 0
 
@@ -24,7 +24,7 @@ vu xota.xcore.v1 held dc 0
 vprobe vout load dc 0
 vfar far 0 dc 0.35
 rfar far res_vin 100
-xnet res_vin res_inn load g1 g0 vdd 0 gain_net
+xnet res_vin res_inn load g1 g0 vdd 0 vbp vbpa vbpb gain_net
 * pins the output for the pull-up run only
 vpin pinned 0 dc 0.8
 rpin load pinned 1e12
