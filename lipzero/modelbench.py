@@ -24,9 +24,11 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|tim
 FIGURE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*) = ([-+0-9.eE]+)\s*$")
 
 # bench conditions, as in every driver bench
-BENCH = {"rs": 100.0, "r_vref": 1000.0, "cload": 10e-12, "vin_q": 0.35}
+BENCH = {"rs": 100.0, "r_vref": 1000.0, "cload": 10e-12}
 # units of each segment of the string, from vin
 STRING_UNITS = [5, 4, 6, 7.5, 22.5]
+# the reference, held at every code
+VREF = 0.5
 # the comparisons with the whole driver's benches, whose decks are at code 01
 FULL_CODE = 1
 # the model's own figures alone hold the THD against the transistors at the code with the least loop gain
@@ -42,7 +44,6 @@ NETWORK_FREQUENCY = 1e6
 NETWORK_SOURCES = {"vin": "vvin", "inn": "vvinn", "vout": "vvout"}
 COUPLING_FREQUENCY = 100e3
 THD_100K_PERIOD = 10e-6
-OPAMP_NOISE_LEVEL = 0.8
 
 
 def level_subcircuits():
@@ -150,8 +151,9 @@ def header_settings(header):
     code = int(settings["code"])
     if settings["code"] != code or not 0 <= code <= 3:
         raise MeasureError(f"{found[0]}: code {settings['code']} is not a gain code")
-    expected = {"gain": 2 ** code, "g1_on": code >> 1, "g0_on": code & 1,
-                "vref_code": (0.8 + 0.35 * 2 ** code) / (1 + 2 ** code)}
+    gain = 2 ** code
+    expected = {"gain": gain, "g1_on": code >> 1, "g0_on": code & 1, "vref_code": VREF,
+                "vin_centre": VREF - (settings["vout_centre"] - VREF) / gain}
     for name, value in expected.items():
         if abs(settings[name] - value) > 1e-9:
             raise MeasureError(f"{found[0]}: {name} is {settings[name]:g}, not {value:g} for code {code:02b}")
@@ -188,6 +190,7 @@ def block_runs(simulator, folder, journal, settings, full):
     code = int(settings["code"])
     tap = model.selected_tap({"code": code})
     network.update(code=code, gain=settings["gain"], vref=settings["vref_code"], units=STRING_UNITS,
+                   vin_q=settings["vin_centre"], vout_q=settings["vout_centre"],
                    **{name: settings[name] for name in ("vout_low", "vout_high", "vout_step")})
 
     # the gain network alone: the string's segments, the code's switch and the capacitors
@@ -309,8 +312,8 @@ def block_runs(simulator, folder, journal, settings, full):
                             parameters={"string_g": 1 / (BENCH["rs"] + sum(segments))})
     # a dead op-amp still has a noise spectrum
     level = echoed(figures, "opamp_vout_v", "opamp_noise")
-    if abs(level - OPAMP_NOISE_LEVEL) > 0.05:
-        raise MeasureError(f"opamp_noise: vout sits at {level:.3f} V instead of {OPAMP_NOISE_LEVEL} V")
+    if abs(level - settings["vout_centre"]) > 0.05:
+        raise MeasureError(f"opamp_noise: vout sits at {level:.3f} V instead of {settings['vout_centre']} V")
     table = read_table(folder / "opamp_noise.txt", ["inoise_spectrum"])
     fitted = blockfit.noise_fit(table["frequency"], table["inoise_spectrum"])
     table = read_table(folder / "resistor_noise.txt", ["onoise_spectrum"])

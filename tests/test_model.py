@@ -18,22 +18,27 @@ def output_law(window, center=0.8, half_span=0.53, gm6=1.7e-3, g2=20e-6, load=6.
 
 UNITS = [5, 4, 6, 7.5, 22.5]
 UNIT = 24.8e3 / 15
-VREF = {0: 0.575, 1: 0.5, 2: 0.44, 3: 0.4}
+VREF = 0.5
 
 
 def network(code=1, lead=(0.1e-12, 0.2e-12, 0.4e-12, 0.8e-12), c_tap=(10e-15,) * 4):
     """The gain network of the code: leads and tap capacitances listed t11 to t00, nearest vin first."""
-    low, high = (0.55, 1.05) if code == 0 else (0.3, 1.3)
+    low, high = (0.4, 0.9) if code == 0 else (0.3, 1.3)
+    vout_q = (low + high) / 2
     return {"code": code, "gain": 2 ** code, "segments": [UNIT * units for units in UNITS], "units": UNITS,
             "lead": list(lead), "c_tap": list(c_tap), "ron": 1.5e3, "c_inn": 0.03e-12, "c_inn_pair": 0.27e-12,
             "c_out": 0.05e-12, "res_vc1": 0.0, "res_vc2": 0.0, "rs": 100.0, "r_vref": 1000.0,
-            "cload": 10e-12, "vin_q": 0.35, "vref": VREF[code], "vout_low": low, "vout_high": high,
+            "cload": 10e-12, "vin_q": VREF - (vout_q - VREF) / 2 ** code, "vout_q": vout_q, "vref": VREF,
+            "vout_low": low, "vout_high": high,
             "vout_step": (high - low) / 2}
 
 
 def at_code(params, code, **settings):
+    # each law is expanded about the code's own output centre, so a cubic stays odd there
     params["network"] = network(code, **settings)
-    params["opamp"]["inn_ref"] = VREF[code]
+    params["opamp"]["inn_ref"] = VREF
+    for law in params["output_stage"]:
+        law["center"] = params["network"]["vout_q"]
     return params
 
 
@@ -282,13 +287,18 @@ def fast(code, lead=0.0):
     return at_code(params, code, lead=leads, c_tap=[1e-19] * 4)
 
 
+# the input's centre and the output's at each code, about the 0.5 V reference
+CENTRES = {0: (0.35, 0.65), 1: (0.35, 0.8), 2: (0.425, 0.8), 3: (0.4625, 0.8)}
+
+
 @pytest.mark.parametrize("code", range(4))
 def test_ideal_amplifier_gives_minus_g(code):
     params = fast(code)
     params["network"]["rs"] = 0.0
     driver = model.Driver(params)
-    outputs = [driver.quiescent(vin)[model.driver.VOUT] for vin in (0.34, 0.35, 0.36)]
-    assert outputs[1] == pytest.approx(0.8, abs=1e-6)
+    vin, vout = CENTRES[code]
+    outputs = [driver.quiescent(level)[model.driver.VOUT] for level in (vin - 0.01, vin, vin + 0.01)]
+    assert outputs[1] == pytest.approx(vout, abs=1e-6)
     assert (outputs[2] - outputs[0]) / 0.02 == pytest.approx(-2 ** code, rel=1e-6)
     assert model.closed_loop(params, [1e3])[0] == pytest.approx(-2 ** code, rel=1e-6)
 

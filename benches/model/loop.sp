@@ -1,4 +1,4 @@
-* loop: loop gain at the code with vout at 0.8 V by double injection at the op-amp output,
+* loop: loop gain at the code with vout at its centre by double injection at the op-amp output,
 * and the runs that solve the Miller stage's elements
 .include spice/ota.spice
 .include build/spice/shadows.spice
@@ -9,7 +9,7 @@ vpd pd 0 dc 0
 vg1 g1 0 dc {g1_on*vdd}
 vg0 g0 0 dc {g0_on*vdd}
 
-vsig sig 0 dc 0.35 ac 0
+vsig sig 0 dc {vin_centre} ac 0
 rsig sig vin 100
 vrefsrc refsrc 0 dc {vref_code}
 rref refsrc vref 1k
@@ -35,6 +35,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vx) v(vy) i(vinj) v(inn) v(n_v1) v(n_vc) i(vcc)
 
+* files keep the driver's name for the centre, 0v8, at every code
 op
 let level_0v8 = v(vy)
 echo "vout_0v8_v = $&level_0v8"

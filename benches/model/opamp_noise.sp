@@ -16,13 +16,13 @@ rtailb vbpb vbp {code == 3 ? 1 : 1e12}
 rtailbpark vbpb vdd {code == 3 ? 1e12 : 1}
 
 * The loop is closed for DC only, by a noiseless copy of vout shifted to inp through 1 MH, so vout
-* sits at 0.8 V; 1 F holds inn for AC. The string's load is a noiseless conductance (string_g,
+* sits at its centre; 1 F holds inn for AC. The string's load is a noiseless conductance (string_g,
 * from the network run).
-vshift shift 0 dc {0.8 - vref_code}
+vshift shift 0 dc {vout_centre - vref_code}
 efb fb 0 vout shift 1
 lfb fb inn 1e6
 cinn inn 0 1
-vfar far 0 dc 0.35
+vfar far 0 dc {vin_centre}
 gload vout far vout far {string_g}
 cload vout 0 10p
 

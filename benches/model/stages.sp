@@ -22,11 +22,12 @@ vu xota.xcore.v1 held dc 0
 
 * the output loaded by the string to the input's DC level, as in the driver at the code
 vprobe vout load dc 0
-vfar far 0 dc 0.35
+vfar far 0 dc {vin_centre}
+.csparam vin_centre={vin_centre}
 rfar far res_vin 100
 xnet res_vin res_inn load g1 g0 vdd 0 vbp vbpa vbpb gain_net
 * pins the output for the pull-up run only
-vpin pinned 0 dc 0.8
+vpin pinned 0 dc {vout_centre}
 rpin load pinned 1e12
 
 .control
@@ -37,20 +38,21 @@ save v(vout) i(vu) i(vprobe)
 * second stage: the first run has the far end at the input's DC level, the others move
 * it either side so that the law covers the closed loop's load and its 100 kHz current
 let run = 0
-foreach far 0.35 -0.25 -0.15 -0.05 0.05 0.15 0.25 0.45 0.55 0.65 0.75 0.85 0.95
-  alter vfar dc = $far
+foreach far 0 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0.1 0.2 0.3 0.4 0.5 0.6
+  let level = vin_centre + $far
+  alter vfar dc = $&level
   dc vu -15m 15m 0.1m
   wrdata stages_out_{$&run}.txt v(vout) i(vprobe)
   let run = run + 1
 end
 echo "output_runs = $&run"
-alter vfar dc = 0.35
+alter vfar dc = $&vin_centre
 
 * first stage: current into the held v1 against the differential input, near and wide
 dc vid -10m 10m 0.1m
 wrdata stages_pair_near.txt i(vu)
-* The wide sweep reaches 0.8 V under the centre: at the 0.40 V common mode of code 11, M2 runs
-* out of drain headroom as inn falls, and its side levels off only slowly (ff_hot).
+* The wide sweep reaches 0.8 V under the centre, where M2's side levels off only slowly as
+* its drain runs out of headroom (ff_hot).
 dc vid -0.8 0.4 2m
 wrdata stages_pair_wide.txt i(vu)
 * and against v1 with the input at its centre

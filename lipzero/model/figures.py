@@ -11,7 +11,6 @@ from .driver import INN, VBP, VOUT, Driver, output_law
 from .parameters import ModelError, selected_tap
 
 # settle bench: vout steps up from its centre, back, down and back, 4 us a level, 5 ns edges
-SETTLE_CENTRE = 0.8
 SETTLE_DWELL = 4e-6
 EDGE = 5e-9
 # the band is 0.05 % of the step
@@ -108,8 +107,8 @@ def _input_for(params, vout, scale=1.0):
 
 def settle_levels(params):
     """The settle bench's output levels at the code's step."""
-    step = params["network"]["vout_step"]
-    return [SETTLE_CENTRE, SETTLE_CENTRE + step, SETTLE_CENTRE, SETTLE_CENTRE - step, SETTLE_CENTRE]
+    centre, step = params["network"]["vout_q"], params["network"]["vout_step"]
+    return [centre, centre + step, centre, centre - step, centre]
 
 
 def step_response(params, levels, dwell, step=1e-9, rtol=1e-9, scale=1.0):

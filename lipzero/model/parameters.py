@@ -19,7 +19,7 @@ SCALARS = {
     "network": {
         "code": "1", "gain": "1", "ron": "ohm", "c_inn": "F", "c_inn_pair": "F", "c_out": "F",
         "res_vc1": "1/V", "res_vc2": "1/V^2", "rs": "ohm", "r_vref": "ohm",
-        "cload": "F", "vin_q": "V", "vref": "V", "vout_low": "V", "vout_high": "V", "vout_step": "V",
+        "cload": "F", "vin_q": "V", "vout_q": "V", "vref": "V", "vout_low": "V", "vout_high": "V", "vout_step": "V",
     },
     "noise": {"white": "V^2/Hz", "flicker": "V^2/Hz at 1 Hz", "slope": "1", "kt": "J"},
 }
