@@ -21,52 +21,53 @@ C {lab_pin.sym} -240 -600 0 1 {name=l1 lab=vin}
 C {lab_pin.sym} -240 -560 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} -240 -520 0 1 {name=l3 lab=vss}
 T {string} -40 -600 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 0 -480 0 0 {name=RS1[4:0]
-L=13.24
-model=res_high_po_2p85
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 -480 0 0 {name=RS1[4:0]
+L=27.86
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 -510 0 0 {name=l4 lab=vin,a1,a2,a3,a4}
 C {lab_pin.sym} 0 -450 0 0 {name=l5 lab=a1,a2,a3,a4,t11}
 C {lab_pin.sym} -20 -480 0 0 {name=l6 lab=vss}
 T {5 units, vin to t11} 40 -500 0 0 0.2 0.2 {}
-T {each unit 2.85 x 13.24 um, 1.65 kOhm, so 45 make 74.4 kOhm;
-37.7 um2 a unit keeps code 11 near 0.2 % gain sigma} 40 -475 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 0 -360 0 0 {name=RS2[3:0]
-L=13.24
-model=res_high_po_2p85
+T {each unit 5.73 x 27.86 um, 1.65 kOhm, so 45 make 74.3 kOhm;
+the widest res_high_po halves each unit's mismatch,
+which code 11's gain error needs} 40 -475 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 -360 0 0 {name=RS2[3:0]
+L=27.86
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 -390 0 0 {name=l7 lab=t11,b1,b2,b3}
 C {lab_pin.sym} 0 -330 0 0 {name=l8 lab=b1,b2,b3,t10}
 C {lab_pin.sym} -20 -360 0 0 {name=l9 lab=vss}
 T {4 units, t11 to t10} 40 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 0 -240 0 0 {name=RS3[5:0]
-L=13.24
-model=res_high_po_2p85
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 -240 0 0 {name=RS3[5:0]
+L=27.86
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 -270 0 0 {name=l10 lab=t10,c1,c2,c3,c4,c5}
 C {lab_pin.sym} 0 -210 0 0 {name=l11 lab=c1,c2,c3,c4,c5,t01}
 C {lab_pin.sym} -20 -240 0 0 {name=l12 lab=vss}
 T {6 units, t10 to t01} 40 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 0 -120 0 0 {name=RS4[6:0]
-L=13.24
-model=res_high_po_2p85
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 -120 0 0 {name=RS4[6:0]
+L=27.86
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 -150 0 0 {name=l13 lab=t01,d1,d2,d3,d4,d5,d6}
 C {lab_pin.sym} 0 -90 0 0 {name=l14 lab=d1,d2,d3,d4,d5,d6,d7}
 C {lab_pin.sym} -20 -120 0 0 {name=l15 lab=vss}
 T {7.5 units, t01 to t00} 40 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} -60 0 0 0 {name=RH4A
-L=13.24
-model=res_high_po_2p85
+C {sky130_fd_pr/res_high_po_5p73.sym} -60 0 0 0 {name=RH4A
+L=27.86
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 60 0 0 0 {name=RH4B
-L=13.24
-model=res_high_po_2p85
+C {sky130_fd_pr/res_high_po_5p73.sym} 60 0 0 0 {name=RH4B
+L=27.86
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 N -60 -30 0 -30 {lab=d7}
@@ -79,23 +80,23 @@ C {lab_pin.sym} -80 0 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 40 0 0 0 {name=l19 lab=vss}
 T {two units in parallel, the half unit;
 ngspice ignored m on this kit cell} 100 -15 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 0 120 0 0 {name=RS5[21:0]
-L=13.24
-model=res_high_po_2p85
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 120 0 0 {name=RS5[21:0]
+L=27.86
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 90 0 0 {name=l20 lab=t00,e1,e2,e3,e4,e5,e6,e7,e8,e9,e10,e11,e12,e13,e14,e15,e16,e17,e18,e19,e20,e21}
 C {lab_pin.sym} 0 150 0 0 {name=l21 lab=e1,e2,e3,e4,e5,e6,e7,e8,e9,e10,e11,e12,e13,e14,e15,e16,e17,e18,e19,e20,e21,e22}
 C {lab_pin.sym} -20 120 0 0 {name=l22 lab=vss}
 T {22.5 units, t00 to vout} 40 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} -60 240 0 0 {name=RH5A
-L=13.24
-model=res_high_po_2p85
+C {sky130_fd_pr/res_high_po_5p73.sym} -60 240 0 0 {name=RH5A
+L=27.86
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 60 240 0 0 {name=RH5B
-L=13.24
-model=res_high_po_2p85
+C {sky130_fd_pr/res_high_po_5p73.sym} 60 240 0 0 {name=RH5B
+L=27.86
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 N -60 210 0 210 {lab=e22}
@@ -204,12 +205,14 @@ C {capa.sym} 640 -60 0 0 {name=C1 m=1 value=20f footprint=1206 device="wire load
 C {lab_pin.sym} 640 -30 0 0 {name=l39 lab=vss}
 T {wire load estimate} 660 -50 0 0 0.2 0.2 {}
 T {lead capacitors, never switched} 760 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CL00 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CL00 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 N 800 -330 800 -360 {lab=t00}
 N 800 -270 800 -240 {lab=vout}
 C {lab_pin.sym} 800 -360 0 0 {name=l40 lab=t00}
-T {0.59 pF: code 00's lead,
-which needs the most} 820 -230 0 0 0.15 0.15 {}
+T {0.46 pF: code 00's lead, which needs
+the most; the smallest that keeps its
+phase margin 2 deg clear of its row,
+since more leads code 01 too} 820 -230 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=CL01 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 N 1000 -330 1000 -360 {lab=t01}
 N 1000 -270 1000 -240 {lab=vout}
