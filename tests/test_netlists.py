@@ -62,8 +62,8 @@ def test_gain_net_taps_and_switches():
     netlist = ROOT / "build" / "xschem" / "gain_net.spice"
     assert netlist.is_file(), f"{netlist} missing: run make netlists"
     devices = [line.split() for line in statements(netlist)[1:] if not line.startswith(".")]
-    units = [fields for fields in devices if "sky130_fd_pr__res_high_po_2p85" in fields]
-    assert {fields[5] for fields in units} == {"L=13.24"}
+    units = [fields for fields in devices if "sky130_fd_pr__res_high_po_5p73" in fields]
+    assert {fields[5] for fields in units} == {"L=27.86"}
 
     # every unit a unit conductance, vin at 0 V and vout at 1 V
     nodes = sorted({node for fields in units for node in fields[1:3]})
