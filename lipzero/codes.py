@@ -11,7 +11,8 @@ from .post import THD_CYCLES, THD_PERIOD, THD_SKIP, injected_loop_gain, switch_e
 from .settling import input_edges, settling_time
 from .spicedata import MeasureError, read_table
 
-SETTINGS = ["code", "gain", "g1_on", "g0_on", "vref_code", "vout_low", "vout_high", "vout_step"]
+SETTINGS = ["code", "gain", "g1_on", "g0_on", "vref_code", "vin_centre", "vout_centre", "vout_low", "vout_high",
+            "vout_step"]
 
 # output levels of the loop bench, as named in its file names
 LOOP_LEVELS = ["low", "mid", "high"]

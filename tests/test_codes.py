@@ -14,18 +14,24 @@ def settings(code):
 
 
 def test_settings_of_every_code():
-    for code, gain in [("00", 1), ("01", 2), ("10", 4), ("11", 8)]:
+    for code, gain, vin_centre, vout_centre in [("00", 1, 0.35, 0.65), ("01", 2, 0.35, 0.8),
+                                                 ("10", 4, 0.425, 0.8), ("11", 8, 0.4625, 0.8)]:
         values = settings(code)
         assert values["gain"] == gain
         assert values["g1_on"] * 2 + values["g0_on"] == values["code"] == int(code, 2)
-        # the input centred at 0.35 V and the output at 0.8 V
-        assert values["vref_code"] - gain * (0.35 - values["vref_code"]) == pytest.approx(0.8)
+        assert values["vref_code"] == 0.5
+        assert (values["vin_centre"], values["vout_centre"]) == (vin_centre, vout_centre)
+        # the centres lie on vout = vref - G (vin - vref), midway in the swing
+        assert values["vref_code"] - gain * (vin_centre - values["vref_code"]) == pytest.approx(vout_centre)
+        assert (values["vout_low"] + values["vout_high"]) / 2 == pytest.approx(vout_centre)
+        # the settle bench's steps stay inside the swing
+        assert values["vout_high"] - vout_centre == pytest.approx(values["vout_step"])
 
 
 def test_settings_without_a_value_fail(tmp_path):
     path = tmp_path / "code_xx.spice"
     path.write_text(".param code=0 gain=1 g1_on=0 g0_on=0\n.param vref_code=0.575\n")
-    with pytest.raises(MeasureError, match="missing vout_low, vout_high, vout_step"):
+    with pytest.raises(MeasureError, match="missing vin_centre, vout_centre, vout_low, vout_high, vout_step"):
         codes.code_settings(path)
 
 
@@ -64,22 +70,23 @@ def test_loop_level_that_was_not_run_fails(tmp_path):
 
 
 def code_settle_record(path, values, taus, pin_gain=1.0):
-    """The settle deck's steps at one code: 0.8 V, up one step, back, down, back, 4 us each.
+    """The settle deck's steps at one code: its centre, up one step, back, down, back, 4 us each.
 
     The output that the pins ask for moves by pin_gain times the code's step.
     """
     time = np.arange(0, 20e-6, 1e-9)
     gain, step = values["gain"], values["vout_step"]
-    stimulus = np.full(time.size, 0.35)
-    ideal = np.full(time.size, 0.8)
-    output = np.full(time.size, 0.8)
-    asked, level = 0.8, 0.8
+    vin_centre, centre = values["vin_centre"], values["vout_centre"]
+    stimulus = np.full(time.size, vin_centre)
+    ideal = np.full(time.size, centre)
+    output = np.full(time.size, centre)
+    asked, level = centre, centre
     for number, (size, tau) in enumerate(zip([step, -step, -step, step], taus)):
         edge = 4e-6 * (number + 1)
         after = time >= edge
         asked += size
-        target = 0.8 + (asked - 0.8) * pin_gain
-        stimulus[after] = 0.35 - (asked - 0.8) / gain
+        target = centre + (asked - centre) * pin_gain
+        stimulus[after] = vin_centre - (asked - centre) / gain
         ideal[after] = target
         output[after] = level + (target - level) * (1 - np.exp(-(time[after] - edge) / tau))
         level = target
@@ -117,8 +124,8 @@ def swing_record(path, values, offset=0.0, harmonic=0.0):
     phase = 2 * np.pi * 10e3 * time
     amplitude = (values["vout_high"] - values["vout_low"]) / 2
     vref = np.full(time.size, values["vref_code"])
-    vin = 0.35 - amplitude / values["gain"] * np.sin(phase)
-    vout = 0.8 + amplitude * np.sin(phase) + harmonic * np.sin(3 * phase) + offset
+    vin = values["vin_centre"] - amplitude / values["gain"] * np.sin(phase)
+    vout = values["vout_centre"] + amplitude * np.sin(phase) + harmonic * np.sin(3 * phase) + offset
     write_table(path / "swing.txt", "time", time, {"v(vout)": vout, "v(vin)": vin, "v(vref)": vref})
 
 
@@ -133,10 +140,10 @@ def test_swing_figures(tmp_path, capsys):
 
 
 def test_swing_error_uses_the_code_gain(tmp_path):
-    # code 00's record judged with a gain of 2: 3 vref - 2 vin = 1.025 + 0.5 sin against 0.8 + 0.25 sin
+    # code 00's record judged with a gain of 2: 3 vref - 2 vin = 0.8 + 0.5 sin against 0.65 + 0.25 sin
     swing_record(tmp_path, settings("00"))
     error, _, _ = codes.swing_figures(tmp_path, settings("01"))
-    assert error == pytest.approx(0.475, rel=1e-3)
+    assert error == pytest.approx(0.40, rel=1e-3)
 
 
 def change_record(path, taus=(300e-9, 150e-9), stuck=False):

@@ -7,7 +7,7 @@ vpd pd 0 dc 0
 vg1 g1 0 dc {g1_on*vdd}
 vg0 g0 0 dc {g0_on*vdd}
 
-vsig sig 0 dc 0.35
+vsig sig 0 dc {vin_centre}
 rsig sig vin 100
 vrefsrc refsrc 0 dc {vref_code}
 rref refsrc vref 1k
@@ -20,6 +20,8 @@ cinject amp_inn drive 1
 vdrive drive 0 dc 0 ac 1
 cload vout 0 10p
 
+.csparam vout_centre={vout_centre}
+
 .control
 op
 let vout_dc = v(vout)
@@ -29,10 +31,10 @@ let gain = db(v(vout)/v(amp_inn))
 meas ac gain_1hz find gain at=1
 
 * an op-amp that is not at its working point gives no figure
-if abs(op1.vout_dc - 0.8) < 0.05
+if abs(op1.vout_dc - vout_centre) < 0.05
   echo "gain_db = $&gain_1hz"
 else
-  echo "vout sits at $&op1.vout_dc V instead of 0.8 V: no gain figure"
+  echo "vout sits at $&op1.vout_dc V instead of $&vout_centre V: no gain figure"
 end
 .endc
 .end

@@ -7,7 +7,7 @@ vpd pd 0 dc 0
 vg1 g1 0 dc {g1_on*vdd}
 vg0 g0 0 dc {g0_on*vdd}
 
-vsig sig 0 dc 0.35
+vsig sig 0 dc {vin_centre}
 rsig sig vin 100
 vrefsrc refsrc 0 dc {vref_code}
 rref refsrc vref 1k

@@ -8,7 +8,7 @@ vpd pd 0 dc 0
 vg1 g1 0 dc {g1_on*vdd}
 vg0 g0 0 dc {g0_on*vdd}
 
-vsig sig 0 dc 0.35
+vsig sig 0 dc {vin_centre}
 rsig sig vin 100
 vrefsrc refsrc 0 dc {vref_code}
 rref refsrc vref 1k
@@ -39,7 +39,9 @@ xs12 n_vz   n_vbp  n_vdd  n_vdd  shadow_m12
 * input levels for the ends of the swing
 .csparam vin_low={vref_code - (vout_low - vref_code)/gain}
 .csparam vin_high={vref_code - (vout_high - vref_code)/gain}
+.csparam vin_centre={vin_centre}
 .csparam vout_low={vout_low}
+.csparam vout_centre={vout_centre}
 .csparam vout_high={vout_high}
 
 .control
@@ -51,8 +53,8 @@ foreach level low mid high
     let wanted = vout_low
   end
   if index = 1
-    alter vsig dc = 0.35
-    let wanted = 0.8
+    alter vsig dc = $&vin_centre
+    let wanted = vout_centre
   end
   if index = 2
     alter vsig dc = $&vin_high

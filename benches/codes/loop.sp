@@ -7,7 +7,7 @@ vpd pd 0 dc 0
 vg1 g1 0 dc {g1_on*vdd}
 vg0 g0 0 dc {g0_on*vdd}
 
-vsig sig 0 dc 0.35 ac 0
+vsig sig 0 dc {vin_centre} ac 0
 rsig sig vin 100
 vrefsrc refsrc 0 dc {vref_code}
 rref refsrc vref 1k
@@ -22,7 +22,9 @@ cload vy 0 10p
 * input levels for the ends of the swing
 .csparam vin_low={vref_code - (vout_low - vref_code)/gain}
 .csparam vin_high={vref_code - (vout_high - vref_code)/gain}
+.csparam vin_centre={vin_centre}
 .csparam vout_low={vout_low}
+.csparam vout_centre={vout_centre}
 .csparam vout_high={vout_high}
 
 .control
@@ -38,8 +40,8 @@ foreach level low mid high
     let wanted = vout_low
   end
   if index = 1
-    alter vsig dc = 0.35
-    let wanted = 0.8
+    alter vsig dc = $&vin_centre
+    let wanted = vout_centre
   end
   if index = 2
     alter vsig dc = $&vin_high

@@ -7,10 +7,10 @@ vpd pd 0 dc 0
 vg1 g1 0 dc {g1_on*vdd}
 vg0 g0 0 dc {g0_on*vdd}
 
-* vout 0.8 V, up one step, back, down one step, back: 4 us a step, 5 ns edges
-.param vin_up={0.35 - vout_step/gain} vin_down={0.35 + vout_step/gain}
-vsig sig 0 pwl(0 0.35 4u 0.35 4.005u {vin_up} 8u {vin_up} 8.005u 0.35 12u 0.35 12.005u {vin_down}
-+ 16u {vin_down} 16.005u 0.35 20u 0.35)
+* vout at the code's centre, up one step, back, down one step, back: 4 us a step, 5 ns edges
+.param vin_up={vin_centre - vout_step/gain} vin_down={vin_centre + vout_step/gain}
+vsig sig 0 pwl(0 {vin_centre} 4u {vin_centre} 4.005u {vin_up} 8u {vin_up} 8.005u {vin_centre}
++ 12u {vin_centre} 12.005u {vin_down} 16u {vin_down} 16.005u {vin_centre} 20u {vin_centre})
 rsig sig vin 100
 vrefsrc refsrc 0 dc {vref_code}
 rref refsrc vref 1k

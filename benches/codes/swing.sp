@@ -7,7 +7,7 @@ vpd pd 0 dc 0
 vg1 g1 0 dc {g1_on*vdd}
 vg0 g0 0 dc {g0_on*vdd}
 
-vsig sig 0 dc 0.35 sin(0.35 {(vout_high - vout_low)/(2*gain)} 10k)
+vsig sig 0 dc {vin_centre} sin({vin_centre} {(vout_high - vout_low)/(2*gain)} 10k)
 rsig sig vin 100
 vrefsrc refsrc 0 dc {vref_code}
 rref refsrc vref 1k
@@ -20,6 +20,7 @@ cload vout 0 10p
 
 .csparam vin_low={vref_code - (vout_low - vref_code)/gain}
 .csparam vin_high={vref_code - (vout_high - vref_code)/gain}
+.csparam vin_centre={vin_centre}
 .csparam amplitude={(vout_high - vout_low)/(2*gain)}
 
 .control
@@ -37,8 +38,8 @@ op
 let point = v(vin)
 set vin_b = "$&point"
 let amplitude_pin = amplitude*($&vin_low - $&vin_high)/($vin_a - $vin_b)
-alter vsig dc = 0.35
-alter @vsig[sin] = [ 0.35 $&amplitude_pin 10k ]
+alter vsig dc = $&vin_centre
+alter @vsig[sin] = [ $&vin_centre $&amplitude_pin 10k ]
 echo "source_amplitude_v = $&amplitude_pin"
 
 save v(vout) v(vin) v(vref)
