@@ -19,9 +19,9 @@ LOOP_LEVELS = ["low", "mid", "high"]
 
 SETTLE_FRACTION = 0.0005
 
-# gain change: vout at vin = 0.4125 V with vref following the code
-CHANGE_LEVELS = {"00": 0.7375, "11": 0.30}
-# vref starts to move half a pin edge before the pins cross half their swing
+# gain change: vout at vin = 0.45 V with vref at 0.5 V
+CHANGE_LEVELS = {"00": 0.55, "11": 0.90}
+# the code's gates begin to switch before the pins cross half their swing
 CHANGE_GUARD = 20e-9
 LEVEL_SPAN = 100e-9
 
@@ -143,9 +143,9 @@ def change_times(folder):
     ends inside 0.05 % of its new level.
     """
     time, output, rises, falls = change_record(folder)
-    low, high = CHANGE_LEVELS["11"], CHANGE_LEVELS["00"]
-    up = settling_time(time, output, rises[0], falls[0] - CHANGE_GUARD, low - high, SETTLE_FRACTION * low)
-    down = settling_time(time, output, falls[0], time[-1], high - low, SETTLE_FRACTION * high)
+    high, low = CHANGE_LEVELS["11"], CHANGE_LEVELS["00"]
+    up = settling_time(time, output, rises[0], falls[0] - CHANGE_GUARD, high - low, SETTLE_FRACTION * high)
+    down = settling_time(time, output, falls[0], time[-1], low - high, SETTLE_FRACTION * low)
     return up, down
 
 

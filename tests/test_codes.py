@@ -149,18 +149,18 @@ def test_swing_error_uses_the_code_gain(tmp_path):
 def change_record(path, taus=(300e-9, 150e-9), stuck=False):
     """The gain-change deck: code 00 until 5 us, 11 until 10 us, 00 to 15 us.
 
-    The pins ramp over 5 ns, and vout starts to move at the start of each ramp, as it does
-    on vref, before the pins cross half their swing.
+    The pins ramp over 5 ns, and vout starts to move at the start of each ramp, before the
+    pins cross half their swing, as the code's gates begin to switch.
     """
     time = np.arange(0, 15e-6, 1e-9)
     pins = 1.8 * (np.clip((time - 5e-6) / 5e-9, 0, 1) - np.clip((time - 10e-6) / 5e-9, 0, 1))
-    high, low = codes.CHANGE_LEVELS["00"], codes.CHANGE_LEVELS["11"]
-    output = np.full(time.size, high)
+    at_00, at_11 = codes.CHANGE_LEVELS["00"], codes.CHANGE_LEVELS["11"]
+    output = np.full(time.size, at_00)
     if not stuck:
-        down = (time >= 5e-6) & (time < 10e-6)
-        output[down] = low + (high - low) * np.exp(-(time[down] - 5e-6) / taus[0])
-        up = time >= 10e-6
-        output[up] = high + (low - high) * np.exp(-(time[up] - 10e-6) / taus[1])
+        held = (time >= 5e-6) & (time < 10e-6)
+        output[held] = at_11 + (at_00 - at_11) * np.exp(-(time[held] - 5e-6) / taus[0])
+        back = time >= 10e-6
+        output[back] = at_00 + (at_11 - at_00) * np.exp(-(time[back] - 10e-6) / taus[1])
     write_table(path / "gain_change.txt", "time", time, {"v(vout)": output, "v(g0)": pins})
 
 
@@ -168,16 +168,18 @@ def test_gain_change_settling(tmp_path, capsys):
     change_record(tmp_path)
     codes.gain_change(tmp_path)
     printed = figures(capsys)
-    step = codes.CHANGE_LEVELS["00"] - codes.CHANGE_LEVELS["11"]
-    assert printed["to_11_ns"][0] == pytest.approx(300 * np.log(step / (0.0005 * 0.30)), rel=0.01)
-    assert printed["to_00_ns"][0] == pytest.approx(150 * np.log(step / (0.0005 * 0.7375)), rel=0.01)
+    # a 0.35 V step into a band of 0.05 % of the level it settles to
+    assert printed["to_11_ns"][0] == pytest.approx(300 * np.log(0.35 / (0.0005 * 0.90)), rel=0.01)
+    assert printed["to_00_ns"][0] == pytest.approx(150 * np.log(0.35 / (0.0005 * 0.55)), rel=0.01)
 
 
 def test_gain_change_refuses_a_stuck_code(tmp_path):
     # the pins toggle but vout stays at code 00's level
     change_record(tmp_path, stuck=True)
-    with pytest.raises(MeasureError, match="output moved 0 V where -0.4375 V was expected"):
+    with pytest.raises(MeasureError, match="V where 0.35 V was expected") as refused:
         codes.change_times(tmp_path)
+    moved = float(str(refused.value).split()[2])
+    assert moved == pytest.approx(0, abs=1e-9)
 
 
 def test_gain_change_refuses_an_unsettled_output(tmp_path):
@@ -190,7 +192,7 @@ def test_gain_change_refuses_an_unsettled_output(tmp_path):
 def test_gain_change_needs_both_changes(tmp_path):
     time = np.arange(0, 15e-6, 1e-9)
     write_table(tmp_path / "gain_change.txt", "time", time,
-                {"v(vout)": np.full(time.size, 0.7375), "v(g0)": np.where(time >= 5e-6, 1.8, 0.0)})
+                {"v(vout)": np.full(time.size, 0.55), "v(g0)": np.where(time >= 5e-6, 1.8, 0.0)})
     with pytest.raises(MeasureError, match="1 changes to 11 and 0 back"):
         codes.change_times(tmp_path)
 
@@ -211,13 +213,13 @@ def test_gain_change_levels(tmp_path, capsys):
 
 
 def test_gain_change_levels_read_a_wrong_gain(tmp_path):
-    # code 11 set to gain -4: vout stops at 0.35 V, 50 mV from the 0.30 V asked
+    # code 11 set to gain -4: vout stops at 0.70 V, 200 mV under the 0.90 V asked
     change_record(tmp_path)
     table = np.loadtxt(tmp_path / "gain_change.txt", skiprows=1)
     time = table[:, 0]
     held = (time >= 5e-6) & (time < 10e-6)
-    table[held, 1] += 0.05 * (1 - np.exp(-(time[held] - 5e-6) / 300e-9))
+    table[held, 1] -= 0.20 * (1 - np.exp(-(time[held] - 5e-6) / 300e-9))
     write_table(tmp_path / "gain_change.txt", "time", time, {"v(vout)": table[:, 1], "v(g0)": table[:, 2]})
     at_11, at_00 = codes.change_levels(tmp_path)
-    assert at_11 == pytest.approx(0.05, rel=1e-3)
+    assert at_11 == pytest.approx(0.20, rel=1e-3)
     assert at_00 == pytest.approx(0, abs=1e-6)

@@ -1,4 +1,4 @@
-* gain_change: vout after the code steps from 00 to 11 and back, with vref following the code
+* gain_change: vout after the code steps from 00 to 11 and back, with vin and vref held
 .include spice/driver.spice
 
 vdd vdd 0 {vdd}
@@ -9,10 +9,11 @@ vpd pd 0 dc 0
 vg1 g1 0 pwl(0 0 5u 0 5.005u {vdd} 10u {vdd} 10.005u 0)
 vg0 g0 0 pwl(0 0 5u 0 5.005u {vdd} 10u {vdd} 10.005u 0)
 
-* vin holds vout at 0.7375 V at code 00 and 0.30 V at code 11
-vsig sig 0 dc 0.4125
-rsig sig vin 100
-vrefsrc refsrc 0 pwl(0 0.575 5u 0.575 5.005u 0.40 10u 0.40 10.005u 0.575)
+* vin 50 mV under vref holds vout at 0.55 V at code 00 and 0.90 V at code 11.
+* vin is driven at the pin: the 100 ohm source of the other benches would take 5 mV
+* off code 11's level and 1.4 % off the step, most of the 2 % that the step may miss by.
+vsig vin 0 dc 0.45
+vrefsrc refsrc 0 dc 0.5
 rref refsrc vref 1k
 
 xdut vdd 0 vin vref ibias pd g1 g0 vout driver
