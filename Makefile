@@ -17,8 +17,9 @@ LAYOUT_SOURCES := layout/core.tcl layout/pair.tcl layout/stage2.tcl layout/comp.
 
 # A wrong PDK_ROOT otherwise shows up only as xschem's "Error 1" or Magic's unknown sky130:: commands.
 KIT_PROBLEM := $(if $(PDK_ROOT),$(if $(wildcard $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc),,PDK_ROOT=$(PDK_ROOT) holds no sky130A kit (no sky130A/libs.tech/xschem/xschemrc there)),PDK_ROOT is not set; point it at the folder that holds sky130A)
-# the per-code configuration runs once for each gain code, as codes-00 to codes-11
-CODES := 00 01 10 11
+# the per-code configuration runs once for each gain code but 01, as codes-00 to codes-11;
+# code 01 is the driver's, measured by signoff/driver.toml alone
+CODES := 00 10 11
 SIGNOFF_RUNS := build/signoff/core/spec/table.md build/signoff/driver/spec/table.md \
 	$(CODES:%=build/signoff/codes-%/spec/table.md) build/signoff/gain_change/spec/table.md
 
@@ -89,10 +90,11 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# codes.toml and gain_change.toml hold their own corners, and each code runs on its own settings
+# codes.toml and gain_change.toml hold their own corners, and each code runs on its own settings,
+# the driver's on code 01's
 corners:
 	@status=0; \
-	python3 scripts/check_corners.py signoff/driver.toml signoff/driver.limits.toml build/signoff/driver/spec || status=1; \
+	python3 scripts/check_corners.py signoff/driver.toml signoff/driver.limits.toml build/signoff/driver/spec benches/codes/code_01.spice || status=1; \
 	for code in $(CODES); do \
 		python3 scripts/check_corners.py signoff/codes.toml signoff/codes.toml build/signoff/codes-$$code/spec benches/codes/code_$$code.spice || status=1; \
 	done; \

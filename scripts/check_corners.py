@@ -89,7 +89,7 @@ def main(config, limits, runs, include=None):
 
 
 if __name__ == "__main__":
-    # a variant's runs must also include its own settings file (codes.toml's code_NN.spice)
+    # the runs of a configuration that takes a code must also include its settings file (code_NN.spice)
     if len(sys.argv) not in (4, 5):
         raise SystemExit("usage: check_corners.py CONFIG_TOML LIMITS_TOML RUN_FOLDER [INCLUDED_FILE]")
     sys.exit(main(*sys.argv[1:]))
