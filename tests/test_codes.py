@@ -14,18 +14,24 @@ def settings(code):
 
 
 def test_settings_of_every_code():
-    for code, gain in [("00", 1), ("01", 2), ("10", 4), ("11", 8)]:
+    for code, gain, vin_centre, vout_centre in [("00", 1, 0.35, 0.65), ("01", 2, 0.35, 0.8),
+                                                 ("10", 4, 0.425, 0.8), ("11", 8, 0.4625, 0.8)]:
         values = settings(code)
         assert values["gain"] == gain
         assert values["g1_on"] * 2 + values["g0_on"] == values["code"] == int(code, 2)
-        # the input centred at 0.35 V and the output at 0.8 V
-        assert values["vref_code"] - gain * (0.35 - values["vref_code"]) == pytest.approx(0.8)
+        assert values["vref_code"] == 0.5
+        assert (values["vin_centre"], values["vout_centre"]) == (vin_centre, vout_centre)
+        # the centres lie on vout = vref - G (vin - vref), midway in the swing
+        assert values["vref_code"] - gain * (vin_centre - values["vref_code"]) == pytest.approx(vout_centre)
+        assert (values["vout_low"] + values["vout_high"]) / 2 == pytest.approx(vout_centre)
+        # the settle bench's steps stay inside the swing
+        assert values["vout_high"] - vout_centre == pytest.approx(values["vout_step"])
 
 
 def test_settings_without_a_value_fail(tmp_path):
     path = tmp_path / "code_xx.spice"
     path.write_text(".param code=0 gain=1 g1_on=0 g0_on=0\n.param vref_code=0.575\n")
-    with pytest.raises(MeasureError, match="missing vout_low, vout_high, vout_step"):
+    with pytest.raises(MeasureError, match="missing vin_centre, vout_centre, vout_low, vout_high, vout_step"):
         codes.code_settings(path)
 
 
@@ -64,22 +70,23 @@ def test_loop_level_that_was_not_run_fails(tmp_path):
 
 
 def code_settle_record(path, values, taus, pin_gain=1.0):
-    """The settle deck's steps at one code: 0.8 V, up one step, back, down, back, 4 us each.
+    """The settle deck's steps at one code: its centre, up one step, back, down, back, 4 us each.
 
     The output that the pins ask for moves by pin_gain times the code's step.
     """
     time = np.arange(0, 20e-6, 1e-9)
     gain, step = values["gain"], values["vout_step"]
-    stimulus = np.full(time.size, 0.35)
-    ideal = np.full(time.size, 0.8)
-    output = np.full(time.size, 0.8)
-    asked, level = 0.8, 0.8
+    vin_centre, centre = values["vin_centre"], values["vout_centre"]
+    stimulus = np.full(time.size, vin_centre)
+    ideal = np.full(time.size, centre)
+    output = np.full(time.size, centre)
+    asked, level = centre, centre
     for number, (size, tau) in enumerate(zip([step, -step, -step, step], taus)):
         edge = 4e-6 * (number + 1)
         after = time >= edge
         asked += size
-        target = 0.8 + (asked - 0.8) * pin_gain
-        stimulus[after] = 0.35 - (asked - 0.8) / gain
+        target = centre + (asked - centre) * pin_gain
+        stimulus[after] = vin_centre - (asked - centre) / gain
         ideal[after] = target
         output[after] = level + (target - level) * (1 - np.exp(-(time[after] - edge) / tau))
         level = target
@@ -117,8 +124,8 @@ def swing_record(path, values, offset=0.0, harmonic=0.0):
     phase = 2 * np.pi * 10e3 * time
     amplitude = (values["vout_high"] - values["vout_low"]) / 2
     vref = np.full(time.size, values["vref_code"])
-    vin = 0.35 - amplitude / values["gain"] * np.sin(phase)
-    vout = 0.8 + amplitude * np.sin(phase) + harmonic * np.sin(3 * phase) + offset
+    vin = values["vin_centre"] - amplitude / values["gain"] * np.sin(phase)
+    vout = values["vout_centre"] + amplitude * np.sin(phase) + harmonic * np.sin(3 * phase) + offset
     write_table(path / "swing.txt", "time", time, {"v(vout)": vout, "v(vin)": vin, "v(vref)": vref})
 
 
@@ -133,27 +140,27 @@ def test_swing_figures(tmp_path, capsys):
 
 
 def test_swing_error_uses_the_code_gain(tmp_path):
-    # code 00's record judged with a gain of 2: 3 vref - 2 vin = 1.025 + 0.5 sin against 0.8 + 0.25 sin
+    # code 00's record judged with a gain of 2: 3 vref - 2 vin = 0.8 + 0.5 sin against 0.65 + 0.25 sin
     swing_record(tmp_path, settings("00"))
     error, _, _ = codes.swing_figures(tmp_path, settings("01"))
-    assert error == pytest.approx(0.475, rel=1e-3)
+    assert error == pytest.approx(0.40, rel=1e-3)
 
 
 def change_record(path, taus=(300e-9, 150e-9), stuck=False):
     """The gain-change deck: code 00 until 5 us, 11 until 10 us, 00 to 15 us.
 
-    The pins ramp over 5 ns, and vout starts to move at the start of each ramp, as it does
-    on vref, before the pins cross half their swing.
+    The pins ramp over 5 ns, and vout starts to move at the start of each ramp, before the
+    pins cross half their swing, as the code's gates begin to switch.
     """
     time = np.arange(0, 15e-6, 1e-9)
     pins = 1.8 * (np.clip((time - 5e-6) / 5e-9, 0, 1) - np.clip((time - 10e-6) / 5e-9, 0, 1))
-    high, low = codes.CHANGE_LEVELS["00"], codes.CHANGE_LEVELS["11"]
-    output = np.full(time.size, high)
+    at_00, at_11 = codes.CHANGE_LEVELS["00"], codes.CHANGE_LEVELS["11"]
+    output = np.full(time.size, at_00)
     if not stuck:
-        down = (time >= 5e-6) & (time < 10e-6)
-        output[down] = low + (high - low) * np.exp(-(time[down] - 5e-6) / taus[0])
-        up = time >= 10e-6
-        output[up] = high + (low - high) * np.exp(-(time[up] - 10e-6) / taus[1])
+        held = (time >= 5e-6) & (time < 10e-6)
+        output[held] = at_11 + (at_00 - at_11) * np.exp(-(time[held] - 5e-6) / taus[0])
+        back = time >= 10e-6
+        output[back] = at_00 + (at_11 - at_00) * np.exp(-(time[back] - 10e-6) / taus[1])
     write_table(path / "gain_change.txt", "time", time, {"v(vout)": output, "v(g0)": pins})
 
 
@@ -161,16 +168,18 @@ def test_gain_change_settling(tmp_path, capsys):
     change_record(tmp_path)
     codes.gain_change(tmp_path)
     printed = figures(capsys)
-    step = codes.CHANGE_LEVELS["00"] - codes.CHANGE_LEVELS["11"]
-    assert printed["to_11_ns"][0] == pytest.approx(300 * np.log(step / (0.0005 * 0.30)), rel=0.01)
-    assert printed["to_00_ns"][0] == pytest.approx(150 * np.log(step / (0.0005 * 0.7375)), rel=0.01)
+    # a 0.35 V step into a band of 0.05 % of the level it settles to
+    assert printed["to_11_ns"][0] == pytest.approx(300 * np.log(0.35 / (0.0005 * 0.90)), rel=0.01)
+    assert printed["to_00_ns"][0] == pytest.approx(150 * np.log(0.35 / (0.0005 * 0.55)), rel=0.01)
 
 
 def test_gain_change_refuses_a_stuck_code(tmp_path):
     # the pins toggle but vout stays at code 00's level
     change_record(tmp_path, stuck=True)
-    with pytest.raises(MeasureError, match="output moved 0 V where -0.4375 V was expected"):
+    with pytest.raises(MeasureError, match="V where 0.35 V was expected") as refused:
         codes.change_times(tmp_path)
+    moved = float(str(refused.value).split()[2])
+    assert moved == pytest.approx(0, abs=1e-9)
 
 
 def test_gain_change_refuses_an_unsettled_output(tmp_path):
@@ -183,7 +192,7 @@ def test_gain_change_refuses_an_unsettled_output(tmp_path):
 def test_gain_change_needs_both_changes(tmp_path):
     time = np.arange(0, 15e-6, 1e-9)
     write_table(tmp_path / "gain_change.txt", "time", time,
-                {"v(vout)": np.full(time.size, 0.7375), "v(g0)": np.where(time >= 5e-6, 1.8, 0.0)})
+                {"v(vout)": np.full(time.size, 0.55), "v(g0)": np.where(time >= 5e-6, 1.8, 0.0)})
     with pytest.raises(MeasureError, match="1 changes to 11 and 0 back"):
         codes.change_times(tmp_path)
 
@@ -204,13 +213,13 @@ def test_gain_change_levels(tmp_path, capsys):
 
 
 def test_gain_change_levels_read_a_wrong_gain(tmp_path):
-    # code 11 set to gain -4: vout stops at 0.35 V, 50 mV from the 0.30 V asked
+    # code 11 set to gain -4: vout stops at 0.70 V, 200 mV under the 0.90 V asked
     change_record(tmp_path)
     table = np.loadtxt(tmp_path / "gain_change.txt", skiprows=1)
     time = table[:, 0]
     held = (time >= 5e-6) & (time < 10e-6)
-    table[held, 1] += 0.05 * (1 - np.exp(-(time[held] - 5e-6) / 300e-9))
+    table[held, 1] -= 0.20 * (1 - np.exp(-(time[held] - 5e-6) / 300e-9))
     write_table(tmp_path / "gain_change.txt", "time", time, {"v(vout)": table[:, 1], "v(g0)": table[:, 2]})
     at_11, at_00 = codes.change_levels(tmp_path)
-    assert at_11 == pytest.approx(0.05, rel=1e-3)
+    assert at_11 == pytest.approx(0.20, rel=1e-3)
     assert at_00 == pytest.approx(0, abs=1e-6)
