@@ -230,8 +230,10 @@ namespace eval core {
     net_label inp m2 0 [expr {$inp_pin - 0.25}] 0.5 [expr {$inp_pin + 0.25}] 3
     net_label inn m2 0 [expr {$inn_pin - 0.25}] 0.5 [expr {$inn_pin + 0.25}] 4
     net_label vbp m1 [expr {$width - 0.5}] $vbp_bottom $width [expr {$vbp_bottom + 0.3}] 5
-    net_label pd m2 [expr {$width - 0.5}] $pd_bottom $width [expr {$pd_bottom + 0.36}] 6
-    net_label vout m2 0 $bus_bottom 1.0 $bus_top 7
+    net_label vbpa m2 0 [expr {$vbpa_pin - 0.18}] 0.5 [expr {$vbpa_pin + 0.18}] 6
+    net_label vbpb m2 0 [expr {$vbpb_pin - 0.18}] 0.5 [expr {$vbpb_pin + 0.18}] 7
+    net_label pd m2 [expr {$width - 0.5}] $pd_bottom $width [expr {$pd_bottom + 0.36}] 8
+    net_label vout m2 0 $bus_bottom 1.0 $bus_top 9
 
     # Nets that the benches probe
     net_label v1 m1 $v1_left 20.0 $v1_right 21.0

@@ -10,10 +10,13 @@ namespace eval core {
     variable pair_channel_top [expr {$ytop - 8.5}]
     variable inp_pin [expr {$ytop + 9.35}]
     variable inn_pin [expr {$ybottom - 8.55}]
+    # vbpa and vbpb leave on the west edge above inp, in two metal2 lanes over the vbp bar
+    variable vbpa_pin [expr {$inp_pin + 0.79}]
+    variable vbpb_pin [expr {$inp_pin + 1.39}]
     variable tail_trunk_x1 [expr {$cx - 18.09}]
     variable tail_trunk_x2 [expr {$cx - 17.49}]
 
-    # Mirror rows in the right column, M5 above them under the M7 row
+    # Mirror rows in the right column, the tail row above them under the M7 row
     variable mirror_x 44.6
     variable mirror_low 30.1
     variable mirror_high 46.0
@@ -112,8 +115,15 @@ namespace eval core {
         via1 $x [expr {$ytop + $dy}]
     }
 
-    # Tail trunk over the west side of the ring, joining the rows' tail rails
+    # Tail trunk over the west side of the ring, joining the rows' tail rails, and the ring's
+    # west side contacted all along under it
     rect m2 $tail_trunk_x1 [expr {$ybottom - 4.5}] $tail_trunk_x2 [expr {$ytop + 4.5}]
+    set x [expr {$cx - 17.79}]
+    rect m1 [expr {$x - 0.2}] [expr {$ybottom - 4.5}] [expr {$x + 0.2}] [expr {$ytop + 4.5}]
+    mcon [expr {$x - 0.085}] [expr {$ybottom - 4.4}] [expr {$x + 0.085}] [expr {$ytop + 4.4}]
+    for {set y [expr {$ybottom - 4.2}]} {$y < $ytop + 4.3} {set y [expr {$y + 2.0}]} {
+        via1 $x $y 0.6
+    }
 
     # v1 channel rail from the westmost v1 drain out to the trunk between the columns
     set x [tcl::mathfunc::min {*}$v1_strips]
@@ -200,33 +210,69 @@ namespace eval core {
         via1 [expr {$mirror_x - 1.005}] $y 0.6
     }
 
-    # M5 under the M7 row, in the same well: strips 0 2 4 on tail, 1 3 5 on vdd
-    row m5 pfet_01v8 $xm5 $ym5 top w 10 l 2.2 nf 5
+    # Tail source under the M7 row, in its well: one row of the ten fingers of M5 (a, gate vbp),
+    # M5A (b, gate vbpa) and M5B (c, gate vbpb), with an abutted dummy at each end whose every
+    # terminal is on vdd. The units are interleaved so that each one's centroid sits within a
+    # sixth of a pitch of the row's centre. Strips: vdd at both ends, then tail drains and vdd
+    # sources in turn.
+    variable tail_roles [concat dummy {c a b c a c c b a c} dummy]
+    row m5 pfet_01v8 $xm5 $ym5 top w 10 l 2 nf [llength $tail_roles]
+    set last [llength $tail_roles]
+    variable tail_right [expr {[strip m5 $last] + 0.145}]
+    set nets [strip_nets $tail_roles vdd {dummy vdd a tail b tail c tail}]
     set tail_y [expr {$ytop + 4.0}]
     set vdd_y [expr {$ym5 + 1.4}]
-    rect m2 [expr {$cx + 17.25}] [expr {$tail_y - 0.5}] [expr {$xm5 + 10.6}] [expr {$tail_y + 0.5}]
-    rect m2 [expr {$xm5 + 2.1}] [expr {$vdd_y - 0.75}] [expr {$xm5 + 14.45}] [expr {$vdd_y + 0.75}]
-    foreach k {0 1 2 3 4 5} {
-        set x [expr {$xm5 + 0.145 + $k * 2.49}]
-        if {$k % 2 == 0} {
+    set tails [lsearch -all $nets tail]
+    rect m2 [expr {$cx + 17.25}] [expr {$tail_y - 0.5}] [expr {[strip m5 [lindex $tails end]] + 0.4}] [expr {$tail_y + 0.5}]
+    rect m2 [expr {[strip m5 0] - 0.3}] [expr {$vdd_y - 0.75}] [expr {$tail_right + 1.71}] [expr {$vdd_y + 0.75}]
+    for {set k 0} {$k <= $last} {incr k} {
+        set x [strip m5 $k]
+        if {[lindex $nets $k] eq "tail"} {
             via1 $x $tail_y 0.8
         } else {
             via1 $x $vdd_y 1.2
         }
     }
+    tie_gate m5 0 0
+    tie_gate m5 [expr {$last - 1}] $last
 
-    # Pair well ring onto M5's vdd strap, across the gap east of the ring
-    set x [expr {$cx + 17.79}]
-    mcon [expr {$x - 0.085}] [expr {$vdd_y - 0.3}] [expr {$x + 0.085}] [expr {$vdd_y + 0.3}]
-    via1 $x $vdd_y
-    rect m2 [expr {$x - 0.3}] [expr {$vdd_y - 0.75}] [expr {$xm5 + 2.1}] [expr {$vdd_y + 0.75}]
+    # Gates of M5A and M5B: vbpb through a via on the gate contact onto a metal2 bar just
+    # under it, vbpa down a metal1 stub over the channel onto a metal2 bar lower down. Both bars
+    # turn up west of the row and run to the west edge over the vbp bar, vbpa in the lower lane.
+    # M5's gates join the vbp bar above (see stage2.tcl).
+    lassign [row_get m5 pad] p q
+    set y_vbpb [expr {$q - 0.215}]
+    set y_vbpa [expr {$y_vbpb - 0.585}]
+    set lane_end [dict create vbpa 0 vbpb 0]
+    foreach j [lsearch -all -regexp $tail_roles {^[bc]$}] {
+        set x [gate m5 $j]
+        if {[lindex $tail_roles $j] eq "b"} {
+            set net vbpa
+            rect m1 [expr {$x - 0.215}] [expr {$y_vbpa - 0.215}] [expr {$x + 0.215}] $p
+        } else {
+            set net vbpb
+            rect m1 [expr {$x - 0.215}] [expr {$y_vbpb - 0.215}] [expr {$x + 0.215}] $q
+        }
+        via1 $x [set y_$net]
+        dict set lane_end $net [expr {max([dict get $lane_end $net], $x + 0.2)}]
+    }
+    foreach net {vbpa vbpb} jog [list [expr {$xm5 - 1.5}] [expr {$xm5 - 0.55}]] {
+        set y [set y_$net]
+        set lane [set ${net}_pin]
+        rect m2 $jog [expr {$y - 0.185}] [dict get $lane_end $net] [expr {$y + 0.185}]
+        rect m2 $jog [expr {$y - 0.185}] [expr {$jog + 0.37}] [expr {$lane + 0.18}]
+        rect m2 0 [expr {$lane - 0.18}] [expr {$jog + 0.37}] [expr {$lane + 0.18}]
+    }
 
-    # M5 well tap and the vdd riser through the M7 row
-    tap_strip nsd nsc [expr {$xm5 + 13.2}] [expr {$ym5 + 0.15}] [expr {$xm5 + 13.61}] [expr {$ym5 + 9.85}]
-    mcon [expr {$xm5 + 13.32}] [expr {$vdd_y - 0.3}] [expr {$xm5 + 13.49}] [expr {$vdd_y + 0.3}]
-    via1 [expr {$xm5 + 13.405}] $vdd_y 0.6
-    rect nwell [expr {$xm5 - 0.4}] [expr {$ym5 - 0.45}] [expr {$xm5 + 14.0}] 73.7
-    via2 [expr {$xm5 + 14.15}] $vdd_y 1.0 0.3
-    rect m3 [expr {$xm5 + 13.95}] $vdd_y [expr {$xm5 + 14.35}] 85.3
-    via2 [expr {$xm5 + 14.15}] 84.9 0.8 0.3
+    # Well taps at both ends of the row, onto the vdd strap, and the vdd riser through the M7 row
+    foreach x [list [expr {$xm5 - 0.87}] [expr {$tail_right + 0.46}]] {
+        tap_strip nsd nsc $x [expr {$ym5 + 0.15}] [expr {$x + 0.41}] [expr {$ym5 + 9.85}]
+        mcon [expr {$x + 0.12}] [expr {$vdd_y - 0.3}] [expr {$x + 0.29}] [expr {$vdd_y + 0.3}]
+        via1 [expr {$x + 0.205}] $vdd_y 0.6
+    }
+    rect m2 [expr {$xm5 - 0.97}] [expr {$vdd_y - 0.75}] [expr {$xm5 + 0.1}] [expr {$vdd_y + 0.75}]
+    rect nwell [expr {$xm5 - 1.07}] [expr {$ym5 - 0.45}] [expr {$tail_right + 1.26}] 73.7
+    via2 [expr {$tail_right + 1.41}] $vdd_y 1.0 0.3
+    rect m3 [expr {$tail_right + 1.21}] $vdd_y [expr {$tail_right + 1.61}] 85.3
+    via2 [expr {$tail_right + 1.41}] 84.9 0.8 0.3
 }

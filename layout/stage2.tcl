@@ -53,8 +53,13 @@ namespace eval core {
     tie_gate m7 0 0
     tie_gate m7 [expr {$last - 1}] $last
 
-    # vbp bar below, over M5's gates and out to the east edge
-    rect m1 [expr {$xm5 + 0.3}] $vbp_bottom $width [expr {$p - 0.165}]
+    # vbp: the gate bar reaches down to M5's gates in the tail row, and a bar below it
+    # runs from the row's east end out to the east edge
+    foreach j [lsearch -all $tail_roles a] {
+        lassign [pad_x m5 $j] a b
+        rect m1 $a [lindex [row_get m5 pad] 1] $b [expr {$p - 0.165}]
+    }
+    rect m1 [expr {$tail_right + 0.2}] $vbp_bottom $width [expr {$p - 0.165}]
 
     # M6 row: sources down into the vss rail, drains onto the vout bus, gates up to the v1 bar
     set nets [strip_nets $m6_roles vss {dummy vss m6 vout m11 vr}]
