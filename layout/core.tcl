@@ -218,11 +218,9 @@ namespace eval core {
         via1 82.95 $y 0.6
     }
 
-    # Substrate ring of the pair to vss, down the left edge
+    # Substrate ring of the pair to vss, down the left edge onto its bottom bar
     rect m1 0 0 0.4 36.8
-    rect m1 0 36.4 4.6 36.8
-    rect m1 3.4 36.4 4.6 37.35
-    mcon 3.6 37.12 4.4 37.29
+    rect m1 0 36.4 3.2 36.8
 
     # Ports, in the order of the schematic
     net_label vdd m2 0 $vdd_bottom $width $height 1

@@ -29,17 +29,14 @@ namespace eval core {
 
     # The generator centres each finger outline with its gate contact,
     # so with contacts on one side only the diffusion sits 0.18 um off
-    # the origin. Pair rows are placed by diffusion centre.
-    set pair_rows {w 15 l 3 guard 0}
-    device pair_top $cx [expr {$ytop + 0.18}] pfet_01v8_lvt {*}$pair_rows nf 8 topc 1 botc 0
-    device pair_bottom $cx [expr {$ybottom - 0.18}] pfet_01v8_lvt {*}$pair_rows nf 8 topc 0 botc 1
-    foreach side {-1 1} tag {left right} {
-        set x [expr {$cx + $side * 15.395}]
-        device dummy_top_$tag $x [expr {$ytop + 0.18}] pfet_01v8_lvt {*}$pair_rows nf 1 topc 1 botc 0
-        device dummy_bottom_$tag $x [expr {$ybottom - 0.18}] pfet_01v8_lvt {*}$pair_rows nf 1 topc 0 botc 1
-    }
+    # the origin. Pair rows are placed by diffusion centre. Each row is
+    # ten fingers on one diffusion: the eight of the quad and an abutted
+    # dummy at each end.
+    set pair_rows {w 15 l 3 guard 0 nf 10}
+    device pair_top $cx [expr {$ytop + 0.18}] pfet_01v8_lvt {*}$pair_rows topc 1 botc 0
+    device pair_bottom $cx [expr {$ybottom - 0.18}] pfet_01v8_lvt {*}$pair_rows topc 0 botc 1
 
-    # Pair well on vdd with its tap ring and the tap strip between the rows,
+    # Pair well on tail with its tap ring and the tap strip between the rows,
     # then the substrate ring outside the well
     rect nwell [expr {$cx - 18.2}] [expr {$ybottom - 8.75}] [expr {$cx + 18.2}] [expr {$ytop + 8.75}]
     ring nsd nsc [expr {$cx - 17.995}] [expr {$ybottom - 8.56}] [expr {$cx + 17.995}] [expr {$ytop + 8.56}]
@@ -48,27 +45,45 @@ namespace eval core {
     rect nsc [expr {$cx - 17.495}] [expr {$ytop - 8.19}] [expr {$cx + 17.495}] [expr {$ytop - 8.02}]
     ring psd psc [expr {$cx - 19.11}] [expr {$ybottom - 9.66}] [expr {$cx + 19.11}] [expr {$ytop + 9.66}]
 
-    # Pair rows: quad A B B A over B A A B, A = M1, B = M2
+    # Pair rows: quad A B B A over B A A B, A = M1, B = M2, between dummies D whose every
+    # terminal is on tail, so both rows end in tail strips
     set pitch 3.29
     set v1_strips {}
-    set pair_row(top) [list $ytop 1 {tail mirror tail v1 tail v1 tail mirror tail} \
-                      {inn inn inp inp inp inp inn inn}]
-    set pair_row(bottom) [list $ybottom -1 {tail v1 tail mirror tail mirror tail v1 tail} \
-                         {inp inp inn inn inn inn inp inp}]
+    set pair_row(top) [list $ytop 1 {tail tail mirror tail v1 tail v1 tail mirror tail tail} \
+                      {tail inn inn inp inp inp inp inn inn tail}]
+    set pair_row(bottom) [list $ybottom -1 {tail tail v1 tail mirror tail mirror tail v1 tail tail} \
+                         {tail inp inp inn inn inn inn inp inp tail}]
+    set p_ring [dict create]
     foreach r {top bottom} {
         lassign $pair_row($r) y s strips gates
 
-        # Gate rails over the ring, inn nearer than inp
+        # Gate rails over the ring, inn nearer than inp; each dummy's gate contact is tied to
+        # the outer strip and, with several contacts, to the well ring's side beyond it
         foreach net {inn inp} {
             set rail($net) [expr {$y + $s * [dict get $gate_rail $net]}]
         }
-        for {set j 0} {$j < 8} {incr j} {
-            set x [expr {$cx + ($j - 3.5) * $pitch}]
+        set inp_stubs {}
+        for {set j 0} {$j < 10} {incr j} {
+            set x [expr {$cx + ($j - 4.5) * $pitch}]
             set net [lindex $gates $j]
+            if {$net eq "tail"} {
+                set a [expr {$x - 1.48}]
+                set b [expr {$x + 1.48}]
+                set outer [expr {$cx + ($j == 0 ? -5 : 5) * $pitch}]
+                rect m1 [expr {min($a, $outer - 0.115)}] [expr {$y + $s * 7.705}] [expr {max($b, $outer + 0.115)}] [expr {$y + $s * 7.935}]
+                rect m1 [expr {$outer - 0.115}] [expr {$y + $s * 7.4}] [expr {$outer + 0.115}] [expr {$y + $s * 7.935}]
+                rect m1 $a [expr {$y + $s * 7.705}] $b [expr {$y + $s * 8.5}]
+                mcon [expr {$a + 0.1}] [expr {$y + $s * 8.27}] [expr {$b - 0.1}] [expr {$y + $s * 8.44}]
+                continue
+            }
             rect m1 [expr {$x - 0.15}] [expr {$y + $s * 7.705}] [expr {$x + 0.15}] [expr {$rail($net) + $s * 0.25}]
             via1 $x $rail($net)
             set reach($net) $x
+            if {$net eq "inp"} {
+                lappend inp_stubs $x
+            }
         }
+        dict set p_ring $r $inp_stubs
         foreach net {inn inp} {
             rect m2 0 [expr {$rail($net) - 0.25}] [expr {$reach($net) + 0.25}] [expr {$rail($net) + 0.25}]
         }
@@ -78,8 +93,8 @@ namespace eval core {
         set mirror_y [expr {$y - $s * 1.0}]
         rect m2 $tail_trunk_x1 [expr {$tail_y - 0.5}] [expr {$cx + 17.25}] [expr {$tail_y + 0.5}]
         set first_mirror ""
-        for {set k 0} {$k < 9} {incr k} {
-            set x [expr {$cx + ($k - 4) * $pitch}]
+        for {set k 0} {$k < 11} {incr k} {
+            set x [expr {$cx + ($k - 5) * $pitch}]
             switch [lindex $strips $k] {
                 tail {via1 $x $tail_y 0.9}
                 mirror {
@@ -96,14 +111,6 @@ namespace eval core {
             }
         }
         rect m2 [expr {$first_mirror - 0.2}] [expr {$mirror_y - 0.25}] [expr {$mirror_join + 0.25}] [expr {$mirror_y + 0.25}]
-
-        # Dummies: gate tied to the outer strip, both strips on tail
-        foreach side {-1 1} {
-            set x [expr {$cx + $side * 15.395}]
-            rect m1 [expr {$x + $side * 1.3}] [expr {$y + $s * 7.3}] [expr {$x + $side * 1.76}] [expr {$y + $s * 7.935}]
-            via1 [expr {$x - 1.645}] $tail_y 0.9
-            via1 [expr {$x + 1.645}] $tail_y 0.9
-        }
     }
 
     # Gate links at the left edge
@@ -123,6 +130,52 @@ namespace eval core {
     mcon [expr {$x - 0.085}] [expr {$ybottom - 4.4}] [expr {$x + 0.085}] [expr {$ytop + 4.4}]
     for {set y [expr {$ybottom - 4.2}]} {$y < $ytop + 4.3} {set y [expr {$y + 2.0}]} {
         via1 $x $y 0.6
+    }
+
+    # The ring's east side contacted all along, in two pieces either side of the v1 channel,
+    # onto the rows' tail rails; the lower row's rail reaches east for it
+    set x [expr {$cx + 17.79}]
+    rect m2 [expr {$cx + 17.25}] [expr {$ybottom - 4.5}] [expr {$x + 0.3}] [expr {$ybottom - 3.5}]
+    foreach {lo hi} [list [expr {$ybottom - 8.4}] [expr {$ytop - 9.0}] [expr {$ytop - 8.2}] [expr {$ytop + 8.4}]] {
+        rect m1 [expr {$x - 0.2}] $lo [expr {$x + 0.2}] $hi
+        mcon [expr {$x - 0.085}] [expr {$lo + 0.1}] [expr {$x + 0.085}] [expr {$hi - 0.1}]
+    }
+    via1 $x [expr {$ybottom - 4.0}] 0.8
+    via1 $x [expr {$ytop + 4.0}] 0.8
+
+    # Substrate ring to vss on every side: metal1 along the west and east sides (the east in
+    # two pieces either side of the v1 channel), a bar under the bottom side and one over the
+    # top side, each with teeth contacted onto the ring between the inp gate stubs that cross it.
+    # The bottom bar joins the vss strap down the west edge.
+    set west [expr {$cx - 19.11}]
+    set east [expr {$cx + 19.11}]
+    set low [expr {$ybottom - 9.66}]
+    set high [expr {$ytop + 9.66}]
+    rect m1 $west 36.4 [expr {$east + 0.2}] 36.8
+    rect m1 $west 73.05 [expr {$east + 0.2}] 73.35
+    set x [expr {$west + 0.205}]
+    rect m1 [expr {$x - 0.2}] 36.4 [expr {$x + 0.2}] 73.35
+    mcon [expr {$x - 0.085}] [expr {$low + 0.5}] [expr {$x + 0.085}] [expr {$high - 0.5}]
+    set x [expr {$east - 0.205}]
+    foreach {lo hi} [list 36.4 [expr {$ytop - 9.0}] [expr {$ytop - 8.3}] 73.35] {
+        rect m1 [expr {$x - 0.2}] $lo [expr {$x + 0.2}] $hi
+        mcon [expr {$x - 0.085}] [expr {max($lo, $low + 0.5)}] [expr {$x + 0.085}] [expr {min($hi, $high - 0.5)}]
+    }
+    foreach r {bottom top} {
+        if {$r eq "bottom"} {
+            set bar [list 36.4 [expr {$low + 0.35}]]
+            set cut [list [expr {$low + 0.12}] [expr {$low + 0.29}]]
+        } else {
+            set bar [list [expr {$high - 0.35}] 73.35]
+            set cut [list [expr {$high - 0.29}] [expr {$high - 0.12}]]
+        }
+        set a $west
+        foreach x [concat [dict get $p_ring $r] [expr {$east + 0.33}]] {
+            set b [expr {$x - 0.33}]
+            rect m1 $a {*}[lrange $bar 0 0] $b {*}[lrange $bar 1 1]
+            mcon [expr {max($a, $west + 0.5) + 0.05}] [lindex $cut 0] [expr {min($b, $east - 0.5) - 0.05}] [lindex $cut 1]
+            set a [expr {$x + 0.33}]
+        }
     }
 
     # v1 channel rail from the westmost v1 drain out to the trunk between the columns
