@@ -4,6 +4,7 @@ from scipy.optimize import least_squares, lsq_linear
 
 from .settling import input_edges
 from .spicedata import MeasureError
+from .model.parameters import segment_capacitance
 from .tracking import stage_admittances, stage_elements
 
 # The loop returns about 0.08 A/V at the output node at low frequency, so 0.5 nA of
@@ -422,45 +423,60 @@ def string_resistances(runs, tap):
     return segments, ron
 
 
-def gain_network(frequency, runs, segments, ron, tap, misfit=NETWORK_MISFIT,
+def gain_network(frequency, runs, segments, ron, tap, units, misfit=NETWORK_MISFIT,
                  resistive_misfit=NETWORK_RESISTIVE_MISFIT):
     """The gain network's capacitances from its AC runs at one frequency.
 
     Each run drives one port and maps the ports and taps to their complex
     voltages and the ports to the currents into the network ("i_vin", ...). With the segments and the switch known, every port and tap
     balances its currents, and the capacitances are those that balance the
-    imaginary parts best, none negative: each tap's lead capacitor to vout and its
-    own to ground, and inn's, vout's and vin's to ground. What is left of the
+    imaginary parts best, none negative: the string's own capacitance per unit
+    (`units` of each segment, spread as segment_capacitance gives), each tap's lead
+    capacitor to vout and its own to ground, and inn's, vout's and vin's to ground. What is left of the
     imaginary parts must stay under `misfit` of the capacitive currents, and of
     the real parts under `resistive_misfit` of the port currents.
     """
     omega = 2 * np.pi * float(frequency)
-    names = ([f"lead_{name}" for name in STRING_TAPS] + [f"c_{name}" for name in STRING_TAPS]
+    names = (["c_unit"] + [f"lead_{name}" for name in STRING_TAPS] + [f"c_{name}" for name in STRING_TAPS]
              + ["c_inn", "c_out", "c_vin"])
+    string = ["vin", *STRING_TAPS, "vout"]
+    shares = [segment_capacitance(count) for count in units]
     column = {name: number for number, name in enumerate(names)}
     rows, targets, ports = [], [], []
     for run in runs:
         v = {name: complex(run[name]) for name in ["vin", *STRING_TAPS, "vout", "inn"]}
-        string = ["vin", *STRING_TAPS, "vout"]
         along = [(v[string[k]] - v[string[k + 1]]) / segments[k] for k in range(len(segments))]
         switch = (v[STRING_TAPS[tap]] - v["inn"]) / ron
         ports += [complex(run[f"i_{name}"]) for name in NETWORK_PORTS]
 
+        # the string's own charge at a node per unit capacitance
+        def own_string(node):
+            charge = 0j
+            for number, (near, far, across) in enumerate(shares):
+                a, b = string[number], string[number + 1]
+                if node == a:
+                    charge += near * v[a] + across * (v[a] - v[b])
+                if node == b:
+                    charge += far * v[b] + across * (v[b] - v[a])
+            return charge
+
         # capacitive current that each node must carry, and its terms in the unknowns
-        def balance(known, terms):
+        def balance(known, terms, node=None):
             row = np.zeros(len(names), complex)
+            if node is not None:
+                row[column["c_unit"]] += 1j * omega * own_string(node)
             for name, voltage in terms:
                 row[column[name]] += 1j * omega * voltage
             rows.append(row)
             targets.append(known)
 
-        balance(complex(run["i_vin"]) - along[0], [("c_vin", v["vin"])])
+        balance(complex(run["i_vin"]) - along[0], [("c_vin", v["vin"])], "vin")
         balance(complex(run["i_inn"]) + switch, [("c_inn", v["inn"])])
         balance(complex(run["i_vout"]) + along[-1],
-                [("c_out", v["vout"])] + [(f"lead_{name}", v["vout"] - v[name]) for name in STRING_TAPS])
+                [("c_out", v["vout"])] + [(f"lead_{name}", v["vout"] - v[name]) for name in STRING_TAPS], "vout")
         for number, name in enumerate(STRING_TAPS):
             known = along[number] - along[number + 1] - (switch if number == tap else 0.0)
-            balance(known, [(f"c_{name}", v[name]), (f"lead_{name}", v[name] - v["vout"])])
+            balance(known, [(f"c_{name}", v[name]), (f"lead_{name}", v[name] - v["vout"])], name)
     matrix = np.array(rows)
     target = np.array(targets)
     scale = 1e-15

@@ -198,12 +198,13 @@ def block_runs(simulator, folder, journal, settings, full):
     swept = [network_run(folder / f"network_dc_{port}.txt") for port in NETWORK_SOURCES]
     segments, ron = blockfit.string_resistances(swept, tap)
     driven = [network_run(folder / f"network_ac_{port}.txt", complex_values=True) for port in NETWORK_SOURCES]
-    capacitances = blockfit.gain_network(NETWORK_FREQUENCY, driven, segments, ron, tap)
+    capacitances = blockfit.gain_network(NETWORK_FREQUENCY, driven, segments, ron, tap, STRING_UNITS)
     network.update(segments=segments, ron=ron, lead=[capacitances[f"lead_{name}"] for name in model.TAPS],
                    c_tap=[capacitances[f"c_{name}"] for name in model.TAPS], c_inn=capacitances["c_inn"],
-                   c_out=capacitances["c_out"], res_vc1=0.0, res_vc2=0.0)
+                   c_out=capacitances["c_out"], c_unit=capacitances["c_unit"], res_vc1=0.0, res_vc2=0.0)
     measured.update(network_misfit=capacitances["misfit"], c_vin=capacitances["c_vin"])
-    journal(f"network: segments (kOhm) {' '.join(f'{value / 1e3:.4g}' for value in segments)}, switch "
+    journal(f"network: segments (kOhm) {' '.join(f'{value / 1e3:.4g}' for value in segments)}, string "
+            f"{capacitances['c_unit'] * 1e15:.4g} fF a unit, switch "
             f"{ron:.4g} Ohm, leads (fF) {' '.join(f'{value * 1e15:.4g}' for value in network['lead'])}, "
             f"taps (fF) {' '.join(f'{value * 1e15:.4g}' for value in network['c_tap'])}, inn "
             f"{network['c_inn'] * 1e15:.4g} fF, vout {network['c_out'] * 1e15:.4g} fF, misfit "

@@ -266,6 +266,7 @@ ELEMENTS = {"lead_t11": 34e-15, "lead_t10": 35e-15, "lead_t01": 33e-15, "lead_t0
             "c_t11": 24e-15, "c_t10": 27e-15, "c_t01": 35e-15, "c_t00": 79e-15,
             "c_inn": 35e-15, "c_out": 59e-15, "c_vin": 10e-15}
 TAPS = ["t11", "t10", "t01", "t00"]
+UNITS = [5, 4, 6, 7.5, 22.5]
 
 
 def string_network(ports, tap, s, segments=SEGMENTS, ron=360.0, elements=ELEMENTS):
@@ -329,20 +330,97 @@ def test_string_resistances_refuse_a_leak():
 
 @pytest.mark.parametrize("tap", range(4))
 def test_gain_network_capacitances_recovered(tap):
-    found = blockfit.gain_network(1e6, ac_runs(tap), SEGMENTS, 360.0, tap)
+    found = blockfit.gain_network(1e6, ac_runs(tap), SEGMENTS, 360.0, tap, UNITS)
     for name, value in ELEMENTS.items():
         assert found[name] == pytest.approx(value, rel=1e-6, abs=0), name
+    assert found["c_unit"] == pytest.approx(0.0, abs=1e-21)
     assert found["misfit"] < 1e-6
+
+
+def unit_ladder(ports, tap, s, c_unit, unit=SEGMENTS[0] / 5, ron=360.0, elements=ELEMENTS):
+    """The network drawn unit by unit: each unit a resistor with half its capacitance at each end.
+
+    Segments of 5, 4, 6, 7.5 and 22.5 units, the half units as two units in parallel at the vout
+    end of their segment; the lumped elements of ELEMENTS sit on the taps and ports as before.
+    """
+    pieces = []
+    for segment, count in enumerate(UNITS):
+        whole = int(count)
+        pieces += [(segment, unit, c_unit / 2)] * whole
+        if count != whole:
+            pieces.append((segment, unit / 2, c_unit))
+    nodes = len(pieces) - 1
+    taps_at = [max(k for k, piece in enumerate(pieces[:-1]) if piece[0] == segment) for segment in range(4)]
+    conductance = np.zeros((nodes, nodes), complex)
+    drive = np.zeros(nodes, complex)
+
+    def stamp(a, b, admittance, far=0.0):
+        # a, b are node numbers or None for a port held at `far`
+        for x, y in ((a, b), (b, a)):
+            if x is not None:
+                conductance[x, x] += admittance
+                if y is not None:
+                    conductance[x, y] -= admittance
+                else:
+                    drive[x] += admittance * far
+
+    for k, (_, resistance, cap) in enumerate(pieces):
+        left = k - 1 if k > 0 else None
+        right = k if k < nodes else None
+        far = ports["vin"] if left is None else ports["vout"]
+        stamp(left, right, 1 / resistance, far)
+        for node in (left, right):
+            if node is not None:
+                conductance[node, node] += s * cap
+    for number, name in enumerate(TAPS):
+        node = taps_at[number]
+        conductance[node, node] += s * (elements[f"c_{name}"] + elements[f"lead_{name}"])
+        drive[node] += s * elements[f"lead_{name}"] * ports["vout"]
+    conductance[taps_at[tap], taps_at[tap]] += 1 / ron
+    drive[taps_at[tap]] += ports["inn"] / ron
+    levels = np.linalg.solve(conductance, drive)
+    taps = {name: levels[taps_at[number]] for number, name in enumerate(TAPS)}
+    first, last = pieces[0], pieces[-1]
+    record = dict(ports, **taps)
+    record["i_vin"] = ((ports["vin"] - levels[0]) / first[1] + s * (first[2] + elements["c_vin"]) * ports["vin"])
+    record["i_inn"] = (ports["inn"] - taps[TAPS[tap]]) / ron + s * elements["c_inn"] * ports["inn"]
+    record["i_vout"] = ((ports["vout"] - levels[-1]) / last[1] + s * (last[2] + elements["c_out"]) * ports["vout"]
+                        + sum(s * elements[f"lead_{name}"] * (ports["vout"] - taps[name]) for name in TAPS))
+    return record
+
+
+@pytest.mark.parametrize("tap", [0, 3])
+def test_gain_network_string_capacitance_recovered(tap):
+    # 20 fF a unit, spread unit by unit, read at 100 kHz where the chain is first order
+    s = 2j * np.pi * 1e5
+    runs = [unit_ladder({port: 1.0 if port == driven else 0.0 for port in ("vin", "inn", "vout")}, tap, s, 20e-15)
+            for driven in ("vin", "inn", "vout")]
+    found = blockfit.gain_network(1e5, runs, [SEGMENTS[0] / 5 * count for count in UNITS], 360.0, tap, UNITS)
+    assert found["c_unit"] == pytest.approx(20e-15, rel=1e-3)
+    for name in ("lead_t00", "c_t00", "c_inn"):
+        assert found[name] == pytest.approx(ELEMENTS[name], rel=1e-2, abs=0.2e-15), name
+    assert found["misfit"] < 1e-3
+
+
+def test_gain_network_with_the_wrong_units_leaves_the_string_unexplained():
+    # the same ladder fitted as if every segment were one unit
+    s = 2j * np.pi * 1e5
+    runs = [unit_ladder({port: 1.0 if port == driven else 0.0 for port in ("vin", "inn", "vout")}, 0, s, 40e-15)
+            for driven in ("vin", "inn", "vout")]
+    found = blockfit.gain_network(1e5, runs, [SEGMENTS[0] / 5 * count for count in UNITS], 360.0, 0, UNITS)
+    assert found["misfit"] < 1e-3
+    with pytest.raises(MeasureError, match="unexplained"):
+        blockfit.gain_network(1e5, runs, [SEGMENTS[0] / 5 * count for count in UNITS], 360.0, 0, [1] * 5)
 
 
 def test_gain_network_with_the_switch_on_the_wrong_tap_fails():
     with pytest.raises(MeasureError, match="unexplained"):
-        blockfit.gain_network(1e6, ac_runs(2), SEGMENTS, 360.0, 1)
+        blockfit.gain_network(1e6, ac_runs(2), SEGMENTS, 360.0, 1, UNITS)
 
 
 def test_gain_network_with_a_stray_switch_resistance_fails():
     with pytest.raises(MeasureError, match="resistances leave"):
-        blockfit.gain_network(1e6, ac_runs(2), SEGMENTS, 400.0, 2)
+        blockfit.gain_network(1e6, ac_runs(2), SEGMENTS, 400.0, 2, UNITS)
 
 
 def test_gain_network_with_a_capacitor_it_does_not_hold_fails():
@@ -355,7 +433,7 @@ def test_gain_network_with_a_capacitor_it_does_not_hold_fails():
         run["i_vout"] = run["i_vout"] + current
         run["i_inn"] = run["i_inn"] - current
     with pytest.raises(MeasureError, match="unexplained"):
-        blockfit.gain_network(1e6, runs, SEGMENTS, 360.0, 2)
+        blockfit.gain_network(1e6, runs, SEGMENTS, 360.0, 2, UNITS)
 
 
 def test_input_capacitance():
@@ -465,13 +543,16 @@ def test_bias_line_of_the_wrong_sign_fails():
 
 # The gain code from signoff's header
 
-def code_file(tmp_path, code, vref=None):
+def code_file(tmp_path, code, vref=0.5, vin_centre=None):
+    # typed-in windows of the four codes about the 0.5 V reference
     gain = 2 ** code
-    vref = (0.8 + 0.35 * gain) / (1 + gain) if vref is None else vref
-    low, high = (0.55, 1.05) if code == 0 else (0.3, 1.3)
+    low, high = (0.4, 0.9) if code == 0 else (0.3, 1.3)
+    vout_centre = (low + high) / 2
+    vin_centre = {0: 0.35, 1: 0.35, 2: 0.425, 3: 0.4625}[code] if vin_centre is None else vin_centre
     path = tmp_path / f"code_{code:02b}.spice"
     path.write_text(f"* gain code {code:02b}\n.param code={code} gain={gain} g1_on={code >> 1} g0_on={code & 1}\n"
-                    f".param vref_code={vref:.6g}\n.param vout_low={low} vout_high={high} vout_step={(high - low) / 2}\n")
+                    f".param vref_code={vref:.6g} vin_centre={vin_centre} vout_centre={vout_centre}\n"
+                    f".param vout_low={low} vout_high={high} vout_step={(high - low) / 2}\n")
     return path
 
 
@@ -500,5 +581,10 @@ def test_header_with_two_codes_is_refused(tmp_path):
 
 
 def test_code_file_with_a_stray_reference_is_refused(tmp_path):
-    with pytest.raises(MeasureError, match="vref_code is 0.5"):
-        modelbench.header_settings(header_with(tmp_path, code_file(tmp_path, 2, vref=0.5)))
+    with pytest.raises(MeasureError, match="vref_code is 0.44"):
+        modelbench.header_settings(header_with(tmp_path, code_file(tmp_path, 2, vref=0.44)))
+
+
+def test_code_file_with_an_input_off_its_window_is_refused(tmp_path):
+    with pytest.raises(MeasureError, match="vin_centre is 0.35"):
+        modelbench.header_settings(header_with(tmp_path, code_file(tmp_path, 3, vin_centre=0.35)))

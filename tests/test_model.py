@@ -26,7 +26,7 @@ def network(code=1, lead=(0.1e-12, 0.2e-12, 0.4e-12, 0.8e-12), c_tap=(10e-15,) *
     low, high = (0.4, 0.9) if code == 0 else (0.3, 1.3)
     vout_q = (low + high) / 2
     return {"code": code, "gain": 2 ** code, "segments": [UNIT * units for units in UNITS], "units": UNITS,
-            "lead": list(lead), "c_tap": list(c_tap), "ron": 1.5e3, "c_inn": 0.03e-12, "c_inn_pair": 0.27e-12,
+            "lead": list(lead), "c_tap": list(c_tap), "ron": 1.5e3, "c_unit": 0.0, "c_inn": 0.03e-12, "c_inn_pair": 0.27e-12,
             "c_out": 0.05e-12, "res_vc1": 0.0, "res_vc2": 0.0, "rs": 100.0, "r_vref": 1000.0,
             "cload": 10e-12, "vin_q": VREF - (vout_q - VREF) / 2 ** code, "vout_q": vout_q, "vref": VREF,
             "vout_low": low, "vout_high": high,

@@ -3,7 +3,7 @@ import numpy as np
 from scipy.integrate import solve_ivp
 
 from .laws import FirstStage, GateDrain, Nulling, OutputStage
-from .parameters import TAPS, ModelError, selected_tap, validate
+from .parameters import TAPS, ModelError, segment_capacitance, selected_tap, validate
 
 STATES = ["vinn", "vm", "v1", "vc", "vout", "vbp", *TAPS]
 INN, DELAY, V1, VC, VOUT, VBP = range(6)
@@ -108,15 +108,35 @@ class Driver:
         gate = 0.0 if gate_on_drive else n["c_inn_pair"]
         c_out = o["c2"] + n["cload"] + n["c_out"]
         leads = sum(lead * (vout - tap) for lead, tap in zip(n["lead"], taps))
+        string = self.string_charges(taps, vout)
         return np.array([
             (n["c_inn"] + gate) * vinn,
             o["tau1"] * vm,
             o["c1"] * u + self.gate_drain.capacitance_charge(vout, u),
             o["cc"] * (uc - vout),
-            c_out * vout + leads + o["cc"] * (vout - uc) + o["cdg"] * (vout - u) + o["cbo"] * (vout - vb),
+            c_out * vout + leads + o["cc"] * (vout - uc) + o["cdg"] * (vout - u) + o["cbo"] * (vout - vb)
+            + string[-1],
             o["cbp"] * vb + o["cbo"] * (vb - vout),
-            *[own * tap + lead * (tap - vout) for own, lead, tap in zip(n["c_tap"], n["lead"], taps)],
+            *[own * tap + lead * (tap - vout) + held
+              for own, lead, tap, held in zip(n["c_tap"], n["lead"], taps, string[1:-1])],
         ])
+
+    def string_charges(self, taps, vout):
+        """The string's own charge at vin, each tap and vout.
+
+        vin's side is taken as the source's level held still: the first segment's
+        capacitance across it then acts on t11 as a capacitance to ground, which is
+        exact for the loop and leaves out a few femtofarads of feed from the input.
+        """
+        n = self.n
+        ends = [0.0, *taps, vout]
+        charges = [0.0] * len(ends)
+        for number, units in enumerate(n["units"]):
+            near, far, across = segment_capacitance(units)
+            a, b = ends[number], ends[number + 1]
+            charges[number] = charges[number] + n["c_unit"] * (near * a + across * (a - b))
+            charges[number + 1] = charges[number + 1] + n["c_unit"] * (far * b + across * (b - a))
+        return charges
 
     # Derivatives by complex step
 

@@ -17,7 +17,7 @@ SCALARS = {
     "gate_drain": {"center": "V", "half_span": "V"},
     "nulling": {"s_span": "V", "d_span": "V"},
     "network": {
-        "code": "1", "gain": "1", "ron": "ohm", "c_inn": "F", "c_inn_pair": "F", "c_out": "F",
+        "code": "1", "gain": "1", "ron": "ohm", "c_unit": "F", "c_inn": "F", "c_inn_pair": "F", "c_out": "F",
         "res_vc1": "1/V", "res_vc2": "1/V^2", "rs": "ohm", "r_vref": "ohm",
         "cload": "F", "vin_q": "V", "vout_q": "V", "vref": "V", "vout_low": "V", "vout_high": "V", "vout_step": "V",
     },
@@ -61,7 +61,7 @@ UNITS.update({f"output_stage.{name}": unit for name, unit in LAW_SCALARS.items()
 POSITIVE = {"opamp.gm1", "opamp.go1", "opamp.tau1", "opamp.c1", "opamp.cc", "opamp.c2",
             "gate_drain.half_span", "nulling.s_span", "nulling.d_span", "opamp.gbp", "opamp.cbp", "opamp.gm7", "first_stage.i5", "network.ron",
             "network.c_inn", "network.cload", "network.gain", "network.vout_step", "noise.slope"}
-NOT_NEGATIVE = {"opamp.cdg", "opamp.cbo", "network.c_inn_pair", "network.c_out",
+NOT_NEGATIVE = {"opamp.cdg", "opamp.cbo", "network.c_inn_pair", "network.c_out", "network.c_unit",
                 "network.rs", "network.r_vref", "noise.white", "noise.flicker", "noise.kt"}
 
 
@@ -156,8 +156,31 @@ def _network(network):
             raise ModelError(f"parameter network.{name} must not be negative")
     # a tap with no capacitance would leave the node equations without a charge there
     for tap, lead, own in zip(TAPS, network["lead"], network["c_tap"]):
-        if lead + own <= 0:
+        if lead + own <= 0 and network["c_unit"] <= 0:
             raise ModelError(f"tap {tap} carries no capacitance")
+
+
+def segment_capacitance(units):
+    """A string segment's own capacitance per unit capacitance: (to ground at its vin end,
+    to ground at its vout end, across it).
+
+    Each unit is the kit's pi (half its capacitance at each head). A half unit is two
+    units in parallel and sits at the segment's vout end. To first order in frequency a
+    chain of such units acts on its two ends as C_a + C_b to ground at each end and a
+    negative capacitance across it, which grounded lumps alone cannot give.
+    """
+    whole = int(units)
+    pieces = [(1.0, 0.5)] * whole + ([(0.5, 1.0)] if units != whole else [])
+    total = sum(resistance for resistance, _ in pieces)
+    nodes, position = [], 0.0
+    for resistance, cap in pieces:
+        nodes.append((position / total, cap))
+        position += resistance
+        nodes.append((position / total, cap))
+    near = sum(cap * (1 - w) ** 2 for w, cap in nodes)
+    shared = sum(cap * (1 - w) * w for w, cap in nodes)
+    far = sum(cap * w ** 2 for w, cap in nodes)
+    return near + shared, far + shared, -shared
 
 
 def selected_tap(network):
