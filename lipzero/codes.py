@@ -21,6 +21,7 @@ SETTLE_FRACTION = 0.0005
 
 # gain change: vout at vin = 0.45 V with vref at 0.5 V
 CHANGE_LEVELS = {"00": 0.55, "11": 0.90}
+CHANGE_GAINS = {"00": 1, "11": 8}
 # the code's gates begin to switch before the pins cross half their swing
 CHANGE_GUARD = 20e-9
 LEVEL_SPAN = 100e-9
@@ -125,14 +126,31 @@ def swing(folder, settings):
 
 
 def change_record(folder):
-    """vout of the gain-change record, and the one change to 11 and the one back, in that order."""
-    table = read_table(folder / "gain_change.txt", ["v(vout)", "v(g0)"])
+    """The gain-change record, the one change to 11 and the one back, in that order, and each
+    code's ideal level from the vin and vref pins over the last 100 ns before the next change.
+
+    The source's resistance drops more at code 11, whose input resistance is lowest, so the
+    levels are taken at the pins. Their step must be the codes' step within 2 %.
+    """
+    table = read_table(folder / "gain_change.txt", ["v(vout)", "v(g0)", "v(vin)", "v(vref)"])
     time, output = table["time"], table["v(vout)"]
     rises, falls = switch_edges(time, table["v(g0)"])
     if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:
         raise MeasureError(f"gain change: {len(rises)} changes to 11 and {len(falls)} back, where one each "
                            "was expected in that order")
-    return time, output, rises, falls
+    spans, ideal = {}, {}
+    for code, end in (("11", falls[0] - CHANGE_GUARD), ("00", time[-1])):
+        span = (time >= end - LEVEL_SPAN) & (time <= end)
+        if np.count_nonzero(span) < 10:
+            raise MeasureError(f"gain change: too few points before {end * 1e6:.3f} us to read the level")
+        gain = CHANGE_GAINS[code]
+        spans[code] = span
+        ideal[code] = float(np.mean((1 + gain) * table["v(vref)"][span] - gain * table["v(vin)"][span]))
+    nominal = CHANGE_LEVELS["11"] - CHANGE_LEVELS["00"]
+    if abs(ideal["11"] - ideal["00"] - nominal) > 0.02 * nominal:
+        raise MeasureError(f"gain change: the pins ask for a {ideal['11'] - ideal['00']:.4f} V step, "
+                           f"not {nominal:.2f} V")
+    return time, output, rises, falls, spans, ideal
 
 
 def change_times(folder):
@@ -142,8 +160,8 @@ def change_times(folder):
     refused unless vout moves within 2 % of the step between the two codes' levels and
     ends inside 0.05 % of its new level.
     """
-    time, output, rises, falls = change_record(folder)
-    high, low = CHANGE_LEVELS["11"], CHANGE_LEVELS["00"]
+    time, output, rises, falls, _, ideal = change_record(folder)
+    high, low = ideal["11"], ideal["00"]
     up = settling_time(time, output, rises[0], falls[0] - CHANGE_GUARD, high - low, SETTLE_FRACTION * high)
     down = settling_time(time, output, falls[0], time[-1], low - high, SETTLE_FRACTION * low)
     return up, down
@@ -156,18 +174,13 @@ def gain_change(folder, settings=None):
 
 
 def change_levels(folder):
-    """Distance of vout from each code's level over the last 100 ns before the next change.
+    """Distance of vout from each code's ideal level over the last 100 ns before the next change.
 
     Unlike the settling figures these are read however far vout moved, so a code that
     sets the wrong gain shows as a level error rather than as a refused step.
     """
-    time, output, rises, falls = change_record(folder)
-    errors = {}
-    for code, end in (("11", falls[0] - CHANGE_GUARD), ("00", time[-1])):
-        span = (time >= end - LEVEL_SPAN) & (time <= end)
-        if np.count_nonzero(span) < 10:
-            raise MeasureError(f"gain change: too few points before {end * 1e6:.3f} us to read the level")
-        errors[code] = abs(float(np.mean(output[span])) - CHANGE_LEVELS[code])
+    _, output, _, _, spans, ideal = change_record(folder)
+    errors = {code: abs(float(np.mean(output[spans[code]])) - ideal[code]) for code in ("11", "00")}
     return errors["11"], errors["00"]
 
 

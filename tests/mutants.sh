@@ -78,7 +78,9 @@ run "codes gain change guard removed" lipzero/codes.py "falls[0] - CHANGE_GUARD"
 run "codes gain change band on the old level" lipzero/codes.py "low - high, SETTLE_FRACTION * low)" "low - high, SETTLE_FRACTION * high)"
 run "model Mz mean level sign" lipzero/model/laws.py 'return self.law((u + uc) / 2 / self.s_span, (u - uc) / self.d_span)' 'return self.law((u - uc) / 2 / self.s_span, (u - uc) / self.d_span)'
 run "model gate-drain charge sign" lipzero/model/laws.py 'return -self.charge((vout - u - self.center) / self.half_span)' 'return self.charge((vout - u - self.center) / self.half_span)'
-run "model lead capacitor sign at its tap" lipzero/model/driver.py '*[own * tap + lead * (tap - vout) for own, lead, tap in zip(n["c_tap"], n["lead"], taps)],' '*[own * tap + lead * (tap + vout) for own, lead, tap in zip(n["c_tap"], n["lead"], taps)],'
+run "model lead capacitor sign at its tap" lipzero/model/driver.py '*[own * tap + lead * (tap - vout) + held' '*[own * tap + lead * (tap + vout) + held'
+run "model string capacitance across a segment dropped" lipzero/model/parameters.py 'return near + shared, far + shared, -shared' 'return near, far, 0.0'
+run "codes gain change levels at one gain" lipzero/codes.py 'gain = CHANGE_GAINS[code]' 'gain = 2'
 run "model lead capacitors off vout" lipzero/model/driver.py 'leads = sum(lead * (vout - tap) for lead, tap in zip(n["lead"], taps))' 'leads = 0.0'
 run "model tap capacitance check removed" lipzero/model/parameters.py 'if lead + own <= 0:' 'if False:'
 run "blockfit first-stage delay sign" lipzero/blockfit.py '"tau1": at_crossover(np.tan(-np.angle(gm1)) / omega),' '"tau1": at_crossover(np.tan(np.angle(gm1)) / omega),'

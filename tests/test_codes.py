@@ -146,22 +146,28 @@ def test_swing_error_uses_the_code_gain(tmp_path):
     assert error == pytest.approx(0.40, rel=1e-3)
 
 
-def change_record(path, taus=(300e-9, 150e-9), stuck=False):
+def change_record(path, taus=(300e-9, 150e-9), stuck=False, drop=(0.0, 0.0)):
     """The gain-change deck: code 00 until 5 us, 11 until 10 us, 00 to 15 us.
 
     The pins ramp over 5 ns, and vout starts to move at the start of each ramp, before the
-    pins cross half their swing, as the code's gates begin to switch.
+    pins cross half their swing, as the code's gates begin to switch. vin sits 50 mV under
+    vref at the pin, raised by `drop` (code 00, code 11) where a source resistance drops it,
+    and vout settles to the pins' ideal level, 0.5 + G 0.05 V less G times the drop.
     """
     time = np.arange(0, 15e-6, 1e-9)
     pins = 1.8 * (np.clip((time - 5e-6) / 5e-9, 0, 1) - np.clip((time - 10e-6) / 5e-9, 0, 1))
-    at_00, at_11 = codes.CHANGE_LEVELS["00"], codes.CHANGE_LEVELS["11"]
+    held = (time >= 5e-6) & (time < 10e-6)
+    vin = np.where(held, 0.45 + drop[1], 0.45 + drop[0])
+    vref = np.full(time.size, 0.5)
+    at_00, at_11 = 0.55 - drop[0], 0.90 - 8 * drop[1]
     output = np.full(time.size, at_00)
     if not stuck:
         held = (time >= 5e-6) & (time < 10e-6)
         output[held] = at_11 + (at_00 - at_11) * np.exp(-(time[held] - 5e-6) / taus[0])
         back = time >= 10e-6
         output[back] = at_00 + (at_11 - at_00) * np.exp(-(time[back] - 10e-6) / taus[1])
-    write_table(path / "gain_change.txt", "time", time, {"v(vout)": output, "v(g0)": pins})
+    write_table(path / "gain_change.txt", "time", time,
+                {"v(vout)": output, "v(g0)": pins, "v(vin)": vin, "v(vref)": vref})
 
 
 def test_gain_change_settling(tmp_path, capsys):
@@ -171,6 +177,24 @@ def test_gain_change_settling(tmp_path, capsys):
     # a 0.35 V step into a band of 0.05 % of the level it settles to
     assert printed["to_11_ns"][0] == pytest.approx(300 * np.log(0.35 / (0.0005 * 0.90)), rel=0.01)
     assert printed["to_00_ns"][0] == pytest.approx(150 * np.log(0.35 / (0.0005 * 0.55)), rel=0.01)
+
+
+def test_gain_change_levels_follow_the_pins(tmp_path, capsys):
+    # 0.6 mV dropped at the pin at code 11 puts its level 4.8 mV low, and the figures follow it
+    change_record(tmp_path, drop=(0.0, 0.6e-3))
+    codes.gain_change(tmp_path)
+    printed = figures(capsys)
+    assert printed["to_11_ns"][0] == pytest.approx(300 * np.log(0.3452 / (0.0005 * 0.8952)), rel=0.01)
+    at_11, at_00 = codes.change_levels(tmp_path)
+    assert at_11 == pytest.approx(0, abs=1e-6)
+    assert at_00 == pytest.approx(0, abs=1e-6)
+
+
+def test_gain_change_refuses_pins_that_ask_for_another_step(tmp_path):
+    # 2 mV at the pin at code 11 is 16 mV of level, 4.6 % of the 0.35 V step
+    change_record(tmp_path, drop=(0.0, 2e-3))
+    with pytest.raises(MeasureError, match="the pins ask for a 0.3340 V step"):
+        codes.change_times(tmp_path)
 
 
 def test_gain_change_refuses_a_stuck_code(tmp_path):
@@ -192,7 +216,8 @@ def test_gain_change_refuses_an_unsettled_output(tmp_path):
 def test_gain_change_needs_both_changes(tmp_path):
     time = np.arange(0, 15e-6, 1e-9)
     write_table(tmp_path / "gain_change.txt", "time", time,
-                {"v(vout)": np.full(time.size, 0.55), "v(g0)": np.where(time >= 5e-6, 1.8, 0.0)})
+                {"v(vout)": np.full(time.size, 0.55), "v(g0)": np.where(time >= 5e-6, 1.8, 0.0),
+                 "v(vin)": np.full(time.size, 0.45), "v(vref)": np.full(time.size, 0.5)})
     with pytest.raises(MeasureError, match="1 changes to 11 and 0 back"):
         codes.change_times(tmp_path)
 
@@ -219,7 +244,8 @@ def test_gain_change_levels_read_a_wrong_gain(tmp_path):
     time = table[:, 0]
     held = (time >= 5e-6) & (time < 10e-6)
     table[held, 1] -= 0.20 * (1 - np.exp(-(time[held] - 5e-6) / 300e-9))
-    write_table(tmp_path / "gain_change.txt", "time", time, {"v(vout)": table[:, 1], "v(g0)": table[:, 2]})
+    write_table(tmp_path / "gain_change.txt", "time", time,
+                {"v(vout)": table[:, 1], "v(g0)": table[:, 2], "v(vin)": table[:, 3], "v(vref)": table[:, 4]})
     at_11, at_00 = codes.change_levels(tmp_path)
     assert at_11 == pytest.approx(0.20, rel=1e-3)
     assert at_00 == pytest.approx(0, abs=1e-6)

@@ -9,10 +9,10 @@ vpd pd 0 dc 0
 vg1 g1 0 pwl(0 0 5u 0 5.005u {vdd} 10u {vdd} 10.005u 0)
 vg0 g0 0 pwl(0 0 5u 0 5.005u {vdd} 10u {vdd} 10.005u 0)
 
-* vin 50 mV under vref holds vout at 0.55 V at code 00 and 0.90 V at code 11.
-* vin is driven at the pin: the 100 ohm source of the other benches would take 5 mV
-* off code 11's level and 1.4 % off the step, most of the 2 % that the step may miss by.
-vsig vin 0 dc 0.45
+* vin 50 mV under vref holds vout at 0.55 V at code 00 and 0.90 V at code 11. The 100 ohm
+* source takes about 5 mV off code 11's level, so the measure reads the levels at the pins.
+vsig sig 0 dc 0.45
+rsig sig vin 100
 vrefsrc refsrc 0 dc 0.5
 rref refsrc vref 1k
 
@@ -27,8 +27,8 @@ cload vout 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(g0)
+save v(vout) v(g0) v(vin) v(vref)
 tran 1n 15u 0 2n
-wrdata gain_change.txt v(vout) v(g0)
+wrdata gain_change.txt v(vout) v(g0) v(vin) v(vref)
 .endc
 .end
