@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .loopgain import crossover, phase_margin
-from .post import THD_CYCLES, THD_PERIOD, THD_SKIP, injected_loop_gain, switch_edges, thd_figure
+from .post import THD_CYCLES, THD_PERIOD, THD_SKIP, injected_loop_gain, loop_level, switch_edges, thd_figure
 from .settling import input_edges, settling_time
 from .spicedata import MeasureError, read_table
 
@@ -64,6 +64,10 @@ def loop(folder, settings=None):
     for _, margin, fc in loop_margins(folder):
         print(f"pm_deg = {margin:.3f}")
         print(f"crossover_mhz = {fc / 1e6:.4f}")
+    for level in LOOP_LEVELS:
+        tracking = loop_level(folder, level)["tracking"]
+        print(f"zero_error_deg = {abs(tracking['error_deg']):.3f}")
+        print(f"rz_gm6 = {tracking['rz'] * tracking['gm6']:.3f}")
 
 
 def settle_times(folder, settings):

@@ -57,10 +57,13 @@ def test_loop_margins_at_each_level(tmp_path, capsys):
                     {"v(vx)": vy - 1, "v(vy)": vy + 0j})
         write_table(tmp_path / f"loop_{level}_i.txt", "frequency", frequency, {"i(vinj)": -node / rl + 0j})
         wanted.append(exact_margin(gain * rl / (ro + rl), p1, p2))
-    codes.loop(tmp_path)
-    printed = figures(capsys)
-    assert printed["pm_deg"] == pytest.approx([margin for margin, _ in wanted], abs=0.2)
-    assert printed["crossover_mhz"] == pytest.approx([fc / 1e6 for _, fc in wanted], rel=0.01)
+    found = codes.loop_margins(tmp_path)
+    assert [level for level, _, _ in found] == ["low", "mid", "high"]
+    assert [margin for _, margin, _ in found] == pytest.approx([margin for margin, _ in wanted], abs=0.2)
+    assert [fc / 1e6 for _, _, fc in found] == pytest.approx([fc / 1e6 for _, fc in wanted], rel=0.01)
+    # the zero's tracking needs the Miller-stage runs as well
+    with pytest.raises(MeasureError, match=r"loop_low_[in]\.txt"):
+        codes.loop(tmp_path)
 
 
 def test_loop_level_that_was_not_run_fails(tmp_path):
