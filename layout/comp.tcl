@@ -3,10 +3,11 @@
 namespace eval core {
     # Mz and M10 as equal two-finger units on their own diffusions, interleaved in one row
     # over the M6 row: Mz units vc|v1|vc, M10 units vz|vr|vz, every gate on vz. Narrow fingers
-    # run Mz at a high overdrive, so Rz follows v1 less over the output swing.
-    variable unit_kinds {mz mz m10 mz m10 mz m10 mz mz}
-    variable unit_x 45.69
-    variable unit_pitch 3.4
+    # run Mz at a high overdrive, so Rz follows v1 less over the output swing. The order is
+    # symmetric about the row's centre, so both devices share one centroid.
+    variable unit_kinds {mz m10 mz m10 mz m10 m10 mz m10 mz m10 mz}
+    variable unit_x 44.0
+    variable unit_pitch 3.15
     variable unit_y 10.6
     variable unit_w 1
     variable vr_y 10.785
@@ -44,16 +45,18 @@ namespace eval core {
         }
     }
 
-    # vr bus over the M10 sources, down to the M11 drain strip in the M6 row
-    set k [lsearch [strip_nets $m6_roles vss {dummy vss m6 vout m11 vr}] vr]
-    set x [strip m6 $k]
-    set a [strip [lindex $units [lsearch $unit_kinds m10]] 1]
-    set b [strip [lindex $units [lindex [lsearch -all $unit_kinds m10] end]] 1]
-    rect m2 [expr {min($a, $x) - 0.2}] [expr {$vr_y - 0.18}] [expr {max($b, $x) + 0.2}] [expr {$vr_y + 0.18}]
-    rect m2 [expr {$x - 0.15}] [expr {$m6_y + 7.05}] [expr {$x + 0.15}] [expr {$vr_y + 0.18}]
+    # vr bus over the M10 sources, down to the M11 drain strips in the M6 row
+    set drains [lmap k [lsearch -all [strip_nets $m6_roles vss {dummy vss m6 vout m11 vr}] vr] {strip m6 $k}]
+    set sources [lmap i [lsearch -all $unit_kinds m10] {strip unit$i 1}]
+    set a [tcl::mathfunc::min {*}$drains {*}$sources]
+    set b [tcl::mathfunc::max {*}$drains {*}$sources]
+    rect m2 [expr {$a - 0.2}] [expr {$vr_y - 0.18}] [expr {$b + 0.2}] [expr {$vr_y + 0.18}]
+    foreach x $drains {
+        rect m2 [expr {$x - 0.15}] [expr {$m6_y + 7.05}] [expr {$x + 0.15}] [expr {$vr_y + 0.18}]
+    }
 
     # vc bus over the Mz drains, lifted to metal4 at its west end
-    rect m2 44.75 [expr {$vc_y - 0.18}] [expr {$last + 0.2}] [expr {$vc_y + 0.18}]
+    rect m2 [expr {[strip unit0 0] - 0.2}] [expr {$vc_y - 0.18}] [expr {$last + 0.2}] [expr {$vc_y + 0.18}]
     via2 45.0 $vc_y 0.36 0.4
     rect m3 44.75 [expr {$vc_y - 0.2}] 45.25 13.4
     via3 45.0 13.1 0.4 0.4
