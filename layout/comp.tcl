@@ -45,6 +45,10 @@ namespace eval core {
         }
     }
 
+    # v1 bar under the Mz sources
+    set v1_sources [lmap i [lsearch -all $unit_kinds mz] {strip unit$i 1}]
+    rect m1 [expr {[lindex $v1_sources 0] - 0.115}] $v1_bar_bottom [expr {[lindex $v1_sources end] + 0.115}] $v1_bar_top
+
     # vr bus over the M10 sources, down to the M11 drain strips in the M6 row
     set drains [lmap k [lsearch -all [strip_nets $m6_roles vss {dummy vss m6 vout m11 vr}] vr] {strip m6 $k}]
     set sources [lmap i [lsearch -all $unit_kinds m10] {strip unit$i 1}]
