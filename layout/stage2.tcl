@@ -62,6 +62,7 @@ namespace eval core {
     set a [tcl::mathfunc::min 43.45 {*}$vz_strips]
     set b [tcl::mathfunc::max 43.75 {*}$vz_strips]
     rect m3 [expr {$a - 0.25}] [expr {$bottom + 1.4}] [expr {$b + 0.25}] [expr {$bottom + 1.85}]
+
     lassign [row_get m7 pad] p q
     rect m1 [lindex [pad_x m7 1] 0] [expr {$p - 0.165}] [lindex [pad_x m7 [expr {$last - 2}]] 1] $q
     tie_gate m7 0 0
