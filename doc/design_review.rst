@@ -18,8 +18,9 @@ that covers it now. Every driver row now runs on the extracted core.
      - A pfet_01v8 input pair at a 0.5 V common mode puts its source above a 1.62 V supply when slow
        and cold, so the tail collapses.
      - serious
-     - Input pair is pfet_01v8_lvt with its body on its source; the load mirror runs at low current
-       density so the pair stays saturated when fast and hot.
+     - Input pair is pfet_01v8_lvt with its n-well on its common source (tail), in schematic and
+       layout; the load mirror runs at low current density so the pair stays saturated when fast and
+       hot. The reference stays at 0.5 V at every gain code, so the pair never leaves this common mode.
      - headroom bench, rows ``margin_m5``, ``margin_m1``, ``margin_m2`` at five corners; rows
        ``dc_gain``, ``ugb``, ``function``
    * - R2
@@ -312,8 +313,9 @@ named below are those of ``signoff/codes.toml`` (one run a code, ``-D code=NN``)
    * - P1
      - At code 11 the 0.40 V common mode costs the first stage its gain: A0 63.6 dB at ff_hot.
      - serious
-     - The pair's n-well moved from tail to vdd, so the body effect lifts the tail by about 90 mV;
-       M5 at L = 2.2 takes back the gm1 that this added. vref follows the code at every code.
+     - The reference stays at 0.5 V at every code and each code's input window is centred for it
+       (0.35, 0.35, 0.425 and 0.4625 V), so the pair keeps one common mode. The well stays on the
+       pair's source (an earlier fix moved it to vdd, see G1).
      - rows ``dc_gain``, ``thd``, ``gain_error`` and ``margin_m1``, ``margin_m2`` at every code and
        corner
    * - P2
@@ -326,17 +328,85 @@ named below are those of ``signoff/codes.toml`` (one run a code, ``-D code=NN``)
      - One small lead capacitor leaves code 00 short of phase margin.
      - serious
      - The lead capacitors are never switched and each leads every code, so nearly all the lead sits
-       on t00 (0.59 pF) and the other taps carry 34 fF.
+       on t00 (15 um, about 0.46 pF) and the other taps carry 34 fF; code 00 also runs on three of
+       the five tail fingers (Q1).
      - row ``phase_margin`` at three levels of each code's swing
    * - P4
      - The low-power supply row could not pass as planned.
      - serious
-     - Not built yet: the low-power mode comes after the gain codes.
+     - Not built: the plan replaced the quarter-current mode by duty-cycled operation, which is not
+       built yet.
      - none yet
    * - P5
      - A gain change at the input's centre cannot fail.
      - serious
-     - vin at 0.4125 V, the code stepping between 00 and 11 with vref; each settling figure is
-       refused unless the step is within 2 % of its size and vout ends in the band.
+     - vin at 0.45 V with vref held at 0.5 V, so vout is 0.55 V at code 00 and 0.90 V at code 11;
+       each settling figure is refused unless vout moves within 2 % of the step that the vin and vref
+       pins ask for, which must itself be the codes' 0.35 V within 2 %, and ends in the band.
      - rows ``change_to_11``, ``change_to_00``, ``level_11``, ``level_00``; pytest
        ``test_gain_change_refuses_a_stuck_code``; fault ``tap_neighbour`` caught by ``level_11``
+
+Review of the gain codes, and of the repair plan
+------------------------------------------------
+
+The rows named below are those of ``signoff/driver.toml`` (code 01), ``signoff/codes.toml`` (codes
+00, 10 and 11, ``-D code=NN``), ``signoff/gain_change.toml`` and ``signoff/core.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The pair's n-well sat on vdd, which the specification rules out, and the supply rejection at
+       10 kHz fell to 60.5 to 64.3 dB.
+     - serious
+     - The well is back on tail in ``pair.sch`` and in the layout (its ring leaves M5's vdd strap and
+       is stitched to tail). The reference stays at 0.5 V at every code, with each code's input
+       window centred for it.
+     - the pair's ports and bodies in ``tests/test_netlists.py``; the core's LVS; row ``psrr_10k`` at
+       80 dB, with ``psrr_1k`` and ``psrr_100k`` printed; rows ``dc_gain`` at every code
+   * - G2
+     - Code 11 settled in 1207 and 1214 ns at ss_hot, over its 1 µs row.
+     - serious
+     - The tail is split into units of the bias unit's finger: M5 (three, always on), M5A (two, on
+       from code 01 up) and M5B (five, on at code 11). gain_net's decoder gates M5A and M5B between
+       vbp and vdd through transmission gates, with no switch in series with the tail.
+     - rows ``settle_rise`` and ``settle_fall`` at code 11; fault ``tail_wrong_code`` (M5B decoded
+       from code 10's select line) caught by code 11's ``settle_rise``
+   * - G3
+     - Code 11's gain error read −0.551 % in the worst of 30 mismatch samples against 0.5 %.
+     - serious
+     - String units of 5.73 × 27.86 µm (160 µm², the same 1.65 kΩ).
+     - row ``gain_error_mismatch`` at every code (code 01's in the driver's configuration)
+   * - G4
+     - With stress the zero tracking read 4.96° at ff_cold; M11's and M12's centroids sat 12.2 and
+       26.9 µm from their reference devices'.
+     - serious
+     - M11 and M12 are two units each (the replica doubled to 20 µA, with M10 at twelve fingers, so
+       every density stays), placed in mirror positions about M6's and M7's centroids at the rows'
+       mean stress. MB3's move into M7's row comes with the drawn macro.
+     - the stress bench's rows at five corners
+   * - G5
+     - The pair's end dummies sat on their own diffusions off pitch, and its rings reached their nets
+       through single contacts.
+     - moderate
+     - Each pair row ends in tail strips with a dummy finger abutted on pitch; the n+ ring is stitched
+       to tail and the p+ ring to vss on every side.
+     - the core's DRC and LVS; the stress bench
+   * - G10
+     - Code 01's figures were measured twice with two values, and CI took 1165 to 1543 s.
+     - serious
+     - ``signoff/codes.toml`` runs at codes 00, 10 and 11 only; code 01's gain-error rows moved into
+       the driver's configuration, and every other figure at code 01 comes from the driver's benches.
+     - the README's table of which bench gives each figure, and its time of the clean-clone CI run
+   * - Q1
+     - 160 µm² string units took code 00's phase margin at ff_hot to 58.6°.
+     - serious
+     - Code 00 runs on M5's three fingers; the lead on t00 is 15 µm (0.46 pF) where 17 µm was.
+     - row ``phase_margin`` at code 00, three levels, every corner
+

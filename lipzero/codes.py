@@ -131,18 +131,20 @@ def swing(folder, settings):
 
 def change_record(folder):
     """The gain-change record, the one change to 11 and the one back, in that order, and each
-    code's ideal level from the vin and vref pins over the last 100 ns before the next change.
+    code's ideal level over the last 100 ns before the next change.
 
     The source's resistance drops more at code 11, whose input resistance is lowest, so the
-    levels are taken at the pins. Their step must be the codes' step within 2 %.
+    levels are taken at the pins: (1 + G) vref - G vin, whose step must be the codes' step
+    within 2 %. The string's own level, (1 + G) inn - G vin with inn the op-amp's inverting
+    input, leaves out the op-amp's offset, which moves with the code's tail, and its gain.
     """
-    table = read_table(folder / "gain_change.txt", ["v(vout)", "v(g0)", "v(vin)", "v(vref)"])
+    table = read_table(folder / "gain_change.txt", ["v(vout)", "v(g0)", "v(vin)", "v(vref)", "v(xdut.inn)"])
     time, output = table["time"], table["v(vout)"]
     rises, falls = switch_edges(time, table["v(g0)"])
     if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:
         raise MeasureError(f"gain change: {len(rises)} changes to 11 and {len(falls)} back, where one each "
                            "was expected in that order")
-    spans, ideal = {}, {}
+    spans, ideal, string = {}, {}, {}
     for code, end in (("11", falls[0] - CHANGE_GUARD), ("00", time[-1])):
         span = (time >= end - LEVEL_SPAN) & (time <= end)
         if np.count_nonzero(span) < 10:
@@ -150,22 +152,23 @@ def change_record(folder):
         gain = CHANGE_GAINS[code]
         spans[code] = span
         ideal[code] = float(np.mean((1 + gain) * table["v(vref)"][span] - gain * table["v(vin)"][span]))
+        string[code] = float(np.mean((1 + gain) * table["v(xdut.inn)"][span] - gain * table["v(vin)"][span]))
     nominal = CHANGE_LEVELS["11"] - CHANGE_LEVELS["00"]
     if abs(ideal["11"] - ideal["00"] - nominal) > 0.02 * nominal:
         raise MeasureError(f"gain change: the pins ask for a {ideal['11'] - ideal['00']:.4f} V step, "
                            f"not {nominal:.2f} V")
-    return time, output, rises, falls, spans, ideal
+    return time, output, rises, falls, spans, ideal, string
 
 
 def change_times(folder):
     """Settling of vout after the code steps from 00 to 11 and after it steps back, in seconds.
 
     The code pins rise at the change to 11 and fall at the change back. Each figure is
-    refused unless vout moves within 2 % of the step between the two codes' levels and
+    refused unless vout moves within 2 % of the step between the string's two levels and
     ends inside 0.05 % of its new level.
     """
-    time, output, rises, falls, _, ideal = change_record(folder)
-    high, low = ideal["11"], ideal["00"]
+    time, output, rises, falls, _, _, string = change_record(folder)
+    high, low = string["11"], string["00"]
     up = settling_time(time, output, rises[0], falls[0] - CHANGE_GUARD, high - low, SETTLE_FRACTION * high)
     down = settling_time(time, output, falls[0], time[-1], low - high, SETTLE_FRACTION * low)
     return up, down
@@ -183,7 +186,7 @@ def change_levels(folder):
     Unlike the settling figures these are read however far vout moved, so a code that
     sets the wrong gain shows as a level error rather than as a refused step.
     """
-    _, output, _, _, spans, ideal = change_record(folder)
+    _, output, _, _, spans, ideal, _ = change_record(folder)
     errors = {code: abs(float(np.mean(output[spans[code]])) - ideal[code]) for code in ("11", "00")}
     return errors["11"], errors["00"]
 

@@ -81,6 +81,7 @@ run "model gate-drain charge sign" lipzero/model/laws.py 'return -self.charge((v
 run "model lead capacitor sign at its tap" lipzero/model/driver.py '*[own * tap + lead * (tap - vout) + held' '*[own * tap + lead * (tap + vout) + held'
 run "model string capacitance across a segment dropped" lipzero/model/parameters.py 'return near + shared, far + shared, -shared' 'return near, far, 0.0'
 run "codes gain change levels at one gain" lipzero/codes.py 'gain = CHANGE_GAINS[code]' 'gain = 2'
+run "codes gain change step from the pins' levels" lipzero/codes.py 'high, low = string["11"], string["00"]' 'high, low = ideal["11"], ideal["00"]'
 run "model lead capacitors off vout" lipzero/model/driver.py 'leads = sum(lead * (vout - tap) for lead, tap in zip(n["lead"], taps))' 'leads = 0.0'
 run "model tap capacitance check removed" lipzero/model/parameters.py 'if lead + own <= 0:' 'if False:'
 run "blockfit first-stage delay sign" lipzero/blockfit.py '"tau1": at_crossover(np.tan(-np.angle(gm1)) / omega),' '"tau1": at_crossover(np.tan(np.angle(gm1)) / omega),'

@@ -149,20 +149,22 @@ def test_swing_error_uses_the_code_gain(tmp_path):
     assert error == pytest.approx(0.40, rel=1e-3)
 
 
-def change_record(path, taus=(300e-9, 150e-9), stuck=False, drop=(0.0, 0.0)):
+def change_record(path, taus=(300e-9, 150e-9), stuck=False, drop=(0.0, 0.0), offset=(0.0, 0.0)):
     """The gain-change deck: code 00 until 5 us, 11 until 10 us, 00 to 15 us.
 
     The pins ramp over 5 ns, and vout starts to move at the start of each ramp, before the
     pins cross half their swing, as the code's gates begin to switch. vin sits 50 mV under
     vref at the pin, raised by `drop` (code 00, code 11) where a source resistance drops it,
-    and vout settles to the pins' ideal level, 0.5 + G 0.05 V less G times the drop.
+    and vout settles to the string's level, (1 + G) inn - G vin, with inn `offset` (code 00,
+    code 11) above vref.
     """
     time = np.arange(0, 15e-6, 1e-9)
     pins = 1.8 * (np.clip((time - 5e-6) / 5e-9, 0, 1) - np.clip((time - 10e-6) / 5e-9, 0, 1))
     held = (time >= 5e-6) & (time < 10e-6)
     vin = np.where(held, 0.45 + drop[1], 0.45 + drop[0])
     vref = np.full(time.size, 0.5)
-    at_00, at_11 = 0.55 - drop[0], 0.90 - 8 * drop[1]
+    inn = np.where(held, 0.5 + offset[1], 0.5 + offset[0])
+    at_00, at_11 = 0.55 - drop[0] + 2 * offset[0], 0.90 - 8 * drop[1] + 9 * offset[1]
     output = np.full(time.size, at_00)
     if not stuck:
         held = (time >= 5e-6) & (time < 10e-6)
@@ -170,7 +172,7 @@ def change_record(path, taus=(300e-9, 150e-9), stuck=False, drop=(0.0, 0.0)):
         back = time >= 10e-6
         output[back] = at_00 + (at_11 - at_00) * np.exp(-(time[back] - 10e-6) / taus[1])
     write_table(path / "gain_change.txt", "time", time,
-                {"v(vout)": output, "v(g0)": pins, "v(vin)": vin, "v(vref)": vref})
+                {"v(vout)": output, "v(g0)": pins, "v(vin)": vin, "v(vref)": vref, "v(xdut.inn)": inn})
 
 
 def test_gain_change_settling(tmp_path, capsys):
@@ -191,6 +193,19 @@ def test_gain_change_levels_follow_the_pins(tmp_path, capsys):
     at_11, at_00 = codes.change_levels(tmp_path)
     assert at_11 == pytest.approx(0, abs=1e-6)
     assert at_00 == pytest.approx(0, abs=1e-6)
+
+
+def test_gain_change_offsets_move_the_levels_not_the_step(tmp_path, capsys):
+    # +0.85 mV of offset at code 00 and -0.7 mV at code 11 put the levels 1.7 mV high and 6.3 mV
+    # low, 2.3 % off the pins' step, while vout still settles to the string's own levels
+    change_record(tmp_path, offset=(0.85e-3, -0.7e-3))
+    codes.gain_change(tmp_path)
+    printed = figures(capsys)
+    step = 0.35 - 9 * 0.7e-3 - 2 * 0.85e-3
+    assert printed["to_11_ns"][0] == pytest.approx(300 * np.log(step / (0.0005 * (0.90 - 9 * 0.7e-3))), rel=0.01)
+    at_11, at_00 = codes.change_levels(tmp_path)
+    assert at_11 == pytest.approx(6.3e-3, rel=1e-3)
+    assert at_00 == pytest.approx(1.7e-3, rel=1e-3)
 
 
 def test_gain_change_refuses_pins_that_ask_for_another_step(tmp_path):
@@ -220,7 +235,8 @@ def test_gain_change_needs_both_changes(tmp_path):
     time = np.arange(0, 15e-6, 1e-9)
     write_table(tmp_path / "gain_change.txt", "time", time,
                 {"v(vout)": np.full(time.size, 0.55), "v(g0)": np.where(time >= 5e-6, 1.8, 0.0),
-                 "v(vin)": np.full(time.size, 0.45), "v(vref)": np.full(time.size, 0.5)})
+                 "v(vin)": np.full(time.size, 0.45), "v(vref)": np.full(time.size, 0.5),
+                 "v(xdut.inn)": np.full(time.size, 0.5)})
     with pytest.raises(MeasureError, match="1 changes to 11 and 0 back"):
         codes.change_times(tmp_path)
 
@@ -248,7 +264,8 @@ def test_gain_change_levels_read_a_wrong_gain(tmp_path):
     held = (time >= 5e-6) & (time < 10e-6)
     table[held, 1] -= 0.20 * (1 - np.exp(-(time[held] - 5e-6) / 300e-9))
     write_table(tmp_path / "gain_change.txt", "time", time,
-                {"v(vout)": table[:, 1], "v(g0)": table[:, 2], "v(vin)": table[:, 3], "v(vref)": table[:, 4]})
+                {"v(vout)": table[:, 1], "v(g0)": table[:, 2], "v(vin)": table[:, 3], "v(vref)": table[:, 4],
+                 "v(xdut.inn)": table[:, 5]})
     at_11, at_00 = codes.change_levels(tmp_path)
     assert at_11 == pytest.approx(0.20, rel=1e-3)
     assert at_00 == pytest.approx(0, abs=1e-6)

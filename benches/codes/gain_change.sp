@@ -27,8 +27,8 @@ cload vout 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(g0) v(vin) v(vref)
+save v(vout) v(g0) v(vin) v(vref) v(xdut.inn)
 tran 1n 15u 0 2n
-wrdata gain_change.txt v(vout) v(g0) v(vin) v(vref)
+wrdata gain_change.txt v(vout) v(g0) v(vin) v(vref) v(xdut.inn)
 .endc
 .end

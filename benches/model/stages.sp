@@ -51,9 +51,10 @@ alter vfar dc = $&vin_centre
 * first stage: current into the held v1 against the differential input, near and wide
 dc vid -10m 10m 0.1m
 wrdata stages_pair_near.txt i(vu)
-* The wide sweep reaches 0.8 V under the centre, where M2's side levels off only slowly as
-* its drain runs out of headroom (ff_hot).
-dc vid -0.8 0.4 2m
+* The wide sweep reaches 0.8 V either side of the centre: M2's side levels off only slowly as
+* its drain runs out of headroom, and code 11's doubled tail needs the wider input to level off
+* on M1's side (ff_hot).
+dc vid -0.8 0.8 2m
 wrdata stages_pair_wide.txt i(vu)
 * and against v1 with the input at its centre
 dc vu -15m 15m 0.25m

@@ -109,19 +109,29 @@ measures 84.4 × 85.5 µm (7216 µm²).
 
 Every matched finger sits inside its diffusion with the same context as its partner, so that the
 diffusion-length stress terms of the kit's models act alike on both. The input pair is a
-common-centroid quad (A B B A over B A A B) in its own n-well, which is on vdd (its ring joins
-M5's vdd strap), with end dummies whose terminals are all on tail and a p+ substrate ring round the
-well. The mirror is two swapped rows
-(D A A B B D over D B B A A D), so M3 and M4 each hold every position of the diffusion once, and the
-dummies are abutted on the vss end strips. In M6's row (34 fingers with its end dummies) M11's two
-fingers follow the first four of M6, and M12's sit in the same places of M7's row, where their distances to the diffusion ends give
-them the row's mean stress (see doc/design_notes.md, Zero tracking under stress), and each of these
-rows ends in an abutted dummy on its source net. Mz (12 fingers) and M10 (6 fingers), both 1 µm wide
-and 1 µm long, are nine equal two-finger units on their own diffusions, interleaved in one row
-(Mz Mz M10 Mz M10 Mz M10 Mz Mz), so every finger of both has the same distances to its diffusion
-ends. A metal bus
-joins the M6 and M7 drains, and the Miller capacitor, a 2 × 2 array of 15.5 µm MIM units, is tapped
-off it. v1 runs on metal 1 only and no dummy touches it.
+common-centroid quad (A B B A over B A A B) in its own n-well, which sits on the pair's common
+source, tail. Each pair row is one ten-finger device that ends in tail strips, with a dummy finger
+abutted on pitch at each end (every terminal on tail), so the outer active fingers see the inner
+ones' diffusion length. The well's n+ ring is stitched to tail on every side and the p+ substrate
+ring round it to vss on every side. The mirror is two swapped rows (D A A B B D over D B B A A D),
+so M3 and M4 each hold every position of the diffusion once, and the dummies are abutted on the vss
+end strips.
+
+The tail source is one row of ten 10/2 µm pfet fingers between abutted vdd dummies, in the order
+B A A' B A B B A' A B (A is M5 on vbp, A' is M5A on vbpa, B is M5B on vbpb), so the centroid of
+each set lies within 0.4 µm of the row's centre. vbpa and vbpb leave the row westward on metal 2 to
+the west edge, where the gain network will join.
+
+M6's and M7's rows are 36 fingers each with their end dummies. M11's two units of two fingers sit in
+M6's row in mirror places about the row's centre (the fifth and sixth fingers from each end), so
+M11's centroid is M6's and a linear gradient moves both alike. M12's two units sit in the same
+places of M7's row. Those places are the nearest to the row's mean stress that a unit starting on a
+source strip can take: the units read 6 % (M11) and 9 % (M12) under their rows' mean 1/SA + 1/SB.
+Mz (12 fingers) and M10 (12 fingers), both 1 µm wide and 1 µm long, are twelve equal two-finger
+units on their own diffusions, interleaved in one row (Mz M10 Mz M10 Mz M10 M10 Mz M10 Mz M10 Mz),
+so both share one centroid and every finger of both has the same distances to its diffusion ends.
+A metal bus joins the M6 and M7 drains, and the Miller capacitor, a 2 × 2 array of 15.5 µm MIM
+units, is tapped off it. v1 runs on metal 1 only and no dummy touches it.
 
 | Port | Place on the outline | Layer |
 |---|---|---|
@@ -130,6 +140,8 @@ off it. v1 runs on metal 1 only and no dummy touches it.
 | inp | west edge, y = 72.6 µm | metal 2 |
 | inn | west edge, y = 38.1 µm, the nearer to vout | metal 2 |
 | vbp | east edge, y = 73.2 µm | metal 1 |
+| vbpa | west edge, y = 73.4 µm | metal 2 |
+| vbpb | west edge, y = 74.0 µm | metal 2 |
 | pd | east edge, y = 11.7 µm | metal 2 |
 | vout | west edge, y = 1.6 to 3.0 µm, beside Cc | metal 2 |
 

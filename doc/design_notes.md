@@ -476,6 +476,8 @@ gain −2 the phase margin at ff_hot fell from 69.1 to 66.8 deg and the stressed
 ff_cold rose from 4.60 to 4.88 deg against its 5 deg row (`signoff sim` of loop, headroom, openloop
 and stress at single corners on the pair change).
 
+This was later undone. The well on vdd is against the specification and cost the supply rejection (below), so the well is back on the pair's source and the reference stays at 0.5 V at every code (see The pair's well back on its source).
+
 ## Tail current after the body change
 With the pair's body on vdd and the gain network in place, the stressed zero tracking at ff_cold
 read 5.28 deg at vout = 1.3 V, against 4.94 deg with the body on tail. The zero less p2 phase is
@@ -484,6 +486,8 @@ netlist at ff_cold we tried the tail source M5 with 10 % less width (5.02 deg) a
 place of 2 (4.84 deg; 4.20 deg at ss_cold, the other end of the spread). M5 is now drawn at L = 2.2,
 and the stress bench on the drawn core reads 4.96 deg at ff_cold. The tail current is 9 % lower, so
 code 11's settling lost part of what the body change had given it (see below).
+
+With the well back on its source the body no longer lifts gm1, and M5 is back at the bias unit's L = 2, now split into the code's tail units (see Tail units stepped with the code).
 
 ## Lead capacitors on a string that is never switched
 The lead capacitors sit from vout to each tap and are never switched, so each one leads every code,
@@ -512,6 +516,8 @@ above the row reads 1207 ns at ss_hot and 1009 ns at ss_cold, and it stays in `s
 Meeting it would take about 20 % more gain-bandwidth at ss_hot, which code 00's phase margin and the
 zero tracking at code 01 would then have to pay for.
 
+The row is met now by a second tail set at code 11 alone (see Tail units stepped with the code).
+
 ## Gain error under mismatch at code 11, three attempts
 The string's units are 2.85 x 13.24 um (37.7 um2, 1.65 kohm). From the kit's terms each unit
 varies by 0.41 %, of which the contact head (6.3 % / sqrt(W) on 115 ohm) is as large as the body
@@ -520,6 +526,8 @@ tt reads −0.551 % with the op-amp's −0.12 %. Units of 5.73 x 27.86 um (160 u
 the string's own capacitance took code 00's phase margin at ff_hot to 58.6 deg. A 20 um CL00 brought
 code 00 back to 63.2 deg, but it leads code 01 too, and the stressed zero tracking at ff_cold then
 read 5.51 deg. The 37.7 um2 units are kept and the row stays in `signoff/pending`.
+
+The 160 um2 units are now built, with code 00 on three tail fingers to pay for their capacitance (see String units and lead capacitors).
 
 ## Trapezoidal timestep at a code step
 On a stand-in decoder with abstol 1e-13, ngspice lost its timestep at a code step ("trouble with
@@ -542,6 +550,8 @@ The printed supply rejection at 10 kHz fell from 91 to 101 dB (commit 497e4ad) t
 and 89.7 dB when only the pair's body terminals are put back on tail in its netlist, so vdd ripple
 now reaches the input through the pair's bodies. A chip that keeps vdd clean to this level, or a
 later split of the pair's well onto its own quiet supply, would get it back.
+
+The well is on the pair's source again, and our own row at 10 kHz is now 80 dB (see The pair's well back on its source).
 
 ## Gain network block run
 The model's network is fitted from a run of gain_net alone at each code. Four slips were met:
