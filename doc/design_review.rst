@@ -173,11 +173,12 @@ Review of the layout and model plan
      - A difference row cannot catch a circuit slip that the model follows.
      - serious
      - Binding rows of our own on the model's own THD, settling on each edge and phase margin, and
-       a planted fault that draws the tail source M5 with one finger in place of five, in the
+       a planted fault that draws the tail row with one finger of each set (M5, M5A, M5B), in the
        layout and the schematic alike. The model's block runs see the weaker first stage, and its
-       rising-edge settling reads 722 to 1215 ns at the five corners, three of them over 1000 ns.
+       rising-edge settling at code 11 reads 1005 to 1536 ns at the five corners, all over 1000 ns.
      - rows ``model_own_thd``, ``model_own_settle_rise``, ``model_own_settle_fall``,
-       ``model_own_phase_margin``; fault ``tail_one_finger``
+       ``model_own_phase_margin`` at every code; fault ``tail_one_finger_each`` in code 11's
+       configuration
    * - L5
      - Dummies that share a drain's diffusion stay in LVS, and dummies on v1 load it.
      - moderate
@@ -189,15 +190,16 @@ The layout fault ``pair_finger_on_v1`` wires the drain strip of two M1 fingers t
 LVS refuses it.
 
 The rows and the fault named for L2 to L4 were run in the ``make signoff`` run on commit 64188bc,
-where every one was met and ``tail_one_finger`` was caught, and the spot checks in ``make sweeps``
-from that run (see doc/thd_sweeps.csv). The rows also run in every CI run.
+where every one was met and the tail fault of that design (M5 with one finger in place of five) was
+caught, and the spot checks in ``make sweeps`` from that run (see doc/thd_sweeps.csv). The rows run in
+every CI run, and ``tail_one_finger_each`` was caught in the ``make signoff`` run on commit 1fee7f3.
 
 Review of the drawn core and the error model
 --------------------------------------------
 
 The signed-off driver was read as built, and its drawn fingers were rerun with their stress. Its
-findings changed some fixes above: the replica sizes of R6 and R7 (M11 is now two fingers in M6's
-row, and Mz and M10 are 12 and 6 fingers of 1 µm), the fitted output stage of L3 (now a law from
+findings changed some fixes above: the replica sizes of R6 and R7 (M11 is now two units of two
+fingers in M6's row, mirrored about its centre, and Mz and M10 are 12 fingers each of 1 µm), the fitted output stage of L3 (now a law from
 the second stage's own run) and the separate-diffusion dummies of L5 (now abutted on their row's
 source strip, which signoff still drops). The figures in the last column are from the
 ``make signoff`` run on commit 497e4ad, where both configurations ended in SIGNOFF PASS.
@@ -223,12 +225,14 @@ source strip, which signoff still drops). The figures in the last column are fro
      - M11 and M12 are single fingers beside their 30-finger rows and M10 sits apart from Mz, so with
        stress the zero tracking reads 6.6 to 8.8° at tt.
      - serious
-     - M11's two fingers inside M6's row and M12's inside M7's, at the places where their stress is
-       the row's mean; Mz and M10 as equal two-finger units of 1 µm interleaved in one row; dummies
+     - M11's fingers inside M6's row and M12's inside M7's, at the places nearest the row's mean
+       stress; since G4 each is two units of two fingers in mirror places about its reference's
+       centroid. Mz and M10 as equal two-finger units of 1 µm interleaved in one row; dummies
        abutted at the row ends.
-     - stress bench, rows ``stress_zero_tracking`` (4.60° at most, ff_cold) and
-       ``stress_phase_margin`` (67.9° at least) at five corners and three output levels; fault
-       ``replica_single_fingers``, caught by ``stress_zero_tracking`` (up to 10.1°)
+     - stress bench, rows ``stress_zero_tracking`` (4.62° at most, ff_cold) and
+       ``stress_phase_margin`` (65.1° at least) at five corners and three output levels; fault
+       ``replica_single_fingers``, caught by ``stress_zero_tracking`` (up to 9.49°), in the ``make
+       signoff`` run on commit 1fee7f3
    * - V3
      - signoff's extraction writes no SA or SB, so no extracted run sees layout stress.
      - serious

@@ -17,69 +17,74 @@ v1, so Rz = 1/(µCox (W/L)z VOV10) and Rz·gm6 depend on sizes and currents alon
 
 Every row runs on the drawn amplifier core, extracted from its layout by signoff (Magic, wiring
 capacitance), with the bias cell and the gain network as schematics. The driver's rows run at gain
-code 01. Figures are from the clean-clone CI run on commit 42c265e, signoff 1.6c, at the five
-corners of the specification, and the worst corner is named. `signoff/core.toml`,
-`signoff/driver.toml` and the gain change ended in **SIGNOFF PASS**: every binding row is met and
-the four planted faults are caught. Codes 00, 01 and 10 ended in SIGNOFF PASS, code 11 in SIGNOFF
-OPEN with its misses listed (see Gain codes). The 80 dB stretch row is missed and printed.
-doc/datasheet.md gives every row with its least, typical and greatest value.
+code 01. Figures are from the `make signoff` run on commit 1fee7f3, signoff 1.6c, at the five
+corners of the specification, and the worst corner is named. `signoff/core.toml`, the per-code runs
+at codes 00, 10 and 11 and the gain change ended in **SIGNOFF PASS**, with every planted fault
+caught. `signoff/driver.toml` ended in SIGNOFF OPEN: every binding row of the specification is met
+and its two planted faults are caught, and the one row of our own that is missed, the model's
+settling agreement at ff_cold, is on the pending list (see Error model). The 80 dB stretch row is
+missed and printed. doc/datasheet.md gives every row with its least, typical and greatest value.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Output error against −2 transfer, 1 Vpp, 10 kHz (typical) | ≤ 20 mV | 3.49 mV | tt | extracted core | met |
-| Output error against −2 transfer, 1 Vpp, 10 kHz | ≤ 20 mV | 3.83 mV | ff_hot | extracted core | met |
-| Open-loop DC gain | ≥ 66 dB | 77.3 dB | ff_hot | extracted core | met |
-| Open-loop DC gain at typical (stretch) | ≥ 80 dB | 78.9 dB | tt | extracted core | missed, stretch |
-| Unity-gain bandwidth into 10 pF | ≥ 8 MHz | 9.42 MHz | ss_hot | extracted core | met |
-| Phase margin, gain of −2 loop, vout 0.3 / 0.8 / 1.3 V | ≥ 60° | 70.8° | ff_hot | extracted core | met |
-| Settling of a rising 0.5 V step to 0.05 % | ≤ 1000 ns | 400 ns | ss_hot | extracted core | met |
-| Settling of a falling 0.5 V step to 0.05 % | ≤ 1000 ns | 398 ns | ss_hot | extracted core | met |
-| THD at 1 Vpp, 10 kHz | ≤ −70 dBc | −99.5 dBc | ff_hot | whole driver, extracted core | met |
-| Input-referred noise, 10 Hz to 1 MHz (typical) | ≤ 80 µV | 51.7 µV | tt | extracted core | met |
-| Supply current at 1.8 V, 27 °C | ≤ 400 µA | 200 µA | tt | extracted core | met |
-| Offset sigma, 30 seeded samples (stretch) | ≤ 3 mV | 0.82 mV | tt | extracted core | met, stretch |
-| Wake-up from power-down to 1 mV | ≤ 10 µs | 0.596 µs | ss_hot | extracted core | met |
-| Model against transistors on THD, 1 Vpp, 10 kHz | ≤ 3 dB | 0.07 dB | ss_cold | model and extracted core | met |
-| Zero less p2 phase at loop crossover (own row) | ≤ 5° | 3.70° | ss_cold | extracted core | met |
+| Output error against −2 transfer, 1 Vpp, 10 kHz (typical) | ≤ 20 mV | 3.52 mV | tt | extracted core | met |
+| Output error against −2 transfer, 1 Vpp, 10 kHz | ≤ 20 mV | 3.92 mV | ff_cold | extracted core | met |
+| Open-loop DC gain | ≥ 66 dB | 72.2 dB | ff_hot | extracted core | met |
+| Open-loop DC gain at typical (stretch) | ≥ 80 dB | 77.8 dB | tt | extracted core | missed, stretch |
+| Unity-gain bandwidth into 10 pF | ≥ 8 MHz | 9.51 MHz | ss_hot | extracted core | met |
+| Phase margin, gain of −2 loop, vout 0.3 / 0.8 / 1.3 V | ≥ 60° | 64.5° | ff_cold | extracted core | met |
+| Settling of a rising 0.5 V step to 0.05 % | ≤ 1000 ns | 323 ns | ss_hot | extracted core | met |
+| Settling of a falling 0.5 V step to 0.05 % | ≤ 1000 ns | 328 ns | ss_hot | extracted core | met |
+| THD at 1 Vpp, 10 kHz | ≤ −70 dBc | −91.1 dBc | ff_hot | whole driver, extracted core | met |
+| Input-referred noise, 10 Hz to 1 MHz (typical) | ≤ 80 µV | 54.5 µV | tt | extracted core | met |
+| Supply current at 1.8 V, 27 °C | ≤ 400 µA | 213 µA | tt | extracted core | met |
+| Offset sigma, 30 seeded samples (stretch) | ≤ 3 mV | 1.01 mV | tt | extracted core | met, stretch |
+| Wake-up from power-down to 1 mV | ≤ 10 µs | 0.67 µs | ss_hot | extracted core | met |
+| Model against transistors on THD, 1 Vpp, 10 kHz | ≤ 3 dB | 0.08 dB | ss_cold | model and extracted core | met |
+| Zero less p2 phase at loop crossover (own row) | ≤ 5° | 3.73° | ff_cold | extracted core | met |
 | Saturation margins of M5, M1, M2, M6, M7, M12 (own rows) | ≥ 50 mV | 70.1 mV (M12) | ss_cold | extracted core | met |
 | vdd current with pd high (own row) | ≤ 1 µA | 0.052 µA | ff_hot | extracted core | met |
-| Zero less p2 phase, 30 mismatch samples (own row) | ≤ 5° | 3.08° | tt | extracted core | met |
-| Phase margin, 30 mismatch samples (own row) | ≥ 60° | 74.3° | tt | extracted core | met |
-| Output error against −2 transfer, 30 mismatch samples (own row) | ≤ 20 mV | 8.74 mV | tt | extracted core | met |
-| With layout stress: zero less p2 phase (own row) | ≤ 5° | 4.96° | ff_cold | stress bench, extracted core | met |
-| With layout stress: phase margin (own row) | ≥ 60° | 69.5° | ff_cold | stress bench, extracted core | met |
+| Gain error from the vin pin, two DC points (own row) | ±0.5 % | −0.094 % | ff_hot | extracted core | met |
+| Gain error, 30 mismatch samples (own row) | ±0.5 % | −0.168 % | tt | extracted core | met |
+| Zero less p2 phase, 30 mismatch samples (own row) | ≤ 5° | 2.08° | tt | extracted core | met |
+| Phase margin, 30 mismatch samples (own row) | ≥ 60° | 67.0° | tt | extracted core | met |
+| Output error against −2 transfer, 30 mismatch samples (own row) | ≤ 20 mV | 9.00 mV | tt | extracted core | met |
+| Supply rejection at 10 kHz, input-referred (own row) | ≥ 80 dB | 89.0 dB | ss_cold | extracted core | met |
+| With layout stress: zero less p2 phase (own row) | ≤ 5° | 4.62° | ff_cold | stress bench, extracted core | met |
+| With layout stress: phase margin (own row) | ≥ 60° | 65.1° | ff_cold | stress bench, extracted core | met |
 | With layout stress: output error against −2 transfer (own row) | ≤ 20 mV | 4.17 mV | ff_hot | stress bench, extracted core | met |
-| With layout stress: systematic offset (own row) | −1 to 1 mV | 0.126 mV | ss_cold | stress bench, extracted core | met |
-| Model THD, 1 Vpp, 10 kHz (own row) | ≤ −70 dBc | −99.5 dBc | ff_hot | model | met |
-| Model settling, rising and falling 0.5 V steps (own rows) | ≤ 1000 ns | 390 ns | ss_hot | model | met |
-| Model phase margin at vout = 0.8 V (own row) | ≥ 60° | 72.4° | ff_hot | model | met |
-| Model against transistors: DC gain, UGB, phase margin, settling, noise, THD at 100 kHz (own rows) | see below | see below | | model and extracted core | met |
-| Core alone, open-loop DC gain (`signoff/core.toml`) | ≥ 66 dB | 77.4 dB | ff_hot | extracted core | met |
+| With layout stress: systematic offset (own row) | −1 to 1 mV | 0.144 mV | ss_cold | stress bench, extracted core | met |
+| Model THD, 1 Vpp, 10 kHz (own row) | ≤ −70 dBc | −91.1 dBc | ff_hot | model | met |
+| Model settling, rising and falling 0.5 V steps (own rows) | ≤ 1000 ns | 354 ns | ss_hot | model | met |
+| Model phase margin at vout = 0.8 V (own row) | ≥ 60° | 66.6° | ff_cold | model | met |
+| Model against transistors: DC gain, UGB, phase margin, noise, THD at 100 kHz (own rows) | see below | see below | | model and extracted core | met |
+| Model against transistors: settling (own row) | ≤ 20 % | 20.09 % | ff_cold | model and extracted core | **missed, pending** |
+| Core alone, open-loop DC gain (`signoff/core.toml`) | ≥ 66 dB | 72.3 dB | ff_hot | extracted core | met |
 
 signoff's own table labels the driver's figures "on the schematic", because bias and gain_net are
 still schematics. Its note names those two as the cells simulated from SPICE netlists, and
 `make corners` confirms that every run of every bench holds the extracted core. The noise, supply
 current and systematic offset are also printed at every corner (rows of our own that gate nothing):
-noise 44.7 to 59.3 µV, supply 195 to 204 µA, offset 0.20 to 0.23 mV. So are three benches for the
-converter's side: supply rejection at 10 kHz (benches/psrr.sp) 60.5 to 64.3 dB against our own 60 dB;
-the 10 pF sampling capacitor, reset to the far end of the swing and switched onto vout
-(benches/sampling.sp), settled to 250 µV in 445 ns at most (ss_hot, rising) against our own 1000 ns;
-and the phase margin at vout = 0.8 V with 0.5 pF and with 20 pF on vout (benches/loadrange.sp), 80.7°
-and 64.6° at worst (ff_hot) against 60°. The same bench prints 50 pF too, gated by no row: the margin
-there is 48.9° at ff_cold and 49.0° at ff_hot, so the datasheet gives 0.5 to 20 pF as the load range.
+noise 48.2 to 61.3 µV, supply 207 to 217 µA, offset 0.17 to 0.22 mV. So are three benches for the
+converter's side. The supply rejection (benches/psrr.sp), input-referred, reads 93.9 to 115.6 dB at
+1 kHz, 89.0 to 96.0 dB at 10 kHz (the row) and 70.6 to 76.1 dB at 100 kHz. The 10 pF sampling
+capacitor, reset to the far end of the swing and switched onto vout (benches/sampling.sp), settled to
+250 µV in 501 ns at most (ss_hot, rising) against our own 1000 ns. The phase margin at vout = 0.8 V
+with 0.5 pF and with 20 pF on vout (benches/loadrange.sp) reads 73.7° and 59.0° at worst (ff_cold)
+against 60°, so at the fast corners the load range now stops short of 20 pF (62.6° at tt, 65.3° or
+more at the slow corners). The same bench prints 50 pF too, gated by no row: 44.2° at ff_cold and
+48.3° at tt. The 20 pF figure is on the pending list.
 
-The supply rejection was 91 to 101 dB before the pair's n-well moved to vdd. At tt the psrr deck of
-the CI run reads 62.4 dB, and 89.7 dB with only the pair's bodies put back on tail in its netlist,
-so vdd now reaches the input through the pair's bodies. It is the price of the headroom at gain −8
+The supply rejection came back with the pair's well: with the well on vdd it read 60.5 to 64.3 dB at
+10 kHz (the CI run on commit 42c265e), because vdd reached the input through the pair's bodies
 (doc/design_notes.md).
 
 The same rows were run once at six crossings of the specification's ranges outside CI
-(`make crossings` on commit 54b594b, at gain −2, see doc/crossings.md): slow and cold at 1.98 V,
-fast and hot at 1.62 V, and fast transistors with high passives or slow ones with low passives at
-both ends of the temperature range. Every binding row of the specification and every stress row was
-met there (stressed zero tracking 4.95° at most, at ff_hot_lv), and the model matched the
-transistors' THD within 0.07 dB. One row of our own was missed: the model's settling agreement read
-25.4 % at ss_hot_rclow and 22.0 % at ff_hot_lv against its 20 % bound. It stays in
+(`make crossings` on commit 54b594b, at gain −2, see doc/crossings.md), before the pair's well went
+back on its source, the tail was split and the string widened; they have not been run on this
+design. There, every binding row of the specification and every stress row was met, and the model
+matched the transistors' THD within 0.07 dB. One row of our own was missed: the model's settling
+agreement read 25.4 % at ss_hot_rclow and 22.0 % at ff_hot_lv against its 20 % bound. It stays in
 `signoff/pending` (see Error model below).
 
 The kit's res_high_po model has its voltage coefficient commented out, so the simulated THD holds no
@@ -168,79 +173,112 @@ extraction disagree on any class's finger count.
 | stress_zero_tracking | stress.stress_zero_error_deg, vout 0.3 / 0.8 / 1.3 V | ≤ 5° |
 
 On the first drawing of the core the stress bench read 2.86 mV of offset and 6.6 to 9.1° of zero
-tracking at tt, which confirmed the review's findings V1 and V2 (doc/design_notes.md). On the redrawn
-core (the CI run on commit 42c265e) every stress row is met at the five corners: offset 0.084 to
-0.126 mV, output error 3.59 to 4.17 mV, phase margin 69.5° at least (ff_cold) and zero tracking
-4.96° at most (ff_cold, vout = 1.3 V), against 4.60° before the pair's n-well moved to vdd and M5
-to L = 2.2 (doc/design_notes.md). Without SA and SB the stress bench's netlist
-gave signoff's own figures exactly, which the design notes record. The planted fault
-`replica_single_fingers` puts M11 and M12 back as single fingers on their own diffusion beside their
-rows, and the stress bench's zero-tracking row catches it: 11 of its 15 values are over 5°, up to 10.8° at
-ff_cold, in the same run.
+tracking at tt, which confirmed the review's findings V1 and V2 (doc/design_notes.md). On the core as
+drawn now (the `make signoff` run on commit 1fee7f3) every stress row is met at the five corners:
+offset 0.121 to 0.144 mV, output error 3.44 to 4.17 mV, phase margin 65.1° at least (ff_cold) and
+zero tracking 4.62° at most (ff_cold, vout = 1.3 V), which leaves 0.38° to the row. The zero tracking
+read 4.96° with the pair's well on vdd and the replica units off their reference devices' centroids,
+and the review traces what is left to the bias cell's vbp diode, which is not drawn yet and so sits
+at the models' reference stress. Without SA and SB the stress bench's netlist gave signoff's own
+figures exactly, which the design notes record. The planted fault `replica_single_fingers` puts M11
+and M12 back as single fingers on their own diffusions beside their rows, and the stress bench's
+zero-tracking row catches it: 10 of its 15 values are over 5°, up to 9.49° at ff_cold, in the same
+run.
 
 ## Gain codes
 
 Two static pins g1 g0 set the gain to −2^code: codes 00, 01, 10 and 11 give −1, −2, −4 and −8, and
 code 01 is the specification's driver. The gain network (`gain_net`) is one string of 45 equal
-res_high_po units (2.85 × 13.24 µm, 1.65 kΩ, 74.3 kΩ in all) from vin to vout, tapped at 1/(1 + G) of
-the string from vin, that is at 5, 9, 15 and 22.5 units for codes 11, 10, 01 and 00. An nfet switch
-joins the selected tap to the op-amp's inverting input, so it carries only the gate's current and
-its resistance stays out of the gain (a Kelvin tap). The decoder is four NOR2 gates and two inverters
-in the cell. A MIM lead capacitor runs from vout to each tap and is never switched, so each one leads
-every code: nearly all the lead sits on t00 (0.59 pF), where code 00 needs it, and the other taps
-carry 34 fF. Power-down leaves the string and the selected switch in place, so vout follows vin.
+res_high_po units (5.73 × 27.86 µm, 1.65 kΩ, 74.3 kΩ in all) from vin to vout, tapped at 1/(1 + G) of
+the string from vin, that is at 5, 9, 15 and 22.5 units for codes 11, 10, 01 and 00. The half units
+are two units in parallel. An nfet switch joins the selected tap to the op-amp's inverting input, so
+it carries only the gate's current and its resistance stays out of the gain (a Kelvin tap). The
+decoder is four NOR2 gates and two inverters in the cell. A MIM lead capacitor runs from vout to each
+tap and is never switched, so each one leads every code: nearly all the lead sits on t00 (15 µm,
+about 0.46 pF), where code 00 needs it, and the other taps carry 34 fF. Power-down leaves the string
+and the selected switch in place, so vout follows vin.
 
-The reference follows the code, vref = (0.8 + 0.35 G)/(1 + G), so the input stays centred at 0.35 V
-and the output at 0.8 V at every code. At gain −8 the op-amp's common mode falls to 0.40 V; the
-pair's n-well moved from its source to vdd, so the body effect lifts the tail and M1 and M2 keep
-their drain-source voltage, and the tail source M5 went to L = 2.2 to take back the gm1 that this
-added (doc/design_notes.md).
+The reference stays at 0.5 V at every code, so the input pair keeps the specification's common mode
+and its well stays on its source:
 
-| Code | Gain | vref | vin for the full swing | Input resistance (tt) | vout |
-|---|---|---|---|---|---|
-| 00 | −1 | 0.575 V | 0.10 to 0.60 V | 37.2 kΩ | 0.55 to 1.05 V |
-| 01 | −2 | 0.500 V | 0.10 to 0.60 V | 24.8 kΩ | 0.3 to 1.3 V |
-| 10 | −4 | 0.440 V | 0.225 to 0.475 V | 14.9 kΩ | 0.3 to 1.3 V |
-| 11 | −8 | 0.400 V | 0.2875 to 0.4125 V | 8.26 kΩ | 0.3 to 1.3 V |
+    vout = vref − G (vin − vref)
 
-`signoff/codes.toml` holds our own rows at one code and runs once a code (`signoff run
-signoff/codes.toml -D code=11`); `benches/codes/code_NN.spice` gives each code's settings to its
-decks. The transfer and gain-error rows measure the gain from the vin and vref pins, because the
-input resistance falls to 8.26 kΩ at code 11 and the benches' 100 Ω source would otherwise enter
-the gain. The worst figure of each row over the five corners, from the
-clean-clone CI run on commit 42c265e (the `make signoff` run on commit baa01ba gave the same
-figures, value for value):
+The input window is the one that maps onto the converter's 0.3 to 1.3 V, clipped to 0.10 to 0.60 V,
+so the system centres its signal for the code it selects. The reference's own error and noise reach
+vout with gain 1 + G (see the datasheet's Reference pin section).
+
+| Code | Gain | vin window | vin centre | vout | Input resistance (tt) | Tail fingers |
+|---|---|---|---|---|---|---|
+| 00 | −1 | 0.10 to 0.60 V | 0.35 V | 0.9 to 0.4 V | 37.1 kΩ | 3 |
+| 01 | −2 | 0.10 to 0.60 V | 0.35 V | 1.3 to 0.3 V | 24.8 kΩ | 5 |
+| 10 | −4 | 0.30 to 0.55 V | 0.425 V | 1.3 to 0.3 V | 14.9 kΩ | 5 |
+| 11 | −8 | 0.40 to 0.525 V | 0.4625 V | 1.3 to 0.3 V | 8.25 kΩ | 10 |
+
+The input resistances are the string's segments as the model bench's network run reads them at tt,
+in the `make signoff` run on commit 1fee7f3.
+
+The loop's feedback factor runs from 1/2 at code 00 to 1/9 at code 11, so the tail steps with the
+code and the pair's gm1 follows the noise gain 1 + G. The tail is ten fingers of the bias unit in one
+row: M5 (three, always on vbp), M5A (two, on from code 01 up) and M5B (five, on at code 11). The
+decoder in gain_net takes each set's gate line to vbp through a transmission gate when its code
+selects it and parks it at vdd otherwise, so no switch sits in series with the tail. Code 01 keeps
+the five fingers of the specification's driver.
+
+`signoff/codes.toml` holds our own rows at one code and runs once a code at codes 00, 10 and 11
+(`signoff run signoff/codes.toml -D code=11`); `benches/codes/code_NN.spice` gives each code's
+settings to its decks, and the driver's configuration takes code 01's. Each figure is measured once:
+at code 01 every per-code figure comes from a driver bench (DC gain from openloop, transfer error from
+function, phase margin and zero tracking from loop, settling from settle, THD from thd, saturation
+margins from headroom, offset from offset, noise from noise, supply current from supply, the model's
+own figures from model), and the gain error from the pins and its mismatch row sit in the driver's
+configuration with the per-code gain_error deck. The transfer and gain-error rows of the per-code
+configuration measure the gain from the vin and vref pins, because the input resistance falls to
+8.25 kΩ at code 11 and the benches' 100 Ω source would otherwise enter the gain; the driver's
+function row measures from the source. The worst figure of each row over the five corners, from the
+`make signoff` run on commit 1fee7f3:
 
 | Row (own, at every code and corner) | Limit | Code 00 | Code 01 | Code 10 | Code 11 |
 |---|---|---|---|---|---|
-| Open-loop DC gain at the code's common mode | ≥ 66 dB | 77.7 dB | 77.3 dB | 76.9 dB | 76.4 dB |
-| Transfer error from the pins, full swing at 10 kHz | ≤ 20 mV | 1.50 mV | 3.10 mV | 4.54 mV | 7.61 mV |
-| Phase margin at three levels of the swing | ≥ 60° | 63.4° | 70.8° | 81.5° | 87.4° |
-| Settling of a 0.5 V step (0.25 V at code 00), worse edge | ≤ 1000 ns | 295 ns | 399 ns | 686 ns | **1214 ns, missed** |
-| THD at the full swing and 10 kHz | ≤ −70 dBc | −121.0 dBc | −99.4 dBc | −93.2 dBc | −87.0 dBc |
-| Gain error from a two-point DC run | ±0.5 % | −0.04 % | −0.05 % | −0.08 % | −0.15 % |
-| Gain error, worst of 30 mismatch samples at tt | ±0.5 % | −0.32 % | 0.26 % | −0.36 % | **−0.55 %, missed** |
+| Open-loop DC gain at the code's common mode | ≥ 66 dB | 71.1 dB | 72.2 dB | 72.2 dB | 72.7 dB |
+| Transfer error, full swing at 10 kHz | ≤ 20 mV | 2.52 mV | 3.92 mV (from the source) | 3.94 mV | 8.87 mV |
+| Phase margin at three levels of the swing | ≥ 60° | 62.3° | 64.5° | 76.4° | 81.7° |
+| Zero less p2 phase at three levels | ≤ 5° | 2.82° | 3.73° | 2.67° | 2.42° |
+| Systematic offset | ±1 mV | 0.81 mV | 0.22 mV (printed row, ±3 mV) | 0.23 mV | −0.67 mV |
+| Settling of a 0.5 V step (0.25 V at code 00), worse edge | ≤ 1000 ns | 443 ns | 328 ns | 545 ns | 667 ns |
+| THD at the full swing and 10 kHz | ≤ −70 dBc | −97.1 dBc | −91.1 dBc | −86.3 dBc | −81.8 dBc |
+| Gain error from a two-point DC run | ±0.5 % | −0.08 % | −0.09 % | −0.14 % | −0.23 % |
+| Gain error, worst of 30 mismatch samples at tt | ±0.5 % | −0.14 % | −0.17 % | −0.25 % | −0.35 % |
 | Least saturation margin (M5, M1, M2, M6, M7, M12) | ≥ 50 mV | 70.1 mV | 70.1 mV | 70.1 mV | 70.1 mV |
-| Input-referred noise, 10 Hz to 1 MHz (printed) | 80 µV | 80.9 µV | 59.3 µV | 47.4 µV | 41.0 µV |
-| Model's own THD | ≤ −70 dBc | −121.4 dBc | −99.4 dBc | −93.3 dBc | −87.1 dBc |
-| Model's own settling, worse edge | ≤ 1000 ns | 318 ns | 390 ns | 685 ns | **1214 ns, missed** |
-| Model's own phase margin at vout = 0.8 V | ≥ 60° | 65.0° | 72.4° | 82.2° | 87.6° |
-| Model against transistors on THD (code 11 only) | ≤ 3 dB | | | | 0.10 dB |
+| Input-referred noise, 10 Hz to 1 MHz (printed) | 80 µV | **90.2 µV** | 61.3 µV | 49.8 µV | 38.8 µV |
+| Supply current, bias input included (printed) | 400 µA | 207 µA | 217 µA | 217 µA | 242 µA |
+| Model's own THD | ≤ −70 dBc | −97.0 dBc | −91.1 dBc | −86.3 dBc | −81.8 dBc |
+| Model's own settling, worse edge | ≤ 1000 ns | 423 ns | 354 ns | 539 ns | 660 ns |
+| Model's own phase margin at the swing's centre | ≥ 60° | 63.3° | 66.6° | 77.3° | 82.5° |
+| Model against transistors on THD (code 11 only) | ≤ 3 dB | | | | 0.06 dB |
 
-The phase margin binds at code 00 and ff_hot, the settling at code 11 and ss_hot, where the loop
-crosses over at the op-amp's UGB over 9 (1.2 MHz). The least margin is M12's at ss_cold at every
-code, as at code 01. Code 11's settling and its gain error under mismatch stay in
-`signoff/pending` after three recorded attempts each (doc/design_notes.md), and the model's own
-settling at code 11 misses with the transistors'. The noise row is printed against the
-specification's 80 µV, which holds at code 01 and typical; code 00's noise gain is 2 where its
-signal gain is 1.
+The phase margin binds at code 00 and ff_hot, where code 00 runs on three tail fingers and the lead
+on t00 leads the loop, and the settling at code 11 and ss_hot, where the loop crosses over at the
+op-amp's UGB over 9 with ten tail fingers. The least margin is M12's at ss_cold at every code. The
+systematic offset moves with the code's tail, because the mirror's diode carries the code's current
+while M4's drain sits at M6's VGS. The noise row is printed against the specification's 80 µV, which
+holds at code 01 and typical; code 00's noise gain is 2 where its signal gain is 1, and it runs on
+three tail fingers, so it reads 90.2 µV at ss_hot and 80.5 µV at tt (on the pending list under a key
+of our own). The planted fault `tail_wrong_code` decodes M5B from code 10's select line, so code 11
+runs on five fingers, and code 11's settle row catches it (1081 ns at ss_hot). The fault
+`tail_one_finger_each` draws the tail row with one finger of each set, and the model's own settling at
+code 11 catches it through the model's block runs (1005 to 1536 ns, every corner over 1 µs).
 
-`signoff/gain_change.toml` steps the code from 00 to 11 and back with vin at 0.4125 V, where vout
-moves from 0.7375 V to 0.30 V, and vref steps with the code. A settling figure is refused unless the
-step is within 2 % of its size and vout ends inside the band, so a stuck code cannot pass. The same
-deck is read a second time for the level vout reaches at each code, and the planted fault
-`tap_neighbour`, which wires code 11's switch to code 10's tap, is caught there. In the same run vout settled within 1241 ns after the change to 11 (ss_hot) and
-250 ns after the change back, against our own 2 µs, and stood within 4.1 mV of 0.30 V at code 11.
+`signoff/gain_change.toml` steps the code from 00 to 11 and back with vin at 0.45 V through the 100 Ω
+source and vref held at 0.5 V, so vout moves from 0.55 V to 0.90 V and back. The levels are read at
+the pins, (1 + G) vref − G vin, which takes the source's drop at code 11 into account. A settling
+figure is refused unless vout moves within 2 % of the step between the string's own levels,
+(1 + G) inn − G vin, and ends inside the band, and the pins' step must itself be 0.35 V within 2 %,
+so a stuck code cannot pass. The same deck is read a second time for vout's distance from each
+code's level at the pins, and the planted fault `tap_neighbour`, which wires code 11's switch to code
+10's tap, is caught there (200 mV off). In the same run vout settled within 668 ns after the change to
+11 and 421 ns after the change back (ss_hot), against our own 2 µs, and stood within 6.2 mV of the
+pins' level at code 11 and 1.7 mV at code 00 (ff_hot), which is the op-amp's offset at each code times
+1 + G.
 
 ## Error model
 
@@ -249,20 +287,23 @@ block's law comes from a run of that block alone on the extracted core at the sa
 driver's benches (THD, open loop, loop gain, settle, noise) never set a parameter: they are the other
 side of every agreement row. The states are the inverting input, the four taps of the gain string,
 the first stage's drive behind its delay (mostly the mirror pole), the Miller stage's v1, vc and
-vout, and the vbp line, which each output step kicks through M7. The model runs at any gain code:
-the code's tap joins inn through its switch's on-resistance, and the other taps stay nodes of the
-string, each with its lead capacitor from vout and its own capacitance. One function gives the named branch currents and another the node
-charges. The Jacobian, the capacitance matrix and every small-signal response (open loop, return
+vout, and the vbp line, which each output step kicks through M7. The model runs at any gain code,
+and its op-amp block runs run with that code's tail units: the code's tap joins inn through its
+switch's on-resistance, and the other taps stay nodes of the string, each with its lead capacitor from
+vout and its own capacitance. The string's own capacitance is one parameter a unit, spread over each
+segment as a chain of the kit's π units gives it to first order: a capacitance to ground at each end
+and a negative one across the segment, which grounded lumps alone cannot hold (doc/design_notes.md).
+One function gives the named branch currents and another the node charges. The Jacobian, the capacitance matrix and every small-signal response (open loop, return
 ratio, closed loop) are taken from those two functions by complex step, so the equations are written
 once. `lipzero/model/parameters.py` holds the unit of every parameter, and a parameter file whose
 units table differs is refused.
 
 | Branch | Law | Block run (benches/model/) |
 |---|---|---|
-| i_string, the string's five segments | R0 (1 + vc1 V + vc2 V²) a unit, vc1 = vc2 = 0 in sign-off | network.sp: gain_net alone at the code, ±1 mV DC sweeps of each port, then AC with each port driven for the lead and tap capacitances |
+| i_string, the string's five segments | R0 (1 + vc1 V + vc2 V²) a unit, vc1 = vc2 = 0 in sign-off | network.sp: gain_net alone at the code, ±1 mV DC sweeps of each port, then AC with each port driven for the string's capacitance a unit and the lead and tap capacitances |
 | i_switch, the code's tap into inn | its on-resistance | network.sp, as above |
-| i1, the pair into v1 | i5 tanh(gm1 w / i5) − go1 u + c2 u² + c3 u³, with w = v + k2 v² + k3 v³ + … | stages.sp: v1 held, the input swept ±10 mV and ±0.4 V, then v1 swept ±15 mV |
-| i6, M6 less M7 | a polynomial law of v1 and vout, never under M7's own current | stages.sp: v1 swept with vout loaded by the string at the code, the far end at the input's 0.35 V and 12 levels either side; M7 alone with M6 off |
+| i1, the pair into v1 | i5 tanh(gm1 w / i5) − go1 u + c2 u² + c3 u³, with w = v + k2 v² + k3 v³ + … | stages.sp: v1 held, the input swept ±10 mV and ±0.8 V, then v1 swept ±15 mV |
+| i6, M6 less M7 | a polynomial law of v1 and vout, never under M7's own current | stages.sp: v1 swept with vout loaded by the string at the code, the far end at the code's input centre and 12 levels either side; M7 alone with M6 off |
 | i_z, Mz | a polynomial law of v1 and vc | miller.sp: v1 and vc held and swept |
 | i_bp, the vbp line | gbp vb, and gm7 vb into vout | biasline.sp |
 
@@ -288,36 +329,43 @@ carried to the driver's input through the noise gain. kT is read from a plain 1 
 
 | Agreement row (own) | Bound | tt | ss_cold | ss_hot | ff_cold | ff_hot | Why this bound |
 |---|---|---|---|---|---|---|---|
-| THD at 1 Vpp, 10 kHz (`model_thd`, locked) | 3 dB | 0.05 dB | 0.07 dB | 0.07 dB | 0.04 dB | 0.03 dB | the specification's |
-| THD at 1 Vpp, 100 kHz (`model_thd_100k`, tt and ff_hot) | 3 dB | 1.92 dB | 2.73 dB (printed) | 1.69 dB (printed) | 2.22 dB (printed) | 1.35 dB | as at 10 kHz; here the loop gain at the harmonics is about 20 and the dynamics set the THD |
-| Open-loop DC gain | 0.1 dB | 0.0006 dB | 0.0011 dB | 0.0007 dB | 0.0016 dB | 0.0007 dB | the static laws compose A0, so a larger error means a law is wrong |
-| Unity-gain bandwidth | 5 % | 0.87 % | 0.69 % | 1.51 % | 0.10 % | 1.11 % | the first stage's delay is one pole where the mirror gives a pole and a zero |
-| Phase margin at vout = 0.8 V | 2° | 0.01° | 0.07° | 0.05° | 0.02° | 0.06° | as for the UGB; 2° moves the settling by a few percent |
-| 0.05 % settling, worse edge | 20 % | 10.2 % | 4.4 % | 5.7 % | 6.3 % | 6.3 % | the transistors approach the final value more slowly after slewing, see below |
-| Integrated noise, 10 Hz to 1 MHz | 10 % | 0.23 % | 0.29 % | 0.39 % | 0.12 % | 0.17 % | the noise gain is taken as flat with frequency |
+| THD at 1 Vpp, 10 kHz (`model_thd`, locked) | 3 dB | 0.05 dB | 0.08 dB | 0.07 dB | 0.03 dB | 0.01 dB | the specification's |
+| THD at 1 Vpp, 100 kHz (`model_thd_100k`, tt and ff_hot) | 3 dB | 1.81 dB | 2.50 dB (printed) | 1.56 dB (printed) | 2.05 dB (printed) | 1.20 dB | as at 10 kHz; here the loop gain at the harmonics is about 20 and the dynamics set the THD |
+| Open-loop DC gain | 0.1 dB | 0.0006 dB | 0.0012 dB | 0.0006 dB | 0.0016 dB | 0.0007 dB | the static laws compose A0, so a larger error means a law is wrong |
+| Unity-gain bandwidth | 5 % | 1.08 % | 0.09 % | 0.93 % | 1.29 % | 2.02 % | the first stage's delay is one pole where the mirror gives a pole and a zero |
+| Phase margin at vout = 0.8 V | 2° | 0.22° | 0.03° | 0.03° | 0.46° | 0.43° | as for the UGB; 2° moves the settling by a few percent |
+| 0.05 % settling, worse edge | 20 % | 15.0 % | 6.9 % | 7.7 % | **20.1 %, missed** | 19.5 % | the transistors approach the final value more slowly after slewing, see below |
+| Integrated noise, 10 Hz to 1 MHz | 10 % | 0.40 % | 0.44 % | 0.59 % | 0.27 % | 0.28 % | the noise gain is taken as flat with frequency |
 
-Figures from the model bench of the clean-clone CI run on commit 42c265e, at gain −2; the bench
+Figures from the model bench of the `make signoff` run on commit 1fee7f3, at gain −2; the bench
 prints the 100 kHz error at every corner and the row holds it at tt and ff_hot. The model settles
-faster than the transistors at every corner: after the edge has slewed, the transistors' error
-decays with about the vbp line's time constant while the model's falls away sooner, although the
-model follows the line itself. Its slew rates, from the tail current of the pair's own run, are 5 to
-11 % above the transistors' (the bench's slew run, 1 V steps into 10 pF).
+faster than the transistors at every corner, most at the fast corners, where its falling edge slews
+10 % faster (12.4 against 11.2 V/µs at ff_cold, the bench's slew run, 1 V steps into 10 pF). Its
+first stage hands the whole tail current to v1 at once, where the transistors' mirror node recovers
+slowly after M1 turns off. With the pair's well back on its source and the wider string units the
+row reads 20.1 % at ff_cold against its 20 % bound (6.3 % before), and it is on the pending list with
+its attempts; the first stage's transient block run, with its tail and mirror nodes as states, is the
+plan's fix. The phase-margin agreement still takes gm1, go1, C1, C2 and the first stage's delay from
+the loop bench, so it compares the model with the run that feeds it; that too is for the model's
+repair.
 
 The model's own THD, settling on each edge and phase margin are also held to the specification's
 limits at every corner, so a circuit slip that the model follows through its block runs still fails a
-row. The planted fault `tail_one_finger` draws the tail source M5 as one finger in place of five, in
-the layout and the schematic alike; with the composed model the rising edge then settles in 843 to
-1360 ns, over the 1000 ns row at three of the five corners (worst ss_hot), in the CI run on commit
-42c265e. In the same run `shorted_mz` was caught by the zero-tracking row (15 of 15 values over 5°,
-up to 12.6° at ff_cold), `replica_single_fingers` by the stress bench's zero-tracking row (up to
-10.8°), and `tap_neighbour` by the gain change's level at code 11 (51.8 mV off).
+row. The planted fault `tail_one_finger_each` draws the tail row with one finger of each set, in the
+layout and the schematic alike; the model's own rising edge at code 11 then settles in 1005 to
+1536 ns, over the 1000 ns row at every corner (worst ss_hot), in the `make signoff` run on commit
+1fee7f3. In the same run `shorted_mz` was caught by the zero-tracking row (15 of 15 values over 5°,
+up to 11.9° at ff_cold), `replica_single_fingers` by the stress bench's zero-tracking row (up to
+9.49°), `tail_wrong_code` by code 11's settle row (1081 ns at ss_hot) and `tap_neighbour` by the gain
+change's level at code 11 (200 mV off). `pair_finger_on_v1` is caught by the core's LVS.
 
 `make sweeps` runs the model over amplitude (0.1 to 1.2 Vpp at 10 kHz) and frequency (1 to 100 kHz
 at 1 Vpp) at tt and at ff_hot, the worst THD corner, from the parameters of the last whole sign-off
 run, with transistor spot checks at 0.2, 1.0 and 1.2 Vpp and at 1, 10 and 100 kHz. It prints a line
 for each spot check and each miss, and writes doc/thd_sweeps.csv and doc/thd_sweeps.png, and
 doc/resistor_coefficient.csv and .png for the gain resistors' voltage coefficient. The committed
-sweeps come from the run on commit 497e4ad, before the gain codes, and have not been run since: every spot check is within 1.82 dB of the model (100 kHz
+sweeps come from the run on commit 497e4ad, before the gain codes and the changes to the first
+stage and the string, and have not been run since: every spot check is within 1.82 dB of the model (100 kHz
 at tt), and the resistor sweep still puts −70 dBc at a first-order coefficient of 1.24 × 10⁻³ /V (tt)
 and 1.17 × 10⁻³ /V (ff_hot). `make sweeps` took 79 minutes on one core for both, while other jobs
 shared the machine (a model point takes 5 to 60 s of CPU, a spot check 15 to 19 s).
@@ -335,7 +383,7 @@ xschem's menu; its note gives the batch command. The leaf cells have symbols bes
 | vdd | supply | 1.62 to 1.98 V | |
 | vss | ground | 0 V | substrate too |
 | vin | input | 0.10 to 0.60 V | loads its source with the string below the selected tap (below) |
-| vref | input | 0.5 V at code 01, see below | gate only |
+| vref | input | 0.5 V at every code | gate only; its error and noise reach vout with gain 1 + G |
 | ibias | input | 10 µA into the pin | into a diode-connected nfet |
 | pd | input | CMOS, static | high powers down; vout then follows vin |
 | g1, g0 | input | CMOS, static | gain code, −2^(2 g1 + g0) |
@@ -373,7 +421,7 @@ Other targets, outside CI:
 | `make datasheet-plots` | the datasheet's loop gain, step response, noise density and wake-up plots from the last whole run |
 | `make datasheet-table` | the datasheet's table of rows from the last whole runs of both configurations |
 | `make crossings` | every bench at the crossings of the specification's ranges, into doc/crossings.md |
-| `make mutants` | breaks the measurement and model code one way at a time and checks that pytest fails each time (71 breaks; it prints how many were caught: 71 of 71 in the run started on commit 42c265e, whose later breaks ran on the tree of a465131) |
+| `make mutants` | breaks the measurement and model code one way at a time and checks that pytest fails each time, and prints how many were caught (MUTANTS_PLACEHOLDER) |
 | `make thd-floor` | the THD bench's settings on a linear stand-in (−209.7 dBc) |
 | `make layout-png`, `make diagram` | the layout picture (needs `$PYTHON_EXE` with KLayout's Python module) and the block diagram |
 
@@ -388,7 +436,7 @@ Other targets, outside CI:
 | lipzero/ | measurements (THD, settling, wake-up, loop gain and phase margin, zero against p2), the block-run fits (`blockfit.py`), the model's command bench (`modelbench.py`), and the stress bench (`stress.py`) with its GDS reader (`layoutstress.py`) |
 | lipzero/codes.py | the per-code and gain-change measurements |
 | lipzero/model/ | the error model: parameters and their units, the blocks' laws, the driver's node equations and its figures |
-| signoff/ | the locked limits, the driver's and the core's configurations, the per-code configuration (`codes.toml`, with `codes_NN.toml` for rows of one code) and the gain change's, with our own rows and planted faults, and `pending` |
+| signoff/ | the locked limits, the driver's and the core's configurations, the per-code configuration for codes 00, 10 and 11 (`codes.toml`, with `codes_NN.toml` for rows of one code) and the gain change's, with our own rows and planted faults, and `pending` |
 | crossings/ | the configuration of the crossings run, kept out of signoff/ so that CI does not run it |
 | scripts/ | shadow-device writer for the benches, corner check, crossings table, datasheet table and plots, THD and resistor sweeps, block diagram, layout picture |
 | tests/ | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
@@ -397,28 +445,27 @@ Other targets, outside CI:
 ## Open items
 
 Every row, cell and fault of the specification is built. `signoff/pending`, which CI prints with every
-run, holds eleven rows.
+run, holds eight rows.
 
-- At gain −8 (code 11) the settling of a 0.5 V step, on each edge, misses our own 1000 ns at ss_hot
-  and ss_cold (1214 ns at worst), and so does the model's own settling, which follows the
-  transistors. The loop crosses over at the op-amp's UGB over 9. Three recorded attempts are in
-  doc/design_notes.md.
-- At gain −8 the gain error in the worst of 30 mismatch samples is −0.55 % against our own 0.5 %.
-  Larger string units met it but cost code 00's phase margin or code 01's stressed zero tracking
-  (three recorded attempts in doc/design_notes.md).
-- The per-code noise row, printed against the specification's 80 µV, reads 80.9 µV at gain −1 and
-  ss_hot; it gates nothing and is listed under a key of our own.
-- Outside CI, at two crossings of the specification's ranges (ss_hot_rclow and ff_hot_lv), the
-  model's settling was 25.4 % and 22.0 % faster than the transistors' against the 20 % bound that
-  the row sets (the crossings run on commit 54b594b).
-- The open-loop gain at typical, 78.9 dB in the CI run on commit 42c265e (77.8 dB before the pair's
-  n-well moved to vdd) against the 80 dB stretch row, after three recorded attempts; it is a stretch
-  row, so it is printed as missed and gates nothing, and it is listed under a key of our own because
-  signoff refuses a pending row under the row's key when nothing fails there.
+- The model's settling agreement, a row of our own, reads 20.1 % at ff_cold against its 20 % bound:
+  the model's falling edge slews 10 % faster than the transistors'. Its attempts are listed with the
+  row; the first stage's transient block run, with its tail and mirror nodes as states, is the plan's
+  fix. Outside CI, at two crossings of the specification's ranges (ss_hot_rclow and ff_hot_lv), the
+  same figure was 25.4 % and 22.0 % on the design before the pair's well went back on its source
+  (the crossings run on commit 54b594b).
+- The phase margin with 20 pF on vout at code 01, a printed row, reads 59.0° at ff_cold, so the load
+  range stops short of 20 pF at the fast corners. It is listed under a key of our own.
+- The per-code noise row, printed against the specification's 80 µV, reads 90.2 µV at gain −1 and
+  ss_hot (80.5 µV at tt); it gates nothing and is listed under a key of our own.
+- The open-loop gain at typical, 77.8 dB against the 80 dB stretch row, after three recorded
+  attempts; it is a stretch row, so it is printed as missed and gates nothing, and it is listed under
+  a key of our own because signoff refuses a pending row under the row's key when nothing fails
+  there.
 - signoff's extraction writes no SA or SB (the reason starts with 'tool:'), and the stress bench
   stands in. Every row of the stress bench is met.
-- Two parts of the plan are not built yet: the low-power mode (design review P4) and the whole
-  driver drawn as one macro (the bias cell and the gain network are still schematics).
+- Two parts of the plan are not built yet: duty-cycled operation, which the plan now has in place of
+  the low-power mode (design review P4), and the whole driver drawn as one macro (the bias cell and
+  the gain network are still schematics).
 
 `signoff run signoff/driver.toml --release`, which holds the release bars and lets nothing stay open,
 was run once on commit 0257481, before the core was redrawn and the model composed, and ended in

@@ -162,7 +162,8 @@ afe1d8a, with the replica pairs moved and Mz and M10 on 1 µm fingers):
 
 The planted fault replica_single_fingers draws M11 and M12 as single fingers again, east of their
 rows. To leave room for it without moving anything else, MS sits over the east end of the M6 row and
-the pfet well runs out past the east end of the M7 row. short_mz now cuts the vz bar at every boundary between an
+the pfet well runs out past the east end of the M7 row. short_mz now cuts the vz bar at every
+boundary between an
 Mz unit and an M10 unit, and on the extracted core at tt the zero-tracking row reads 9.8 to 11.0 deg
 under it.
 
@@ -288,7 +289,8 @@ ff_hot instead of failing its row: the model's output stuck 20 mV above its star
 Two faults met there. gm6's change was applied to all of v1's departure from its DC value, and while
 M6 was cut off during slewing that departure was hundreds of millivolts, so the term sank tens of
 microamps that no transistor can. And the slew fit had set the pull-up limit to 23 uA, barely above
-the 19 uA that holding 1.3 V at DC needs, which left almost nothing to charge the load. The change now acts on M6's clamped
+the 19 uA that holding 1.3 V at DC needs, which left almost nothing to charge the load. The change
+now acts on M6's clamped
 current, and the pull-up limit is never under 1.5 times the static need. A first version of that
 floor tested the wrong sign and set every corner's limit to the floor, which the model bench showed
 at once as 1100 ns rising edges.
@@ -374,7 +376,8 @@ signoff/driver.toml stress --corner CORNER --samples 0`):
 | 3 | as 2 with twelve and six 1/1 um fingers | 4.38 deg (ss_cold, 0.3 V) | 4.60 deg (ff_cold, 1.3 V) | M12's margin 70 mV at ss_cold |
 
 The third is kept. The unstressed zero-tracking error fell from 4.07 to 3.80 deg at worst on the
-extracted core, and the stressed level span at tt from 4.9 to 3.9 deg. Because the bias cell's stress is unknown
+extracted core, and the stressed level span at tt from 4.9 to 3.9 deg. Because the bias cell's
+stress is unknown
 until it is drawn, MB3 should then be drawn in M7's context (for example its two fingers in the M7
 row beside M12's), or the bench will show a shift of all pfet currents again.
 
@@ -406,7 +409,8 @@ while the small-signal and 100 kHz rows missed. The notes below give each fix.
 The loop bench measures a copy of the MIM array, 1.96 pF at tt. In place, with v1, vc and vout held
 and each driven in turn (benches/model/miller.sp), vc couples 2.05 pF to vout: the top plate's wiring
 adds 94 fF (Cw33 in the extraction). The old model's gm1, fitted to the open-loop bench, had taken
-up this and M6's coupling below, and sat 8 % under the loop bench's gm1. The model and the loop bench's element solve now
+up this and M6's coupling below, and sat 8 % under the loop bench's gm1. The model and the loop
+bench's element solve now
 use the capacitance in place.
 
 ## M6 couples v1 and vout unlike each way
@@ -476,7 +480,9 @@ gain −2 the phase margin at ff_hot fell from 69.1 to 66.8 deg and the stressed
 ff_cold rose from 4.60 to 4.88 deg against its 5 deg row (`signoff sim` of loop, headroom, openloop
 and stress at single corners on the pair change).
 
-This was later undone. The well on vdd is against the specification and cost the supply rejection (below), so the well is back on the pair's source and the reference stays at 0.5 V at every code (see The pair's well back on its source).
+This was later undone. The well on vdd is against the specification and cost the supply rejection
+(below), so the well is back on the pair's source and the reference stays at 0.5 V at every code
+(see The pair's well back on its source).
 
 ## Tail current after the body change
 With the pair's body on vdd and the gain network in place, the stressed zero tracking at ff_cold
@@ -487,7 +493,8 @@ place of 2 (4.84 deg; 4.20 deg at ss_cold, the other end of the spread). M5 is n
 and the stress bench on the drawn core reads 4.96 deg at ff_cold. The tail current is 9 % lower, so
 code 11's settling lost part of what the body change had given it (see below).
 
-With the well back on its source the body no longer lifts gm1, and M5 is back at the bias unit's L = 2, now split into the code's tail units (see Tail units stepped with the code).
+With the well back on its source the body no longer lifts gm1, and M5 is back at the bias unit's L =
+2, now split into the code's tail units (see Tail units stepped with the code).
 
 ## Lead capacitors on a string that is never switched
 The lead capacitors sit from vout to each tap and are never switched, so each one leads every code,
@@ -527,7 +534,8 @@ the string's own capacitance took code 00's phase margin at ff_hot to 58.6 deg. 
 code 00 back to 63.2 deg, but it leads code 01 too, and the stressed zero tracking at ff_cold then
 read 5.51 deg. The 37.7 um2 units are kept and the row stays in `signoff/pending`.
 
-The 160 um2 units are now built, with code 00 on three tail fingers to pay for their capacitance (see String units and lead capacitors).
+The 160 um2 units are now built, with code 00 on three tail fingers to pay for their capacitance
+(see String units and lead capacitors).
 
 ## Trapezoidal timestep at a code step
 On a stand-in decoder with abstol 1e-13, ngspice lost its timestep at a code step ("trouble with
@@ -551,7 +559,8 @@ and 89.7 dB when only the pair's body terminals are put back on tail in its netl
 now reaches the input through the pair's bodies. A chip that keeps vdd clean to this level, or a
 later split of the pair's well onto its own quiet supply, would get it back.
 
-The well is on the pair's source again, and our own row at 10 kHz is now 80 dB (see The pair's well back on its source).
+The well is on the pair's source again, and our own row at 10 kHz is now 80 dB (see The pair's well
+back on its source).
 
 ## Gain network block run
 The model's network is fitted from a run of gain_net alone at each code. Four slips were met:
@@ -589,3 +598,108 @@ point and were taken out.
   it now stands before the table.
 - The tail fault's patch no longer applied once M5 went to L = 2.2, and signoff reported it as an
   error rather than a catch. The patch was made again against the new pair sheet and layout.
+
+## The pair's well back on its source
+The pair's n-well had moved to vdd to give the first stage room at code 11's 0.40 V reference (see
+First stage at the 0.40 V common mode of gain −8). The specification asks for the well on the pair's
+source, and vdd then reached the input through the pair's bodies. The well is on tail again in
+pair.sch and in the layout, where its n+ ring leaves M5's vdd strap and is stitched to tail on every
+side. The reference stays at 0.5 V at every code instead, and each code's input window is centred
+for it (0.35, 0.35, 0.425 and 0.4625 V), so the pair never leaves the specification's common mode.
+M5 went back to the bias unit's L = 2. The supply rejection at 10 kHz read 89.0 to 96.0 dB over the
+five corners in the make signoff run on commit c3f6b38 (93.5 dB at tt on the schematic), and our own
+row there now binds at 80 dB.
+
+## Tail units stepped with the code
+With one tail for every code the loop's crossover spans 4.5 times between code 00 (β = 1/2) and code
+11 (β = 1/9), so code 00 had too little phase margin and code 11 settled in 1207 ns at ss_hot. The
+tail is now ten fingers of the bias unit's 10/2 µm finger in one row: M5 (three, on vbp), M5A (two)
+and M5B (five). gain_net's decoder takes M5A's gate line to vbp from code 01 up and M5B's at code 11
+alone, each through a transmission gate, and parks it at vdd otherwise, so no switch sits in series
+with the tail. Code 01 keeps its five fingers. On the schematic (signoff sim of the per-code benches
+at tt) code 00 on three fingers draws 193 µA, codes 01 and 10 about 203 µA and code 11 on ten
+fingers 227 µA.
+
+Code 11 settles in 661 and 667 ns at ss_hot on the extracted core (make signoff on commit c3f6b38),
+against 1207 and 1214 ns before. The systematic offset moves with the tail, because the mirror's
+diode M3 carries the code's current while M4's drain sits at M6's VGS: −0.67 mV at code 11 and
+ff_hot, against our own ±1 mV row at every code.
+
+## String units and lead capacitors
+The string's units went from 2.85 × 13.24 µm to 5.73 × 27.86 µm (160 µm²), which reads 1650.8 Ω at
+tt against 1651.3 Ω for the old unit. Code 11's gain error in the worst of 30 mismatch samples went
+from −0.520 % (old units on the new tails, schematic) to −0.306 % (schematic) and −0.346 % on the
+extracted core (make signoff on commit c3f6b38). The wider units carry four times the capacitance,
+and CL00 leads every code, so the lead on t00 was stepped down with code 00 on its three fingers,
+each step run with the per-code loop bench at ff_hot on the schematic (least of the three levels):
+
+| CL00 | Code 00 phase margin, ff_hot | Code 01 phase margin, ff_hot |
+|---|---|---|
+| 17 µm | 64.74° | 66.82° |
+| 16 µm | 63.58° | not run |
+| 15 µm | 62.42° | 64.77° |
+| 14 µm | 61.30° | not run |
+| 13 µm | 60.21° | not run |
+
+15 µm (about 0.46 pF) is kept, the smallest that leaves code 00 two degrees for the extraction.
+Raising the estimate of inn's wiring from 20 to 60 fF took 0.6° more. Code 11 then settled in 624
+and 633 ns at ss_hot on the schematic, and code 01's worst zero tracking over the five corners was
+3.46°.
+
+## The string's own capacitance in the network fit
+With the wider units the model bench refused code 11 at ss_hot: the network fit left 2.76 % of the
+capacitive currents unexplained, against its 2 % bound (1.1 % at code 01 and tt). The fit lumped the
+string's capacitance at the taps. A chain of equal units, each the kit's π with half its capacitance
+at each head, acts on its two ends to first order as a capacitance to ground at each end and a
+negative capacitance across it (−0.16 of the chain's capacitance for five units), which grounded
+lumps cannot give, and the residue grew with the units' area. The fit now has one unknown for the
+string, its capacitance per unit, spread over each segment as the chain gives it
+(segment_capacitance), with the half units at their segments' vout ends, and the model carries the
+same charges. The misfit fell to 1e-4, with 15 to 22 fF a unit, leads of 34 to 40 fF and 459 to 518
+fF, and 3 to 6 fF of switch on each tap. The model's rising step at ff_cold moved from 184 to 265 ns
+against the transistors' 272 ns. The first segment's capacitance across it is taken to a held vin in
+the model, which is exact for the loop and leaves out a few femtofarads of feed from the input.
+
+## Replica in mirror places
+The review asked for M11 and M12 in mirror places about M6's and M7's centroids, each finger at its
+row's mean stress. M11 and M12 were one unit of two fingers each, and a lone finger cannot sit in a
+shared diffusion without giving its neighbour its drain net, so a mirrored pair of single fingers
+fails LVS. A single unit in the middle of the row has its reference's centroid but about half the
+row's mean 1/SA + 1/SB, which read 4.43° of stressed zero tracking at ss_cold against 3.96°. The
+replica is therefore doubled: M12 and M11 are two units of two fingers each and M10 twelve fingers,
+so every density is unchanged and the replica carries 20 µA. The units sit at the fifth and sixth
+fingers from each end of their rows, which puts M11's centroid on M6's and M12's on M7's (0.000 µm
+apart in the GDS). A unit can only start on a source strip, and those places read 6 % (M11) and 9 %
+(M12) under their rows' mean stress; the next places would be 42 % over. The stress bench then read
+4.62° at ff_cold, 3.22° at ss_cold, 2.05° at tt, 3.02° at ss_hot and 4.26° at ff_hot (signoff sim of
+stress at each corner on the drawn core).
+
+## Gain change read at the pins
+The first cut of the gain change drove vin at the pin, because the 100 Ω source takes about 5 mV off
+code 11's level. Benches feed their signals through a source resistance, so the source is back, and
+the measure reads each code's ideal level at the pins, (1 + G) vref − G vin. At ff_hot the step then
+came 2.3 % short of the pins' step (0.337 V against 0.345 V) and the figure was refused: the
+op-amp's offset moves with the code's tail (+0.85 mV at code 00, −0.69 mV at code 11) and enters
+vout with gain 1 + G. The settling figures now take their step from the string's own levels, (1 + G)
+inn − G vin with inn the op-amp's inverting input, which leave out the offset and the op-amp's gain.
+The level rows still read vout against the pins' levels (6.2 mV at code 11 and ff_hot), and the
+pins' step must be the codes' 0.35 V within 2 %.
+
+## Planted tail faults
+The tail fault used to draw M5 with one finger in place of five. With the tail split into sets, a
+row drawn with 2 µm fingers in place of 10 µm left the model's own settling at code 01 at 826 and
+847 ns at ss_hot on the schematic, inside the 1 µs row, and 1 µm fingers shorted vbp to vdd in the
+drawing, which the extraction refused. The fault now draws the row with one finger of each set,
+three fingers in place of ten at code 11, where the model's own settling read 1536 ns at ss_hot, and
+it sits in code 11's configuration. The fault that decodes M5B from code 10's select line left code
+11 on five fingers and settled in 1030 and 1038 ns at ss_hot on the schematic, so it is aimed at
+code 11's settle row. Halving Cc was tried as a slip for the model to see, but the model bench
+stopped on it (the Miller stage's c2 came out negative), as the review found for real design
+changes.
+
+## Code 01 measured twice
+The per-code configuration ran at code 01 too and measured the same figures as the driver's benches
+with slightly different decks (transfer error 3.10 against 3.83 mV, settling 399 against 400 ns).
+The per-code configuration now runs at codes 00, 10 and 11, and code 01's gain-error rows, which the
+driver's benches did not measure, moved into the driver's configuration. The README's gain-code
+table names the driver bench that gives each figure at code 01.
