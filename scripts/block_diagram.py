@@ -10,8 +10,8 @@ from matplotlib.patches import Rectangle
 
 BLOCKS = {
     # name: (x, y, width, height, text)
-    "gain_net": (0.3, 2.2, 2.0, 1.1, "gain_net\n45-unit string, 4 taps\nswitches, decoder"),
-    "pair": (3.4, 1.0, 2.2, 1.2, "pair\nM1, M2 pfet_01v8_lvt\nM3, M4 mirror, M5 tail"),
+    "gain_net": (0.3, 2.2, 2.0, 1.1, "gain_net\n45-unit string, 4 taps\nswitches, decoder,\ntail gates"),
+    "pair": (3.4, 1.0, 2.2, 1.2, "pair\nM1, M2 pfet_01v8_lvt\nM3, M4 mirror\ntail M5, M5A, M5B"),
     "stage2": (6.6, 1.0, 2.0, 1.2, "stage2\nM6 common source\nM7 load"),
     "comp": (6.6, 2.7, 2.0, 1.2, "comp\nCc with triode Mz\nreplica M10, M11, M12"),
     "bias": (3.4, -0.9, 2.2, 1.0, "bias\nMB1 to MB3\npower-down switches"),
@@ -41,7 +41,8 @@ def main(output):
     wire(axes, [(-0.5, 2.75), (0.3, 2.75)], "vin", shift=(0, 0.1))
     wire(axes, [(2.3, 2.75), (2.9, 2.75), (2.9, 1.9), (3.4, 1.9)], "inn", at=0, shift=(0.05, 0.1))
     wire(axes, [(-0.5, 2.4), (0.3, 2.4)], "g1, g0", shift=(0, 0.1))
-    wire(axes, [(1.3, 1.3), (3.4, 1.3)], "vref 0.4 to 0.575 V", shift=(0, 0.1))
+    wire(axes, [(1.3, 1.3), (3.4, 1.3)], "vref 0.5 V", shift=(0, 0.1))
+    wire(axes, [(2.3, 2.45), (2.6, 2.45), (2.6, 1.6), (3.4, 1.6)], "vbpa, vbpb", at=1, shift=(-1.0, -0.55))
     wire(axes, [(5.6, 1.6), (6.6, 1.6)], "v1", shift=(0.1, 0.1))
     wire(axes, [(6.1, 1.6), (6.1, 3.3), (6.6, 3.3)], head=False)
     wire(axes, [(8.6, 1.6), (9.8, 1.6)], "vout", shift=(0.3, 0.1))

@@ -406,12 +406,12 @@ installed into `build/venv` from requirements.txt. Only **SIGNOFF PASS**, the la
                   # on the extracted core, the tables and the pending list
 
 `.ci/run` calls `make test`. The clean-clone CI run (`bash .ci/run` with an empty HOME) on commit
-42c265e took 1222 s on this machine with 8 cores, while a mutant run at low priority shared it:
-pytest took 199 s, the driver's rows 209 s and its three planted faults 433 s, and the four code
-runs and the gain change, side by side, about 6 minutes. The tables here quote that run. The
-`make signoff` run on commit baa01ba gave the same per-code figures, and the clean-clone CI run on
-commit a465131 (the last change to code, a shared reader in lipzero/codes.py) gave every figure of
-every configuration the same, value for value, in 1190 s.
+61ba59b took 1242 s on this machine with 8 cores and nothing else running: pytest took 326 s, and
+the sign-off, the corner check and the tables the rest. Its figures are those of the `make signoff`
+run on commit 1fee7f3 that the tables here quote, value for value (the commits between changed docs
+and the wording of two rows only). The per-code configuration no longer runs at code 01, which the
+driver's benches measure, and the per-code runs and the gain change still go side by side after the
+driver. CI's budget is 25 minutes alone on 8 cores.
 
 Other targets, outside CI:
 
