@@ -421,7 +421,7 @@ Other targets, outside CI:
 | `make datasheet-plots` | the datasheet's loop gain, step response, noise density and wake-up plots from the last whole run |
 | `make datasheet-table` | the datasheet's table of rows from the last whole runs of both configurations |
 | `make crossings` | every bench at the crossings of the specification's ranges, into doc/crossings.md |
-| `make mutants` | breaks the measurement and model code one way at a time and checks that pytest fails each time, and prints how many were caught (MUTANTS_PLACEHOLDER) |
+| `make mutants` | breaks the measurement and model code one way at a time and checks that pytest fails each time, and prints how many were caught. It holds 74 breaks. The run on commit e060f18 caught 72 and counted two as missed because this change's edits had moved their patterns (the model's tap-capacitance check and the fit's lead sign at a tap); with the patterns mended those two were run alone on the same cases and caught |
 | `make thd-floor` | the THD bench's settings on a linear stand-in (−209.7 dBc) |
 | `make layout-png`, `make diagram` | the layout picture (needs `$PYTHON_EXE` with KLayout's Python module) and the block diagram |
 

@@ -703,3 +703,21 @@ with slightly different decks (transfer error 3.10 against 3.83 mV, settling 399
 The per-code configuration now runs at codes 00, 10 and 11, and code 01's gain-error rows, which the
 driver's benches did not measure, moved into the driver's configuration. The README's gain-code
 table names the driver bench that gives each figure at code 01.
+
+## Settling agreement after the first-stage changes
+
+With the pair's well back on its source, the split tail and the wider string, the model's settling
+agreement read 20.09 % at ff_cold against its 20 % bound (19.5 % at ff_hot, 6.3 % at both before).
+Two attempts were run at ff_cold: the string's own capacitance unit by unit (see The string's own
+capacitance in the network fit), which brought the model's rising edge from 184 to 265 ns against
+the transistors' 272 ns but left the falling edge at 219 ns against 275 ns, and the pair's wide
+sweep to 0.8 V either side, which left the tail current at 24.9 µA and the row at 20.09 %. The
+earlier attempts on the same figure are under Settling agreement at the crossings.
+
+A run of the model bench's slew deck at ff_cold with the tail, the mirror node, v1 and inn saved
+(outside sign-off, on the same extracted netlist) shows why. While vout falls, M1 is off, yet the
+mirror node comes down only from 0.619 to 0.544 V in the 100 ns of the edge, so M4 goes on sinking
+current from v1 and less of the tail current reaches Cc: the transistors slew at 11.2 V/µs against
+the model's 12.4. On the rising edge the tail node, which now carries the pair's well, moves 0.2 V
+down and back. The model's first stage has neither node, so the row stays on the pending list until
+the first stage's transient block run, with its tail and mirror nodes as states, is built.
