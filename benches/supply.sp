@@ -1,19 +1,22 @@
-* supply: supply current with the input at its centre, bias input included
+* supply: supply current at the code with the input at its centre, bias input included
 .include spice/driver.spice
 
 vdd vdd 0 {vdd}
 * the bias current is drawn from vdd, so i(vdd) holds it too
 ibias vdd ibias dc 10u
 vpd pd 0 dc 0
+vg1 g1 0 dc {g1_on*vdd}
+vg0 g0 0 dc {g0_on*vdd}
 
-vsig sig 0 dc 0.35
+vsig sig 0 dc {vin_centre}
 rsig sig vin 100
-vrefsrc refsrc 0 dc 0.5
+vrefsrc refsrc 0 dc {vref_code}
 rref refsrc vref 1k
 
-* code 01, gain -2: g1 on vss, g0 on vdd
-xdut vdd 0 vin vref ibias pd 0 vdd vout driver
+xdut vdd 0 vin vref ibias pd g1 g0 vout driver
 cload vout 0 10p
+
+.csparam vout_centre={vout_centre}
 
 .control
 save i(vdd) v(vout)
@@ -23,10 +26,10 @@ meas tran vout_end avg v(vout) from=15u to=20u
 let idd_ua = -supply_avg*1e6
 
 * a driver that is not working gives no figure
-if abs(vout_end - 0.8) < 0.05
+if abs(vout_end - vout_centre) < 0.05
   echo "idd_ua = $&idd_ua"
 else
-  echo "vout sits at $&vout_end V instead of 0.8 V: no supply figure"
+  echo "vout sits at $&vout_end V instead of $&vout_centre V: no supply figure"
 end
 .endc
 .end

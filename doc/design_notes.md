@@ -721,3 +721,27 @@ current from v1 and less of the tail current reaches Cc: the transistors slew at
 the model's 12.4. On the rising edge the tail node, which now carries the pair's well, moves 0.2 V
 down and back. The model's first stage has neither node, so the row stays on the pending list until
 the first stage's transient block run, with its tail and mirror nodes as states, is built.
+
+## The pair's wide sweep at code 11's tail
+The model bench stopped at code 11 and ff_hot in the make signoff run on commit c3f6b38: "the wide
+sweep does not reach both plateaus". With ten tail fingers the pair's current was still rising at
+the sweep's +0.4 V end (47.1 µA at 0.3 V, 49.8 µA at 0.4 V, 27 µA/V against the 5 % of gm1 that the
+fit allows), because twice the tail needs √2 more input to level off. The sweep now runs 0.8 V
+either side of the centre, and code 11 fits at every corner.
+
+## Probes of vbp after it became a port
+Once ota took vbp as a port, for gain_net's tail gates, the headroom decks and the bias-line block
+run still probed xdut.xota.vbp and xota.vbp. ngspice made those new, empty nodes, and the headroom
+deck's operating point failed on a singular matrix at vbp. The probes now name the driver's and the
+deck's own vbp.
+
+## Mutant patterns moved by the change
+The mutant run on commit e060f18 counted two breaks as missed because their patterns were gone: the
+model's tap-capacitance check and the fit's lead sign at a tap, both lines that the string's own
+capacitance had changed. The patterns now follow the lines, and both breaks were caught when run
+alone on the same cases.
+
+## Supply deck written twice
+The per-code supply bench was first a copy of the driver's supply deck with the code's pins and
+centres. The driver's deck now takes the code's settings itself, as its offset deck does, and serves
+both configurations; at code 01 and tt it reads 212.8 µA as before.
