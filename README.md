@@ -408,8 +408,9 @@ installed into `build/venv` from requirements.txt. Only **SIGNOFF PASS**, the la
 `.ci/run` calls `make test`. The clean-clone CI run (`bash .ci/run` with an empty HOME) on commit
 61ba59b took 1242 s on this machine with 8 cores and nothing else running: pytest took 326 s, and
 the sign-off, the corner check and the tables the rest. A second one on commit 3e3f0cc, after the
-docs, the block diagram and the mutant script had changed, was green in 1328 s with the same
-figures. Its figures are those of the `make signoff`
+docs, the block diagram and the mutant script had changed, was green in 1328 s, and a third on
+commit a970cd1, where the driver's supply deck took over the per-code copy, in 1234 s, each with the
+same figures in every table. Its figures are those of the `make signoff`
 run on commit 1fee7f3 that the tables here quote, value for value (the commits between changed docs
 and the wording of two rows only). The per-code configuration no longer runs at code 01, which the
 driver's benches measure, and the per-code runs and the gain change still go side by side after the
